@@ -1,0 +1,291 @@
+Design review
+=============
+
+The amplifier is a four-path parallel-amplification parallel-summation log
+amplifier with a constant-g_m core for its gain-stage tails and a current-mode
+bandgap for its summing tails. Its plan ("Log amplifier on two open PDKs:
+architecture") was reviewed once before any design work, and the findings of
+that review ("Design review of the architecture") were fixed in the plan. A
+second reading later raised four more cases.
+
+This note keeps both lists with the bench or run that must show each fix. So
+far only the SKY130 primitive library (diff pair and guard ring) is being
+built. The amplifier, its bias core, the bandgap, the sizing and the SG13G2
+parts do not exist yet, so most rows are open and name the part whose benches
+will close them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 26 24 18 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - Path gains drift with temperature
+     - high
+     - g_m/I_D of a 62/1.6 µm nfet_01v8 at 50 µA is 19.1, 16.5 and 13.4 at
+       -40, 27 and 125 °C. The path-4 breakpoint moves as (g_m/I_D)⁻³, about
+       5.5 dB at 125 °C, which is more than the 5 dB range margin. The models
+       gave 2.06 to 3.01 dB of conformity at 125 °C with no offsets.
+     - Gain-stage tails come from a constant-g_m core whose resistor is a
+       load-type unit. Summing tails stay at I_L = V_BG/R. Sizing runs at tt
+       -40, 27 and 125 °C and at the slow cold and fast hot corners.
+     - Core bench on the schematic at ff_bcs_hot_low, ss_wcs_cold_low and tt
+       at three temperatures on both kits, then the slope and conformity rows
+       in CI.
+     - open: comes with the amplifier benches
+   * - R2
+     - Large input devices spoil phase matching
+     - high
+     - A 50 to 200 µm² path-4 input pair alone lags 6 to 16° at 100 MHz. A
+       rough SKY130 build had path 4's inner pole at 278 MHz against 969 MHz
+       on path 1, a spread of 15.2° at tt and 18.2° at ss 125 °C.
+     - The first stage is the same in all four paths (or shared). Gain ratios
+       are set in the second stages, and all inner nodes are loaded to the
+       same capacitance, Miller load included. Phase mismatch is a sizing
+       constraint with a 10° budget.
+     - AC bench at zero input printing each path's phase and each inner
+       node's pole, on the schematic at ss_hot_low and extracted at every
+       corner.
+     - open: comes with the amplifier benches. S1 gives paths 1 and 2
+       separate first stages, so the matching must be shown again with them.
+   * - R3
+     - Two planted faults sit on the 2 dB line
+     - high
+     - Halving one path-4 load gave 1.59 dB and passed. Widening the vinn
+       device by 10 % (3.2 to 5.4 mV offset) left the 40-seed yield at 0.9
+       or more in most draws.
+     - halved_top_load halves every path-4 load (2.80 dB in the model).
+       skewed_input_width adds one finger to the vinp device, at least 20 %
+       wider. The design is not weakened for either.
+     - Faults check of ``signoff run``, and the sizing report's 40-sample
+       yield with each mismatch fault planted.
+     - open: comes with the amplifier faults
+   * - R4
+     - A configuration of stretch rows only cannot run
+     - high
+     - signoff stops with "no binding row is measured by a bench", which the
+       separate bandgap configurations would have hit from the bandgap step
+       on.
+     - The bandgap is the second cell of each logamp configuration with a
+       binding start-up row. A schematic that misses a row is listed as
+       ROW/schematic under the row.
+     - ``signoff run`` of logamp_sky130 and logamp_sg13g2 in CI.
+     - open: comes with the amplifier configurations
+   * - R5
+     - Load mismatch missing from the offset budget
+     - medium
+     - 40 tt_mm seeds on path 4's first stage at 1.62 V gave an output σ of
+       1.61 mV with ideal loads and 7.27 mV with 0.35 µm res_high_po loads.
+       That is 2.2 mV at the input against a 1 mV target, and the model
+       yield fell to 96.7 %.
+     - Load units are at least 1.41 µm wide on SKY130 and of similar area on
+       SG13G2. The budget has one line per contributor and sizing aims at a
+       true yield of 99 %.
+     - Operating-point Monte Carlo of each stage with the input-referred
+       offset per contributor, in the sizing report.
+     - open: comes with the sizing
+   * - R6
+     - Input common mode too low at full scale
+     - medium
+     - At vicm = 1.0 V on SKY130 (ss, 1.62 V) path 1's tail node fell to 59
+       to 105 mV and path 1 compressed by 2.5 % at -40 °C and 6.3 % at
+       125 °C.
+     - vicm is set from vin_max/2 + V_GS + V_DS,sat at ss cold, 1.2 V on
+       SKY130 and 0.9 V on SG13G2. I_L·R_O keeps a 15 % headroom margin.
+     - Core bench at ss_cold_low with symmetric drive, printing each tail
+       node at full scale.
+     - open: comes with the amplifier benches. S4 shows that 0.9 V is too
+       high on SG13G2.
+   * - R7
+     - Sizing too slow, yield objective flat
+     - medium
+     - Loading all of sky130.lib.spice took 5.5 s a run against 0.4 to 1.1 s
+       for the corner's sections, 55 s per evaluation. At a true yield of
+       90 % all 8 seeds pass 43 % of the time.
+     - Sizing writes out only the corner's sections. The mismatch objective
+       is the 90th-percentile conformity over 8 fixed seeds, and the 40-sample
+       yield runs on the chosen point.
+     - Timed smoke evaluation in the sizing tests, and evaluation count and
+       cost in the sizing report.
+     - open: comes with the sizing
+   * - R8
+     - Start-up bench blind to a dead bandgap
+     - medium
+     - settled_us was taken against the circuit's own final value and vref_v
+       had only a maximum, so a reference at zero current passed both.
+     - Start-up is judged against the designed V_BG/R with the binding row
+       startup.reached and a minimum output voltage. It runs with a 1 µs ramp
+       at every corner and a 1 ms ramp at ss cold.
+     - The fault removed_startup must fail spec:bandgap_startup.
+     - open: comes with the bandgap
+   * - R9
+     - First release cannot be tagged
+     - low
+     - With no SG13G2 layout the logamp_sg13g2 and bandgap rows stay pending,
+       and ``--release`` allows nothing open.
+     - The first release is a milestone of work. A tag needs an empty pending
+       list, which needs the next release's layouts.
+     - ``signoff run signoff/logamp_sg13g2.toml --release`` fails, and the
+       pending list gives the reason.
+     - open: comes with the SG13G2 amplifier configuration
+   * - R10
+     - A primitive configuration without a binding row cannot run
+     - high
+     - An analog configuration with no [[spec]] row ends in SIGNOFF FAIL.
+       Kind cells would need LEF, Verilog and logic benches that analog
+       primitives do not have.
+     - Each primitive configuration carries three binding symmetry rows on
+       the extracted cells (pair offset, mirror ratio, resistor ratio) with
+       wire resistance extracted.
+     - pair_offset bench in ``signoff run signoff/primitives_sky130.toml``.
+       The SG13G2 rows come with the SG13G2 primitives.
+     - covered by the pair_offset row on SKY130; mirror and resistor rows
+       open
+
+Cases from the second review
+----------------------------
+
+Nothing was simulated when these cases were raised. Where the part exists in
+a form that a short deck can stand for, the shortest simulation that shows
+the case was run (ngspice 45, batch mode, one thread). The decks are in
+``doc/studies/review2`` and each figure below comes from the command in its
+row, run from the repository root. The output is printed only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 18 34 8 20
+
+   * - id
+     - case
+     - run
+     - figure
+     - verdict
+     - status
+   * - S1
+     - The identical plain first stages saturate near 0.24 V, so the output
+       is flat from there to 500 mV.
+     - ``case1_pair_tt.sp`` and ``case1_pair_ss.sp`` by
+       ``make -C doc/studies/review2 case1_pair_tt case1_pair_ss``
+     - Plain pair at tt 1.8 V 27 °C: g_m/I_D 13.1, gain 2.56, output at 90 %
+       of its 0.4 V limit at 191 mV and at 99 % at 295 mV. At ss 1.62 V
+       -40 °C: g_m/I_D 15.1, gain 2.94, 90 % at 167 mV and 99 % at
+       255 mV. Degenerated pair (10 kΩ per side): gain 0.30, within 1 %
+       of linear up to 773 mV (787 mV at ss cold) and 1.5 % off at 900 mV.
+       With 20 kΩ per side it is 0.3 % off at 900 mV.
+     - holds
+     - open: the rule goes into the amplifier. Paths 1 and 2 get separate
+       degenerated first stages, linear up to their knees.
+   * - S2
+     - No bench shows that the amplifier's constant-g_m core starts.
+     - Nothing. The core is not built.
+     - none
+     - holds for the plan
+     - open: the rule goes into the amplifier's core bench
+   * - S3
+     - Amplifier offset can hold the bandgap in its diodes-off state.
+     - Nothing. The bandgap is not built.
+     - none
+     - holds for the plan
+     - open: the rule goes into the bandgap's start-up bench
+   * - S4
+     - On SG13G2 a full-scale input must go above the supply.
+     - Arithmetic, and ``case4_headroom_sg13g2.sp`` by
+       ``make -C doc/studies/review2 case4_headroom_sg13g2``
+     - At ss -40 °C with the low gate at 0.58 V and a 10/1 µm mirror tail
+       set to 50 µA, a 10/0.5 µm input device puts its tail node at 0.145 V
+       against a tail V_DS,sat of 0.150 V. The tail then delivers 42.3 µA
+       at V_GS 0.435 V (sum 0.585 V). A 50/1 µm input device has V_GS
+       0.325 V and its tail node at 0.255 V (sum 0.475 V) with 45.6 µA.
+     - holds, feasible with offset-sized input devices
+     - open: the rule goes into the amplifier. vicm on SG13G2 is at most
+       0.83 V.
+
+S1
+~~
+
+All four paths start with the same plain NMOS pair. Above its switching
+point no first-stage output moves, and neither does the sum. The deck uses a
+10/0.5 µm nfet_01v8 pair with a 100 µA ideal tail, 4 kΩ ideal loads and a
+1.2 V input common mode, and sweeps the differential input from 1 to 900 mV.
+The degenerated pairs in the same deck have split 50 µA tails joined by one
+resistor of 20 kΩ or 40 kΩ. This behaves like 10 kΩ or 20 kΩ from each source
+to a shared tail, but keeps the sources above ground at 1.2 V common mode.
+
+The square-law estimate of 0.24 V is close. The simulated output is at 96 % of
+its limit at 240 mV and at 99 % by 295 mV (255 mV at ss cold). Above that the
+amplifier output is flat up to 500 mV, which is 4.6 dB of input (5.8 dB at ss
+cold). If the slope were held at its design value the line would miss by half
+that span, 2.3 dB. A best-fit line with a free slope can do better on a curve
+that is otherwise ideal, but not below L·w/(2(L + w)) for a flat end of w dB
+in a range of L + w = 40 dB. That is 2.0 dB at tt and 2.5 dB at ss cold before
+ripple, offsets or the compression below the 99 % point. The case's 3.2 dB
+assumes a fixed slope and a flat start at 240 mV, so it is high, but the
+conclusion stands. These conformity figures are arithmetic on the simulated
+switching points. No amplifier was simulated.
+
+The degenerated stage with 10 kΩ per side keeps path 1 within 1.5 % of linear
+up to its 894 mV knee. Its gain of 0.30 is about a ninth of the plain stage's,
+so path 1's second stage or its summing pair has to make that up. Because
+paths 1 and 2 no longer share the first stage, the delay matching of R2 must
+be shown again with their node loads.
+
+S2
+~~
+
+A beta multiplier has a stable state at zero current, and a DC operating point
+that solves into the wanted state hides it. The rule for the core bench is:
+
+* ramp the supply from zero in a transient at every corner before the DC sweep
+* print a failing conformity unless each gain-stage tail reaches its
+  operating-point current and holds it to the end of the ramp transient.
+
+S3
+~~
+
+An input offset in the bandgap amplifier can leave both bipolar branches off,
+and a start-up circuit that only kicks at power-on may not move it out of that
+state. The rule for the start-up bench is:
+
+* run it also with the bandgap amplifier's input offset at +3σ and at -3σ
+* require the output current to stay above 90 % of V_BG/R from 10 µs to the
+  end of the run.
+
+S4
+~~
+
+The arithmetic holds. At vdd_min 1.08 V and vicm 0.9 V a 500 mV input puts one
+pin at 0.9 + 0.25 = 1.15 V, which is 70 mV above the supply. Staying inside
+the rails needs vicm ≤ vdd_min − vin_max/2 = 0.83 V, while the plan's headroom
+sum asks for about 0.9 V at slow cold.
+
+The bound matters for the degenerated stages that S1 brings in, whose
+low-side device still conducts at full scale. In a plain pair the low device
+is off and the tail node follows the high gate instead.
+
+The deck puts one half of an input stage at the worst point, with the gate at
+0.83 − 0.25 = 0.58 V and 50 µA per side at ss and -40 °C. The tail is a 10/1
+µm sg13_lv_nmos mirrored from a diode of the same size, which is the current
+density of a 20/1 µm tail at 100 µA. V_DS,sat is the model's saturation
+voltage (vdss) of the tail device at the operating point.
+
+* The 10/0.5 µm input device needs V_GS + V_DS,sat = 0.585 V, just over the
+  0.58 V bound. Its tail node sits 5 mV under V_DS,sat and the tail has lost
+  15 % of its current.
+* A 50/1 µm device (50 µm², the low end of the offset budget's area) needs
+  0.475 V and leaves about 0.1 V of room.
+
+So vicm = 0.83 V looks feasible on SG13G2 with input devices of the size that
+the offset budget already asks for. The plan's 0.9 V headroom sum is
+pessimistic for such devices, since the same sum gives 0.25 + 0.475 = 0.73 V.
+The 10/1 µm tail still delivers only 91 % of its reference at 0.255 V, because
+its drain sits far below the diode's 0.447 V. The tail's length or a matched
+reference V_DS is left to the sizing.

@@ -1,0 +1,46 @@
+# Bench decks that instantiate every cell of a sweep. Written into build/ by tiles.build.
+
+# Drain current per square of W/L at balance, and the load drop
+CURRENT_PER_SQUARE = {"nmos": 1.0e-6, "pmos": 0.4e-6}
+LOAD_DROP = 0.3
+# Input common mode as a share of vdd
+COMMON_MODE = {"nmos": 0.55, "pmos": 0.45}
+SWEEP = (-2e-3, 2e-3, 1e-5)
+
+
+def pair_offset_deck(pairs):
+    lines = [
+        "pair offset: every diff pair with equal ideal loads, no mismatch",
+        "Vdd vdd 0 {vdd}",
+        "Vdiff vd 0 0",
+    ]
+    for device, share in COMMON_MODE.items():
+        tag = device[0]
+        lines += [f"Vcm{tag} cm{tag} 0 {{{share}*vdd}}",
+                  f"Ein{tag} in{tag} cm{tag} vd 0 1"]
+
+    for index, pair in enumerate(pairs):
+        tag = pair.device[0]
+        drain = CURRENT_PER_SQUARE[pair.device] * pair.width * pair.fingers / pair.length
+        load = LOAD_DROP / drain
+        lines.append(f"* {pair.name}: {drain * 1e6:.3g} uA a side, {load:.4g} Ohm loads")
+        if pair.device == "nmos":
+            lines += [f"X{index} d1_{index} d2_{index} in{tag} cm{tag} s_{index} 0 {pair.name}",
+                      f"Ra{index} vdd d1_{index} {load:.6g}",
+                      f"Rb{index} vdd d2_{index} {load:.6g}",
+                      f"It{index} s_{index} 0 {2 * drain:.6g}"]
+        else:
+            lines += [f"X{index} d1_{index} d2_{index} in{tag} cm{tag} s_{index} vdd {pair.name}",
+                      f"Ra{index} d1_{index} 0 {load:.6g}",
+                      f"Rb{index} d2_{index} 0 {load:.6g}",
+                      f"It{index} vdd s_{index} {2 * drain:.6g}"]
+
+    start, stop, step = SWEEP
+    lines += [".control", f"dc Vdiff {start:g} {stop:g} {step:g}"]
+    for index, pair in enumerate(pairs):
+        lines += [f"meas dc balance{index} when v(d1_{index})=v(d2_{index})",
+                  f"let offset{index} = abs(balance{index}) * 1e6",
+                  f"echo {pair.name}",
+                  f"echo offset_uv = $&offset{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,50 @@
+import argparse
+import pathlib
+import sys
+
+from tiles.benches import pair_offset_deck
+from tiles.kits import KitError, load
+from tiles.primitives import sweep
+from tiles.primitives.diffpair import diffpair, diffpair_netlist
+from tiles.primitives.draw import ParameterError
+from tiles.primitives.guardring import guardring, guardring_netlist
+
+
+def build_primitives(kit, out):
+    cells = []
+    pairs = sweep.pairs(kit)
+    for pair in pairs:
+        layout, cell = diffpair(kit, pair)
+        cells.append((cell.name, layout, diffpair_netlist(kit, pair)))
+    for flavour, width, height in sweep.rings(kit):
+        layout, cell = guardring(kit, flavour, width, height)
+        cells.append((cell.name, layout, guardring_netlist(kit, flavour, width, height)))
+
+    # every cell is drawn before anything is written, so a bad size leaves no files
+    for folder in ("gds", "spice", "benches"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for name, layout, netlist in cells:
+        layout.write(str(out / "gds" / f"{name}.gds"))
+        (out / "spice" / f"{name}.spice").write_text(netlist)
+    (out / "benches" / "pair_offset.sp").write_text(pair_offset_deck(pairs))
+    return [name for name, _, _ in cells]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.build")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", default=None, help="default build/<kit>")
+    args = parser.parse_args(argv)
+    try:
+        kit = load(args.kit)
+        out = pathlib.Path(args.out or f"build/{kit.name}")
+        for name in build_primitives(kit, out):
+            print(f"built {out}/gds/{name}.gds")
+    except (KitError, ParameterError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

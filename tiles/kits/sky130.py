@@ -1,0 +1,105 @@
+# Rule names as the Magic deck (sky130A.tech) and the KLayout deck (sky130A_mr.drc) give them
+
+NAME = "sky130"
+PDK = "sky130A"
+GRID = 0.005
+
+# GDS LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nimplant": (93, 44),   # nsdm
+    "pimplant": (94, 20),   # psdm
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "li_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "boundary": (235, 4),   # prBoundary
+}
+
+# MODELS
+MODELS = {
+    "nmos": "sky130_fd_pr__nfet_01v8",
+    "pmos": "sky130_fd_pr__pfet_01v8",
+}
+
+# CONSTRUCTION
+# The diffusion contact and the first metal meet through local interconnect.
+CONTACT_STACK = ("licon", "li", "mcon", "met1")
+TAP_RING_WIDTH = 0.41            # licon 0.17 plus licon.7 0.12 on both sides
+
+# DEVICE LIMITS
+MOS_WIDTH_MIN = 0.42             # difftap.2, smallest width binned in the models
+MOS_LENGTH_MIN = 0.15            # poly.1a
+
+# DIFFUSION AND TAP
+DIFF_SPACE = 0.27                # difftap.3
+TAP_DIFF_SPACE = 0.27            # difftap.3
+NWELL_ENCLOSE_PDIFF = 0.18       # difftap.8
+NWELL_ENCLOSE_NTAP = 0.18        # difftap.10
+NWELL_WIDTH = 0.84               # nwell.1
+IMPLANT_ENCLOSE_DIFF = 0.125     # nsd.5a, psd.5a
+IMPLANT_WIDTH = 0.38             # nsdm.2, psdm.2
+LATCHUP_TAP_DISTANCE = 15.0      # LU.2, LU.3
+
+# POLY
+POLY_WIDTH = 0.15                # poly.1a
+POLY_SPACE = 0.21                # poly.2
+POLY_DIFF_SPACE = 0.075          # poly.4
+POLY_TAP_SPACE = 0.055           # poly.5
+DIFF_EXTEND_POLY = 0.25          # poly.7
+POLY_EXTEND_DIFF = 0.13          # poly.8
+
+# LICON
+LICON_SIZE = 0.17                # licon.1
+LICON_SPACE = 0.17               # licon.2
+DIFF_ENCLOSE_LICON = 0.04        # licon.5a
+DIFF_ENCLOSE_LICON_END = 0.06    # licon.5c
+TAP_ENCLOSE_LICON_END = 0.12     # licon.7
+POLY_ENCLOSE_LICON = 0.05        # licon.8
+POLY_ENCLOSE_LICON_END = 0.08    # licon.8a
+POLY_LICON_PIMPLANT_SPACE = 0.11 # licon.9
+LICON_GATE_SPACE = 0.055         # licon.11
+POLY_LICON_DIFF_SPACE = 0.19     # licon.14
+NPC_ENCLOSE_POLY_LICON = 0.1     # licon.15
+NPC_WIDTH = 0.27                 # npc.1
+NPC_SPACE = 0.27                 # npc.2
+NPC_DIFF_LICON_SPACE = 0.09      # licon.4
+
+# LOCAL INTERCONNECT
+LI_WIDTH = 0.17                  # li.1
+LI_SPACE = 0.17                  # li.3
+LI_ENCLOSE_LICON_END = 0.08      # li.5
+LI_AREA = 0.0561                 # li.6
+
+# MCON AND MET1
+MCON_SIZE = 0.17                 # ct.1
+MCON_SPACE = 0.19                # ct.2
+LI_ENCLOSE_MCON = 0.0            # ct.4
+MET1_ENCLOSE_MCON = 0.03         # m1.4
+MET1_ENCLOSE_MCON_END = 0.06     # m1.5
+MET1_WIDTH = 0.14                # m1.1
+MET1_SPACE = 0.14                # m1.2
+MET1_AREA = 0.083                # m1.6
+
+# VIA1 AND MET2
+VIA1_SIZE = 0.15                 # via.1a
+VIA1_SPACE = 0.17                # via.2
+MET1_ENCLOSE_VIA1 = 0.055        # via.4a
+MET1_ENCLOSE_VIA1_END = 0.085    # via.5a
+MET2_ENCLOSE_VIA1 = 0.055        # m2.4
+MET2_ENCLOSE_VIA1_END = 0.085    # m2.5
+MET2_WIDTH = 0.14                # m2.1
+MET2_SPACE = 0.14                # m2.2
+MET2_AREA = 0.0676               # m2.6

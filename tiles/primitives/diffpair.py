@@ -1,0 +1,209 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from tiles.primitives.devices import DUMMY, mos_row, row_pitch, strip_width
+from tiles.primitives.draw import Canvas, ParameterError, new_layout, nm, size_tag, snap
+from tiles.primitives.guardring import draw_ring
+
+PORTS = ("d1", "d2", "g1", "g2", "s", "b")
+RING = {"nmos": "p", "pmos": "n"}
+ROW_PATTERNS = ("ABBA", "BAAB")
+DRAINS = {"A": "d1", "B": "d2"}
+GATES = {"A": "g1", "B": "g2"}
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    device: str          # nmos or pmos
+    width: float         # finger width, um
+    length: float        # um
+    fingers: int         # per device, over all rows
+    rows: int = 1
+    dummies: int = 1     # at each end of each row
+    bus_width: float = 0.5
+
+    @property
+    def name(self):
+        return (f"diffpair_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}"
+                f"_f{self.fingers}_r{self.rows}")
+
+    def check(self, kit):
+        where = f"diffpair {self.device} w={self.width} l={self.length} fingers={self.fingers} rows={self.rows}"
+        if self.device not in kit.models:
+            raise ParameterError(f"{where}: device must be one of {', '.join(kit.models)}")
+        if self.width < kit.mos_width_min:
+            raise ParameterError(f"{where}: finger width under the kit's minimum {kit.mos_width_min} um")
+        if self.length < kit.mos_length_min:
+            raise ParameterError(f"{where}: length under the kit's minimum {kit.mos_length_min} um")
+        for value in (self.width, self.length, self.bus_width):
+            if kit.nm(value) % kit.nm(kit.grid):
+                raise ParameterError(f"{where}: {value} um is off the {kit.grid} um grid")
+        if self.rows not in (1, 2):
+            raise ParameterError(f"{where}: rows must be 1 (ABBA) or 2 (ABBA over BAAB)")
+        if self.fingers <= 0 or self.fingers % (2 * self.rows):
+            raise ParameterError(f"{where}: fingers must be a positive multiple of {2 * self.rows}, "
+                                 f"because each row holds whole ABBA groups")
+        if not 0 <= self.dummies <= 4:
+            raise ParameterError(f"{where}: dummies must be 0 to 4 at each end")
+
+    def row_pattern(self, row):
+        """Gate bar per finger and net per terminal of one row.
+
+        Neighbouring fingers of one device share a drain, and of two devices a source,
+        so every source terminal carries one finger of each device.
+        """
+        letters = ROW_PATTERNS[row] * (self.fingers // self.rows // 2)
+        near = letters[0]
+        gates = [DUMMY] * self.dummies
+        nets = ["s"] * self.dummies + [DRAINS[letters[0]]]
+        for index, letter in enumerate(letters):
+            gates.append(0 if letter == near else 1)
+            following = letters[index + 1] if index + 1 < len(letters) else None
+            if following is None:
+                nets.append(DRAINS[letter])
+            else:
+                nets.append(DRAINS[letter] if following == letter else "s")
+        gates += [DUMMY] * self.dummies
+        nets += ["s"] * self.dummies
+        return gates, nets, near
+
+
+# NETLIST
+
+def diffpair_netlist(kit, pair):
+    pair.check(kit)
+    model = kit.models[pair.device]
+    size = f"w={pair.width:g} l={pair.length:g}"
+    lines = [f".subckt {pair.name} {' '.join(PORTS)}",
+             f"XA d1 g1 s b {model} {size} m={pair.fingers}",
+             f"XB d2 g2 s b {model} {size} m={pair.fingers}"]
+    # an end dummy shares the outer drain, its gate and far side on s
+    for row in range(pair.rows):
+        if pair.dummies:
+            drain = DRAINS[ROW_PATTERNS[row][0]]
+            lines.append(f"XD{row} {drain} s s b {model} {size} m=2")
+    if pair.dummies > 1:
+        lines.append(f"XDS s s s b {model} {size} m={2 * (pair.dummies - 1) * pair.rows}")
+    lines.append(f".ends {pair.name}")
+    return "\n".join(lines) + "\n"
+
+
+# LAYOUT
+
+def diffpair(kit, pair):
+    pair.check(kit)
+    layout = new_layout()
+    cell = layout.create_cell(pair.name)
+    canvas = Canvas(kit, layout, cell)
+    width, length = kit.nm(pair.width), kit.nm(pair.length)
+    via, via_end = nm(kit, "via1_size"), nm(kit, "met1_enclose_via1_end")
+    strip = strip_width(kit)
+    space = nm(kit, "met1_space")
+
+    # BUSES
+    bus = snap(kit, kit.nm(pair.bus_width))
+    bus_gap = snap(kit, 2 * nm(kit, "met2_space"))
+    first_bus = snap(kit, nm(kit, "poly_extend_diff") + 2 * nm(kit, "poly_space"))
+    order = ["d1", "d2", "s"] if pair.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
+    bus_centre = []
+    top = -first_bus
+    for _ in order:
+        bus_centre.append(top - bus // 2)
+        top -= bus + bus_gap
+    lower_row = top + bus_gap - first_bus
+
+    def bus_of(net, row):
+        if net == "s":
+            return bus_centre[order.index("s")]
+        index = order.index(net) if row == 0 else len(order) - 1 - order.index(net)
+        return bus_centre[index]
+
+    # ROWS
+    terminal, pitch = row_pitch(kit, length)
+    rails = {}
+    rows = []
+    for row_index in range(pair.rows):
+        gates, nets, near = pair.row_pattern(row_index)
+        if row_index == 0:
+            canvas.trans = kdb.Trans()
+            to_local = lambda y: y
+        else:
+            canvas.trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, lower_row))
+            to_local = lambda y: lower_row - y
+        ends = [to_local(bus_of(net, row_index)) - via // 2 - via_end for net in nets]
+        row = mos_row(canvas, pair.device, width, length, gates, ends)
+        rows.append(row)
+
+        # gate rails on met1 over the li bars
+        mcon, mcon_end = nm(kit, "mcon_size"), nm(kit, "met1_enclose_mcon_end")
+        far = "B" if near == "A" else "A"
+        for bar, letter in ((0, near), (1, far)):
+            y = row.bar_y[bar]
+            left, right = row.bar_span[bar]
+            for x, gate in zip(row.finger_x, gates):
+                if gate == bar:
+                    canvas.box("mcon", x - mcon // 2, y, x + mcon // 2, y + mcon)
+            reach = mcon // 2 + nm(kit, "met1_enclose_mcon")
+            rails[(row_index, letter)] = canvas.placed(
+                kdb.Box(left - reach, y - mcon_end, right + reach, y + mcon + mcon_end))
+
+        # source and drain vias onto the buses
+        canvas.trans = kdb.Trans()
+        for x, net in zip(row.terminal_x, nets):
+            y = bus_of(net, row_index)
+            canvas.box("via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+    canvas.trans = kdb.Trans()
+
+    # SIDE COLUMNS
+    first_x, last_x = rows[0].terminal_x[0], rows[0].terminal_x[-1]
+    column = strip + space
+    join_x = {"d1": first_x - column, "d2": last_x + column}
+    gate_x = {"A": first_x - 2 * column, "B": last_x + 2 * column}
+    half = strip // 2
+    bus_span = {net: [first_x - half, last_x + half] for net in ("d1", "d2", "s")}
+
+    for letter in ("A", "B"):
+        boxes = [box for (row_index, name), box in rails.items() if name == letter]
+        x = gate_x[letter]
+        for box in boxes:
+            canvas.box("met1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
+        bottom = min(box.bottom for box in boxes)
+        top = max(box.top for box in boxes)
+        canvas.box("met1", x - half, bottom, x + half, top)
+        canvas.pin(GATES[letter], "met1", x - half, bottom, x + half, top)
+
+    if pair.rows == 2:
+        for net in ("d1", "d2"):
+            x = join_x[net]
+            upper, lower = bus_of(net, 0), bus_of(net, 1)
+            for y in (upper, lower):
+                canvas.box("via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+            canvas.box("met1", x - half, lower - via // 2 - via_end, x + half, upper + via // 2 + via_end)
+            span = bus_span[net]
+            span[0], span[1] = min(span[0], x - half), max(span[1], x + half)
+
+    for net in ("d1", "d2", "s"):
+        left, right = bus_span[net]
+        for index, name in enumerate(order):
+            if name == net:
+                y = bus_centre[index]
+                canvas.box("met2", left, y - bus // 2, right, y + bus // 2)
+        y = bus_of(net, 0)
+        canvas.pin(net, "met2", left, y - bus // 2, right, y + bus // 2)
+
+    # GUARD RING
+    content = kdb.Box()
+    for name in ("diff", "poly", "li", "met1", "met2", "npc"):
+        content += cell.bbox(canvas.layer(name))
+    clearance = max(nm(kit, "tap_diff_space"), nm(kit, "li_space"), nm(kit, "met1_space"),
+                    nm(kit, "poly_licon_pimplant_space") + nm(kit, "implant_enclose_diff"),
+                    2 * nm(kit, "implant_enclose_diff"))
+    clearance = snap(kit, clearance)
+    inner = content.enlarged(clearance, clearance)
+    inner = kdb.Box(*(snap(kit, v) if v >= 0 else -snap(kit, -v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
+    reach = kit.nm(kit.latchup_tap_distance)
+    if min(inner.width(), inner.height()) >= 2 * reach:
+        raise ParameterError(f"{pair.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
+    draw_ring(canvas, RING[pair.device], inner, "b")
+    return layout, cell

@@ -1,0 +1,69 @@
+import klayout.db as kdb
+
+
+class ParameterError(ValueError):
+    pass
+
+
+class Canvas:
+    """Draws boxes on a kit's layers in integer nanometres, under a movable transform."""
+
+    def __init__(self, kit, layout, cell):
+        self.kit = kit
+        self.layout = layout
+        self.cell = cell
+        self.trans = kdb.Trans()
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            layer, datatype = self.kit.layers[name]
+            self._layers[name] = self.layout.layer(layer, datatype)
+        return self._layers[name]
+
+    def box(self, name, x0, y0, x1, y1):
+        box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.layer(name)).insert(box.transformed(self.trans))
+        return box
+
+    def pin(self, net, metal, x0, y0, x1, y1):
+        box = self.box(metal, x0, y0, x1, y1)
+        self.box(f"{metal}_pin", x0, y0, x1, y1)
+        text = kdb.Text(net, kdb.Trans(box.center().x, box.center().y))
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(text.transformed(self.trans))
+
+    def placed(self, box):
+        return box.transformed(self.trans)
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def nm(kit, rule):
+    return kit.nm(getattr(kit, rule))
+
+
+def snap(kit, value):
+    """Round an integer length in nm up to the kit's grid."""
+    grid = kit.nm(kit.grid)
+    return -(-value // grid) * grid
+
+
+def cut_row(start, stop, size, space, grid=5):
+    """Centres of as many cuts of `size` at `space` as fit between start and stop, on the grid."""
+    room = stop - start
+    if room < size:
+        return []
+    count = (room - size) // (size + space) + 1
+    span = count * size + (count - 1) * space
+    first = start + ((room - span) // 2) // grid * grid + size // 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+def size_tag(value):
+    """0.42 -> '0p42', 2.0 -> '2', for cell names."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")

@@ -1,0 +1,86 @@
+import klayout.db as kdb
+
+from tiles.primitives.draw import Canvas, ParameterError, cut_row, new_layout, nm, size_tag, snap
+
+FLAVOURS = {
+    "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
+    "n": {"implant": "nimplant", "well": "nwell"},   # n tap in an n-well
+}
+
+
+def guardring(kit, flavour, inner_width, inner_height, net="b"):
+    """A lone closed ring around an empty inner box, as a cell of its own."""
+    check_flavour(flavour)
+    for value, what in ((inner_width, "inner width"), (inner_height, "inner height")):
+        if value <= 0:
+            raise ParameterError(f"guardring: {what} must be positive, got {value}")
+    name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}"
+    layout = new_layout()
+    cell = layout.create_cell(name)
+    canvas = Canvas(kit, layout, cell)
+    inner = kdb.Box(0, 0, snap(kit, kit.nm(inner_width)), snap(kit, kit.nm(inner_height)))
+    draw_ring(canvas, flavour, inner, net)
+    return layout, cell
+
+
+def guardring_netlist(kit, flavour, inner_width, inner_height, net="b"):
+    check_flavour(flavour)
+    name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}"
+    return f".subckt {name} {net}\n.ends {name}\n"
+
+
+def check_flavour(flavour):
+    if flavour not in FLAVOURS:
+        raise ParameterError(f"unknown ring flavour '{flavour}', expected one of {', '.join(FLAVOURS)}")
+
+
+def draw_ring(canvas, flavour, inner, net):
+    """Closed tap ring around `inner` (nm box): tap, implant, contacts, li and met1 all round.
+
+    Returns the ring's outer box, including implant and well.
+    """
+    kit = canvas.kit
+    check_flavour(flavour)
+    width = snap(kit, nm(kit, "tap_ring_width"))
+    x0, y0, x1, y1 = inner.left - width, inner.bottom - width, inner.right + width, inner.top + width
+    sides = [
+        (x0, y0, x1, inner.bottom),      # bottom
+        (x0, inner.top, x1, y1),         # top
+        (x0, y0, inner.left, y1),        # left
+        (inner.right, y0, x1, y1),       # right
+    ]
+
+    # TAP, LI AND MET1
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            canvas.box(layer, *side)
+
+    # IMPLANT AND WELL
+    implant = nm(kit, "implant_enclose_diff")
+    ring_implant = kdb.Region(kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant))
+    ring_implant -= kdb.Region(inner.enlarged(-implant, -implant)) if inner.width() > 2 * implant and inner.height() > 2 * implant else kdb.Region()
+    for polygon in ring_implant.each():
+        canvas.cell.shapes(canvas.layer(FLAVOURS[flavour]["implant"])).insert(polygon.transformed(canvas.trans))
+    outer = kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant)
+    well = FLAVOURS[flavour]["well"]
+    if well:
+        enclose = nm(kit, "nwell_enclose_ntap")
+        outer = kdb.Box(x0 - enclose, y0 - enclose, x1 + enclose, y1 + enclose)
+        canvas.box(well, outer.left, outer.bottom, outer.right, outer.top)
+
+    # CONTACTS
+    licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
+    mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
+    for cut, size, space in (("licon", licon, licon_space), ("mcon", mcon, mcon_space)):
+        half = size // 2
+        across = (width - size) // 2
+        for y in (y0 + across + half, inner.top + across + half):
+            for x in cut_row(x0 + across, x1 - across, size, space):
+                canvas.box(cut, x - half, y - half, x + half, y + half)
+        for x in (x0 + across + half, inner.right + across + half):
+            for y in cut_row(inner.bottom + space, inner.top - space, size, space):
+                canvas.box(cut, x - half, y - half, x + half, y + half)
+
+    # LABEL
+    canvas.pin(net, "met1", x0, y0, x1, inner.bottom)
+    return outer

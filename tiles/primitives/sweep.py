@@ -1,0 +1,21 @@
+from tiles.primitives.diffpair import DiffPair
+
+# DIFF PAIRS: kit minimum, typical, large in two rows
+PAIR_SIZES = (
+    (0.42, 0.15, 2, 1),
+    (2.0, 0.5, 4, 1),
+    (4.0, 1.0, 8, 2),
+)
+
+# GUARD RINGS: inner box in um
+RING_SIZES = ((1.0, 1.0), (5.0, 3.0), (20.0, 10.0))
+
+
+def pairs(kit):
+    return [DiffPair(device, width, length, fingers, rows)
+            for device in ("nmos", "pmos")
+            for width, length, fingers, rows in PAIR_SIZES]
+
+
+def rings(kit):
+    return [(flavour, width, height) for flavour in ("p", "n") for width, height in RING_SIZES]
