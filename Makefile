@@ -1,16 +1,16 @@
 PYTHON ?= python3
 KITS = sky130
-CONFIGS = $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETUP = build/.setup
 
-.PHONY: all test signoff clean $(KITS)
+.PHONY: all test signoff setup clean $(KITS)
 
 all: $(KITS)
 
-$(KITS):
+$(KITS): $(SETUP)
 	$(PYTHON) -m tiles.build --kit $@
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q
 
 # every configuration runs, and the target fails if any of them failed
@@ -18,6 +18,17 @@ signoff: all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+setup: $(SETUP)
+
+# ngspice and make come with the machine's image; Debian's packages stand in where they are missing
+$(SETUP): pyproject.toml
+	@missing=""; for tool in ngspice make; do \
+		command -v $$tool >/dev/null || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@mkdir -p build && touch $@
 
 clean:
 	rm -rf build
