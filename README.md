@@ -1,0 +1,43 @@
+# umber-tiles
+
+A DC-coupled true logarithmic amplifier (40 dB input range, output linear in dB) with its bandgap bias
+reference, on SKY130 and IHP SG13G2 from one netlist. Its cells come from `tiles`, a Python library of
+analog layout primitives drawn with klayout.db: a common-centroid differential pair with dummies, a
+ratioed current mirror, a unit-resistor array and a closed guard ring.
+
+So far the library holds the differential pair and the guard ring on SKY130 (see doc/primitives.rst).
+The open items are listed in signoff/pending.
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind, each of these does all of its own set-up (Python packages
+from pyproject.toml, and Debian's ngspice where the image has none):
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout and netlist into build/ and runs `signoff run` on every configuration in signoff/ |
+| `make test` | runs the tests |
+
+`bash .ci/run` does both and then prints signoff/pending, as CI does.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command, is installed on this machine and no registry serves it. It runs
+  DRC, LVS, extraction and the benches. Only a last line of `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that every failing item is on signoff/pending, and is not a sign-off.
+- The process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2), and Magic, Netgen, KLayout and ngspice,
+  which come with the machine's image.
+- Python 3.11 with klayout, numpy and pytest.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| tiles/kits/ | kit tables: layers, grid, rule values with their rule names, model names |
+| tiles/primitives/ | MOS row, guard ring, differential pair, the parameter sweep |
+| tiles/checks/rings.py | the closed-ring check |
+| tiles/benches.py | bench decks written from the sweep |
+| tiles/build.py | `python3 -m tiles.build --kit sky130` writes build/<kit>/gds, spice and benches |
+| signoff/ | configurations, the locked specification, the pending list |
+| tests/ | pytest; tests/cases holds the project's own test inputs |
+| doc/ | primitive library notes, design review |
