@@ -59,14 +59,16 @@ def test_smallest_legal_pair_is_drawn():
     assert cell.bbox().width() > 0
 
 
-@pytest.mark.parametrize("flavour, width, height, words", [
-    ("p", 0.0, 1.0, "inner width"),
-    ("n", 1.0, -1.0, "inner height"),
-    ("x", 1.0, 1.0, "unknown ring flavour"),
+@pytest.mark.parametrize("flavour, width, height, ring, words", [
+    ("p", 0.0, 1.0, None, "inner width"),
+    ("n", 1.0, -1.0, None, "inner height"),
+    ("x", 1.0, 1.0, None, "unknown ring flavour"),
+    ("p", 1.0, 1.0, 0.405, "under the kit's minimum"),
+    ("n", 1.0, 1.002, None, "off the"),
 ])
-def test_bad_ring_is_refused(flavour, width, height, words):
+def test_bad_ring_is_refused(flavour, width, height, ring, words):
     with pytest.raises(ParameterError, match=words):
-        guardring(KIT, flavour, width, height)
+        guardring(KIT, flavour, width, height, ring)
 
 
 # PATTERN
@@ -164,8 +166,8 @@ def test_every_built_cell_has_its_closed_ring(built):
         else:
             flavour = name.split("_")[1]
             width, height = (float(value.replace("p", ".")) for value in name.split("_")[2].split("x"))
+            ring = float(name.split("_")[3][1:].replace("p", "."))
             left, bottom = box_of(layout, cell, "tap")[:2]
-            ring = KIT.tap_ring_width
             region = (left + ring, bottom + ring, left + ring + width, bottom + ring + height)
         result = check_ring(path, name, region, "b", flavour)
         assert result.ok, f"{name}: {result.reason}"

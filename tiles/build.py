@@ -16,9 +16,9 @@ def build_primitives(kit, out):
     for pair in pairs:
         layout, cell = diffpair(kit, pair)
         cells.append((cell.name, layout, diffpair_netlist(kit, pair)))
-    for flavour, width, height in sweep.rings(kit):
-        layout, cell = guardring(kit, flavour, width, height)
-        cells.append((cell.name, layout, guardring_netlist(kit, flavour, width, height)))
+    for ring in sweep.rings(kit):
+        layout, cell = guardring(kit, *ring)
+        cells.append((cell.name, layout, guardring_netlist(kit, *ring)))
 
     # every cell is drawn before anything is written, so a bad size leaves no files
     for folder in ("gds", "spice", "benches"):

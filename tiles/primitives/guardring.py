@@ -8,25 +8,34 @@ FLAVOURS = {
 }
 
 
-def guardring(kit, flavour, inner_width, inner_height, net="b"):
+def guardring(kit, flavour, inner_width, inner_height, ring_width=None, net="b"):
     """A lone closed ring around an empty inner box, as a cell of its own."""
-    check_flavour(flavour)
-    for value, what in ((inner_width, "inner width"), (inner_height, "inner height")):
-        if value <= 0:
-            raise ParameterError(f"guardring: {what} must be positive, got {value}")
-    name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}"
+    name, width = ring_name(kit, flavour, inner_width, inner_height, ring_width)
     layout = new_layout()
     cell = layout.create_cell(name)
     canvas = Canvas(kit, layout, cell)
-    inner = kdb.Box(0, 0, snap(kit, kit.nm(inner_width)), snap(kit, kit.nm(inner_height)))
-    draw_ring(canvas, flavour, inner, net)
+    inner = kdb.Box(0, 0, kit.nm(inner_width), kit.nm(inner_height))
+    draw_ring(canvas, flavour, inner, net, width)
     return layout, cell
 
 
-def guardring_netlist(kit, flavour, inner_width, inner_height, net="b"):
-    check_flavour(flavour)
-    name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}"
+def guardring_netlist(kit, flavour, inner_width, inner_height, ring_width=None, net="b"):
+    name, _ = ring_name(kit, flavour, inner_width, inner_height, ring_width)
     return f".subckt {name} {net}\n.ends {name}\n"
+
+
+def ring_name(kit, flavour, inner_width, inner_height, ring_width):
+    check_flavour(flavour)
+    width = kit.tap_ring_width if ring_width is None else ring_width
+    for value, what in ((inner_width, "inner width"), (inner_height, "inner height"), (width, "ring width")):
+        if value <= 0:
+            raise ParameterError(f"guardring: {what} must be positive, got {value}")
+        if kit.nm(value) % kit.nm(kit.grid):
+            raise ParameterError(f"guardring: {what} {value} um is off the {kit.grid} um grid")
+    if width < kit.tap_ring_width:
+        raise ParameterError(f"guardring: ring width {width} um under the kit's minimum {kit.tap_ring_width} um")
+    name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}_w{size_tag(width)}"
+    return name, width
 
 
 def check_flavour(flavour):
@@ -34,14 +43,14 @@ def check_flavour(flavour):
         raise ParameterError(f"unknown ring flavour '{flavour}', expected one of {', '.join(FLAVOURS)}")
 
 
-def draw_ring(canvas, flavour, inner, net):
+def draw_ring(canvas, flavour, inner, net, width=None):
     """Closed tap ring around `inner` (nm box): tap, implant, contacts, li and met1 all round.
 
     Returns the ring's outer box, including implant and well.
     """
     kit = canvas.kit
     check_flavour(flavour)
-    width = snap(kit, nm(kit, "tap_ring_width"))
+    width = snap(kit, kit.nm(kit.tap_ring_width if width is None else width))
     x0, y0, x1, y1 = inner.left - width, inner.bottom - width, inner.right + width, inner.top + width
     sides = [
         (x0, y0, x1, inner.bottom),      # bottom

@@ -7,8 +7,8 @@ PAIR_SIZES = (
     (4.0, 1.0, 8, 2),
 )
 
-# GUARD RINGS: inner box in um
-RING_SIZES = ((1.0, 1.0), (5.0, 3.0), (20.0, 10.0))
+# GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
+RING_SIZES = ((1.0, 1.0, None), (5.0, 3.0, None), (20.0, 10.0, 1.0))
 
 
 def pairs(kit):
@@ -18,4 +18,4 @@ def pairs(kit):
 
 
 def rings(kit):
-    return [(flavour, width, height) for flavour in ("p", "n") for width, height in RING_SIZES]
+    return [(flavour, width, height, ring) for flavour in ("p", "n") for width, height, ring in RING_SIZES]
