@@ -160,6 +160,10 @@ the case was run (ngspice 45, batch mode, one thread). The decks are in
 ``doc/studies/review2`` and each figure below comes from the command in its
 row, run from the repository root. The output is printed only.
 
+The rules that these cases give for parts not built yet stand in the
+descriptions of those parts' rows in signoff/pending, so that each part is
+built with them.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 16 18 34 8 20
