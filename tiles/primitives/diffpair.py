@@ -201,7 +201,7 @@ def diffpair(kit, pair):
                     2 * nm(kit, "implant_enclose_diff"))
     clearance = snap(kit, clearance)
     inner = content.enlarged(clearance, clearance)
-    inner = kdb.Box(*(snap(kit, v) if v >= 0 else -snap(kit, -v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
+    inner = kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))
     reach = kit.nm(kit.latchup_tap_distance)
     if min(inner.width(), inner.height()) >= 2 * reach:
         raise ParameterError(f"{pair.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
