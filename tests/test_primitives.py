@@ -10,9 +10,9 @@ from tiles.checks.rings import check_ring
 from tiles.kits import KitError, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
-from tiles.primitives.diffpair import PORTS, DiffPair, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import PORTS, RING, DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import guardring
+from tiles.primitives.guardring import guardring, ring_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = load("sky130")
@@ -148,26 +148,26 @@ def test_bench_prints_once_per_pair(built):
 # CLOSED RINGS ON THE BUILT CELLS
 # signoff's lvs cannot judge a ring with no device, so this check stands in for the ring cells.
 
-def box_of(layout, cell, layer):
-    box = cell.bbox(layout.find_layer(*KIT.layers[layer])).to_dtype(layout.dbu)
-    return (box.left, box.bottom, box.right, box.top)
+def read(out, name):
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    return layout, layout.cell(name)
 
 
-def test_every_built_cell_has_its_closed_ring(built):
+@pytest.mark.parametrize("pair", sweep.pairs(KIT), ids=lambda pair: pair.name)
+def test_every_built_pair_has_its_closed_ring(built, pair):
     out, names = built
-    for name in names:
-        path = out / "gds" / f"{name}.gds"
-        layout = kdb.Layout()
-        layout.read(str(path))
-        cell = layout.cell(name)
-        if name.startswith("diffpair"):
-            flavour = "p" if name.startswith("diffpair_n") else "n"
-            region = box_of(layout, cell, "diff")
-        else:
-            flavour = name.split("_")[1]
-            width, height = (float(value.replace("p", ".")) for value in name.split("_")[2].split("x"))
-            ring = float(name.split("_")[3][1:].replace("p", "."))
-            left, bottom = box_of(layout, cell, "tap")[:2]
-            region = (left + ring, bottom + ring, left + ring + width, bottom + ring + height)
-        result = check_ring(path, name, region, "b", flavour)
-        assert result.ok, f"{name}: {result.reason}"
+    layout, cell = read(out, pair.name)
+    diff = cell.bbox(layout.find_layer(*KIT.layers["diff"])).to_dtype(layout.dbu)
+    region = (diff.left, diff.bottom, diff.right, diff.top)
+    result = check_ring(out / "gds" / f"{pair.name}.gds", pair.name, region, "b", RING[pair.device])
+    assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("ring", sweep.rings(KIT), ids=str)
+def test_every_built_ring_is_closed(built, ring):
+    out, names = built
+    flavour, width, height, _ = ring
+    name, _ = ring_name(KIT, *ring)
+    result = check_ring(out / "gds" / f"{name}.gds", name, (0, 0, width, height), "b", flavour)
+    assert result.ok, result.reason

@@ -1,4 +1,3 @@
-
 # Drain current per square of W/L at balance, and the load drop
 CURRENT_PER_SQUARE = {"nmos": 1.0e-6, "pmos": 0.4e-6}
 LOAD_DROP = 0.3
