@@ -43,6 +43,7 @@ def test_unknown_kit_is_refused(tmp_path):
     (DiffPair("nmos", 1.0, 0.5, 0), "multiple of 2"),
     (DiffPair("nmos", 1.001, 0.5, 2), "off the"),
     (DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
+    (DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.315), "bus width 0.315 um under 0.32"),
 ])
 def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, pair, words):
     with pytest.raises(ParameterError, match=words):
@@ -55,8 +56,22 @@ def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, pair, wo
 
 
 def test_smallest_legal_pair_is_drawn():
-    layout, cell = diffpair(KIT, DiffPair("nmos", KIT.mos_width_min, KIT.mos_length_min, 2))
+    layout, cell = diffpair(KIT, DiffPair("nmos", KIT.mos_width_min, KIT.mos_length_min, 2, bus_width=0.32))
     assert cell.bbox().width() > 0
+
+
+@pytest.mark.parametrize("ring", [("n", 0.27, 0.52, None), ("p", 0.52, 0.27, None), ("p", 0.27, 5.0, 3.0),
+                                  ("p", 0.28, 5.0, 3.005)], ids=str)
+def test_smallest_legal_ring_is_drawn(ring):
+    layout, cell = guardring(KIT, *ring)
+    assert cell.bbox().width() > 0
+
+
+def test_names_differ_in_every_parameter():
+    pairs = [DiffPair("nmos", 1.0, 0.5, 4), DiffPair("nmos", 1.0, 0.5, 4, dummies=2),
+             DiffPair("nmos", 1.0, 0.5, 4, bus_width=0.6), DiffPair("nmos", 1.0, 0.5, 4, rows=2)]
+    assert len({pair.name for pair in pairs}) == len(pairs)
+    assert pairs[0].name == "diffpair_n_w1_l0p5_f4_r1"
 
 
 @pytest.mark.parametrize("flavour, width, height, ring, words", [
@@ -65,6 +80,11 @@ def test_smallest_legal_pair_is_drawn():
     ("x", 1.0, 1.0, None, "unknown ring flavour"),
     ("p", 1.0, 1.0, 0.405, "under the kit's minimum"),
     ("n", 1.0, 1.002, None, "off the"),
+    ("p", 0.265, 1.0, None, "narrower than 0.27"),
+    ("n", 1.0, 0.265, 0.5, "narrower than 0.27"),
+    ("p", 0.275, 5.0, 3.005, "narrower than 0.28"),
+    ("p", 0.27, 0.515, None, "smallest hole"),
+    ("n", 0.515, 0.27, None, "smallest hole"),
 ])
 def test_bad_ring_is_refused(flavour, width, height, ring, words):
     with pytest.raises(ParameterError, match=words):

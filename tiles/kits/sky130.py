@@ -51,6 +51,7 @@ NWELL_ENCLOSE_NTAP = 0.18        # difftap.10
 NWELL_WIDTH = 0.84               # nwell.1
 IMPLANT_ENCLOSE_DIFF = 0.125     # nsd.5a, psd.5a
 IMPLANT_WIDTH = 0.38             # nsdm.2, psdm.2
+IMPLANT_SPACE = 0.38             # nsdm.1, psdm.1
 LATCHUP_TAP_DISTANCE = 15.0      # LU.2, LU.3
 
 # POLY
@@ -92,6 +93,9 @@ MET1_ENCLOSE_MCON_END = 0.06     # m1.5
 MET1_WIDTH = 0.14                # m1.1
 MET1_SPACE = 0.14                # m1.2
 MET1_AREA = 0.083                # m1.6
+MET1_HOLE_AREA = 0.14            # m1.7
+MET1_WIDE_WIDTH = 3.0            # m1.3ab, wider met1 keeps the wide spacing
+MET1_WIDE_SPACE = 0.28           # m1.3ab
 
 # VIA1 AND MET2
 VIA1_SIZE = 0.15                 # via.1a

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import cut_row, nm, snap
+from tiles.primitives.draw import cut_row, nm, snap, snap_down
 
 IMPLANTS = {"nmos": "nimplant", "pmos": "pimplant"}
 DUMMY = "dummy"
@@ -57,7 +57,10 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
     mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
     li_end = nm(kit, "li_enclose_licon_end")
-    half = licon // 2
+    grid = kit.nm(kit.grid)
+
+    def contact_left(x):
+        return snap_down(kit, x - licon / 2)
 
     # DIFFUSION AND IMPLANT
     right = fingers * pitch + terminal
@@ -71,46 +74,52 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     # SOURCE AND DRAIN CONTACTS
     row.terminal_x = [index * pitch + terminal // 2 for index in range(fingers + 1)]
     end = nm(kit, "diff_enclose_licon_end")
-    licon_y = cut_row(end, width - end, licon, licon_space, canvas.kit.nm(kit.grid))
-    li_bottom = licon_y[0] - half - li_end
-    li_top = licon_y[-1] + half + li_end
+    licon_y = cut_row(end, width - end, licon, licon_space, grid)
+    li_bottom = licon_y[0] - li_end
+    li_top = licon_y[-1] + licon + li_end
     li_length = snap(kit, int(kit.li_area / kit.li_width * 1e3) + 1)
     if li_top - li_bottom < li_length:
         grow = snap(kit, (li_length - (li_top - li_bottom) + 1) // 2)
         li_bottom, li_top = li_bottom - grow, li_top + grow
-    mcon_y = cut_row(li_bottom, li_top, mcon, mcon_space, canvas.kit.nm(kit.grid))
+    mcon_y = cut_row(li_bottom, li_top, mcon, mcon_space, grid)
     row.strip_width = strip_width(kit)
-    strip_half = row.strip_width // 2
-    row.strip_top = mcon_y[-1] + mcon // 2 + nm(kit, "met1_enclose_mcon_end")
+    row.strip_top = mcon_y[-1] + mcon + nm(kit, "met1_enclose_mcon_end")
     for index, x in enumerate(row.terminal_x):
         for y in licon_y:
-            canvas.box("licon", x - half, y - half, x + half, y + half)
-        canvas.box("li", x - half, li_bottom, x + half, li_top)
+            canvas.column("licon", x, licon, y, y + licon)
+        canvas.column("li", x, licon, li_bottom, li_top)
         for y in mcon_y:
-            canvas.box("mcon", x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2)
-        canvas.box("met1", x - strip_half, strip_ends[index], x + strip_half, row.strip_top)
+            canvas.column("mcon", x, mcon, y, y + mcon)
+        canvas.column("met1", x, row.strip_width, strip_ends[index], row.strip_top)
 
     # GATE BARS
+    # A bar's met1 rail reaches met1_enclose_mcon_end under it and must clear the strips' tops.
     bar_height = licon + 2 * li_end
     first = max(
         width + nm(kit, "poly_licon_diff_space"),
         width + nm(kit, "poly_licon_pimplant_space") + implant,
         li_top + nm(kit, "li_space") + li_end,
+        row.strip_top + nm(kit, "met1_space") + nm(kit, "met1_enclose_mcon_end"),
     )
     first = snap(kit, first)
     row.bar_y = [first + index * (bar_height + nm(kit, "li_space")) for index in range(bars)]
 
     # FINGERS
-    head_half = max(length, licon + 2 * nm(kit, "poly_enclose_licon")) // 2
+    # A gate of an odd number of grid steps has its centre between grid points, so the
+    # contact and the poly head go on the grid point left of it.
+    head = licon + 2 * nm(kit, "poly_enclose_licon")
     head_end = nm(kit, "poly_enclose_licon_end")
     for index, bar in enumerate(gates):
         left = index * pitch + terminal
-        x = left + length // 2
+        x = snap_down(kit, left + length / 2)
         row.finger_x.append(x)
         contact = row.bar_y[0] if bar == DUMMY else row.bar_y[bar]
         canvas.box("poly", left, -nm(kit, "poly_extend_diff"), left + length, contact + licon + head_end)
-        canvas.box("poly", x - head_half, contact - head_end, x + head_half, contact + licon + head_end)
-        canvas.box("licon", x - half, contact, x + half, contact + licon)
+        if length >= head:
+            canvas.box("poly", left, contact - head_end, left + length, contact + licon + head_end)
+        else:
+            canvas.column("poly", x, head, contact - head_end, contact + licon + head_end)
+        canvas.column("licon", x, licon, contact, contact + licon)
         if bar != DUMMY:
             span = row.bar_span.setdefault(bar, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
@@ -118,12 +127,13 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
 
         # dummy gate to its outer diffusion
         outer = row.terminal_x[0] if index < fingers / 2 else row.terminal_x[-1]
-        canvas.box("li", outer - half, li_bottom, outer + half, contact + licon + li_end)
-        canvas.box("li", min(outer, x) - half, contact - li_end, max(outer, x) + half, contact + licon + li_end)
+        canvas.column("li", outer, licon, li_bottom, contact + licon + li_end)
+        canvas.box("li", contact_left(min(outer, x)), contact - li_end, contact_left(max(outer, x)) + licon,
+                   contact + licon + li_end)
 
     for bar, (left, right_x) in row.bar_span.items():
         y = row.bar_y[bar]
-        canvas.box("li", left - half, y - li_end, right_x + half, y + licon + li_end)
+        canvas.box("li", contact_left(left), y - li_end, contact_left(right_x) + licon, y + licon + li_end)
 
     # POLY CONTACT IMPLANT
     npc = nm(kit, "npc_enclose_poly_licon")

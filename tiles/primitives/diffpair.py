@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from tiles.primitives.devices import DUMMY, mos_row, row_pitch, strip_width
-from tiles.primitives.draw import Canvas, ParameterError, new_layout, nm, size_tag, snap
+from tiles.primitives.draw import Canvas, ParameterError, new_layout, nm, size_tag, snap, snap_down
 from tiles.primitives.guardring import draw_ring
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
@@ -25,8 +25,13 @@ class DiffPair:
 
     @property
     def name(self):
-        return (f"diffpair_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}"
+        name = (f"diffpair_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}"
                 f"_f{self.fingers}_r{self.rows}")
+        if self.dummies != DiffPair.dummies:
+            name += f"_d{self.dummies}"
+        if self.bus_width != DiffPair.bus_width:
+            name += f"_b{size_tag(self.bus_width)}"
+        return name
 
     def check(self, kit):
         where = f"diffpair {self.device} w={self.width} l={self.length} fingers={self.fingers} rows={self.rows}"
@@ -46,6 +51,9 @@ class DiffPair:
                                  f"because each row holds whole ABBA groups")
         if not 0 <= self.dummies <= 4:
             raise ParameterError(f"{where}: dummies must be 0 to 4 at each end")
+        if self.bus_width < bus_width_min(kit):
+            raise ParameterError(f"{where}: bus width {self.bus_width} um under {bus_width_min(kit)} um, "
+                                 f"the narrowest met2 that encloses a via1 at its end")
 
     def row_pattern(self, row):
         """Gate bar per finger and net per terminal of one row.
@@ -67,6 +75,12 @@ class DiffPair:
         gates += [DUMMY] * self.dummies
         nets += ["s"] * self.dummies
         return gates, nets, near
+
+
+def bus_width_min(kit):
+    """Narrowest bus in um. The bus meets each strip's via only with its side enclosure
+    along its length, so the end enclosure (m2.5) must come from its width."""
+    return round(kit.via1_size + 2 * kit.met2_enclose_via1_end, 6)
 
 
 # NETLIST
@@ -106,18 +120,21 @@ def diffpair(kit, pair):
     bus_gap = snap(kit, 2 * nm(kit, "met2_space"))
     first_bus = snap(kit, nm(kit, "poly_extend_diff") + 2 * nm(kit, "poly_space"))
     order = ["d1", "d2", "s"] if pair.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
-    bus_centre = []
-    top = -first_bus
-    for _ in order:
-        bus_centre.append(top - bus // 2)
-        top -= bus + bus_gap
-    lower_row = top + bus_gap - first_bus
+    bus_top = [-first_bus - index * (bus + bus_gap) for index in range(len(order))]
+    bus_centre = [snap_down(kit, top - bus / 2) for top in bus_top]
+    lower_row = bus_top[-1] - bus - first_bus
+
+    def bus_index(net, row):
+        if net == "s" or row == 0:
+            return order.index(net)
+        return len(order) - 1 - order.index(net)
 
     def bus_of(net, row):
-        if net == "s":
-            return bus_centre[order.index("s")]
-        index = order.index(net) if row == 0 else len(order) - 1 - order.index(net)
-        return bus_centre[index]
+        return bus_centre[bus_index(net, row)]
+
+    def via_span(y):
+        bottom = snap_down(kit, y - via / 2)
+        return bottom, bottom + via
 
     # ROWS
     terminal, pitch = row_pitch(kit, length)
@@ -131,7 +148,7 @@ def diffpair(kit, pair):
         else:
             canvas.trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, lower_row))
             to_local = lambda y: lower_row - y
-        ends = [to_local(bus_of(net, row_index)) - via // 2 - via_end for net in nets]
+        ends = [min(to_local(y) for y in via_span(bus_of(net, row_index))) - via_end for net in nets]
         row = mos_row(canvas, pair.device, width, length, gates, ends)
         rows.append(row)
 
@@ -143,16 +160,16 @@ def diffpair(kit, pair):
             left, right = row.bar_span[bar]
             for x, gate in zip(row.finger_x, gates):
                 if gate == bar:
-                    canvas.box("mcon", x - mcon // 2, y, x + mcon // 2, y + mcon)
-            reach = mcon // 2 + nm(kit, "met1_enclose_mcon")
-            rails[(row_index, letter)] = canvas.placed(
-                kdb.Box(left - reach, y - mcon_end, right + reach, y + mcon + mcon_end))
+                    canvas.column("mcon", x, mcon, y, y + mcon)
+            reach = nm(kit, "met1_enclose_mcon")
+            left = snap_down(kit, left - mcon / 2) - reach
+            right = snap_down(kit, right - mcon / 2) + mcon + reach
+            rails[(row_index, letter)] = canvas.placed(kdb.Box(left, y - mcon_end, right, y + mcon + mcon_end))
 
         # source and drain vias onto the buses
         canvas.trans = kdb.Trans()
         for x, net in zip(row.terminal_x, nets):
-            y = bus_of(net, row_index)
-            canvas.box("via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+            canvas.column("via1", x, via, *via_span(bus_of(net, row_index)))
     canvas.trans = kdb.Trans()
 
     # SIDE COLUMNS
@@ -160,37 +177,40 @@ def diffpair(kit, pair):
     column = strip + space
     join_x = {"d1": first_x - column, "d2": last_x + column}
     gate_x = {"A": first_x - 2 * column, "B": last_x + 2 * column}
-    half = strip // 2
-    bus_span = {net: [first_x - half, last_x + half] for net in ("d1", "d2", "s")}
+
+    def strip_edges(x):
+        left = snap_down(kit, x - strip / 2)
+        return left, left + strip
+
+    bus_span = {net: [strip_edges(first_x)[0], strip_edges(last_x)[1]] for net in ("d1", "d2", "s")}
 
     for letter in ("A", "B"):
         boxes = [box for (row_index, name), box in rails.items() if name == letter]
-        x = gate_x[letter]
+        left, right = strip_edges(gate_x[letter])
         for box in boxes:
-            canvas.box("met1", min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
+            canvas.box("met1", min(box.left, left), box.bottom, max(box.right, right), box.top)
         bottom = min(box.bottom for box in boxes)
         top = max(box.top for box in boxes)
-        canvas.box("met1", x - half, bottom, x + half, top)
-        canvas.pin(GATES[letter], "met1", x - half, bottom, x + half, top)
+        canvas.pin(GATES[letter], "met1", left, bottom, right, top)
 
     if pair.rows == 2:
         for net in ("d1", "d2"):
             x = join_x[net]
-            upper, lower = bus_of(net, 0), bus_of(net, 1)
-            for y in (upper, lower):
-                canvas.box("via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-            canvas.box("met1", x - half, lower - via // 2 - via_end, x + half, upper + via // 2 + via_end)
+            upper, lower = via_span(bus_of(net, 0)), via_span(bus_of(net, 1))
+            for y0, y1 in (upper, lower):
+                canvas.column("via1", x, via, y0, y1)
+            canvas.column("met1", x, strip, lower[0] - via_end, upper[1] + via_end)
             span = bus_span[net]
-            span[0], span[1] = min(span[0], x - half), max(span[1], x + half)
+            left, right = strip_edges(x)
+            span[0], span[1] = min(span[0], left), max(span[1], right)
 
     for net in ("d1", "d2", "s"):
         left, right = bus_span[net]
         for index, name in enumerate(order):
             if name == net:
-                y = bus_centre[index]
-                canvas.box("met2", left, y - bus // 2, right, y + bus // 2)
-        y = bus_of(net, 0)
-        canvas.pin(net, "met2", left, y - bus // 2, right, y + bus // 2)
+                canvas.box("met2", left, bus_top[index] - bus, right, bus_top[index])
+        top = bus_top[bus_index(net, 0)]
+        canvas.pin(net, "met2", left, top - bus, right, top)
 
     # GUARD RING
     content = kdb.Box()

@@ -26,10 +26,17 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(box.transformed(self.trans))
         return box
 
+    def column(self, name, x, width, y0, y1):
+        """A box `width` wide from y0 to y1, centred on x as nearly as the grid allows."""
+        left = snap_down(self.kit, x - width / 2)
+        return self.box(name, left, y0, left + width, y1)
+
     def pin(self, net, metal, x0, y0, x1, y1):
         box = self.box(metal, x0, y0, x1, y1)
         self.box(f"{metal}_pin", x0, y0, x1, y1)
-        text = kdb.Text(net, kdb.Trans(box.center().x, box.center().y))
+        x = snap_down(self.kit, (box.left + box.right) / 2)
+        y = snap_down(self.kit, (box.bottom + box.top) / 2)
+        text = kdb.Text(net, kdb.Trans(x, y))
         self.cell.shapes(self.layer(f"{metal}_label")).insert(text.transformed(self.trans))
 
     def placed(self, box):
@@ -52,14 +59,24 @@ def snap(kit, value):
     return -(-value // grid) * grid
 
 
-def cut_row(start, stop, size, space, grid=5):
-    """Centres of as many cuts of `size` at `space` as fit between start and stop, on the grid."""
+def snap_down(kit, value):
+    """Round a position in nm down to the kit's grid."""
+    grid = kit.nm(kit.grid)
+    return int(value // grid) * grid
+
+
+def cut_row(start, stop, size, space, grid):
+    """Lower edges of as many cuts of `size` at `space` as fit between start and stop.
+
+    The row is centred in the room and its first edge rounded down to the grid, so a row
+    between grid points keeps every cut on the grid when size and space are.
+    """
     room = stop - start
     if room < size:
         return []
     count = (room - size) // (size + space) + 1
     span = count * size + (count - 1) * space
-    first = start + ((room - span) // 2) // grid * grid + size // 2
+    first = start + ((room - span) // 2) // grid * grid
     return [first + index * (size + space) for index in range(count)]
 
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import Canvas, ParameterError, cut_row, new_layout, nm, size_tag, snap
+from tiles.primitives.draw import Canvas, ParameterError, cut_row, new_layout, nm, size_tag, snap, snap_down
 
 FLAVOURS = {
     "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
@@ -34,8 +34,22 @@ def ring_name(kit, flavour, inner_width, inner_height, ring_width):
             raise ParameterError(f"guardring: {what} {value} um is off the {kit.grid} um grid")
     if width < kit.tap_ring_width:
         raise ParameterError(f"guardring: ring width {width} um under the kit's minimum {kit.tap_ring_width} um")
+    if min(inner_width, inner_height) < inner_min(kit, width):
+        raise ParameterError(f"guardring: inner box {inner_width} x {inner_height} um narrower than "
+                             f"{inner_min(kit, width)} um, the spacing of the ring's tap and metal across its hole")
+    if inner_width * inner_height < kit.met1_hole_area - 1e-9:
+        raise ParameterError(f"guardring: inner box {inner_width} x {inner_height} um under "
+                             f"{kit.met1_hole_area} um2, the smallest hole in met1")
     name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}_w{size_tag(width)}"
     return name, width
+
+
+def inner_min(kit, ring_width=None):
+    """Narrowest hole in um: the ring's tap, li and met1 face themselves across it, and
+    a ring wider than met1_wide_width keeps the wide metal spacing."""
+    width = kit.tap_ring_width if ring_width is None else ring_width
+    met1 = kit.met1_wide_space if width > kit.met1_wide_width else kit.met1_space
+    return max(kit.diff_space, kit.li_space, met1)
 
 
 def check_flavour(flavour):
@@ -67,7 +81,9 @@ def draw_ring(canvas, flavour, inner, net, width=None):
     # IMPLANT AND WELL
     implant = nm(kit, "implant_enclose_diff")
     ring_implant = kdb.Region(kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant))
-    ring_implant -= kdb.Region(inner.enlarged(-implant, -implant)) if inner.width() > 2 * implant and inner.height() > 2 * implant else kdb.Region()
+    hole = inner.enlarged(-implant, -implant)
+    if not hole.empty() and min(hole.width(), hole.height()) >= nm(kit, "implant_space"):
+        ring_implant -= kdb.Region(hole)
     for polygon in ring_implant.each():
         canvas.cell.shapes(canvas.layer(FLAVOURS[flavour]["implant"])).insert(polygon.transformed(canvas.trans))
     outer = kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant)
@@ -80,15 +96,15 @@ def draw_ring(canvas, flavour, inner, net, width=None):
     # CONTACTS
     licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
     mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
+    grid = kit.nm(kit.grid)
     for cut, size, space in (("licon", licon, licon_space), ("mcon", mcon, mcon_space)):
-        half = size // 2
-        across = (width - size) // 2
-        for y in (y0 + across + half, inner.top + across + half):
-            for x in cut_row(x0 + across, x1 - across, size, space):
-                canvas.box(cut, x - half, y - half, x + half, y + half)
-        for x in (x0 + across + half, inner.right + across + half):
-            for y in cut_row(inner.bottom + space, inner.top - space, size, space):
-                canvas.box(cut, x - half, y - half, x + half, y + half)
+        across = snap_down(kit, (width - size) / 2)
+        for y in (y0 + across, inner.top + across):
+            for x in cut_row(x0 + across, x1 - across, size, space, grid):
+                canvas.box(cut, x, y, x + size, y + size)
+        for x in (x0 + across, inner.right + across):
+            for y in cut_row(inner.bottom + space, inner.top - space, size, space, grid):
+                canvas.box(cut, x, y, x + size, y + size)
 
     # LABEL
     canvas.pin(net, "met1", x0, y0, x1, inner.bottom)

@@ -1,0 +1,30 @@
+import itertools
+
+from tiles.primitives.diffpair import DiffPair, bus_width_min
+from tiles.primitives.guardring import inner_min
+
+# Odd multiples of the 5 nm grid beside even ones, from each limit up
+PAIR_WIDTHS = (None, 0.425, 2.895, 3.635)      # None for the kit's minimum
+PAIR_LENGTHS = (None, 0.155, 0.905, 1.0)
+PAIR_SHAPES = ((2, 1, 1), (4, 2, 0), (4, 1, 3))  # fingers, rows, dummies
+BUS_WIDTHS = (None, 0.505)                       # None for the narrowest bus
+RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
+RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
+RING_HEIGHTS = (0.525, 1.0, 6.145)               # each over the smallest met1 hole with any width
+
+
+def pairs(kit):
+    found = []
+    for device, width, length, (fingers, rows, dummies), bus in itertools.product(
+            sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, PAIR_SHAPES, BUS_WIDTHS):
+        found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min,
+                              fingers, rows, dummies, bus or bus_width_min(kit)))
+    return found
+
+
+def rings(kit):
+    found = []
+    for flavour, width, height, ring in itertools.product("pn", RING_INNERS, RING_HEIGHTS, RING_WIDTHS):
+        ring = ring or kit.tap_ring_width
+        found.append((flavour, width or inner_min(kit, ring), height, ring))
+    return found
