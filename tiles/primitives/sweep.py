@@ -1,20 +1,20 @@
 from tiles.primitives.diffpair import DiffPair
 
-# DIFF PAIRS: kit minimum, typical, large in two rows
+# DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default
 PAIR_SIZES = (
-    (0.42, 0.15, 2, 1),
-    (2.0, 0.5, 4, 1),
-    (4.0, 1.0, 8, 2),
+    (0.42, 0.15, 2, 1),             # kit minimum
+    (2.0, 0.5, 4, 1),               # typical
+    (4.0, 1.0, 8, 2),               # large in two rows
+    (3.635, 0.155, 2, 1, 3),        # odd multiples of the grid
+    (2.895, 0.905, 4, 2, 1, 0.505),
 )
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
-RING_SIZES = ((1.0, 1.0, None), (5.0, 3.0, None), (20.0, 10.0, 1.0))
+RING_SIZES = ((1.0, 1.0, None), (5.0, 3.0, None), (20.0, 10.0, 1.0), (4.695, 6.145, 0.445))
 
 
 def pairs(kit):
-    return [DiffPair(device, width, length, fingers, rows)
-            for device in ("nmos", "pmos")
-            for width, length, fingers, rows in PAIR_SIZES]
+    return [DiffPair(device, *size) for device in ("nmos", "pmos") for size in PAIR_SIZES]
 
 
 def rings(kit):
