@@ -3,7 +3,7 @@ KITS = sky130
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP = build/.setup
 
-.PHONY: all test signoff setup clean $(KITS)
+.PHONY: all test signoff draws setup clean $(KITS)
 
 all: $(KITS)
 
@@ -18,6 +18,18 @@ signoff: all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Random legal sizes of every primitive through DRC and LVS. The result is a score and gates
+# nothing. Lone rings hold no device, so signoff's lvs fails them and this target always ends
+# in SIGNOFF FAIL; read the drc line and the pairs' lvs lines.
+DRAW_KIT ?= sky130
+DRAW_COUNT ?= 40
+DRAW_SEED ?= 1
+DRAWS = build/draws/$(DRAW_KIT)_s$(DRAW_SEED)
+
+draws: $(SETUP)
+	$(PYTHON) -m tiles.draws --kit $(DRAW_KIT) --count $(DRAW_COUNT) --seed $(DRAW_SEED) --out $(DRAWS)
+	-signoff run $(DRAWS)/draws.toml --only drc,lvs
 
 setup: $(SETUP)
 

@@ -21,13 +21,18 @@ def build_primitives(kit, out):
         cells.append((cell.name, layout, guardring_netlist(kit, *ring)))
 
     # every cell is drawn before anything is written, so a bad size leaves no files
-    for folder in ("gds", "spice", "benches"):
+    write_cells(out, cells)
+    (out / "benches").mkdir(exist_ok=True)
+    (out / "benches" / "pair_offset.sp").write_text(pair_offset_deck(pairs))
+    return [name for name, _, _ in cells]
+
+
+def write_cells(out, cells):
+    for folder in ("gds", "spice"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     for name, layout, netlist in cells:
         layout.write(str(out / "gds" / f"{name}.gds"))
         (out / "spice" / f"{name}.spice").write_text(netlist)
-    (out / "benches" / "pair_offset.sp").write_text(pair_offset_deck(pairs))
-    return [name for name, _, _ in cells]
 
 
 def main(argv=None):
