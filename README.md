@@ -18,7 +18,9 @@ from pyproject.toml, and Debian's ngspice where the image has none):
 | `make signoff` | builds every layout and netlist into build/ and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the tests |
 
-`bash .ci/run` does both and then prints signoff/pending, as CI does.
+`bash .ci/run` does both and then prints signoff/pending, as CI does. `make draws` draws random
+legal sizes of every primitive and runs them through DRC, LVS and the closed-ring check, as a
+score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`).
 
 ## Tools the project needs
 
@@ -36,6 +38,8 @@ from pyproject.toml, and Debian's ngspice where the image has none):
 | tiles/kits/ | kit tables: layers, grid, rule values with their rule names, model names |
 | tiles/primitives/ | MOS row, guard ring, differential pair, the parameter sweep |
 | tiles/checks/rings.py | the closed-ring check |
+| tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
+| tiles/draws.py | random legal sizes of every primitive, for `make draws` |
 | tiles/benches.py | bench decks written from the sweep |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` writes build/<kit>/gds, spice and benches |
 | signoff/ | configurations, the locked specification, the pending list |
