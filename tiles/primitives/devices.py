@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import cut_row, nm, snap, snap_down
+from tiles.primitives.draw import centred, cut_row, nm, snap, snap_down
 
 IMPLANTS = {"nmos": "nimplant", "pmos": "pimplant"}
 DUMMY = "dummy"
@@ -58,9 +58,6 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
     li_end = nm(kit, "li_enclose_licon_end")
     grid = kit.nm(kit.grid)
-
-    def contact_left(x):
-        return snap_down(kit, x - licon / 2)
 
     # DIFFUSION AND IMPLANT
     right = fingers * pitch + terminal
@@ -128,12 +125,12 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
         # dummy gate to its outer diffusion
         outer = row.terminal_x[0] if index < fingers / 2 else row.terminal_x[-1]
         canvas.column("li", outer, licon, li_bottom, contact + licon + li_end)
-        canvas.box("li", contact_left(min(outer, x)), contact - li_end, contact_left(max(outer, x)) + licon,
-                   contact + licon + li_end)
+        canvas.box("li", centred(kit, min(outer, x), licon)[0], contact - li_end,
+                   centred(kit, max(outer, x), licon)[1], contact + licon + li_end)
 
     for bar, (left, right_x) in row.bar_span.items():
         y = row.bar_y[bar]
-        canvas.box("li", contact_left(left), y - li_end, contact_left(right_x) + licon, y + licon + li_end)
+        canvas.box("li", centred(kit, left, licon)[0], y - li_end, centred(kit, right_x, licon)[1], y + licon + li_end)
 
     # POLY CONTACT IMPLANT
     npc = nm(kit, "npc_enclose_poly_licon")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from tiles.primitives.devices import DUMMY, mos_row, row_pitch, strip_width
-from tiles.primitives.draw import Canvas, ParameterError, new_layout, nm, size_tag, snap, snap_down
+from tiles.primitives.draw import Canvas, ParameterError, centred, new_layout, nm, size_tag, snap, snap_down
 from tiles.primitives.guardring import draw_ring
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
@@ -133,8 +133,7 @@ def diffpair(kit, pair):
         return bus_centre[bus_index(net, row)]
 
     def via_span(y):
-        bottom = snap_down(kit, y - via / 2)
-        return bottom, bottom + via
+        return centred(kit, y, via)
 
     # ROWS
     terminal, pitch = row_pitch(kit, length)
@@ -162,8 +161,8 @@ def diffpair(kit, pair):
                 if gate == bar:
                     canvas.column("mcon", x, mcon, y, y + mcon)
             reach = nm(kit, "met1_enclose_mcon")
-            left = snap_down(kit, left - mcon / 2) - reach
-            right = snap_down(kit, right - mcon / 2) + mcon + reach
+            left = centred(kit, left, mcon)[0] - reach
+            right = centred(kit, right, mcon)[1] + reach
             rails[(row_index, letter)] = canvas.placed(kdb.Box(left, y - mcon_end, right, y + mcon + mcon_end))
 
         # source and drain vias onto the buses
@@ -179,8 +178,7 @@ def diffpair(kit, pair):
     gate_x = {"A": first_x - 2 * column, "B": last_x + 2 * column}
 
     def strip_edges(x):
-        left = snap_down(kit, x - strip / 2)
-        return left, left + strip
+        return centred(kit, x, strip)
 
     bus_span = {net: [strip_edges(first_x)[0], strip_edges(last_x)[1]] for net in ("d1", "d2", "s")}
 

@@ -28,8 +28,8 @@ class Canvas:
 
     def column(self, name, x, width, y0, y1):
         """A box `width` wide from y0 to y1, centred on x as nearly as the grid allows."""
-        left = snap_down(self.kit, x - width / 2)
-        return self.box(name, left, y0, left + width, y1)
+        left, right = centred(self.kit, x, width)
+        return self.box(name, left, y0, right, y1)
 
     def pin(self, net, metal, x0, y0, x1, y1):
         box = self.box(metal, x0, y0, x1, y1)
@@ -63,6 +63,12 @@ def snap_down(kit, value):
     """Round a position in nm down to the kit's grid."""
     grid = kit.nm(kit.grid)
     return int(value // grid) * grid
+
+
+def centred(kit, centre, size):
+    """Ends of a span of `size` centred on `centre` as nearly as the grid allows."""
+    low = snap_down(kit, centre - size / 2)
+    return low, low + size
 
 
 def cut_row(start, stop, size, space, grid):
