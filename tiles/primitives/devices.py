@@ -57,7 +57,6 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
     mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
     li_end = nm(kit, "li_enclose_licon_end")
-    grid = kit.nm(kit.grid)
 
     # DIFFUSION AND IMPLANT
     right = fingers * pitch + terminal
@@ -71,14 +70,14 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     # SOURCE AND DRAIN CONTACTS
     row.terminal_x = [index * pitch + terminal // 2 for index in range(fingers + 1)]
     end = nm(kit, "diff_enclose_licon_end")
-    licon_y = cut_row(end, width - end, licon, licon_space, grid)
+    licon_y = cut_row(kit, end, width - end, licon, licon_space)
     li_bottom = licon_y[0] - li_end
     li_top = licon_y[-1] + licon + li_end
     li_length = snap(kit, int(kit.li_area / kit.li_width * 1e3) + 1)
     if li_top - li_bottom < li_length:
         grow = snap(kit, (li_length - (li_top - li_bottom) + 1) // 2)
         li_bottom, li_top = li_bottom - grow, li_top + grow
-    mcon_y = cut_row(li_bottom, li_top, mcon, mcon_space, grid)
+    mcon_y = cut_row(kit, li_bottom, li_top, mcon, mcon_space)
     row.strip_width = strip_width(kit)
     row.strip_top = mcon_y[-1] + mcon + nm(kit, "met1_enclose_mcon_end")
     for index, x in enumerate(row.terminal_x):

@@ -132,9 +132,6 @@ def diffpair(kit, pair):
     def bus_of(net, row):
         return bus_centre[bus_index(net, row)]
 
-    def via_span(y):
-        return centred(kit, y, via)
-
     # ROWS
     terminal, pitch = row_pitch(kit, length)
     rails = {}
@@ -147,7 +144,7 @@ def diffpair(kit, pair):
         else:
             canvas.trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, lower_row))
             to_local = lambda y: lower_row - y
-        ends = [min(to_local(y) for y in via_span(bus_of(net, row_index))) - via_end for net in nets]
+        ends = [min(to_local(y) for y in centred(kit, bus_of(net, row_index), via)) - via_end for net in nets]
         row = mos_row(canvas, pair.device, width, length, gates, ends)
         rows.append(row)
 
@@ -168,7 +165,7 @@ def diffpair(kit, pair):
         # source and drain vias onto the buses
         canvas.trans = kdb.Trans()
         for x, net in zip(row.terminal_x, nets):
-            canvas.column("via1", x, via, *via_span(bus_of(net, row_index)))
+            canvas.column("via1", x, via, *centred(kit, bus_of(net, row_index), via))
     canvas.trans = kdb.Trans()
 
     # SIDE COLUMNS
@@ -176,15 +173,11 @@ def diffpair(kit, pair):
     column = strip + space
     join_x = {"d1": first_x - column, "d2": last_x + column}
     gate_x = {"A": first_x - 2 * column, "B": last_x + 2 * column}
-
-    def strip_edges(x):
-        return centred(kit, x, strip)
-
-    bus_span = {net: [strip_edges(first_x)[0], strip_edges(last_x)[1]] for net in ("d1", "d2", "s")}
+    bus_span = {net: [centred(kit, first_x, strip)[0], centred(kit, last_x, strip)[1]] for net in ("d1", "d2", "s")}
 
     for letter in ("A", "B"):
         boxes = [box for (row_index, name), box in rails.items() if name == letter]
-        left, right = strip_edges(gate_x[letter])
+        left, right = centred(kit, gate_x[letter], strip)
         for box in boxes:
             canvas.box("met1", min(box.left, left), box.bottom, max(box.right, right), box.top)
         bottom = min(box.bottom for box in boxes)
@@ -194,12 +187,12 @@ def diffpair(kit, pair):
     if pair.rows == 2:
         for net in ("d1", "d2"):
             x = join_x[net]
-            upper, lower = via_span(bus_of(net, 0)), via_span(bus_of(net, 1))
+            upper, lower = centred(kit, bus_of(net, 0), via), centred(kit, bus_of(net, 1), via)
             for y0, y1 in (upper, lower):
                 canvas.column("via1", x, via, y0, y1)
             canvas.column("met1", x, strip, lower[0] - via_end, upper[1] + via_end)
             span = bus_span[net]
-            left, right = strip_edges(x)
+            left, right = centred(kit, x, strip)
             span[0], span[1] = min(span[0], left), max(span[1], right)
 
     for net in ("d1", "d2", "s"):

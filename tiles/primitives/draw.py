@@ -71,7 +71,7 @@ def centred(kit, centre, size):
     return low, low + size
 
 
-def cut_row(start, stop, size, space, grid):
+def cut_row(kit, start, stop, size, space):
     """Lower edges of as many cuts of `size` at `space` as fit between start and stop.
 
     The row is centred in the room and its first edge rounded down to the grid, so a row
@@ -82,7 +82,7 @@ def cut_row(start, stop, size, space, grid):
         return []
     count = (room - size) // (size + space) + 1
     span = count * size + (count - 1) * space
-    first = start + ((room - span) // 2) // grid * grid
+    first = start + snap_down(kit, (room - span) // 2)
     return [first + index * (size + space) for index in range(count)]
 
 

@@ -96,14 +96,13 @@ def draw_ring(canvas, flavour, inner, net, width=None):
     # CONTACTS
     licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
     mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
-    grid = kit.nm(kit.grid)
     for cut, size, space in (("licon", licon, licon_space), ("mcon", mcon, mcon_space)):
         across = snap_down(kit, (width - size) / 2)
         for y in (y0 + across, inner.top + across):
-            for x in cut_row(x0 + across, x1 - across, size, space, grid):
+            for x in cut_row(kit, x0 + across, x1 - across, size, space):
                 canvas.box(cut, x, y, x + size, y + size)
         for x in (x0 + across, inner.right + across):
-            for y in cut_row(inner.bottom + space, inner.top - space, size, space, grid):
+            for y in cut_row(kit, inner.bottom + space, inner.top - space, size, space):
                 canvas.box(cut, x, y, x + size, y + size)
 
     # LABEL
