@@ -1,5 +1,5 @@
 PYTHON ?= python3
-KITS = sky130
+KITS = sky130 sg13g2
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP = build/.setup
 

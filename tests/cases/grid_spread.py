@@ -1,4 +1,5 @@
 import itertools
+import math
 
 from tiles.primitives.diffpair import DiffPair, bus_width_min
 from tiles.primitives.guardring import inner_min
@@ -10,7 +11,7 @@ PAIR_SHAPES = ((2, 1, 1), (4, 2, 0), (4, 1, 3))  # fingers, rows, dummies
 BUS_WIDTHS = (None, 0.505)                       # None for the narrowest bus
 RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
 RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
-RING_HEIGHTS = (0.525, 1.0, 6.145)               # each over the smallest met1 hole with any width
+RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over the kit's smallest area
 
 
 def pairs(kit):
@@ -22,9 +23,18 @@ def pairs(kit):
     return found
 
 
+def lowest_hole(kit):
+    """Smallest odd multiple of the grid that, over the narrowest hole of any ring width, still
+    gives the kit's smallest ring hole area (0.525 um on SKY130, 0.715 um on SG13G2)."""
+    narrowest = min(inner_min(kit, width or kit.tap_ring_width) for width in RING_WIDTHS)
+    steps = math.ceil(round(kit.ring_hole_area / narrowest / kit.grid, 6))
+    steps += 1 - steps % 2
+    return round(steps * kit.grid, 6)
+
+
 def rings(kit):
     found = []
     for flavour, width, height, ring in itertools.product("pn", RING_INNERS, RING_HEIGHTS, RING_WIDTHS):
         ring = ring or kit.tap_ring_width
-        found.append((flavour, width or inner_min(kit, ring), height, ring))
+        found.append((flavour, width or inner_min(kit, ring), height or lowest_hole(kit), ring))
     return found

@@ -51,15 +51,15 @@ def contact_row(layout, cell, hole, width, net, mcons=True):
     x0, y0, x1, _ = hole
     bottom = y0 - width
     centre_y = bottom + width / 2
-    size = KIT.licon_size
-    pitch = size + KIT.licon_space
+    size = KIT.cont_size
+    pitch = size + KIT.cont_space
 
     rectangle(cell, layer(layout, "li"), x0 + 0.5, bottom + 0.04, x1 - 0.5, y0 - 0.04)
     rectangle(cell, layer(layout, "met1"), x0 + 0.5, bottom + 0.04, x1 - 0.5, y0 - 0.04)
 
     x = x0 + 0.6
     while x + size < x1 - 0.6:
-        rectangle(cell, layer(layout, "licon"), x, centre_y - size / 2, x + size, centre_y + size / 2)
+        rectangle(cell, layer(layout, "cont"), x, centre_y - size / 2, x + size, centre_y + size / 2)
         if mcons:
             rectangle(cell, layer(layout, "mcon"), x, centre_y - size / 2, x + size, centre_y + size / 2)
         x += pitch

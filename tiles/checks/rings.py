@@ -94,9 +94,10 @@ def sort_rings(tap, box):
 
 # RING FLAVOUR
 def flavour_of(ring, implants, nwell):
+    """implants holds only the implant layers the kit draws; SG13G2 marks n taps by pSD's absence."""
     for flavour, (implant, other, in_well) in FLAVOURS.items():
-        covered = (ring - implants[implant]).is_empty()
-        clean = (ring & implants[other]).is_empty()
+        covered = implant not in implants or (ring - implants[implant]).is_empty()
+        clean = other not in implants or (ring & implants[other]).is_empty()
         well = (ring - nwell).is_empty() if in_well else (ring & nwell).is_empty()
         if covered and clean and well:
             return flavour
@@ -180,7 +181,7 @@ def check_ring(gds, cell, region, net, flavour, kit="sky130"):
             return RingResult(False, f"ring open: tap around the {where} has no closed hole")
         return RingResult(False, f"no tap ring around the {where}")
 
-    implants = {name: polygons(layout, top, kit, name) for name in ("pimplant", "nimplant")}
+    implants = {name: polygons(layout, top, kit, name) for name in ("pimplant", "nimplant") if name in kit.layers}
     nwell = polygons(layout, top, kit, "nwell")
     found = [flavour_of(db.Region(ring), implants, nwell) for ring in enclosing]
     matching = [ring for ring, kind in zip(enclosing, found) if kind == flavour]

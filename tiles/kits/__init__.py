@@ -1,7 +1,7 @@
 import importlib
 import math
 
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 class KitError(ValueError):

@@ -10,7 +10,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
-    "licon": (66, 44),
+    "cont": (66, 44),     # licon
     "npc": (95, 20),
     "nimplant": (93, 44),   # nsdm
     "pimplant": (94, 20),   # psdm
@@ -33,10 +33,11 @@ MODELS = {
     "nmos": "sky130_fd_pr__nfet_01v8",
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
+MOS_UNIT = ""                    # the models take w and l in um
 
 # CONSTRUCTION
-# The diffusion contact and the first metal meet through local interconnect.
-CONTACT_STACK = ("licon", "li", "mcon", "met1")
+# Contacts (licon) land on local interconnect (li), which meets met1 through mcon.
+CONTACT_STACK = ("cont", "li", "mcon", "met1")   # licon, li, mcon, met1
 TAP_RING_WIDTH = 0.41            # licon 0.17 plus licon.7 0.12 on both sides
 
 # DEVICE LIMITS
@@ -50,8 +51,11 @@ NWELL_ENCLOSE_PDIFF = 0.18       # difftap.8
 NWELL_ENCLOSE_NTAP = 0.18        # difftap.10
 NWELL_WIDTH = 0.84               # nwell.1
 IMPLANT_ENCLOSE_DIFF = 0.125     # nsd.5a, psd.5a
+IMPLANT_ENCLOSE_GATE = 0.125     # no rule of its own; nsd.5a, psd.5a hold at the gate's ends
 IMPLANT_WIDTH = 0.38             # nsdm.2, psdm.2
 IMPLANT_SPACE = 0.38             # nsdm.1, psdm.1
+IMPLANT_GATE_SPACE = 0.0         # no such rule; the implant keeps IMPLANT_ENCLOSE_DIFF to the diffusion
+RING_HOLE_AREA = 0.14            # m1.7, the smallest hole in met1
 LATCHUP_TAP_DISTANCE = 15.0      # LU.2, LU.3
 
 # POLY
@@ -62,26 +66,26 @@ POLY_TAP_SPACE = 0.055           # poly.5
 DIFF_EXTEND_POLY = 0.25          # poly.7
 POLY_EXTEND_DIFF = 0.13          # poly.8
 
-# LICON
-LICON_SIZE = 0.17                # licon.1
-LICON_SPACE = 0.17               # licon.2
-DIFF_ENCLOSE_LICON = 0.04        # licon.5a
-DIFF_ENCLOSE_LICON_END = 0.06    # licon.5c
-TAP_ENCLOSE_LICON_END = 0.12     # licon.7
-POLY_ENCLOSE_LICON = 0.05        # licon.8
-POLY_ENCLOSE_LICON_END = 0.08    # licon.8a
-POLY_LICON_PIMPLANT_SPACE = 0.11 # licon.9
-LICON_GATE_SPACE = 0.055         # licon.11
-POLY_LICON_DIFF_SPACE = 0.19     # licon.14
-NPC_ENCLOSE_POLY_LICON = 0.1     # licon.15
+# CONT (LICON)
+CONT_SIZE = 0.17                # licon.1
+CONT_SPACE = 0.17               # licon.2
+DIFF_ENCLOSE_CONT = 0.04        # licon.5a
+DIFF_ENCLOSE_CONT_END = 0.06    # licon.5c
+TAP_ENCLOSE_CONT_END = 0.12     # licon.7
+POLY_ENCLOSE_CONT = 0.05        # licon.8
+POLY_ENCLOSE_CONT_END = 0.08    # licon.8a
+POLY_CONT_PIMPLANT_SPACE = 0.11 # licon.9
+CONT_GATE_SPACE = 0.055         # licon.11
+POLY_CONT_DIFF_SPACE = 0.19     # licon.14
+NPC_ENCLOSE_POLY_CONT = 0.1     # licon.15
 NPC_WIDTH = 0.27                 # npc.1
 NPC_SPACE = 0.27                 # npc.2
-NPC_DIFF_LICON_SPACE = 0.09      # licon.4
+NPC_DIFF_CONT_SPACE = 0.09      # licon.4
 
 # LOCAL INTERCONNECT
 LI_WIDTH = 0.17                  # li.1
 LI_SPACE = 0.17                  # li.3
-LI_ENCLOSE_LICON_END = 0.08      # li.5
+LI_ENCLOSE_CONT_END = 0.08      # li.5
 LI_AREA = 0.0561                 # li.6
 
 # MCON AND MET1
@@ -93,7 +97,6 @@ MET1_ENCLOSE_MCON_END = 0.06     # m1.5
 MET1_WIDTH = 0.14                # m1.1
 MET1_SPACE = 0.14                # m1.2
 MET1_AREA = 0.083                # m1.6
-MET1_HOLE_AREA = 0.14            # m1.7
 MET1_WIDE_WIDTH = 3.0            # m1.3ab, wider met1 keeps the wide spacing
 MET1_WIDE_SPACE = 0.28           # m1.3ab
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import centred, cut_row, nm, snap, snap_down
+from tiles.primitives.draw import centred, cut_row, has_local, landing, met1_cut, nm, snap, snap_down
 
 IMPLANTS = {"nmos": "nimplant", "pmos": "pimplant"}
 DUMMY = "dummy"
@@ -22,11 +22,11 @@ class MosRow:
 
 def row_pitch(kit, length):
     """Terminal width and finger pitch for a gate length, both in nm."""
-    licon = nm(kit, "licon_size")
-    head = max(length, licon + 2 * nm(kit, "poly_enclose_licon"))
+    cont = nm(kit, "cont_size")
+    head = max(length, cont + 2 * nm(kit, "poly_enclose_cont"))
     strip = strip_width(kit)
     terminal = max(
-        licon + 2 * nm(kit, "licon_gate_space"),
+        cont + 2 * nm(kit, "cont_gate_space"),
         head + nm(kit, "poly_space") - length,
         strip + nm(kit, "met1_space") - length,
         nm(kit, "diff_extend_poly"),
@@ -37,16 +37,19 @@ def row_pitch(kit, length):
 
 
 def strip_width(kit):
+    cut = met1_cut(kit)
     return max(
-        nm(kit, "mcon_size") + 2 * nm(kit, "met1_enclose_mcon"),
+        nm(kit, f"{cut}_size") + 2 * nm(kit, f"met1_enclose_{cut}"),
         nm(kit, "via1_size") + 2 * nm(kit, "met1_enclose_via1"),
     )
 
 
 def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
-    """Fingers with shared diffusion, gate contacts on `bars` li bars above, source and
-    drain straps on met1 running down to the y that strip_ends gives for each terminal.
+    """Fingers with shared diffusion, gate contacts on `bars` bars above, source and drain
+    straps on met1 running down to the y that strip_ends gives for each terminal.
 
+    Contacts land on the kit's landing layer (li, or met1 where the kit has no local
+    interconnect); the bars are drawn on it and the gate rails on met1 meet them.
     gates: per finger, the index of its gate bar (0 is nearest the diffusion) or DUMMY.
     A dummy's gate is tied to its outer diffusion, which must be the row's end terminal.
     """
@@ -54,68 +57,88 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     row = MosRow()
     terminal, pitch = row_pitch(kit, length)
     fingers = len(gates)
-    licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
-    mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
-    li_end = nm(kit, "li_enclose_licon_end")
+    land = landing(kit)
+    local = has_local(kit)
+    cont, cont_space = nm(kit, "cont_size"), nm(kit, "cont_space")
+    column = max(cont, nm(kit, f"{land}_width"))
+    land_end = nm(kit, f"{land}_enclose_cont_end")
+    cut = met1_cut(kit)
+    cut_end = nm(kit, f"met1_enclose_{cut}_end")
 
     # DIFFUSION AND IMPLANT
     right = fingers * pitch + terminal
     row.diff = canvas.box("diff", 0, 0, right, width)
+    # the implant also reaches past the gates' ends, beyond the diffusion's top and bottom
     implant = nm(kit, "implant_enclose_diff")
-    canvas.box(IMPLANTS[device], -implant, -implant, right + implant, width + implant)
+    over_gate = max(implant, nm(kit, "implant_enclose_gate"))
+    if IMPLANTS[device] in kit.layers:
+        canvas.box(IMPLANTS[device], -implant, -over_gate, right + implant, width + over_gate)
     if device == "pmos":
         well = nm(kit, "nwell_enclose_pdiff")
         canvas.box("nwell", -well, -well, right + well, width + well)
 
     # SOURCE AND DRAIN CONTACTS
     row.terminal_x = [index * pitch + terminal // 2 for index in range(fingers + 1)]
-    end = nm(kit, "diff_enclose_licon_end")
-    licon_y = cut_row(kit, end, width - end, licon, licon_space)
-    li_bottom = licon_y[0] - li_end
-    li_top = licon_y[-1] + licon + li_end
-    li_length = snap(kit, int(kit.li_area / kit.li_width * 1e3) + 1)
-    if li_top - li_bottom < li_length:
-        grow = snap(kit, (li_length - (li_top - li_bottom) + 1) // 2)
-        li_bottom, li_top = li_bottom - grow, li_top + grow
-    mcon_y = cut_row(kit, li_bottom, li_top, mcon, mcon_space)
+    end = nm(kit, "diff_enclose_cont_end")
+    cont_y = cut_row(kit, end, width - end, cont, cont_space)
+    land_bottom = cont_y[0] - land_end
+    land_top = cont_y[-1] + cont + land_end
     row.strip_width = strip_width(kit)
-    row.strip_top = mcon_y[-1] + mcon + nm(kit, "met1_enclose_mcon_end")
+    if local:
+        # a landing column of its own keeps its area; on met1 the strip joins it
+        land_length = snap(kit, int(getattr(kit, f"{land}_area") / getattr(kit, f"{land}_width") * 1e3) + 1)
+        if land_top - land_bottom < land_length:
+            grow = snap(kit, (land_length - (land_top - land_bottom) + 1) // 2)
+            land_bottom, land_top = land_bottom - grow, land_top + grow
+        cut_y = cut_row(kit, land_bottom, land_top, nm(kit, f"{cut}_size"), nm(kit, f"{cut}_space"))
+        row.strip_top = cut_y[-1] + nm(kit, f"{cut}_size") + cut_end
+    else:
+        cut_y = []
+        row.strip_top = land_top
     for index, x in enumerate(row.terminal_x):
-        for y in licon_y:
-            canvas.column("licon", x, licon, y, y + licon)
-        canvas.column("li", x, licon, li_bottom, li_top)
-        for y in mcon_y:
-            canvas.column("mcon", x, mcon, y, y + mcon)
+        for y in cont_y:
+            canvas.column("cont", x, cont, y, y + cont)
+        canvas.column(land, x, column, land_bottom, land_top)
+        for y in cut_y:
+            canvas.column(cut, x, nm(kit, f"{cut}_size"), y, y + nm(kit, f"{cut}_size"))
         canvas.column("met1", x, row.strip_width, strip_ends[index], row.strip_top)
 
     # GATE BARS
-    # A bar's met1 rail reaches met1_enclose_mcon_end under it and must clear the strips' tops.
-    bar_height = licon + 2 * li_end
+    # A bar's met1 rail reaches met1_enclose_{cut}_end under it and must clear the strips' tops.
+    # Without local interconnect, a dummy's tie to its diffusion is met1 and would cross the
+    # rails, so dummies take a contact level of their own under the bars.
+    bar_height = cont + 2 * land_end
+    bar_space = nm(kit, f"{land}_space")
     first = max(
-        width + nm(kit, "poly_licon_diff_space"),
-        width + nm(kit, "poly_licon_pimplant_space") + implant,
-        li_top + nm(kit, "li_space") + li_end,
-        row.strip_top + nm(kit, "met1_space") + nm(kit, "met1_enclose_mcon_end"),
+        width + nm(kit, "poly_cont_diff_space"),
+        width + nm(kit, "poly_cont_pimplant_space") + over_gate,
+        land_top + bar_space + land_end,
+        row.strip_top + nm(kit, "met1_space") + cut_end,
     )
     first = snap(kit, first)
-    row.bar_y = [first + index * (bar_height + nm(kit, "li_space")) for index in range(bars)]
+    tie_level = not local and DUMMY in gates
+    if tie_level:
+        dummy_y, first = first, first + bar_height + bar_space
+    row.bar_y = [first + index * (bar_height + bar_space) for index in range(bars)]
+    if not tie_level:
+        dummy_y = row.bar_y[0]
 
     # FINGERS
     # A gate of an odd number of grid steps has its centre between grid points, so the
     # contact and the poly head go on the grid point left of it.
-    head = licon + 2 * nm(kit, "poly_enclose_licon")
-    head_end = nm(kit, "poly_enclose_licon_end")
+    head = cont + 2 * nm(kit, "poly_enclose_cont")
+    head_end = nm(kit, "poly_enclose_cont_end")
     for index, bar in enumerate(gates):
         left = index * pitch + terminal
         x = snap_down(kit, left + length / 2)
         row.finger_x.append(x)
-        contact = row.bar_y[0] if bar == DUMMY else row.bar_y[bar]
-        canvas.box("poly", left, -nm(kit, "poly_extend_diff"), left + length, contact + licon + head_end)
+        contact = dummy_y if bar == DUMMY else row.bar_y[bar]
+        canvas.box("poly", left, -nm(kit, "poly_extend_diff"), left + length, contact + cont + head_end)
         if length >= head:
-            canvas.box("poly", left, contact - head_end, left + length, contact + licon + head_end)
+            canvas.box("poly", left, contact - head_end, left + length, contact + cont + head_end)
         else:
-            canvas.column("poly", x, head, contact - head_end, contact + licon + head_end)
-        canvas.column("licon", x, licon, contact, contact + licon)
+            canvas.column("poly", x, head, contact - head_end, contact + cont + head_end)
+        canvas.column("cont", x, cont, contact, contact + cont)
         if bar != DUMMY:
             span = row.bar_span.setdefault(bar, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
@@ -123,18 +146,21 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
 
         # dummy gate to its outer diffusion
         outer = row.terminal_x[0] if index < fingers / 2 else row.terminal_x[-1]
-        canvas.column("li", outer, licon, li_bottom, contact + licon + li_end)
-        canvas.box("li", centred(kit, min(outer, x), licon)[0], contact - li_end,
-                   centred(kit, max(outer, x), licon)[1], contact + licon + li_end)
+        canvas.column(land, outer, column, land_bottom, contact + cont + land_end)
+        canvas.box(land, centred(kit, min(outer, x), column)[0], contact - land_end,
+                   centred(kit, max(outer, x), column)[1], contact + cont + land_end)
 
     for bar, (left, right_x) in row.bar_span.items():
         y = row.bar_y[bar]
-        canvas.box("li", centred(kit, left, licon)[0], y - li_end, centred(kit, right_x, licon)[1], y + licon + li_end)
+        canvas.box(land, centred(kit, left, column)[0], y - land_end, centred(kit, right_x, column)[1],
+                   y + cont + land_end)
 
     # POLY CONTACT IMPLANT
-    npc = nm(kit, "npc_enclose_poly_licon")
-    canvas.box("npc", -npc, row.bar_y[0] - npc, right + npc, row.bar_y[-1] + licon + npc)
+    npc = 0
+    if "npc" in kit.layers:
+        npc = nm(kit, "npc_enclose_poly_cont")
+        canvas.box("npc", -npc, row.bar_y[0] - npc, right + npc, row.bar_y[-1] + cont + npc)
 
     row.extent = kdb.Box(-nm(kit, "implant_enclose_diff"), min(strip_ends + [0]), right + implant,
-                         row.bar_y[-1] + licon + max(npc, head_end))
+                         row.bar_y[-1] + cont + max(npc, head_end))
     return row

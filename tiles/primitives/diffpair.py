@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from tiles.primitives.devices import DUMMY, mos_row, row_pitch, strip_width
-from tiles.primitives.draw import Canvas, ParameterError, centred, new_layout, nm, size_tag, snap, snap_down
+from tiles.primitives.draw import (Canvas, ParameterError, centred, has_local, landing, met1_cut, new_layout, nm,
+                                   size_tag, snap, snap_down)
 from tiles.primitives.guardring import draw_ring
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
@@ -88,7 +89,7 @@ def bus_width_min(kit):
 def diffpair_netlist(kit, pair):
     pair.check(kit)
     model = kit.models[pair.device]
-    size = f"w={pair.width:g} l={pair.length:g}"
+    size = f"w={pair.width:g}{kit.mos_unit} l={pair.length:g}{kit.mos_unit}"
     lines = [f".subckt {pair.name} {' '.join(PORTS)}",
              f"XA d1 g1 s b {model} {size} m={pair.fingers}",
              f"XB d2 g2 s b {model} {size} m={pair.fingers}"]
@@ -148,19 +149,21 @@ def diffpair(kit, pair):
         row = mos_row(canvas, pair.device, width, length, gates, ends)
         rows.append(row)
 
-        # gate rails on met1 over the li bars
-        mcon, mcon_end = nm(kit, "mcon_size"), nm(kit, "met1_enclose_mcon_end")
+        # gate rails on met1 over the bars, through cuts where the bars are local interconnect
+        cut = met1_cut(kit)
+        size, cut_end = nm(kit, f"{cut}_size"), nm(kit, f"met1_enclose_{cut}_end")
         far = "B" if near == "A" else "A"
         for bar, letter in ((0, near), (1, far)):
             y = row.bar_y[bar]
             left, right = row.bar_span[bar]
-            for x, gate in zip(row.finger_x, gates):
-                if gate == bar:
-                    canvas.column("mcon", x, mcon, y, y + mcon)
-            reach = nm(kit, "met1_enclose_mcon")
-            left = centred(kit, left, mcon)[0] - reach
-            right = centred(kit, right, mcon)[1] + reach
-            rails[(row_index, letter)] = canvas.placed(kdb.Box(left, y - mcon_end, right, y + mcon + mcon_end))
+            if has_local(kit):
+                for x, gate in zip(row.finger_x, gates):
+                    if gate == bar:
+                        canvas.column(cut, x, size, y, y + size)
+            reach = nm(kit, f"met1_enclose_{cut}")
+            left = centred(kit, left, size)[0] - reach
+            right = centred(kit, right, size)[1] + reach
+            rails[(row_index, letter)] = canvas.placed(kdb.Box(left, y - cut_end, right, y + size + cut_end))
 
         # source and drain vias onto the buses
         canvas.trans = kdb.Trans()
@@ -205,11 +208,13 @@ def diffpair(kit, pair):
 
     # GUARD RING
     content = kdb.Box()
-    for name in ("diff", "poly", "li", "met1", "met2", "npc"):
-        content += cell.bbox(canvas.layer(name))
-    clearance = max(nm(kit, "tap_diff_space"), nm(kit, "li_space"), nm(kit, "met1_space"),
-                    nm(kit, "poly_licon_pimplant_space") + nm(kit, "implant_enclose_diff"),
-                    2 * nm(kit, "implant_enclose_diff"))
+    for name in ("diff", "poly", landing(kit), "met1", "met2", "npc"):
+        if name in kit.layers:
+            content += cell.bbox(canvas.layer(name))
+    implant = nm(kit, "implant_enclose_diff")
+    clearance = max(nm(kit, "tap_diff_space"), nm(kit, f"{landing(kit)}_space"), nm(kit, "met1_space"),
+                    nm(kit, "poly_cont_pimplant_space") + implant, nm(kit, "implant_gate_space") + implant,
+                    2 * implant)
     clearance = snap(kit, clearance)
     inner = content.enlarged(clearance, clearance)
     inner = kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))

@@ -53,6 +53,25 @@ def nm(kit, rule):
     return kit.nm(getattr(kit, rule))
 
 
+# CONTACT STACK
+# A kit's table lists the layers from a contact up to met1. Rules of a stack layer are named
+# after it, so the drawing asks for f"{landing(kit)}_space" and gets li.3 or M1.b.
+
+def landing(kit):
+    """The conductor that contacts land on: local interconnect where the kit has it, else met1."""
+    return kit.contact_stack[1]
+
+
+def met1_cut(kit):
+    """The cut that met1 sits on: from local interconnect where the kit has it, else the contact."""
+    return kit.contact_stack[-2]
+
+
+def has_local(kit):
+    """True where contacts land on a conductor under met1, which can pass under met1's wires."""
+    return landing(kit) != "met1"
+
+
 def snap(kit, value):
     """Round an integer length in nm up to the kit's grid."""
     grid = kit.nm(kit.grid)

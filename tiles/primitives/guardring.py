@@ -1,6 +1,7 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import Canvas, ParameterError, cut_row, new_layout, nm, size_tag, snap, snap_down
+from tiles.primitives.draw import (Canvas, ParameterError, cut_row, has_local, landing, met1_cut, new_layout, nm,
+                                   size_tag, snap, snap_down)
 
 FLAVOURS = {
     "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
@@ -37,19 +38,19 @@ def ring_name(kit, flavour, inner_width, inner_height, ring_width):
     if min(inner_width, inner_height) < inner_min(kit, width):
         raise ParameterError(f"guardring: inner box {inner_width} x {inner_height} um narrower than "
                              f"{inner_min(kit, width)} um, the spacing of the ring's tap and metal across its hole")
-    if inner_width * inner_height < kit.met1_hole_area - 1e-9:
+    if inner_width * inner_height < kit.ring_hole_area - 1e-9:
         raise ParameterError(f"guardring: inner box {inner_width} x {inner_height} um under "
-                             f"{kit.met1_hole_area} um2, the smallest hole in met1")
+                             f"{kit.ring_hole_area} um2, the smallest hole the kit allows in the ring")
     name = f"guardring_{flavour}_{size_tag(inner_width)}x{size_tag(inner_height)}_w{size_tag(width)}"
     return name, width
 
 
 def inner_min(kit, ring_width=None):
-    """Narrowest hole in um: the ring's tap, li and met1 face themselves across it, and
-    a ring wider than met1_wide_width keeps the wide metal spacing."""
+    """Narrowest hole in um: the ring's tap, landing layer and met1 face themselves across
+    it, and a ring wider than met1_wide_width keeps the wide metal spacing."""
     width = kit.tap_ring_width if ring_width is None else ring_width
     met1 = kit.met1_wide_space if width > kit.met1_wide_width else kit.met1_space
-    return max(kit.diff_space, kit.li_space, met1)
+    return max(kit.diff_space, getattr(kit, f"{landing(kit)}_space"), met1)
 
 
 def check_flavour(flavour):
@@ -58,7 +59,8 @@ def check_flavour(flavour):
 
 
 def draw_ring(canvas, flavour, inner, net, width=None):
-    """Closed tap ring around `inner` (nm box): tap, implant, contacts, li and met1 all round.
+    """Closed tap ring around `inner` (nm box): tap, implant, contacts, landing layer and met1
+    all round.
 
     Returns the ring's outer box, including implant and well.
     """
@@ -73,19 +75,21 @@ def draw_ring(canvas, flavour, inner, net, width=None):
         (inner.right, y0, x1, y1),       # right
     ]
 
-    # TAP, LI AND MET1
+    # TAP, LANDING LAYER AND MET1
     for side in sides:
-        for layer in ("tap", "li", "met1"):
+        for layer in dict.fromkeys(("tap", landing(kit), "met1")):
             canvas.box(layer, *side)
 
     # IMPLANT AND WELL
+    # A kit that marks only one tap type (pSD on SG13G2) draws nothing over the other.
     implant = nm(kit, "implant_enclose_diff")
     ring_implant = kdb.Region(kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant))
     hole = inner.enlarged(-implant, -implant)
     if not hole.empty() and min(hole.width(), hole.height()) >= nm(kit, "implant_space"):
         ring_implant -= kdb.Region(hole)
-    for polygon in ring_implant.each():
-        canvas.cell.shapes(canvas.layer(FLAVOURS[flavour]["implant"])).insert(polygon.transformed(canvas.trans))
+    if FLAVOURS[flavour]["implant"] in kit.layers:
+        for polygon in ring_implant.each():
+            canvas.cell.shapes(canvas.layer(FLAVOURS[flavour]["implant"])).insert(polygon.transformed(canvas.trans))
     outer = kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant)
     well = FLAVOURS[flavour]["well"]
     if well:
@@ -94,9 +98,9 @@ def draw_ring(canvas, flavour, inner, net, width=None):
         canvas.box(well, outer.left, outer.bottom, outer.right, outer.top)
 
     # CONTACTS
-    licon, licon_space = nm(kit, "licon_size"), nm(kit, "licon_space")
-    mcon, mcon_space = nm(kit, "mcon_size"), nm(kit, "mcon_space")
-    for cut, size, space in (("licon", licon, licon_space), ("mcon", mcon, mcon_space)):
+    cuts = ["cont", met1_cut(kit)] if has_local(kit) else ["cont"]
+    for cut in cuts:
+        size, space = nm(kit, f"{cut}_size"), nm(kit, f"{cut}_space")
         across = snap_down(kit, (width - size) / 2)
         for y in (y0 + across, inner.top + across):
             for x in cut_row(kit, x0 + across, x1 - across, size, space):

@@ -1,8 +1,9 @@
 from tiles.primitives.diffpair import DiffPair
 
-# DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default
+# DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default;
+# None for the kit's smallest width or length
 PAIR_SIZES = (
-    (0.42, 0.15, 2, 1),             # kit minimum
+    (None, None, 2, 1),             # kit minimum
     (2.0, 0.5, 4, 1),               # typical
     (4.0, 1.0, 8, 2),               # large in two rows
     (3.635, 0.155, 2, 1, 3),        # odd multiples of the grid
@@ -14,7 +15,11 @@ RING_SIZES = ((1.0, 1.0, None), (5.0, 3.0, None), (20.0, 10.0, 1.0), (4.695, 6.1
 
 
 def pairs(kit):
-    return [DiffPair(device, *size) for device in ("nmos", "pmos") for size in PAIR_SIZES]
+    found = []
+    for device in ("nmos", "pmos"):
+        for width, length, *shape in PAIR_SIZES:
+            found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
+    return found
 
 
 def rings(kit):
