@@ -1,33 +1,43 @@
 import random
 
+import pytest
+
 from tiles import draws
-from tiles.kits import load
+from tiles.kits import KITS, load
 from tiles.primitives.diffpair import bus_width_min
 from tiles.primitives.guardring import inner_min
 
-KIT = load("sky130")
+LOADED = [load(name) for name in KITS]
 
 
-def test_draws_are_legal_and_on_the_grid():
+@pytest.mark.parametrize("kit", LOADED, ids=KITS)
+def test_draws_are_legal_and_on_the_grid(kit):
     rng = random.Random(7)
     for _ in range(200):
-        pair = draws.draw_pair(rng, KIT)
-        pair.check(KIT)
+        pair = draws.draw_pair(rng, kit)
+        pair.check(kit)
         for value in (pair.width, pair.length, pair.bus_width):
-            assert KIT.nm(value) % KIT.nm(KIT.grid) == 0
-        flavour, width, height, ring = draws.draw_ring(rng, KIT)
-        assert min(width, height) >= inner_min(KIT) and ring >= KIT.tap_ring_width
+            assert kit.nm(value) % kit.nm(kit.grid) == 0
+        flavour, width, height, ring = draws.draw_ring(rng, kit)
+        assert min(width, height) >= inner_min(kit) and ring >= kit.tap_ring_width
+        assert min(width, height) >= inner_min(kit, ring)
 
 
-def test_draws_reach_both_ends():
+@pytest.mark.parametrize("name, values", [
+    ("sky130", [0.32, 0.325, 0.33]),
+    ("sg13g2", [0.29, 0.295, 0.3]),
+])
+def test_draws_reach_both_ends(name, values):
+    kit = load(name)
     rng = random.Random(7)
-    values = [draws.on_grid(rng, KIT, bus_width_min(KIT), bus_width_min(KIT) + 0.01) for _ in range(100)]
-    assert sorted(set(values)) == [0.32, 0.325, 0.33]
+    drawn = [draws.on_grid(rng, kit, bus_width_min(kit), bus_width_min(kit) + 0.01) for _ in range(100)]
+    assert sorted(set(drawn)) == values
 
 
-def test_same_seed_same_cells():
-    first, _ = draws.draws(KIT, 3, seed=5)
-    second, _ = draws.draws(KIT, 3, seed=5)
+@pytest.mark.parametrize("kit", LOADED, ids=KITS)
+def test_same_seed_same_cells(kit):
+    first, _ = draws.draws(kit, 3, seed=5)
+    second, _ = draws.draws(kit, 3, seed=5)
     assert [name for name, _, _ in first] == [name for name, _, _ in second]
     assert len(first) == 6
 

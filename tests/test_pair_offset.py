@@ -1,23 +1,24 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 import pytest
 
 from tiles import build
-from tiles.kits import load
+from tiles.kits import KITS, load
 
-KIT = load("sky130")
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("bench")
-    names = build.build_primitives(KIT, out)
+@pytest.fixture(scope="module", params=KITS)
+def built(request, tmp_path_factory):
+    kit = load(request.param)
+    out = tmp_path_factory.mktemp(f"bench_{kit.name}")
+    names = build.build_primitives(kit, out)
     pairs = [name for name in names if name.startswith("diffpair")]
-    return out, pairs
+    return kit, out, pairs
 
 
 def plant(deck, index, gate, volts):
@@ -35,17 +36,39 @@ def plant(deck, index, gate, volts):
     raise AssertionError(f"no instance X{index} in the bench")
 
 
-def run(out, pairs, deck, folder):
-    """The bench on the schematic netlists at tt, 1.8 V, outside signoff."""
-    if not MODELS.is_file():
-        pytest.fail(f"no SKY130 models at {MODELS}")
-    title, body = deck.split("\n", 1)
-    head = [title, f".lib {MODELS} tt", ".param vdd=1.8"]
-    head += [f".include {out / 'spice' / name}.spice" for name in pairs]
+# MODELS AND SUPPLY
+def sky130_setup(kit, folder):
+    models = PDK_ROOT / kit.pdk / "libs.tech/combined/sky130.lib.spice"
+    if not models.is_file():
+        pytest.fail(f"no SKY130 models at {models}")
+    return [f".lib {models} tt", ".param vdd=1.8"], {}
+
+
+def sg13g2_setup(kit, folder):
+    ngspice = PDK_ROOT / kit.pdk / "libs.tech/ngspice"
+    for path in (ngspice / ".spiceinit", ngspice / "models/cornerMOSlv.lib"):
+        if not path.is_file():
+            pytest.fail(f"no SG13G2 ngspice file at {path}")
+
+    # Copy the kit's .spiceinit into the run folder, where ngspice looks for it. It loads the PSP
+    # models and puts the models folder on the source path, so the .lib line names no folder.
+    shutil.copy(ngspice / ".spiceinit", folder)
+    return [".lib cornerMOSlv.lib mos_tt", ".param vdd=1.2"], {"PDK": kit.pdk, "PDK_ROOT": str(PDK_ROOT)}
+
+
+SETUPS = {"sky130": sky130_setup, "sg13g2": sg13g2_setup}
+
+
+def run(kit, out, pairs, deck, folder):
+    """The bench on the schematic netlists at tt and the kit's nominal supply, outside signoff."""
     folder.mkdir(exist_ok=True)
+    models, environment = SETUPS[kit.name](kit, folder)
+    title, body = deck.split("\n", 1)
+    head = [title, *models]
+    head += [f".include {out / 'spice' / name}.spice" for name in pairs]
     (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1", **environment))
     text = result.stdout + result.stderr
     offsets = re.findall(r"^offset_uv = *(\S*)$", text, re.M)
     balances = dict(re.findall(r"^(balance\d+) += +(\S+)", text, re.M))
@@ -54,12 +77,12 @@ def run(out, pairs, deck, folder):
 
 
 def test_planted_millivolt_reads_1000_uv(built, tmp_path):
-    out, pairs = built
+    kit, out, pairs = built
     deck = (out / "benches" / "pair_offset.sp").read_text()
     nmos = pairs.index(next(name for name in pairs if name.startswith("diffpair_n")))
     pmos = pairs.index(next(name for name in pairs if name.startswith("diffpair_p")))
     deck = plant(plant(deck, nmos, "g1", "1m"), pmos, "g2", "1m")
-    offsets, balances, text = run(out, pairs, deck, tmp_path / "planted")
+    offsets, balances, text = run(kit, out, pairs, deck, tmp_path / "planted")
 
     for index in (nmos, pmos):
         assert 950 <= float(offsets[index]) <= 1050, offsets
@@ -71,8 +94,8 @@ def test_planted_millivolt_reads_1000_uv(built, tmp_path):
 
 
 def test_offset_outside_the_sweep_prints_no_figure(built, tmp_path):
-    out, pairs = built
+    kit, out, pairs = built
     deck = plant((out / "benches" / "pair_offset.sp").read_text(), 0, "g1", "3m")
-    offsets, balances, text = run(out, pairs, deck, tmp_path / "outside")
+    offsets, balances, text = run(kit, out, pairs, deck, tmp_path / "outside")
     assert offsets[0] == ""
     assert "Error" in text

@@ -7,22 +7,42 @@ import pytest
 
 from tiles import build
 from tiles.checks.rings import check_ring
-from tiles.kits import KitError, load
+from tiles.kits import KITS, KitError, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
-from tiles.primitives.diffpair import PORTS, RING, DiffPair, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import PORTS, RING, DiffPair, bus_width_min, device_region, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import guardring, ring_name
+from tiles.primitives.guardring import guardring, inner_min, ring_name
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = load("sky130")
+SG13G2 = load("sg13g2")
+
+BUILT_PAIRS = [pytest.param(kit, pair, id=f"{kit.name}-{pair.name}")
+               for kit in map(load, KITS) for pair in sweep.pairs(kit)]
+BUILT_RINGS = [pytest.param(kit, ring, id=f"{kit.name}-{ring}")
+               for kit in map(load, KITS) for ring in sweep.rings(kit)]
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("sky130")
-    names = build.build_primitives(KIT, out)
-    return out, names
+def builds(tmp_path_factory):
+    """Each kit's sweep, built on first use and kept for the module."""
+    done = {}
+
+    def build_kit(kit):
+        if kit.name not in done:
+            out = tmp_path_factory.mktemp(kit.name)
+            done[kit.name] = out, build.build_primitives(kit, out)
+        return done[kit.name]
+
+    return build_kit
+
+
+@pytest.fixture(scope="module", params=KITS)
+def built(request, builds):
+    kit = load(request.param)
+    out, names = builds(kit)
+    return kit, out, names
 
 
 # BAD PARAMETERS
@@ -34,37 +54,79 @@ def test_unknown_kit_is_refused(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("pair, words", [
-    (DiffPair("nmos", 0.415, 0.15, 2), "finger width under"),
-    (DiffPair("pmos", 0.42, 0.145, 2), "length under"),
-    (DiffPair("nmos", 1.0, 0.5, 3), "multiple of 2"),
-    (DiffPair("nmos", 1.0, 0.5, 2, rows=2), "multiple of 4"),
-    (DiffPair("nmos", 1.0, 0.5, 2, rows=3), "rows must be"),
-    (DiffPair("nmos", 1.0, 0.5, 0), "multiple of 2"),
-    (DiffPair("nmos", 1.001, 0.5, 2), "off the"),
-    (DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
-    (DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.315), "bus width 0.315 um under 0.32"),
+def case_id(value):
+    return getattr(value, "name", str(value))
+
+
+def smallest_pair(kit):
+    return DiffPair("nmos", kit.mos_width_min, kit.mos_length_min, 2)
+
+
+def test_sg13g2_limits_behind_the_cases():
+    # The SG13G2 cases sit one grid step past these limits: when the table changes, move the cases with it.
+    assert SG13G2.mos_width_min == 0.3 and SG13G2.mos_length_min == 0.13
+    assert bus_width_min(SG13G2) == 0.29
+    assert SG13G2.tap_ring_width == 0.3 and SG13G2.met1_wide_width == 0.3
+    assert inner_min(SG13G2) == 0.21 and inner_min(SG13G2, 0.305) == 0.22
+    assert SG13G2.ring_hole_area == 0.15
+
+
+@pytest.mark.parametrize("name, pair, words", [
+    ("sky130", DiffPair("nmos", 0.415, 0.15, 2), "finger width under"),
+    ("sky130", DiffPair("pmos", 0.42, 0.145, 2), "length under"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 3), "multiple of 2"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 2, rows=2), "multiple of 4"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 2, rows=3), "rows must be"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 0), "multiple of 2"),
+    ("sky130", DiffPair("nmos", 1.001, 0.5, 2), "off the"),
+    ("sky130", DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.315), "bus width 0.315 um under 0.32"),
+
+    # sg13g2
+    ("sg13g2", DiffPair("nmos", 0.295, 0.13, 2), "finger width under the kit's minimum 0.3 um"),
+    ("sg13g2", DiffPair("pmos", 0.3, 0.125, 2), "length under the kit's minimum 0.13 um"),
+    ("sg13g2", DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.285), "bus width 0.285 um under 0.29 um"),
+    ("sg13g2", DiffPair("pmos", 0.3, 0.13, 2, bus_width=0.285), "bus width 0.285 um under 0.29 um"),
+    ("sg13g2", DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
 ])
-def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, pair, words):
+def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, name, pair, words):
+    kit = load(name)
     with pytest.raises(ParameterError, match=words):
-        diffpair(KIT, pair)
+        diffpair(kit, pair)
     with pytest.raises(ParameterError, match=words):
-        diffpair_netlist(KIT, pair)
-    monkeypatch.setattr(sweep, "pairs", lambda kit: [DiffPair("nmos", 0.42, 0.15, 2), pair])
-    assert build.main(["--kit", "sky130", "--out", str(tmp_path / "out")]) == 2
+        diffpair_netlist(kit, pair)
+    monkeypatch.setattr(sweep, "pairs", lambda kit: [smallest_pair(kit), pair])
+    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
     assert not (tmp_path / "out").exists()
 
 
-def test_smallest_legal_pair_is_drawn():
-    layout, cell = diffpair(KIT, DiffPair("nmos", KIT.mos_width_min, KIT.mos_length_min, 2, bus_width=0.32))
+@pytest.mark.parametrize("kit, pair", [
+    (KIT, DiffPair("nmos", KIT.mos_width_min, KIT.mos_length_min, 2, bus_width=0.32)),
+    (SG13G2, DiffPair("nmos", 0.3, 0.13, 2, bus_width=0.29)),
+    (SG13G2, DiffPair("pmos", 0.3, 0.13, 2, bus_width=0.29)),
+], ids=case_id)
+def test_smallest_legal_pair_is_drawn(tmp_path, kit, pair):
+    layout, cell = diffpair(kit, pair)
     assert cell.bbox().width() > 0
+    result = closed_ring(tmp_path, kit, layout, cell, device_region(kit, layout, cell), RING[pair.device])
+    assert result.ok, result.reason
 
 
-@pytest.mark.parametrize("ring", [("n", 0.27, 0.52, None), ("p", 0.52, 0.27, None), ("p", 0.27, 5.0, 3.0),
-                                  ("p", 0.28, 5.0, 3.005)], ids=str)
-def test_smallest_legal_ring_is_drawn(ring):
-    layout, cell = guardring(KIT, *ring)
+@pytest.mark.parametrize("kit, ring", [
+    (KIT, ("n", 0.27, 0.52, None)),
+    (KIT, ("p", 0.52, 0.27, None)),
+    (KIT, ("p", 0.27, 5.0, 3.0)),
+    (KIT, ("p", 0.28, 5.0, 3.005)),
+    (SG13G2, ("n", 0.21, 0.715, None)),
+    (SG13G2, ("p", 0.715, 0.21, None)),
+    (SG13G2, ("p", 0.21, 5.0, 0.3)),
+    (SG13G2, ("n", 0.22, 5.0, 0.305)),
+], ids=case_id)
+def test_smallest_legal_ring_is_drawn(tmp_path, kit, ring):
+    layout, cell = guardring(kit, *ring)
     assert cell.bbox().width() > 0
+    result = closed_ring(tmp_path, kit, layout, cell, (0, 0, ring[1], ring[2]), ring[0])
+    assert result.ok, result.reason
 
 
 def test_names_differ_in_every_parameter():
@@ -74,21 +136,36 @@ def test_names_differ_in_every_parameter():
     assert pairs[0].name == "diffpair_n_w1_l0p5_f4_r1"
 
 
-@pytest.mark.parametrize("flavour, width, height, ring, words", [
-    ("p", 0.0, 1.0, None, "inner width"),
-    ("n", 1.0, -1.0, None, "inner height"),
-    ("x", 1.0, 1.0, None, "unknown ring flavour"),
-    ("p", 1.0, 1.0, 0.405, "under the kit's minimum"),
-    ("n", 1.0, 1.002, None, "off the"),
-    ("p", 0.265, 1.0, None, "narrower than 0.27"),
-    ("n", 1.0, 0.265, 0.5, "narrower than 0.27"),
-    ("p", 0.275, 5.0, 3.005, "narrower than 0.28"),
-    ("p", 0.27, 0.515, None, "smallest hole"),
-    ("n", 0.515, 0.27, None, "smallest hole"),
+@pytest.mark.parametrize("name, flavour, width, height, ring, words", [
+    ("sky130", "p", 0.0, 1.0, None, "inner width"),
+    ("sky130", "n", 1.0, -1.0, None, "inner height"),
+    ("sky130", "x", 1.0, 1.0, None, "unknown ring flavour"),
+    ("sky130", "p", 1.0, 1.0, 0.405, "under the kit's minimum"),
+    ("sky130", "n", 1.0, 1.002, None, "off the"),
+    ("sky130", "p", 0.265, 1.0, None, "narrower than 0.27"),
+    ("sky130", "n", 1.0, 0.265, 0.5, "narrower than 0.27"),
+    ("sky130", "p", 0.275, 5.0, 3.005, "narrower than 0.28"),
+    ("sky130", "p", 0.27, 0.515, None, "smallest hole"),
+    ("sky130", "n", 0.515, 0.27, None, "smallest hole"),
+
+    # sg13g2
+    ("sg13g2", "p", 1.0, 1.0, 0.295, "ring width 0.295 um under the kit's minimum 0.3 um"),
+    ("sg13g2", "p", 0.205, 1.0, None, "narrower than 0.21"),
+    ("sg13g2", "n", 1.0, 0.205, None, "narrower than 0.21"),
+    ("sg13g2", "p", 0.215, 5.0, 0.305, "narrower than 0.22"),
+    ("sg13g2", "n", 5.0, 0.215, 0.305, "narrower than 0.22"),
+    ("sg13g2", "p", 0.21, 0.71, None, "under 0.15 um2"),
+    ("sg13g2", "n", 0.71, 0.21, None, "under 0.15 um2"),
+    ("sg13g2", "p", 1.0, 1.002, None, "off the"),
 ])
-def test_bad_ring_is_refused(flavour, width, height, ring, words):
+def test_bad_ring_is_refused(tmp_path, monkeypatch, name, flavour, width, height, ring, words):
+    kit = load(name)
     with pytest.raises(ParameterError, match=words):
-        guardring(KIT, flavour, width, height, ring)
+        guardring(kit, flavour, width, height, ring)
+    monkeypatch.setattr(sweep, "pairs", lambda kit: [smallest_pair(kit)])
+    monkeypatch.setattr(sweep, "rings", lambda kit: [("p", 1.0, 1.0, None), (flavour, width, height, ring)])
+    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
+    assert not (tmp_path / "out").exists()
 
 
 # PATTERN
@@ -130,34 +207,34 @@ def test_netlist_ports_and_devices():
     assert re.search(r"XDS s s s b \S+ w=2 l=0.5 m=4", text)
 
 
-def labels(path, cell_name):
+def labels(kit, path, cell_name):
     layout = kdb.Layout()
     layout.read(str(path))
     cell = layout.cell(cell_name)
     found = set()
     for name in ("met1_label", "met2_label"):
-        index = layout.find_layer(*KIT.layers[name])
+        index = layout.find_layer(*kit.layers[name])
         if index is not None:
             found |= {shape.text.string for shape in cell.shapes(index).each() if shape.is_text()}
     return layout, cell, found
 
 
 def test_every_port_is_labelled(built):
-    out, names = built
+    kit, out, names = built
     for name in names:
-        layout, cell, found = labels(out / "gds" / f"{name}.gds", name)
+        layout, cell, found = labels(kit, out / "gds" / f"{name}.gds", name)
         ports = (out / "spice" / f"{name}.spice").read_text().split("\n")[0].split()[2:]
         assert found == set(ports), name
 
 
 def test_configuration_lists_the_sweep(built):
-    out, names = built
-    config = tomllib.loads((ROOT / "signoff" / "primitives_sky130.toml").read_text())
+    kit, out, names = built
+    config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit.name}.toml").read_text())
     assert config["library"]["cells"] == names
 
 
 def test_bench_prints_once_per_pair(built):
-    out, names = built
+    kit, out, names = built
     deck = (out / "benches" / "pair_offset.sp").read_text()
     pairs = [name for name in names if name.startswith("diffpair")]
     assert deck.count("echo offset_uv = ") == len(pairs)
@@ -174,20 +251,25 @@ def read(out, name):
     return layout, layout.cell(name)
 
 
-@pytest.mark.parametrize("pair", sweep.pairs(KIT), ids=lambda pair: pair.name)
-def test_every_built_pair_has_its_closed_ring(built, pair):
-    out, names = built
+def closed_ring(folder, kit, layout, cell, region, flavour):
+    path = folder / f"{cell.name}.gds"
+    layout.write(str(path))
+    return check_ring(path, cell.name, region, "b", flavour, kit=kit.name)
+
+
+@pytest.mark.parametrize("kit, pair", BUILT_PAIRS)
+def test_every_built_pair_has_its_closed_ring(builds, kit, pair):
+    out, names = builds(kit)
     layout, cell = read(out, pair.name)
-    diff = cell.bbox(layout.find_layer(*KIT.layers["diff"])).to_dtype(layout.dbu)
-    region = (diff.left, diff.bottom, diff.right, diff.top)
-    result = check_ring(out / "gds" / f"{pair.name}.gds", pair.name, region, "b", RING[pair.device])
-    assert result.ok, result.reason
+    region = device_region(kit, layout, cell)
+    result = check_ring(out / "gds" / f"{pair.name}.gds", pair.name, region, "b", RING[pair.device], kit=kit.name)
+    assert result.ok, (region, result.reason)
 
 
-@pytest.mark.parametrize("ring", sweep.rings(KIT), ids=str)
-def test_every_built_ring_is_closed(built, ring):
-    out, names = built
+@pytest.mark.parametrize("kit, ring", BUILT_RINGS)
+def test_every_built_ring_is_closed(builds, kit, ring):
+    out, names = builds(kit)
     flavour, width, height, _ = ring
-    name, _ = ring_name(KIT, *ring)
-    result = check_ring(out / "gds" / f"{name}.gds", name, (0, 0, width, height), "b", flavour)
+    name, _ = ring_name(kit, *ring)
+    result = check_ring(out / "gds" / f"{name}.gds", name, (0, 0, width, height), "b", flavour, kit=kit.name)
     assert result.ok, result.reason

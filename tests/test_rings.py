@@ -6,9 +6,10 @@ import pytest
 
 from cases import ring_cases as cases
 from tiles.checks.rings import RingCheckError, check_ring
-from tiles.kits import KitError
+from tiles.kits import KitError, load
 
 ROOT = Path(__file__).resolve().parents[1]
+SG13G2 = load("sg13g2")
 
 
 def check(path, flavour="p", net=cases.NET, cell=cases.CELL, kit="sky130"):
@@ -121,3 +122,32 @@ def test_cli_fails_gapped_ring(tmp_path):
     run = run_cli(cases.gapped_ring(tmp_path))
     assert run.returncode == 1, run.stderr
     assert run.stdout.startswith(f"ring {cases.CELL}: FAIL ")
+
+
+# SG13G2
+def test_sg13g2_closed_p_ring_passes(tmp_path):
+    result = check(cases.closed_ring(tmp_path, SG13G2), kit=SG13G2.name)
+    assert result.ok, result.reason
+
+
+def test_sg13g2_gap_of_one_grid_step_fails(tmp_path):
+    result = check(cases.gapped_ring(tmp_path, SG13G2), kit=SG13G2.name)
+    assert not result.ok
+    assert "open" in result.reason
+
+
+def test_sg13g2_n_ring_passes_as_n_and_fails_as_p(tmp_path):
+    path = cases.n_ring(tmp_path, SG13G2)
+
+    as_n = check(path, flavour="n", kit=SG13G2.name)
+    assert as_n.ok, as_n.reason
+
+    as_p = check(path, flavour="p", kit=SG13G2.name)
+    assert not as_p.ok
+    assert "wrong flavour" in as_p.reason
+
+
+def test_sg13g2_ring_without_conts_fails(tmp_path):
+    result = check(cases.unconnected_ring(tmp_path, SG13G2), kit=SG13G2.name)
+    assert not result.ok
+    assert "reaches no label" in result.reason

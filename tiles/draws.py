@@ -6,7 +6,7 @@ import sys
 from tiles.build import write_cells
 from tiles.checks.rings import check_ring
 from tiles.kits import KitError, load
-from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, device_region, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import guardring, guardring_netlist, inner_min, ring_name
 
@@ -63,8 +63,7 @@ def draws(kit, count, seed):
             continue
         layout, cell = diffpair(kit, pair)
         cells[cell.name] = (layout, diffpair_netlist(kit, pair))
-        diff = cell.bbox(layout.find_layer(*kit.layers["diff"])).to_dtype(layout.dbu)
-        rings[cell.name] = (RING[pair.device], (diff.left, diff.bottom, diff.right, diff.top))
+        rings[cell.name] = (RING[pair.device], device_region(kit, layout, cell))
     while len(cells) < 2 * count:
         ring = draw_ring(rng, kit)
         try:

@@ -166,7 +166,7 @@ def check_ring(gds, cell, region, net, flavour, kit="sky130"):
 
     layout, top = read_cell(gds, cell)
     box = region_box(region, layout.dbu)
-    where = f"region {db.DBox(box.to_dtype(layout.dbu))}"
+    where = f"region {box.to_dtype(layout.dbu)}"
 
     # Kissing corners stay apart: a ring joined only at a point is not closed.
     tap = polygons(layout, top, kit, "tap").merged(True, 0)

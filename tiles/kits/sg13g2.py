@@ -52,6 +52,7 @@ IMPLANT_ENCLOSE_DIFF = 0.18      # pSD.c (P+Activ in NWell; pSD.c1 asks 0.03 in 
 IMPLANT_ENCLOSE_GATE = 0.30      # pSD.i, pSD past a PFET gate's ends
 IMPLANT_WIDTH = 0.31             # pSD.a
 IMPLANT_SPACE = 0.31             # pSD.b
+IMPLANT_HOLE_AREA = 0.25         # pSD.l
 IMPLANT_GATE_SPACE = 0.30        # pSD.j, pSD away from an nFET
 RING_HOLE_AREA = 0.15            # Act.e, the smallest hole in Activ; Metal1 has no hole rule
 LATCHUP_TAP_DISTANCE = 20.0      # LU.a, LU.b

@@ -54,6 +54,7 @@ IMPLANT_ENCLOSE_DIFF = 0.125     # nsd.5a, psd.5a
 IMPLANT_ENCLOSE_GATE = 0.125     # no rule of its own; nsd.5a, psd.5a hold at the gate's ends
 IMPLANT_WIDTH = 0.38             # nsdm.2, psdm.2
 IMPLANT_SPACE = 0.38             # nsdm.1, psdm.1
+IMPLANT_HOLE_AREA = 0.0          # no such rule in the decks
 IMPLANT_GATE_SPACE = 0.0         # no such rule; the implant keeps IMPLANT_ENCLOSE_DIFF to the diffusion
 RING_HOLE_AREA = 0.14            # m1.7, the smallest hole in met1
 LATCHUP_TAP_DISTANCE = 15.0      # LU.2, LU.3

@@ -84,6 +84,19 @@ def bus_width_min(kit):
     return round(kit.via1_size + 2 * kit.met2_enclose_via1_end, 6)
 
 
+def device_region(kit, layout, cell):
+    """Box in um (x0, y0, x1, y1) over the pair's gates and diffusion, which its ring must
+    enclose. On SG13G2 the ring's tap is on the diffusion's layer, so only the diffusion
+    shapes without a hole are taken."""
+    box = cell.bbox(layout.find_layer(*kit.layers["poly"]))
+    diffusion = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["diff"]))).merged()
+    for polygon in diffusion.each():
+        if polygon.holes() == 0:
+            box += polygon.bbox()
+    box = box.to_dtype(layout.dbu)
+    return (box.left, box.bottom, box.right, box.top)
+
+
 # NETLIST
 
 def diffpair_netlist(kit, pair):
@@ -173,7 +186,8 @@ def diffpair(kit, pair):
 
     # SIDE COLUMNS
     first_x, last_x = rows[0].terminal_x[0], rows[0].terminal_x[-1]
-    column = strip + space
+    # a join column's via sits beside the end terminal's via on the same bus when there are no dummies
+    column = max(strip + space, via + nm(kit, "via1_space"))
     join_x = {"d1": first_x - column, "d2": last_x + column}
     gate_x = {"A": first_x - 2 * column, "B": last_x + 2 * column}
     bus_span = {net: [centred(kit, first_x, strip)[0], centred(kit, last_x, strip)[1]] for net in ("d1", "d2", "s")}

@@ -85,7 +85,8 @@ def draw_ring(canvas, flavour, inner, net, width=None):
     implant = nm(kit, "implant_enclose_diff")
     ring_implant = kdb.Region(kdb.Box(x0 - implant, y0 - implant, x1 + implant, y1 + implant))
     hole = inner.enlarged(-implant, -implant)
-    if not hole.empty() and min(hole.width(), hole.height()) >= nm(kit, "implant_space"):
+    if (not hole.empty() and min(hole.width(), hole.height()) >= nm(kit, "implant_space")
+            and hole.area() >= kit.implant_hole_area * 1e6):
         ring_implant -= kdb.Region(hole)
     if FLAVOURS[flavour]["implant"] in kit.layers:
         for polygon in ring_implant.each():

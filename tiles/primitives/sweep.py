@@ -8,10 +8,17 @@ PAIR_SIZES = (
     (4.0, 1.0, 8, 2),               # large in two rows
     (3.635, 0.155, 2, 1, 3),        # odd multiples of the grid
     (2.895, 0.905, 4, 2, 1, 0.505),
+    (1.0, 0.5, 4, 2, 0),            # no dummies: the drain joins' vias sit beside the end drains' vias
 )
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
-RING_SIZES = ((1.0, 1.0, None), (5.0, 3.0, None), (20.0, 10.0, 1.0), (4.695, 6.145, 0.445))
+RING_SIZES = (
+    (1.0, 1.0, None),
+    (5.0, 3.0, None),
+    (20.0, 10.0, 1.0),
+    (4.695, 6.145, 0.445),
+    (1.0, 0.715, None),             # implant opening under pSD.l on SG13G2, so the hole stays covered
+)
 
 
 def pairs(kit):
