@@ -3,13 +3,14 @@ Primitive library
 
 Every primitive is drawn from its parameters with klayout.db (``tiles/primitives``), and its
 SPICE netlist is written from the same parameters by a separate function beside the drawing
-code. Layers, rule values and model names come from the kit table (``tiles/kits/sky130.py``),
-where each value carries the name of its rule in the kit's decks. ``make all`` writes a GDS and
-a netlist for every cell of the sweep into ``build/<kit>/``.
+code. Layers, rule values and model names come from the kit tables (``tiles/kits/sky130.py``
+and ``tiles/kits/sg13g2.py``), where each value carries the name of its rule in the kit's decks.
+The same drawing code serves both kits. ``make all`` writes a GDS and a netlist for every cell
+of each kit's sweep into ``build/<kit>/``.
 
-So far the library holds the differential pair and the guard ring on SKY130. The current
-mirror, the resistor array and the SG13G2 cells are still on the pending list. Every drawn
-vertex and label lies on the kit's grid at every size that the parameter checks accept.
+So far the library holds the differential pair and the guard ring on SKY130 and SG13G2. The
+current mirror and the resistor array are still on the pending list. Every drawn vertex and
+label lies on the kit's grid at every size that the parameter checks accept.
 
 Differential pair
 -----------------
@@ -21,14 +22,16 @@ terminal between fingers carries one finger of each device. In two rows the seco
 mirrored below shared buses and swaps the devices, which puts both centroids on the cell's
 centre in both directions.
 
-- Gates are contacted on two li bars above each row. The near bar belongs to the device at
-  the row's ends. Each bar has a met1 rail, and in two rows the rails of one device are
+- Gates are contacted on two bars above each row, on the layer that contacts land on (li on
+  SKY130, Metal1 on SG13G2). The near bar belongs to the device at the row's ends. Each bar has a met1 rail, and in two rows the rails of one device are
   joined by a met1 column at the side (g1 on the left, g2 on the right).
 - Sources and drains go down on met1 straps to met2 buses (d1, d2, s in one row, and
   d1, d2, s, d2, d1 in two rows, with the drain buses joined at the sides).
 - A dummy finger at each end of each row has its gate and its outer diffusion on s. Its
   inner diffusion is the row's end drain, so the netlist holds it as an off device from that
-  drain to s (XD0 on d1 in an ABBA row, XD1 on d2 in a BAAB row).
+  drain to s (XD0 on d1 in an ABBA row, XD1 on d2 in a BAAB row). On SG13G2 the tie from the
+  dummy's gate to its diffusion is Metal1, which would cross the gate rails, so the dummies'
+  gate contacts take a level of their own between the diffusion and the bars.
 - The cell sits inside its own closed guard ring on b (p tap for nmos, n tap in an n-well
   for pmos).
 
@@ -36,19 +39,19 @@ centre in both directions.
    :header-rows: 1
 
    * - port
-     - layer
+     - layer (SKY130 / SG13G2)
      - meaning
    * - d1, d2
-     - met2
+     - met2 / Metal2
      - drains of A and B
    * - g1, g2
-     - met1
+     - met1 / Metal1
      - gates of A and B
    * - s
-     - met2
+     - met2 / Metal2
      - shared source
    * - b
-     - met1
+     - met1 / Metal1
      - body, on the guard ring
 
 .. list-table:: Parameters
@@ -57,27 +60,39 @@ centre in both directions.
    * - parameter
      - meaning
      - limits on SKY130
+     - limits on SG13G2
    * - device
      - nmos or pmos
      - nfet_01v8, pfet_01v8
+     - sg13_lv_nmos, sg13_lv_pmos
    * - width
      - finger width (um)
      - at least 0.42, on the 0.005 um grid
+     - at least 0.30, on the 0.005 um grid
    * - length
      - gate length (um)
      - at least 0.15, on the grid
+     - at least 0.13, on the grid
    * - fingers
      - fingers of each device over all rows
      - a multiple of 2 in one row, of 4 in two rows
+     - the same
    * - rows
      - 1 (ABBA) or 2 (ABBA over BAAB)
+     -
      -
    * - dummies
      - dummy fingers at each end of each row
      - 0 to 4, default 1
+     - the same
    * - bus_width
      - width of the met2 buses (um)
      - at least 0.32 (a via1 with the m2.5 end enclosure on both sides), default 0.5
+     - at least 0.29 (a Via1 with the V1.c1 enclosure of Metal2 on both sides), default 0.5
+
+SG13G2's Activ may be 0.15 um wide (Act.a), but the pair puts a Cont inside every finger, and
+that needs 0.30 um (Cnt.a with Cnt.c on both sides). We draw no widened diffusion at the
+contacts, so the finger width starts at 0.30 um.
 
 A parameter outside these limits is refused with a message that names it, and the build
 writes no file (``tests/test_primitives.py``). A cell's name carries the device, width,
@@ -87,10 +102,13 @@ length, fingers and rows, and the dummies and bus width where they differ from t
 Guard ring
 ----------
 
-A closed ring of tap around an inner box: p tap under psdm in the substrate, or n tap under
-nsdm inside an n-well that reaches 0.18 um past the ring. Contacts, li and met1 run all round,
-and the net's label sits on met1. The narrowest ring is 0.41 um, one licon with the licon.7
-enclosure on both sides. Its one port is the ring's net (b in the pair).
+A closed ring of tap around an inner box: a p tap in the substrate, or an n tap inside an
+n-well that reaches past the ring (0.18 um on SKY130, NW.e 0.24 um on SG13G2). On SKY130 the p
+tap is under psdm and the n tap under nsdm. SG13G2 marks only p+ (pSD), so its n tap carries no
+implant. Contacts and metal run all round (licon, li, mcon and met1 on SKY130, Cont and Metal1
+on SG13G2), and the net's label sits on the first metal. The narrowest ring is one contact with
+its tap enclosure on both sides: 0.41 um on SKY130 (licon.7) and 0.30 um on SG13G2 (Cnt.c). Its
+one port is the ring's net (b in the pair).
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -100,18 +118,67 @@ enclosure on both sides. Its one port is the ring's net (b in the pair).
    * - flavour
      - p (p tap in the substrate) or n (n tap in an n-well)
    * - inner_width, inner_height
-     - inner box (um), on the grid, each at least 0.27 (difftap.3, the tap facing itself
-       across the hole) or 0.28 beside a ring wider than 3 um (m1.3ab), and together at
-       least 0.14 um² (m1.7, the hole in the met1 ring)
+     - inner box (um), on the grid. On SKY130 each is at least 0.27 (difftap.3, the tap
+       facing itself across the hole) or 0.28 beside a ring wider than 3 um (m1.3ab), and
+       together they make at least 0.14 um² (m1.7, the hole in the met1 ring). On SG13G2 each
+       is at least 0.21 (Act.b) or 0.22 beside a ring wider than 0.3 um (M1.e), and together
+       they make at least 0.15 um² (Act.e, the hole in the Activ ring)
    * - ring_width
-     - at least the kit's narrowest ring (0.41 um on SKY130)
+     - at least the kit's narrowest ring (0.41 um on SKY130, 0.30 um on SG13G2)
 
 The implant over the ring is cut out of the hole only where the opening is at least the
-implant spacing (0.38 um, nsdm.1 and psdm.1). A smaller hole stays covered.
+implant spacing (0.38 um on SKY130, nsdm.1 and psdm.1, and 0.31 um on SG13G2, pSD.b) and, on
+SG13G2, at least 0.25 um² in area (pSD.l). A smaller hole stays covered.
 
 The closed-ring check (``tiles/checks/rings.py``) passes a cell only when one closed tap ring
 of the right flavour, on the named net, encloses a given region. It runs in ``make test`` on
-every built cell: on a pair it is given the diffusion's box, on a ring the inner box.
+every built cell of both kits: on a pair it is given the box over its gates and diffusion,
+on a ring the inner box.
+
+One drawing on two kits
+-----------------------
+
+The cell code names no kit. Where SG13G2 is built differently from SKY130, its table says so
+and the drawing asks it:
+
+.. list-table:: What the kit tables decide
+   :header-rows: 1
+
+   * - item
+     - SKY130
+     - SG13G2
+   * - contact stack (``CONTACT_STACK``)
+     - licon, li, mcon, met1
+     - Cont, Metal1
+   * - gate bars and dummy ties
+     - li, under the met1 rails
+     - Metal1, so the bars are the rails and the dummies take their own contact level
+   * - implants (layers the table lists)
+     - nsdm and psdm
+     - pSD only (n+ is Activ without pSD)
+   * - implant past a gate's ends
+     - 0.125 um (nsd.5a, psd.5a)
+     - 0.30 um (pSD.i)
+   * - smallest ring hole area
+     - 0.14 um² (m1.7)
+     - 0.15 um² (Act.e)
+   * - devices tied to a ring up to
+     - 15 um (LU.2, LU.3)
+     - 20 um (LU.a, LU.b)
+   * - netlist sizes
+     - w and l in um
+     - w and l with the suffix u, because the models take metres
+
+One parameter set gives netlists of the same topology on both kits: the same ports, instance
+names, nodes and m, with only the model names and the size unit changed
+(``tests/test_topology.py``, over every cell of both sweeps and four shared parameter sets).
+The test's comparison reports a swapped drain, a missing device, a changed m, a wrong model, a
+size without its unit and a garbled netlist.
+
+Moving the SKY130 rules under kit-neutral names left the SKY130 cells as they were. The 18
+cells of the earlier sweep, the 240 random draws of seeds 1 to 3 and the 288 cells of the grid
+spread, built at commit 407ad63, are equal by XOR, every layer and label, to the build of
+commit f051d9a.
 
 Accepted sizes and the grid
 ---------------------------
@@ -121,10 +188,10 @@ grid included. A feature that is centred on something of an odd number of grid s
 gate contact and poly head on a 0.155 um gate, a cut row across a 0.445 um ring, a via on a
 0.505 um bus, a pin label) is placed on the grid point at or left of the centre, so it can
 sit 2.5 nm off the centre. The checks set no upper limit on a length. The pair refuses a size
-whose devices lie more than 15 um from its ring (LU.2, LU.3).
+whose devices lie further from its ring than the kit's latch-up distance.
 
 ``make test`` draws a spread of odd and even sizes of every primitive that the build makes
-(``tests/cases/grid_spread.py``, 192 pairs and 96 rings on SKY130) and finds every vertex and
+(``tests/cases/grid_spread.py``, 192 pairs and 96 rings on each kit) and finds every vertex and
 label off the grid (``tiles/checks/grid.py``). A primitive that the build makes without a
 spread fails the test. The check reports a box 1 nm off, a label, a subcell placed off the
 grid and a hole, and fails on a missing or empty cell. Run against the drawing code of commit
@@ -146,7 +213,7 @@ run always ends in SIGNOFF FAIL. The drc line and the pairs' LVS items are what 
      - to
    * - diffpair
      - width, length
-     - 0.42, 0.15
+     - the kit's smallest (0.42, 0.15 on SKY130, 0.30, 0.13 on SG13G2)
      - 5, 2
    * - diffpair
      - fingers, dummies
@@ -154,15 +221,15 @@ run always ends in SIGNOFF FAIL. The drc line and the pairs' LVS items are what 
      - three groups a row, 4
    * - diffpair
      - bus_width
-     - 0.32
+     - the kit's narrowest (0.32, 0.29)
      - 1
    * - guardring
      - inner_width, inner_height
-     - 0.27 (0.28 beside a wide ring)
+     - the kit's narrowest hole for the ring's width
      - 20
    * - guardring
      - ring_width
-     - 0.41
+     - the kit's narrowest (0.41, 0.30)
      - 4
 
 Sizes past these ranges were not drawn in the recorded runs.
@@ -200,16 +267,51 @@ the parameter checks found five faults besides the grid, all in DRC:
 
 The parameter checks now refuse the last three, and the generators draw the first two clean.
 
+``make draws DRAW_KIT=sg13g2`` with seeds 1, 2 and 3 on a clean clone of commit 407ad63 gave
+the table below. 96 of the 120 pairs and 104 of the 120 rings have a size that is an odd
+multiple of the grid, and all 120 rings are wider than 0.3 um, so every hole keeps the wide
+Metal1 spacing (M1.e).
+
+.. list-table:: Random draws on SG13G2
+   :header-rows: 1
+
+   * - check
+     - pairs
+     - rings
+   * - DRC (KLayout deck)
+     - 120 of 120 clean
+     - 120 of 120 clean
+   * - LVS
+     - 120 of 120 match
+     - not judged (no device)
+   * - closed-ring check
+     - 120 of 120 pass
+     - 120 of 120 pass
+
+The same seeds drawn before the last two mends found two faults on SG13G2, and neither shows on
+SKY130, where the cuts are smaller against their spacing:
+
+- In two rows without dummies, the end terminal's drain via sits on the same bus as the via of
+  the column that joins the drain buses. Their columns were one met1 strip and space apart,
+  which left the vias 0.20 um apart (V1.b asks 0.22). 18 of the 120 pairs failed. The side
+  columns now also keep a via pitch, and the sweep gains a two-row pair without dummies.
+- A p ring whose implant opening was wider than pSD.b but under 0.25 um² in area broke pSD.l.
+  The grid spread found it on four rings of 1 x 0.715 um, when we ran it once through
+  ``signoff run --only drc,lvs`` from a scratch configuration that is not committed. Such a
+  hole now stays covered, and the sweep gains a ring of that size. After the mend, the same
+  spread was clean in DRC on 288 of 288 cells, and LVS matched 192 of 192 pairs.
+
 Sweep and results on SKY130
 ---------------------------
 
 The figures below come from ``signoff run signoff/primitives_sky130.toml`` (signoff 1.6c) in
-``bash .ci/run`` on a clean clone of commit fe3dfe9. DRC is the kit's KLayout deck and Magic's
+``bash .ci/run`` on a clean clone of commit 407ad63. DRC is the kit's KLayout deck and Magic's
 full rules. LVS is Magic's extraction against Netgen. The pairs are extracted with wire
-resistance (parasitics "rc"). The last two pairs and the last ring of each flavour are odd
-multiples of the grid. The first twelve cells are drawn exactly as before the grid repair (an
-XOR of their GDS against the build of commit a3ee9ec is empty), and their figures are
-unchanged.
+resistance (parasitics "rc"). The pairs at 3.635 and 2.895 um and the rings of 4.695 x 6.145 um
+are odd multiples of the grid. The run on commit fe3dfe9 gave the same figures for the 18 cells
+that it held, and the pairs and rings that were in the sweep before the grid repair are drawn
+exactly as at commit a3ee9ec (the XOR of their GDS is empty). The two-row pairs without dummies
+and the rings of 1 x 0.715 um came with the SG13G2 cells.
 
 .. list-table:: Sweep
    :header-rows: 1
@@ -250,6 +352,12 @@ unchanged.
      - 149.8
      - clean
      - match
+   * - diffpair_n_w1_l0p5_f4_r2_d0
+     - 1 / 0.5
+     - 4, 2, 0, 0.5
+     - 68.4
+     - clean
+     - match
    * - diffpair_p_w0p42_l0p15_f2_r1
      - 0.42 / 0.15
      - 2, 1, 1, 0.5
@@ -280,6 +388,12 @@ unchanged.
      - 152.5
      - clean
      - match
+   * - diffpair_p_w1_l0p5_f4_r2_d0
+     - 1 / 0.5
+     - 4, 2, 0, 0.5
+     - 70.3
+     - clean
+     - match
    * - guardring_p_1x1_w0p41
      - inner 1 x 1, ring 0.41
      -
@@ -302,6 +416,12 @@ unchanged.
      - inner 4.695 x 6.145, ring 0.445
      -
      - 42.5
+     - clean
+     - not judged
+   * - guardring_p_1x0p715_w0p41
+     - inner 1 x 0.715, ring 0.41
+     -
+     - 3.7
      - clean
      - not judged
    * - guardring_n_1x1_w0p41
@@ -328,10 +448,16 @@ unchanged.
      - 44.0
      - clean
      - not judged
+   * - guardring_n_1x0p715_w0p41
+     - inner 1 x 0.715, ring 0.41
+     -
+     - 4.1
+     - clean
+     - not judged
 
 signoff's LVS fails every cell whose schematic holds no device, and a lone ring has none. The
-eight ring cells are therefore listed in signoff/pending with a 'tool:' reason, and the
-closed-ring check stands in for them. All eighteen cells extract.
+ten ring cells are therefore listed in signoff/pending with a 'tool:' reason, and the
+closed-ring check stands in for them. All 22 cells extract.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
@@ -368,6 +494,10 @@ drains. The limit is 100 uV.
      - 0.020
      - 0.022
      - 0.018
+   * - diffpair_n_w1_l0p5_f4_r2_d0
+     - 0.014
+     - 0.014
+     - 0.013
    * - diffpair_p_w0p42_l0p15_f2_r1
      - 32.5
      - 40.3
@@ -388,6 +518,10 @@ drains. The limit is 100 uV.
      - 0.003
      - 0.003
      - 0.002
+   * - diffpair_p_w1_l0p5_f4_r2_d0
+     - 0.004
+     - 0.004
+     - 0.004
 
 The single-group pairs are the worst. Their end drains serve one finger each and the inner
 drain two, so the drain contact drops differ and reach the input through the output
@@ -405,3 +539,239 @@ minimum pmos pair, run by ngspice on the schematic netlists at tt, read 1000.04 
 schematic (diffpair_p_w3p635_l0p155_f2_r1_d3, 0.114 uV, against 64.0 uV extracted), so the
 extracted figures come from the wiring. A 3 mV source, outside the bench's sweep, leaves that pair without a figure and
 ngspice reports the failed measurement, which voids the run.
+
+Sweep and results on SG13G2
+----------------------------
+
+The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` (signoff 1.6c) in
+``bash .ci/run`` on a clean clone of commit 407ad63. The sweep has the same shapes as on
+SKY130, with the kit's own smallest pair (0.30 / 0.13 um) and narrowest ring (0.30 um). DRC is
+the kit's KLayout deck. signoff runs no Magic rules on SG13G2. LVS is Magic's extraction against
+Netgen, and the pairs are extracted with wire resistance.
+
+.. list-table:: Sweep
+   :header-rows: 1
+
+   * - cell
+     - W / L (um)
+     - fingers, rows, dummies, bus (um)
+     - area (um²)
+     - DRC
+     - LVS
+   * - diffpair_n_w0p3_l0p13_f2_r1
+     - 0.30 / 0.13
+     - 2, 1, 1, 0.5
+     - 44.5
+     - clean
+     - match
+   * - diffpair_n_w2_l0p5_f4_r1
+     - 2 / 0.5
+     - 4, 1, 1, 0.5
+     - 103.2
+     - clean
+     - match
+   * - diffpair_n_w4_l1_f8_r2
+     - 4 / 1
+     - 8, 2, 1, 0.5
+     - 316.3
+     - clean
+     - match
+   * - diffpair_n_w3p635_l0p155_f2_r1_d3
+     - 3.635 / 0.155
+     - 2, 1, 3, 0.5
+     - 89.8
+     - clean
+     - match
+   * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
+     - 2.895 / 0.905
+     - 4, 2, 1, 0.505
+     - 181.6
+     - clean
+     - match
+   * - diffpair_n_w1_l0p5_f4_r2_d0
+     - 1 / 0.5
+     - 4, 2, 0, 0.5
+     - 81.1
+     - clean
+     - match
+   * - diffpair_p_w0p3_l0p13_f2_r1
+     - 0.30 / 0.13
+     - 2, 1, 1, 0.5
+     - 46.1
+     - clean
+     - match
+   * - diffpair_p_w2_l0p5_f4_r1
+     - 2 / 0.5
+     - 4, 1, 1, 0.5
+     - 105.7
+     - clean
+     - match
+   * - diffpair_p_w4_l1_f8_r2
+     - 4 / 1
+     - 8, 2, 1, 0.5
+     - 320.5
+     - clean
+     - match
+   * - diffpair_p_w3p635_l0p155_f2_r1_d3
+     - 3.635 / 0.155
+     - 2, 1, 3, 0.5
+     - 92.1
+     - clean
+     - match
+   * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
+     - 2.895 / 0.905
+     - 4, 2, 1, 0.505
+     - 184.8
+     - clean
+     - match
+   * - diffpair_p_w1_l0p5_f4_r2_d0
+     - 1 / 0.5
+     - 4, 2, 0, 0.5
+     - 83.3
+     - clean
+     - match
+   * - guardring_p_1x1_w0p3
+     - inner 1 x 1, ring 0.30
+     -
+     - 3.8
+     - clean
+     - not judged
+   * - guardring_p_5x3_w0p3
+     - inner 5 x 3, ring 0.30
+     -
+     - 23.6
+     - clean
+     - not judged
+   * - guardring_p_20x10_w1
+     - inner 20 x 10, ring 1
+     -
+     - 276.4
+     - clean
+     - not judged
+   * - guardring_p_4p695x6p145_w0p445
+     - inner 4.695 x 6.145, ring 0.445
+     -
+     - 44.0
+     - clean
+     - not judged
+   * - guardring_p_1x0p715_w0p3
+     - inner 1 x 0.715, ring 0.30
+     -
+     - 3.3
+     - clean
+     - not judged
+   * - guardring_n_1x1_w0p3
+     - inner 1 x 1, ring 0.30
+     -
+     - 4.3
+     - clean
+     - not judged
+   * - guardring_n_5x3_w0p3
+     - inner 5 x 3, ring 0.30
+     -
+     - 24.8
+     - clean
+     - not judged
+   * - guardring_n_20x10_w1
+     - inner 20 x 10, ring 1
+     -
+     - 280.6
+     - clean
+     - not judged
+   * - guardring_n_4p695x6p145_w0p445
+     - inner 4.695 x 6.145, ring 0.445
+     -
+     - 45.6
+     - clean
+     - not judged
+   * - guardring_n_1x0p715_w0p3
+     - inner 1 x 0.715, ring 0.30
+     -
+     - 3.7
+     - clean
+     - not judged
+
+As on SKY130, the ten ring cells stand on signoff/pending with a 'tool:' reason, and the
+closed-ring check stands in for them. All 22 cells extract.
+
+The pair_offset bench is the same deck as on SKY130 (the same currents per square, load drop
+and common-mode shares of the supply), run at the SG13G2 corners of the locked specification.
+
+.. list-table:: pair.offset_uv on the extracted pairs (uV)
+   :header-rows: 1
+
+   * - cell
+     - tt 1.2 V 27 °C
+     - ss 1.08 V 125 °C
+     - ff 1.32 V -40 °C
+   * - diffpair_n_w0p3_l0p13_f2_r1
+     - 2.9
+     - 4.1
+     - 2.5
+   * - diffpair_n_w2_l0p5_f4_r1
+     - 2.1
+     - 21.8
+     - 1.1
+   * - diffpair_n_w4_l1_f8_r2
+     - 0.16
+     - 0.19
+     - 0.13
+   * - diffpair_n_w3p635_l0p155_f2_r1_d3
+     - 16.4
+     - 22.6
+     - 13.7
+   * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
+     - 0.12
+     - 0.15
+     - 0.098
+   * - diffpair_n_w1_l0p5_f4_r2_d0
+     - 0.78
+     - 1.00
+     - 0.64
+   * - diffpair_p_w0p3_l0p13_f2_r1
+     - 1.5
+     - 5.9
+     - 1.3
+   * - diffpair_p_w2_l0p5_f4_r1
+     - 0.13
+     - 6.1
+     - 0.099
+   * - diffpair_p_w4_l1_f8_r2
+     - 0.008
+     - 0.007
+     - 0.008
+   * - diffpair_p_w3p635_l0p155_f2_r1_d3
+     - 4.2
+     - 9.8
+     - 4.2
+   * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
+     - 0.006
+     - 0.006
+     - 0.006
+   * - diffpair_p_w1_l0p5_f4_r2_d0
+     - 0.051
+     - 0.054
+     - 0.051
+
+The worst figure is 22.6 uV (diffpair_n_w3p635_l0p155_f2_r1_d3 at ss 1.08 V 125 °C), against
+the limit of 100 uV, and most of it is wiring, since the schematic reads 3.2 uV there.
+
+The one-row pairs with one dummy a side rise at the hot corner for another reason. Both end
+dummies of an ABBA row hang on d1, and at 125 °C their off current is no longer small beside
+the pair's current. We ran the bench at ss 1.08 V 125 °C on the schematic netlists, and on a
+copy with the dummies deleted (scratch runs, not committed). diffpair_n_w2_l0p5_f4_r1 read
+20.2 uV (21.8 uV extracted) and diffpair_p_w2_l0p5_f4_r1 6.0 uV, and without dummies both read
+under 0.0001 uV. SKY130 shows the same in its pmos pairs. At ss 1.62 V 125 °C the schematic of
+diffpair_p_w0p42_l0p15_f2_r1 reads 12.7 uV with dummies and under 0.0001 uV without, which is
+part of its 40.3 uV extracted. A pair that must hold its offset hot wants two rows, or dummy
+gates tied harder off than s, which the pair does not offer yet.
+
+A scratch run of single-group one-row pairs at 0.13 um, which are not in the sweep, read at
+most 32.0 uV (nmos, W 5 um, ss 1.08 V 125 °C) over W of 1, 2, 3.635 and 5 um. The pmos pairs of
+this pattern, which pass close to the limit on SKY130, read at most 14.5 uV here.
+
+The second calculation of ``tests/test_pair_offset.py`` runs on SG13G2 as well, with the kit's
+.spiceinit beside the deck. With 1 mV in series with g1 of the minimum nmos pair and g2 of the
+minimum pmos pair, ngspice read 1000.08 uV and 1000.35 uV on the schematic netlists at tt,
+balanced at -1.000 mV and +1.000 mV. The other pairs read at most 0.80 uV. These figures are
+from a run of the same deck on commit 407ad63.

@@ -5,7 +5,8 @@ reference, on SKY130 and IHP SG13G2 from one netlist. Its cells come from `tiles
 analog layout primitives drawn with klayout.db: a common-centroid differential pair with dummies, a
 ratioed current mirror, a unit-resistor array and a closed guard ring.
 
-So far the library holds the differential pair and the guard ring on SKY130 (see doc/primitives.rst).
+So far the library holds the differential pair and the guard ring on SKY130 and SG13G2, drawn by one
+drawing code from two kit tables (see doc/primitives.rst).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -41,7 +42,7 @@ score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`).
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
 | tiles/benches.py | bench decks written from the sweep |
-| tiles/build.py | `python3 -m tiles.build --kit sky130` writes build/<kit>/gds, spice and benches |
+| tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
 | doc/ | primitive library notes, design review |
