@@ -1,5 +1,3 @@
-import klayout.db as kdb
-
 from tiles.primitives.draw import centred, cut_row, has_local, landing, met1_cut, nm, snap, snap_down
 
 IMPLANTS = {"nmos": "nimplant", "pmos": "pimplant"}
@@ -17,7 +15,6 @@ class MosRow:
         self.bar_y = []
         self.bar_span = {}
         self.diff = None
-        self.extent = None
 
 
 def row_pitch(kit, length):
@@ -116,12 +113,10 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
         row.strip_top + nm(kit, "met1_space") + cut_end,
     )
     first = snap(kit, first)
-    tie_level = not local and DUMMY in gates
-    if tie_level:
-        dummy_y, first = first, first + bar_height + bar_space
+    dummy_y = first
+    if not local and DUMMY in gates:
+        first += bar_height + bar_space
     row.bar_y = [first + index * (bar_height + bar_space) for index in range(bars)]
-    if not tie_level:
-        dummy_y = row.bar_y[0]
 
     # FINGERS
     # A gate of an odd number of grid steps has its centre between grid points, so the
@@ -156,11 +151,7 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
                    y + cont + land_end)
 
     # POLY CONTACT IMPLANT
-    npc = 0
     if "npc" in kit.layers:
         npc = nm(kit, "npc_enclose_poly_cont")
         canvas.box("npc", -npc, row.bar_y[0] - npc, right + npc, row.bar_y[-1] + cont + npc)
-
-    row.extent = kdb.Box(-nm(kit, "implant_enclose_diff"), min(strip_ends + [0]), right + implant,
-                         row.bar_y[-1] + cont + max(npc, head_end))
     return row

@@ -54,8 +54,9 @@ def nm(kit, rule):
 
 
 # CONTACT STACK
-# A kit's table lists the layers from a contact up to met1. Rules of a stack layer are named
-# after it, so the drawing asks for f"{landing(kit)}_space" and gets li.3 or M1.b.
+# A kit's table lists the layers from a contact up to met1, cut and conductor in turn, so its
+# cuts are contact_stack[::2] and its conductors contact_stack[1::2]. Rules of a stack layer are
+# named after it: the drawing asks for f"{landing(kit)}_space" and gets li.3 or M1.b.
 
 def landing(kit):
     """The conductor that contacts land on: local interconnect where the kit has it, else met1."""

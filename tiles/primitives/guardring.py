@@ -1,7 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import (Canvas, ParameterError, cut_row, has_local, landing, met1_cut, new_layout, nm,
-                                   size_tag, snap, snap_down)
+from tiles.primitives.draw import Canvas, ParameterError, cut_row, landing, new_layout, nm, size_tag, snap, snap_down
 
 FLAVOURS = {
     "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
@@ -75,9 +74,9 @@ def draw_ring(canvas, flavour, inner, net, width=None):
         (inner.right, y0, x1, y1),       # right
     ]
 
-    # TAP, LANDING LAYER AND MET1
+    # TAP AND THE STACK'S CONDUCTORS
     for side in sides:
-        for layer in dict.fromkeys(("tap", landing(kit), "met1")):
+        for layer in ("tap", *kit.contact_stack[1::2]):
             canvas.box(layer, *side)
 
     # IMPLANT AND WELL
@@ -99,8 +98,7 @@ def draw_ring(canvas, flavour, inner, net, width=None):
         canvas.box(well, outer.left, outer.bottom, outer.right, outer.top)
 
     # CONTACTS
-    cuts = ["cont", met1_cut(kit)] if has_local(kit) else ["cont"]
-    for cut in cuts:
+    for cut in kit.contact_stack[::2]:
         size, space = nm(kit, f"{cut}_size"), nm(kit, f"{cut}_space")
         across = snap_down(kit, (width - size) / 2)
         for y in (y0 + across, inner.top + across):
