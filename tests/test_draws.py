@@ -21,6 +21,10 @@ def test_draws_are_legal_and_on_the_grid(kit):
         flavour, width, height, ring = draws.draw_ring(rng, kit)
         assert min(width, height) >= inner_min(kit) and ring >= kit.tap_ring_width
         assert min(width, height) >= inner_min(kit, ring)
+        spec = draws.draw_mirror(rng, kit)
+        assert len(spec.ratios) >= 2 and min(spec.ratios) >= 1
+        for value in (spec.width, spec.length, spec.bus_width):
+            assert kit.nm(value) % kit.nm(kit.grid) == 0
 
 
 @pytest.mark.parametrize("name, values", [
@@ -39,7 +43,7 @@ def test_same_seed_same_cells(kit):
     first, _ = draws.draws(kit, 3, seed=5)
     second, _ = draws.draws(kit, 3, seed=5)
     assert [name for name, _, _ in first] == [name for name, _, _ in second]
-    assert len(first) == 6
+    assert len(first) == 9
 
 
 def test_unknown_kit_writes_nothing(tmp_path):

@@ -8,10 +8,12 @@ from tiles.kits import KITS, load
 from tiles.primitives.diffpair import diffpair
 from tiles.primitives.draw import new_layout
 from tiles.primitives.guardring import guardring
+from tiles.primitives.mirror import mirror
 
 DRAWERS = {
     "diffpair": lambda kit: [diffpair(kit, pair) for pair in spread.pairs(kit)],
     "guardring": lambda kit: [guardring(kit, *ring) for ring in spread.rings(kit)],
+    "mirror": lambda kit: [mirror(kit, spec) for spec in spread.mirrors(kit)],
 }
 
 

@@ -42,3 +42,38 @@ def pair_offset_deck(pairs):
                   f"echo offset_uv = $&offset{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def mirror_ratio_deck(mirrors):
+    lines = [
+        "mirror ratio: every mirror diode-connected at d0, outputs held at the reference's drain voltage",
+        "Vdd vdd 0 {vdd}",
+    ]
+    for index, mirror in enumerate(mirrors):
+        # a unit is two fingers on one drain
+        unit = CURRENT_PER_SQUARE[mirror.device] * 2 * mirror.width / mirror.length
+        reference = unit * mirror.ratios[0]
+        drains = [f"{drain}_{index}" for drain in mirror.drains]
+        rail = "0" if mirror.device == "nmos" else "vdd"
+        lines.append(f"* {mirror.name}: {unit * 1e6:.3g} uA a unit")
+        if mirror.device == "nmos":
+            lines.append(f"Iref{index} vdd {drains[0]} {reference:.6g}")
+        else:
+            lines.append(f"Iref{index} {drains[0]} 0 {reference:.6g}")
+        lines.append(f"X{index} {' '.join(drains)} {drains[0]} {rail} {rail} {mirror.name}")
+        for output, drain in enumerate(drains[1:], start=1):
+            lines += [f"Eheld{index}_{output} held{index}_{output} 0 {drains[0]} 0 1",
+                      f"Vout{index}_{output} held{index}_{output} {drain} 0"]
+
+    lines += [".control", "op"]
+    for index, mirror in enumerate(mirrors):
+        unit = CURRENT_PER_SQUARE[mirror.device] * 2 * mirror.width / mirror.length
+        # an nmos output sinks current from its source, a pmos output drives it
+        sign = "" if mirror.device == "nmos" else "-"
+        for output, drain in enumerate(mirror.drains[1:], start=1):
+            expected = unit * mirror.ratios[output]
+            lines += [f"let error{index}_{output} = abs({sign}i(Vout{index}_{output}) / {expected:.6g} - 1) * 100",
+                      f"echo {mirror.name} {drain}",
+                      f"echo ratio_error_pct = $&error{index}_{output}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

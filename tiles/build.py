@@ -2,12 +2,13 @@ import argparse
 import pathlib
 import sys
 
-from tiles.benches import pair_offset_deck
+from tiles.benches import mirror_ratio_deck, pair_offset_deck
 from tiles.kits import KitError, load
 from tiles.primitives import sweep
 from tiles.primitives.diffpair import diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import guardring, guardring_netlist
+from tiles.primitives.mirror import mirror, mirror_netlist
 
 
 def build_primitives(kit, out):
@@ -16,6 +17,10 @@ def build_primitives(kit, out):
     for pair in pairs:
         layout, cell = diffpair(kit, pair)
         cells.append((cell.name, layout, diffpair_netlist(kit, pair)))
+    mirrors = sweep.mirrors(kit)
+    for spec in mirrors:
+        layout, cell = mirror(kit, spec)
+        cells.append((cell.name, layout, mirror_netlist(kit, spec)))
     for ring in sweep.rings(kit):
         layout, cell = guardring(kit, *ring)
         cells.append((cell.name, layout, guardring_netlist(kit, *ring)))
@@ -24,6 +29,7 @@ def build_primitives(kit, out):
     write_cells(out, cells)
     (out / "benches").mkdir(exist_ok=True)
     (out / "benches" / "pair_offset.sp").write_text(pair_offset_deck(pairs))
+    (out / "benches" / "mirror_ratio.sp").write_text(mirror_ratio_deck(mirrors))
     return [name for name, _, _ in cells]
 
 

@@ -6,9 +6,10 @@ import sys
 from tiles.build import write_cells
 from tiles.checks.rings import check_ring
 from tiles.kits import KitError, load
-from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, device_region, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import guardring, guardring_netlist, inner_min, ring_name
+from tiles.primitives.guardring import device_region, guardring, guardring_netlist, inner_min, ring_name
+from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
 
 # UPPER ENDS OF THE DRAWS (um)
 PAIR_WIDTH_MAX = 5.0
@@ -17,6 +18,8 @@ PAIR_GROUPS_MAX = 3          # ABBA groups per row
 BUS_WIDTH_MAX = 1.0
 RING_INNER_MAX = 20.0
 RING_WIDTH_MAX = 4.0
+MIRROR_OUTPUTS_MAX = 4
+MIRROR_RATIO_MAX = 8
 
 
 def on_grid(rng, kit, low, high):
@@ -46,8 +49,21 @@ def draw_ring(rng, kit):
             width)
 
 
+def draw_mirror(rng, kit):
+    outputs = rng.randint(1, MIRROR_OUTPUTS_MAX)
+    return Mirror(
+        device=rng.choice(sorted(kit.models)),
+        width=on_grid(rng, kit, kit.mos_width_min, PAIR_WIDTH_MAX),
+        length=on_grid(rng, kit, kit.mos_length_min, PAIR_LENGTH_MAX),
+        ratios=tuple(rng.randint(1, MIRROR_RATIO_MAX) for _ in range(outputs + 1)),
+        rows=rng.choice((1, 2)),
+        dummies=rng.randint(0, 4),
+        bus_width=on_grid(rng, kit, bus_width_min(kit), BUS_WIDTH_MAX),
+    )
+
+
 def draws(kit, count, seed):
-    """`count` pairs and `count` rings of legal random sizes.
+    """`count` cells of legal random sizes of each primitive.
 
     Returns (name, layout, netlist) for each cell, and for each the ring that the
     closed-ring check must find: (flavour, region in um).
@@ -73,6 +89,15 @@ def draws(kit, count, seed):
         layout, cell = guardring(kit, *ring)
         cells[cell.name] = (layout, guardring_netlist(kit, *ring))
         rings[cell.name] = (ring[0], (0.0, 0.0, ring[1], ring[2]))
+    while len(cells) < 3 * count:
+        spec = draw_mirror(rng, kit)
+        try:
+            spec.check(kit)
+        except ParameterError:
+            continue
+        layout, cell = mirror(kit, spec)
+        cells[cell.name] = (layout, mirror_netlist(kit, spec))
+        rings[cell.name] = (RING[spec.device], device_region(kit, layout, cell))
     return [(name, layout, netlist) for name, (layout, netlist) in cells.items()], rings
 
 

@@ -3,12 +3,14 @@ import math
 
 from tiles.primitives.diffpair import DiffPair, bus_width_min
 from tiles.primitives.guardring import inner_min
+from tiles.primitives.mirror import Mirror
 
 # Odd multiples of the 5 nm grid beside even ones, from each limit up
 PAIR_WIDTHS = (None, 0.425, 2.895, 3.635)      # None for the kit's minimum
 PAIR_LENGTHS = (None, 0.155, 0.905, 1.0)
 PAIR_SHAPES = ((2, 1, 1), (4, 2, 0), (4, 1, 3))  # fingers, rows, dummies
 BUS_WIDTHS = (None, 0.505)                       # None for the narrowest bus
+MIRROR_SHAPES = (((1, 1), 2, 1), ((1, 2, 4), 1, 0), ((3, 2), 2, 3))  # ratios, rows, dummies
 RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
 RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
 RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over the kit's smallest area
@@ -20,6 +22,15 @@ def pairs(kit):
             sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, PAIR_SHAPES, BUS_WIDTHS):
         found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min,
                               fingers, rows, dummies, bus or bus_width_min(kit)))
+    return found
+
+
+def mirrors(kit):
+    found = []
+    for device, width, length, (ratios, rows, dummies), bus in itertools.product(
+            sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, MIRROR_SHAPES, BUS_WIDTHS):
+        found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min,
+                            ratios, rows, dummies, bus or bus_width_min(kit)))
     return found
 
 

@@ -6,6 +6,7 @@ FLAVOURS = {
     "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
     "n": {"implant": "nimplant", "well": "nwell"},   # n tap in an n-well
 }
+RING = {"nmos": "p", "pmos": "n"}                    # the ring around each device flavour
 
 
 def guardring(kit, flavour, inner_width, inner_height, ring_width=None, net="b"):
@@ -55,6 +56,40 @@ def inner_min(kit, ring_width=None):
 def check_flavour(flavour):
     if flavour not in FLAVOURS:
         raise ParameterError(f"unknown ring flavour '{flavour}', expected one of {', '.join(FLAVOURS)}")
+
+
+def ring_around(canvas, flavour, net):
+    """The narrowest closed ring around everything drawn so far in the canvas's cell."""
+    kit = canvas.kit
+    content = kdb.Box()
+    for name in ("diff", "poly", landing(kit), "met1", "met2", "npc"):
+        if name in kit.layers:
+            content += canvas.cell.bbox(canvas.layer(name))
+    implant = nm(kit, "implant_enclose_diff")
+    clearance = max(nm(kit, "tap_diff_space"), nm(kit, f"{landing(kit)}_space"), nm(kit, "met1_space"),
+                    nm(kit, "poly_cont_pimplant_space") + implant, nm(kit, "implant_gate_space") + implant,
+                    2 * implant)
+    clearance = snap(kit, clearance)
+    inner = content.enlarged(clearance, clearance)
+    inner = kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))
+    reach = kit.nm(kit.latchup_tap_distance)
+    if min(inner.width(), inner.height()) >= 2 * reach:
+        raise ParameterError(f"{canvas.cell.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
+    draw_ring(canvas, flavour, inner, net)
+    return inner
+
+
+def device_region(kit, layout, cell):
+    """Box in um (x0, y0, x1, y1) over a cell's gates and diffusion, which its ring must
+    enclose. On SG13G2 the ring's tap is on the diffusion's layer, so only the diffusion
+    shapes without a hole are taken."""
+    box = cell.bbox(layout.find_layer(*kit.layers["poly"]))
+    diffusion = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["diff"]))).merged()
+    for polygon in diffusion.each():
+        if polygon.holes() == 0:
+            box += polygon.bbox()
+    box = box.to_dtype(layout.dbu)
+    return (box.left, box.bottom, box.right, box.top)
 
 
 def draw_ring(canvas, flavour, inner, net, width=None):

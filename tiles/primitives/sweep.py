@@ -1,4 +1,5 @@
 from tiles.primitives.diffpair import DiffPair
+from tiles.primitives.mirror import Mirror
 
 # DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default;
 # None for the kit's smallest width or length
@@ -9,6 +10,15 @@ PAIR_SIZES = (
     (3.635, 0.155, 2, 1, 3),        # odd multiples of the grid
     (2.895, 0.905, 4, 2, 1, 0.505),
     (1.0, 0.5, 4, 2, 0),            # no dummies: the drain joins' vias sit beside the end drains' vias
+)
+
+# MIRRORS: width, length, ratios (reference first), rows, then dummies and bus width where not the
+# default; None for the kit's smallest width or length
+MIRROR_SIZES = (
+    (None, None, (1, 1), 2),        # kit minimum
+    (2.0, 0.5, (1, 2, 4), 1),       # typical, reference in the middle
+    (2.0, 1.0, (1, 2, 4, 13), 2),   # large
+    (1.005, 0.355, (2, 2), 1, 2, 0.6),
 )
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
@@ -26,6 +36,14 @@ def pairs(kit):
     for device in ("nmos", "pmos"):
         for width, length, *shape in PAIR_SIZES:
             found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
+    return found
+
+
+def mirrors(kit):
+    found = []
+    for device in ("nmos", "pmos"):
+        for width, length, *shape in MIRROR_SIZES:
+            found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
     return found
 
 

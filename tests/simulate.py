@@ -1,0 +1,46 @@
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# MODELS AND SUPPLY
+def sky130_setup(kit, folder):
+    models = PDK_ROOT / kit.pdk / "libs.tech/combined/sky130.lib.spice"
+    if not models.is_file():
+        pytest.fail(f"no SKY130 models at {models}")
+    return [f".lib {models} tt", ".param vdd=1.8"], {}
+
+
+def sg13g2_setup(kit, folder):
+    ngspice = PDK_ROOT / kit.pdk / "libs.tech/ngspice"
+    for path in (ngspice / ".spiceinit", ngspice / "models/cornerMOSlv.lib", ngspice / "models/cornerRES.lib"):
+        if not path.is_file():
+            pytest.fail(f"no SG13G2 ngspice file at {path}")
+
+    # Copy the kit's .spiceinit into the run folder, where ngspice looks for it. It loads the PSP
+    # models and puts the models folder on the source path, so the .lib lines name no folder.
+    shutil.copy(ngspice / ".spiceinit", folder)
+    return ([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".param vdd=1.2"],
+            {"PDK": kit.pdk, "PDK_ROOT": str(PDK_ROOT)})
+
+
+SETUPS = {"sky130": sky130_setup, "sg13g2": sg13g2_setup}
+
+
+def run_deck(kit, out, cells, deck, folder):
+    """A bench on the schematic netlists at tt and the kit's nominal supply, outside signoff.
+    Returns ngspice's output."""
+    folder.mkdir(exist_ok=True)
+    models, environment = SETUPS[kit.name](kit, folder)
+    title, body = deck.split("\n", 1)
+    head = [title, *models]
+    head += [f".include {out / 'spice' / name}.spice" for name in cells]
+    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1", **environment))
+    return result.stdout + result.stderr

@@ -1,0 +1,148 @@
+import re
+
+import pytest
+
+from tiles import build
+from tiles.checks.rings import check_ring
+from tiles.kits import KITS, load
+from tiles.primitives import sweep
+from tiles.primitives.devices import DUMMY
+from tiles.primitives.draw import ParameterError
+from tiles.primitives.guardring import device_region
+from tiles.primitives.mirror import RING, Mirror, mirror, mirror_netlist
+
+SKY130 = load("sky130")
+SG13G2 = load("sg13g2")
+
+BUILT_MIRRORS = [pytest.param(kit, spec, id=f"{kit.name}-{spec.name}")
+                 for kit in map(load, KITS) for spec in sweep.mirrors(kit)]
+
+# ratio lists beyond the sweep's, for the pattern
+PATTERNS = [
+    Mirror("nmos", 1.0, 0.5, (1, 2)),
+    Mirror("nmos", 1.0, 0.5, (3, 2, 2, 6)),
+    Mirror("nmos", 1.0, 0.5, (2, 6, 4, 1)),
+    Mirror("nmos", 1.0, 0.5, (5, 1, 3), rows=2),
+    Mirror("nmos", 1.0, 0.5, (1, 2, 4, 13), rows=2, dummies=0),
+]
+
+
+# BAD PARAMETERS
+
+@pytest.mark.parametrize("name, spec, words", [
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 0)), "ratio 0 is not a positive whole number"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (0, 2)), "ratio 0 is not a positive whole number"),
+    ("sky130", Mirror("pmos", 1.0, 0.5, (2, -2)), "ratio -2 is not a positive whole number"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (2, 1.5)), "ratio 1.5 is not a positive whole number"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (2,)), "at least one output"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, ()), "at least one output"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 1)), "only one ratio may be odd"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2, 4, 13)), "only one ratio may be odd"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), rows=3), "rows must be"),
+    ("sky130", Mirror("nmos", 0.415, 0.5, (1, 2)), "finger width under the kit's minimum 0.42 um"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), dummies=5), "dummies must be 0 to 4"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), bus_width=0.315), "bus width 0.315 um under 0.32"),
+    ("sky130", Mirror("nfet", 1.0, 0.5, (1, 2)), "device must be"),
+    ("sg13g2", Mirror("pmos", 1.0, 0.5, (1, 0)), "ratio 0 is not a positive whole number"),
+    ("sg13g2", Mirror("nmos", 0.295, 0.13, (1, 2)), "finger width under the kit's minimum 0.3 um"),
+    ("sg13g2", Mirror("nmos", 1.0, 0.125, (1, 2)), "length under the kit's minimum 0.13 um"),
+    ("sg13g2", Mirror("nmos", 1.0, 0.5, (1, 2), bus_width=0.285), "bus width 0.285 um under 0.29 um"),
+    ("sg13g2", Mirror("nmos", 1.0, 0.502, (1, 2)), "off the"),
+])
+def test_bad_mirror_is_refused_and_nothing_written(tmp_path, monkeypatch, name, spec, words):
+    kit = load(name)
+    with pytest.raises(ParameterError, match=words):
+        mirror(kit, spec)
+    with pytest.raises(ParameterError, match=words):
+        mirror_netlist(kit, spec)
+    monkeypatch.setattr(sweep, "mirrors", lambda kit: [Mirror("nmos", 1.0, 0.5, (1, 2)), spec])
+    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("kit, spec", [
+    (SKY130, Mirror("nmos", 0.42, 0.15, (1, 2), dummies=0, bus_width=0.32)),
+    (SKY130, Mirror("pmos", 0.42, 0.15, (1, 1), rows=2, dummies=4)),
+    (SG13G2, Mirror("nmos", 0.3, 0.13, (1, 2), dummies=0, bus_width=0.29)),
+    (SG13G2, Mirror("pmos", 0.3, 0.13, (1, 1), rows=2, dummies=4, bus_width=0.29)),
+], ids=lambda value: getattr(value, "name", str(value)))
+def test_smallest_legal_mirror_is_drawn(tmp_path, kit, spec):
+    layout, cell = mirror(kit, spec)
+    path = tmp_path / f"{cell.name}.gds"
+    layout.write(str(path))
+    result = check_ring(path, cell.name, device_region(kit, layout, cell), "b", RING[spec.device], kit=kit.name)
+    assert result.ok, result.reason
+
+
+def test_names_differ_in_every_parameter():
+    mirrors = [Mirror("nmos", 1.0, 0.5, (1, 2)), Mirror("nmos", 1.0, 0.5, (2, 1)),
+               Mirror("nmos", 1.0, 0.5, (1, 2), rows=2), Mirror("nmos", 1.0, 0.5, (1, 2), dummies=2),
+               Mirror("nmos", 1.0, 0.5, (1, 2), bus_width=0.6), Mirror("nmos", 1.0, 0.5, (12,)),
+               Mirror("pmos", 1.0, 0.5, (1, 2))]
+    assert len({spec.name for spec in mirrors}) == len(mirrors)
+    assert mirrors[0].name == "mirror_n_w1_l0p5_x1_2_r1"
+
+
+# PATTERN
+
+@pytest.mark.parametrize("spec", sweep.mirrors(SKY130) + PATTERNS, ids=lambda spec: spec.name)
+def test_every_output_centroid_is_the_reference_centroid(spec):
+    places = {drain: [] for drain in spec.drains}
+    for row in range(spec.rows):
+        gates, nets = spec.row_pattern(row)
+        assert len(nets) == len(gates) + 1
+        assert gates[:spec.dummies] == gates[len(gates) - spec.dummies:] == [DUMMY] * spec.dummies
+        assert set(gates) - {DUMMY} == {0}
+
+        # sources between the units, so every unit's two fingers share one drain
+        real = nets[spec.dummies:len(nets) - spec.dummies]
+        assert real[::2] == ["s"] * (len(real) // 2 + 1)
+        assert set(nets[:spec.dummies + 1] + nets[len(nets) - spec.dummies - 1:]) == {"s"}
+        for index, net in enumerate(nets):
+            if net != "s":
+                places[net].append((index, row))
+
+    for drain, ratio in zip(spec.drains, spec.ratios):
+        assert len(places[drain]) == ratio * spec.rows
+    centroids = {drain: (sum(x for x, _ in found) / len(found), sum(y for _, y in found) / len(found))
+                 for drain, found in places.items()}
+    assert len(set(centroids.values())) == 1, centroids
+
+
+def test_one_row_puts_the_odd_device_in_the_middle():
+    spec = Mirror("nmos", 1.0, 0.5, (1, 2, 4))
+    assert spec.sequence(0) == [2, 1, 2, 0, 2, 1, 2]
+    assert Mirror("nmos", 1.0, 0.5, (1, 1), rows=2).sequence(1) == [1, 0]
+
+
+# NETLIST
+
+def test_netlist_ports_and_devices():
+    spec = Mirror("pmos", 2.0, 0.5, (1, 2, 4), rows=2, dummies=2)
+    text = mirror_netlist(SKY130, spec)
+    assert text.splitlines()[0] == f".subckt {spec.name} d0 d1 d2 g s b"
+    assert "Xd0 d0 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
+    assert "Xd1 d1 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8" in text
+    assert "Xd2 d2 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16" in text
+    assert "XDS s s s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8" in text
+    text = mirror_netlist(SG13G2, Mirror("nmos", 2.0, 0.5, (1, 2), dummies=0))
+    assert "Xd1 d1 g s b sg13_lv_nmos w=2u l=0.5u m=4" in text and "XDS" not in text
+
+
+def test_fingers_in_the_layout_match_the_netlist():
+    spec = Mirror("nmos", 1.0, 0.5, (1, 2, 4, 13), rows=2, dummies=3)
+    fingers = sum(len(spec.row_pattern(row)[0]) for row in range(spec.rows))
+    devices = re.findall(r"m=(\d+)", mirror_netlist(SKY130, spec))
+    assert sum(map(int, devices)) == fingers
+
+
+# CLOSED RINGS ON THE BUILT CELLS
+
+@pytest.mark.parametrize("kit, spec", BUILT_MIRRORS)
+def test_every_built_mirror_has_its_closed_ring(tmp_path, kit, spec):
+    layout, cell = mirror(kit, spec)
+    path = tmp_path / f"{cell.name}.gds"
+    layout.write(str(path))
+    region = device_region(kit, layout, cell)
+    result = check_ring(path, cell.name, region, "b", RING[spec.device], kit=kit.name)
+    assert result.ok, (region, result.reason)

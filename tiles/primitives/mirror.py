@@ -1,0 +1,115 @@
+from dataclasses import dataclass
+
+from tiles.primitives.devices import DUMMY
+from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
+from tiles.primitives.guardring import RING, ring_around
+from tiles.primitives.routing import bused_rows, check_rows
+
+
+
+@dataclass(frozen=True)
+class Mirror:
+    device: str          # nmos or pmos
+    width: float         # finger width, um
+    length: float        # um
+    ratios: tuple        # units of d0 (the reference), d1, ...; a unit is two fingers on one drain
+    rows: int = 1
+    dummies: int = 1     # at each end of each row
+    bus_width: float = 0.5
+
+    @property
+    def name(self):
+        ratios = "_".join(str(ratio) for ratio in self.ratios)
+        name = f"mirror_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}_x{ratios}_r{self.rows}"
+        if self.dummies != Mirror.dummies:
+            name += f"_d{self.dummies}"
+        if self.bus_width != Mirror.bus_width:
+            name += f"_b{size_tag(self.bus_width)}"
+        return name
+
+    @property
+    def drains(self):
+        return tuple(f"d{index}" for index in range(len(self.ratios)))
+
+    @property
+    def ports(self):
+        return (*self.drains, "g", "s", "b")
+
+    def check(self, kit):
+        where = f"mirror {self.device} w={self.width} l={self.length} ratios={self.ratios} rows={self.rows}"
+        check_rows(kit, where, self)
+        if len(self.ratios) < 2:
+            raise ParameterError(f"{where}: needs the reference and at least one output")
+        for ratio in self.ratios:
+            if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio <= 0:
+                raise ParameterError(f"{where}: ratio {ratio!r} is not a positive whole number of units")
+        if self.rows not in (1, 2):
+            raise ParameterError(f"{where}: rows must be 1 (mirrored about the centre) or 2 (the second row "
+                                 f"reversed)")
+        odd = [ratio for ratio in self.ratios if ratio % 2]
+        if self.rows == 1 and len(odd) > 1:
+            raise ParameterError(f"{where}: in one row only one ratio may be odd, because only one device can "
+                                 f"take the middle; use two rows or double the ratios")
+
+    def sequence(self, row):
+        """Device of each drain terminal along one row.
+
+        One row is mirrored about its middle, which holds the odd device. In two rows the
+        second is the first reversed, so every centroid is the array's centre.
+        """
+        if self.rows == 1:
+            half = spread([ratio // 2 for ratio in self.ratios])
+            middle = [index for index, ratio in enumerate(self.ratios) if ratio % 2]
+            return half + middle + half[::-1]
+        order = spread(self.ratios)
+        return order if row == 0 else order[::-1]
+
+    def row_pattern(self, row):
+        """Gate bar per finger and net per terminal of one row: sources between units, each
+        unit's two fingers on one drain, and dummies beyond the end sources."""
+        nets = ["s"]
+        for device in self.sequence(row):
+            nets += [self.drains[device], "s"]
+        gates = [DUMMY] * self.dummies + [0] * (len(nets) - 1) + [DUMMY] * self.dummies
+        nets = ["s"] * self.dummies + nets + ["s"] * self.dummies
+        return gates, nets
+
+
+def spread(counts):
+    """Indices, each repeated by its count, spread evenly along one line."""
+    places = []
+    for index, count in enumerate(counts):
+        places += [((step + 0.5) / count, index) for step in range(count)]
+    return [index for _, index in sorted(places)]
+
+
+# NETLIST
+
+def mirror_netlist(kit, spec):
+    spec.check(kit)
+    model = kit.models[spec.device]
+    size = f"w={spec.width:g}{kit.mos_unit} l={spec.length:g}{kit.mos_unit}"
+    lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for drain, ratio in zip(spec.drains, spec.ratios):
+        lines.append(f"X{drain} {drain} g s b {model} {size} m={2 * ratio * spec.rows}")
+    if spec.dummies:
+        lines.append(f"XDS s s s b {model} {size} m={2 * spec.dummies * spec.rows}")
+    lines.append(f".ends {spec.name}")
+    return "\n".join(lines) + "\n"
+
+
+# LAYOUT
+
+def mirror(kit, spec):
+    spec.check(kit)
+    layout = new_layout()
+    cell = layout.create_cell(spec.name)
+    canvas = Canvas(kit, layout, cell)
+    rows = [(*spec.row_pattern(row), {0: "g"}) for row in range(spec.rows)]
+    drains = list(spec.drains)
+    order = drains + ["s"] if spec.rows == 1 else drains + ["s"] + drains[::-1]
+    joins = spec.drains if spec.rows == 2 else ()
+    bused_rows(canvas, spec.device, spec.width, spec.length, rows, order, spec.bus_width,
+               joins=joins, gate_nets=("g",))
+    ring_around(canvas, RING[spec.device], "b")
+    return layout, cell
