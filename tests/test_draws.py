@@ -25,6 +25,11 @@ def test_draws_are_legal_and_on_the_grid(kit):
         assert len(spec.ratios) >= 2 and min(spec.ratios) >= 1
         for value in (spec.width, spec.length, spec.bus_width):
             assert kit.nm(value) % kit.nm(kit.grid) == 0
+        array = draws.draw_resarray(rng, kit)
+        assert array.resistors and array.length >= kit.resistor_length_min
+        assert array.width in kit.resistor_widths or not kit.resistor_widths
+        for value in (array.width, array.length, array.track_width):
+            assert kit.nm(value) % kit.nm(kit.grid) == 0
 
 
 @pytest.mark.parametrize("name, values", [
@@ -43,7 +48,7 @@ def test_same_seed_same_cells(kit):
     first, _ = draws.draws(kit, 3, seed=5)
     second, _ = draws.draws(kit, 3, seed=5)
     assert [name for name, _, _ in first] == [name for name, _, _ in second]
-    assert len(first) == 9
+    assert len(first) == 12
 
 
 def test_unknown_kit_writes_nothing(tmp_path):

@@ -9,11 +9,13 @@ from tiles.primitives.diffpair import diffpair
 from tiles.primitives.draw import new_layout
 from tiles.primitives.guardring import guardring
 from tiles.primitives.mirror import mirror
+from tiles.primitives.resarray import resarray
 
 DRAWERS = {
     "diffpair": lambda kit: [diffpair(kit, pair) for pair in spread.pairs(kit)],
     "guardring": lambda kit: [guardring(kit, *ring) for ring in spread.rings(kit)],
     "mirror": lambda kit: [mirror(kit, spec) for spec in spread.mirrors(kit)],
+    "resarray": lambda kit: [resarray(kit, spec) for spec in spread.resarrays(kit)],
 }
 
 

@@ -98,10 +98,10 @@ def device_of(kit, model):
 
 def size_in_um(kit, value):
     """A w or l written in the kit's unit, in um; None where it is not."""
-    if value is None or not value.endswith(kit.mos_unit):
+    if value is None or not value.endswith(kit.size_unit):
         return None
     try:
-        return float(value[:len(value) - len(kit.mos_unit)])
+        return float(value[:len(value) - len(kit.size_unit)])
     except ValueError:
         return None
 
@@ -160,7 +160,7 @@ def topology_differences(first, second, sizes=None):
             for key, value in zip(("w", "l"), values):
                 if value is None:
                     found.append(f"{name}: {key}={parameters.get(key)} is not a size in {kit.name}'s unit "
-                                 f"'{kit.mos_unit}'")
+                                 f"'{kit.size_unit}'")
             measured.append(values)
         expected = sizes or (measured[0], measured[0])
         for kit, got, wanted in zip((first_kit, second_kit), measured, expected):

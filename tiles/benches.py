@@ -77,3 +77,35 @@ def mirror_ratio_deck(mirrors):
                       f"echo ratio_error_pct = $&error{index}_{output}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Volts across each unit of a resistor in series, so that every unit sees the same field
+VOLTS_PER_UNIT = 0.1
+
+
+def resistor_ratio_deck(arrays):
+    lines = ["resistor ratio: every array resistor hung from vdd as a load, against the array's first",
+             "Vdd vdd 0 {vdd}"]
+    for index, array in enumerate(arrays):
+        ends = " ".join(f"r{resistor}a_{index} r{resistor}b_{index}" for resistor in range(len(array.resistors)))
+        lines.append(f"X{index} {ends} 0 {array.name}")
+        for resistor, volts in enumerate(unit_volts(array)):
+            lines += [f"Vr{index}_{resistor} vdd r{resistor}a_{index} 0",
+                      f"Vb{index}_{resistor} r{resistor}b_{index} 0 {{vdd-{volts:g}}}"]
+
+    lines += [".control", "op"]
+    for index, array in enumerate(arrays):
+        for resistor, volts in enumerate(unit_volts(array)):
+            lines.append(f"let res{index}_{resistor} = {volts:g} / i(Vr{index}_{resistor})")
+        for resistor in range(1, len(array.resistors)):
+            expected = array.value(resistor) / array.value(0)
+            lines += [f"let error{index}_{resistor} = abs(res{index}_{resistor} / res{index}_0 / {expected:.6g} - 1) * 100",
+                      f"echo {array.name} r{resistor}",
+                      f"echo ratio_error_pct = $&error{index}_{resistor}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def unit_volts(array):
+    """Volts across each resistor of an array, VOLTS_PER_UNIT on every unit."""
+    return [VOLTS_PER_UNIT * (units if how == "s" else 1) for units, how in array.connections()]

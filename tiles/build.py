@@ -2,13 +2,14 @@ import argparse
 import pathlib
 import sys
 
-from tiles.benches import mirror_ratio_deck, pair_offset_deck
+from tiles.benches import mirror_ratio_deck, pair_offset_deck, resistor_ratio_deck
 from tiles.kits import KitError, load
 from tiles.primitives import sweep
 from tiles.primitives.diffpair import diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import guardring, guardring_netlist
 from tiles.primitives.mirror import mirror, mirror_netlist
+from tiles.primitives.resarray import resarray, resarray_netlist
 
 
 def build_primitives(kit, out):
@@ -21,6 +22,10 @@ def build_primitives(kit, out):
     for spec in mirrors:
         layout, cell = mirror(kit, spec)
         cells.append((cell.name, layout, mirror_netlist(kit, spec)))
+    arrays = sweep.resarrays(kit)
+    for spec in arrays:
+        layout, cell = resarray(kit, spec)
+        cells.append((cell.name, layout, resarray_netlist(kit, spec)))
     for ring in sweep.rings(kit):
         layout, cell = guardring(kit, *ring)
         cells.append((cell.name, layout, guardring_netlist(kit, *ring)))
@@ -30,6 +35,7 @@ def build_primitives(kit, out):
     (out / "benches").mkdir(exist_ok=True)
     (out / "benches" / "pair_offset.sp").write_text(pair_offset_deck(pairs))
     (out / "benches" / "mirror_ratio.sp").write_text(mirror_ratio_deck(mirrors))
+    (out / "benches" / "resistor_ratio.sp").write_text(resistor_ratio_deck(arrays))
     return [name for name, _, _ in cells]
 
 

@@ -10,6 +10,7 @@ from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, diffpair, d
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import device_region, guardring, guardring_netlist, inner_min, ring_name
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
+from tiles.primitives.resarray import ResArray, resarray, resarray_netlist
 
 # UPPER ENDS OF THE DRAWS (um)
 PAIR_WIDTH_MAX = 5.0
@@ -20,6 +21,11 @@ RING_INNER_MAX = 20.0
 RING_WIDTH_MAX = 4.0
 MIRROR_OUTPUTS_MAX = 4
 MIRROR_RATIO_MAX = 8
+RESISTOR_WIDTH_MAX = 6.0     # kits that take any width
+RESISTOR_LENGTH_MAX = 20.0
+RESISTORS_MAX = 4
+RESISTOR_UNITS_MAX = 6
+TRACK_WIDTH_MAX = 2.0
 
 
 def on_grid(rng, kit, low, high):
@@ -62,6 +68,24 @@ def draw_mirror(rng, kit):
     )
 
 
+def draw_resarray(rng, kit):
+    if kit.resistor_widths:
+        width = rng.choice(kit.resistor_widths)
+    else:
+        width = on_grid(rng, kit, kit.resistor_width_min, RESISTOR_WIDTH_MAX)
+    resistors = []
+    for _ in range(rng.randint(1, RESISTORS_MAX)):
+        units = rng.randint(1, RESISTOR_UNITS_MAX)
+        resistors.append("1" if units == 1 else f"{units}{rng.choice('sp')}")
+    return ResArray(
+        width=width,
+        length=on_grid(rng, kit, kit.resistor_length_min, RESISTOR_LENGTH_MAX),
+        resistors=tuple(resistors),
+        dummies=rng.randint(0, 4),
+        track_width=on_grid(rng, kit, bus_width_min(kit), TRACK_WIDTH_MAX),
+    )
+
+
 def draws(kit, count, seed):
     """`count` cells of legal random sizes of each primitive.
 
@@ -98,6 +122,15 @@ def draws(kit, count, seed):
         layout, cell = mirror(kit, spec)
         cells[cell.name] = (layout, mirror_netlist(kit, spec))
         rings[cell.name] = (RING[spec.device], device_region(kit, layout, cell))
+    while len(cells) < 4 * count:
+        spec = draw_resarray(rng, kit)
+        try:
+            spec.check(kit)
+        except ParameterError:
+            continue
+        layout, cell = resarray(kit, spec)
+        cells[cell.name] = (layout, resarray_netlist(kit, spec))
+        rings[cell.name] = ("p", device_region(kit, layout, cell))
     return [(name, layout, netlist) for name, (layout, netlist) in cells.items()], rings
 
 

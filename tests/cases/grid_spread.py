@@ -4,6 +4,7 @@ import math
 from tiles.primitives.diffpair import DiffPair, bus_width_min
 from tiles.primitives.guardring import inner_min
 from tiles.primitives.mirror import Mirror
+from tiles.primitives.resarray import ResArray
 
 # Odd multiples of the 5 nm grid beside even ones, from each limit up
 PAIR_WIDTHS = (None, 0.425, 2.895, 3.635)      # None for the kit's minimum
@@ -11,6 +12,10 @@ PAIR_LENGTHS = (None, 0.155, 0.905, 1.0)
 PAIR_SHAPES = ((2, 1, 1), (4, 2, 0), (4, 1, 3))  # fingers, rows, dummies
 BUS_WIDTHS = (None, 0.505)                       # None for the narrowest bus
 MIRROR_SHAPES = (((1, 1), 2, 1), ((1, 2, 4), 1, 0), ((3, 2), 2, 3))  # ratios, rows, dummies
+RESISTOR_WIDTHS = (None, 0.505, 1.41, 2.855)    # on kits that take any width; None for the smallest
+RESISTOR_LENGTHS = (None, 0.515, 4.005)          # None for the kit's smallest
+RESISTOR_LISTS = (("1", "2s", "2p"), ("3s", "2p"), ("1",))
+TRACK_WIDTHS = (None, 0.505)                     # None for the narrowest track
 RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
 RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
 RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over the kit's smallest area
@@ -31,6 +36,15 @@ def mirrors(kit):
             sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, MIRROR_SHAPES, BUS_WIDTHS):
         found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min,
                             ratios, rows, dummies, bus or bus_width_min(kit)))
+    return found
+
+
+def resarrays(kit):
+    widths = kit.resistor_widths or RESISTOR_WIDTHS
+    found = []
+    for width, length, resistors, track in itertools.product(widths, RESISTOR_LENGTHS, RESISTOR_LISTS, TRACK_WIDTHS):
+        found.append(ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, resistors,
+                              track_width=track or bus_width_min(kit)))
     return found
 
 

@@ -21,6 +21,10 @@ LAYERS = {
     "met2": (10, 0),
     "met2_label": (10, 25),
     "met2_pin": (10, 2),
+    "resistor_body": (128, 0),     # PolyRes
+    "heat": (52, 0),               # HeatRes, over the body as the kit's cells draw it
+    "salicide_block": (28, 0),     # SalBlock
+    "extension_block": (111, 0),   # EXTBlock
     "boundary": (189, 4),  # prBoundary
 }
 
@@ -30,7 +34,7 @@ MODELS = {
     "nmos": "sg13_lv_nmos",
     "pmos": "sg13_lv_pmos",
 }
-MOS_UNIT = "u"
+SIZE_UNIT = "u"
 
 # CONSTRUCTION
 # Cont lands on Metal1: there is no local interconnect, so a dummy gate's tie to its
@@ -97,3 +101,28 @@ MET2_ENCLOSE_VIA1_END = 0.05     # M2.c1 (Vn.c1)
 MET2_WIDTH = 0.20                # M2.a (Mn.a)
 MET2_SPACE = 0.21                # M2.b (Mn.b)
 MET2_AREA = 0.144                # M2.d (Mn.d)
+MET2_WIDE_WIDTH = 0.39           # M2.e (Mn.e), wider Metal2 keeps the wide spacing over a 1 um run
+MET2_WIDE_SPACE = 0.24           # M2.e (Mn.e)
+VIA1_ARRAY_SPACE = 0.29          # V1.b1, in an array of more than 3 x 3
+
+# POLY RESISTOR (rppd)
+# The body is PolyRes alone, GatPoly only the heads, as in the kit's own cell. Magic writes
+# rppd without EXTBlock, so the drawing carries it.
+RESISTOR_MODEL = "rppd"
+RESISTOR_WIDTHS = ()             # any width on the grid
+RESISTOR_WIDTH_MIN = 0.5         # Rppd.a
+RESISTOR_LENGTH_MIN = 0.5        # Rppd.e
+RESISTOR_SIZES = ("w", "l")
+RESISTOR_BODY_LAYERS = ("resistor_body", "heat")
+RESISTOR_CUT_WIDTH = None        # one contact bar across the head
+RESISTOR_CUT_LENGTH = 0.16       # CntB.a
+RESISTOR_CUT_SPACE = None
+RESISTOR_CUT_GAP = 0.20          # Rppd.c, exactly this far from SalBlock
+POLY_ENCLOSE_RESISTOR_CUT = 0.07 # CntB.d
+LANDING_OVER_RESISTOR_BODY = 0.0
+MET1_ENCLOSE_RESISTOR_CUT = 0.05 # CntB.h1, Metal1 round a contact bar
+RESISTOR_SPACE = 0.18            # Gat.b, between the heads
+RESISTOR_IMPLANT_ENCLOSE = 0.20  # Rppd.b and Rppd.d ask 0.18, Sal.c 0.20; one outline serves all three
+RESISTOR_SALICIDE_BLOCK_ENCLOSE = 0.20  # Sal.c
+RESISTOR_TAP_SPACE = 0.40        # Sal.c plus Sal.d, SalBlock to Activ
+RESISTOR_IMPLANT_SPACE = 0.31    # EXTB.c and pSD.b, to the ring's pSD

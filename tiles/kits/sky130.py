@@ -25,6 +25,8 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "resistor_body": (66, 13),  # poly.res, the body between the heads
+    "resistor_marker": (86, 20),  # rpm
     "boundary": (235, 4),   # prBoundary
 }
 
@@ -33,7 +35,7 @@ MODELS = {
     "nmos": "sky130_fd_pr__nfet_01v8",
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
-MOS_UNIT = ""                    # the models take w and l in um
+SIZE_UNIT = ""                   # the models take sizes in um
 
 # CONSTRUCTION
 # Contacts (licon) land on local interconnect (li), which meets met1 through mcon.
@@ -111,3 +113,29 @@ MET2_ENCLOSE_VIA1_END = 0.085    # m2.5
 MET2_WIDTH = 0.14                # m2.1
 MET2_SPACE = 0.14                # m2.2
 MET2_AREA = 0.0676               # m2.6
+MET2_WIDE_WIDTH = 3.0            # m2.3ab, wider met2 keeps the wide spacing
+MET2_WIDE_SPACE = 0.28           # m2.3ab
+VIA1_ARRAY_SPACE = 0.17          # via.2, the decks set no wider spacing in arrays
+
+# POLY RESISTOR (res_high_po, xhrpoly)
+# Values without a rule of their own are what the kit's generator draws.
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po_{width}"
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # the widths that have models
+RESISTOR_WIDTH_MIN = 0.35
+RESISTOR_LENGTH_MIN = 0.51       # P+ poly.1a 0.35 left between the li that reaches 0.08 into the body at each end
+RESISTOR_SIZES = ("l",)          # the model's name carries the width
+RESISTOR_BODY_LAYERS = ("poly", "resistor_body")
+RESISTOR_CUT_WIDTH = 0.19        # licon.1b, a slot
+RESISTOR_CUT_LENGTH = 2.0        # licon.1c
+RESISTOR_CUT_SPACE = 0.52        # the generator's slot pitch of 0.71
+RESISTOR_CUT_GAP = 0.0           # slots start at the body's end
+POLY_ENCLOSE_RESISTOR_CUT = 0.08 # licon.8a
+LANDING_OVER_RESISTOR_BODY = 0.08  # li.5, li past the slots' inner end
+MET1_ENCLOSE_RESISTOR_CUT = 0.0  # met1 lands on mcon, never on the slots
+RESISTOR_SPACE = 0.21            # poly.2, between precision resistors
+RESISTOR_IMPLANT_ENCLOSE = 0.11  # psdm past the poly, as the generator draws it
+RESISTOR_NPC_ENCLOSE = 0.095     # npc past the poly, as the generator draws it
+RESISTOR_MARKER_ENCLOSE = 0.20   # rpm.3
+RESISTOR_MARKER_WIDTH = 1.27     # rpm.1a
+RESISTOR_TAP_SPACE = 0.48        # poly.9, resistor to diffusion or tap
+RESISTOR_IMPLANT_SPACE = 0.38    # psdm.1, to the ring's psdm

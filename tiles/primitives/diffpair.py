@@ -67,7 +67,7 @@ class DiffPair:
 def diffpair_netlist(kit, pair):
     pair.check(kit)
     model = kit.models[pair.device]
-    size = f"w={pair.width:g}{kit.mos_unit} l={pair.length:g}{kit.mos_unit}"
+    size = f"w={pair.width:g}{kit.size_unit} l={pair.length:g}{kit.size_unit}"
     lines = [f".subckt {pair.name} {' '.join(PORTS)}",
              f"XA d1 g1 s b {model} {size} m={pair.fingers}",
              f"XB d2 g2 s b {model} {size} m={pair.fingers}"]

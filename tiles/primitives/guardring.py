@@ -58,8 +58,12 @@ def check_flavour(flavour):
         raise ParameterError(f"unknown ring flavour '{flavour}', expected one of {', '.join(FLAVOURS)}")
 
 
-def ring_around(canvas, flavour, net):
-    """The narrowest closed ring around everything drawn so far in the canvas's cell."""
+def ring_around(canvas, flavour, net, keep=(), devices=True):
+    """The narrowest closed ring around everything drawn so far in the canvas's cell.
+
+    keep: more (layers, distance in nm) that the ring's inner edge must clear. A cell
+    without devices has no latch-up distance to hold.
+    """
     kit = canvas.kit
     content = kdb.Box()
     for name in ("diff", "poly", landing(kit), "met1", "met2", "npc"):
@@ -71,9 +75,14 @@ def ring_around(canvas, flavour, net):
                     2 * implant)
     clearance = snap(kit, clearance)
     inner = content.enlarged(clearance, clearance)
+    for names, distance in keep:
+        for name in names:
+            box = canvas.cell.bbox(canvas.layer(name))
+            if not box.empty():
+                inner += box.enlarged(distance, distance)
     inner = kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))
     reach = kit.nm(kit.latchup_tap_distance)
-    if min(inner.width(), inner.height()) >= 2 * reach:
+    if devices and min(inner.width(), inner.height()) >= 2 * reach:
         raise ParameterError(f"{canvas.cell.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
     draw_ring(canvas, flavour, inner, net)
     return inner

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from tiles.primitives.devices import DUMMY
 from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
 from tiles.primitives.guardring import RING, ring_around
+from tiles.primitives.placement import centred_row, spread
 from tiles.primitives.routing import bused_rows, check_rows
 
 
@@ -58,9 +59,7 @@ class Mirror:
         second is the first reversed, so every centroid is the array's centre.
         """
         if self.rows == 1:
-            half = spread([ratio // 2 for ratio in self.ratios])
-            middle = [index for index, ratio in enumerate(self.ratios) if ratio % 2]
-            return half + middle + half[::-1]
+            return centred_row(self.ratios)
         order = spread(self.ratios)
         return order if row == 0 else order[::-1]
 
@@ -75,20 +74,12 @@ class Mirror:
         return gates, nets
 
 
-def spread(counts):
-    """Indices, each repeated by its count, spread evenly along one line."""
-    places = []
-    for index, count in enumerate(counts):
-        places += [((step + 0.5) / count, index) for step in range(count)]
-    return [index for _, index in sorted(places)]
-
-
 # NETLIST
 
 def mirror_netlist(kit, spec):
     spec.check(kit)
     model = kit.models[spec.device]
-    size = f"w={spec.width:g}{kit.mos_unit} l={spec.length:g}{kit.mos_unit}"
+    size = f"w={spec.width:g}{kit.size_unit} l={spec.length:g}{kit.size_unit}"
     lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
     for drain, ratio in zip(spec.drains, spec.ratios):
         lines.append(f"X{drain} {drain} g s b {model} {size} m={2 * ratio * spec.rows}")

@@ -1,5 +1,6 @@
 from tiles.primitives.diffpair import DiffPair
 from tiles.primitives.mirror import Mirror
+from tiles.primitives.resarray import ResArray
 
 # DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default;
 # None for the kit's smallest width or length
@@ -19,6 +20,14 @@ MIRROR_SIZES = (
     (2.0, 0.5, (1, 2, 4), 1),       # typical, reference in the middle
     (2.0, 1.0, (1, 2, 4, 13), 2),   # large
     (1.005, 0.355, (2, 2), 1, 2, 0.6),
+)
+
+# RESISTOR ARRAYS: unit width, body length, connection list, then dummies where not the default;
+# None for the kit's smallest width or length
+RESARRAY_SIZES = (
+    (None, None, ("1", "2s", "2p")),            # kit minimum
+    (1.41, 4.0, ("1", "2s", "2p", "4s")),       # the load unit
+    (2.85, 10.0, ("2p", "4s", "8s", "1", "2s"), 2, 1.5),   # large
 )
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
@@ -45,6 +54,11 @@ def mirrors(kit):
         for width, length, *shape in MIRROR_SIZES:
             found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
     return found
+
+
+def resarrays(kit):
+    return [ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, *shape)
+            for width, length, *shape in RESARRAY_SIZES]
 
 
 def rings(kit):
