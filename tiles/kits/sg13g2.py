@@ -103,7 +103,7 @@ MET2_SPACE = 0.21                # M2.b (Mn.b)
 MET2_AREA = 0.144                # M2.d (Mn.d)
 MET2_WIDE_WIDTH = 0.39           # M2.e (Mn.e), wider Metal2 keeps the wide spacing over a 1 um run
 MET2_WIDE_SPACE = 0.24           # M2.e (Mn.e)
-VIA1_ARRAY_SPACE = 0.29          # V1.b1, in an array of more than 3 x 3
+VIA1_ROWS_MAX = 3                # V1.b1 asks 0.29 um in an array of more than 3 x 3
 
 # POLY RESISTOR (rppd)
 # The body is PolyRes alone, GatPoly only the heads, as in the kit's own cell. Magic writes

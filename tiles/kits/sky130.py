@@ -115,7 +115,7 @@ MET2_SPACE = 0.14                # m2.2
 MET2_AREA = 0.0676               # m2.6
 MET2_WIDE_WIDTH = 3.0            # m2.3ab, wider met2 keeps the wide spacing
 MET2_WIDE_SPACE = 0.28           # m2.3ab
-VIA1_ARRAY_SPACE = 0.17          # via.2, the decks set no wider spacing in arrays
+VIA1_ROWS_MAX = None             # no rule for via arrays
 
 # POLY RESISTOR (res_high_po, xhrpoly)
 # Values without a rule of their own are what the kit's generator draws.

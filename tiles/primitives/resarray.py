@@ -284,14 +284,15 @@ def wire_heads(canvas, nets, heads, track_width):
 
 
 def via_array(kit, x0, x1, y0, y1):
-    """Lower left corners of the via1 that fit in a box, at the array spacing past 3 x 3."""
-    size = nm(kit, "via1_size")
-    columns = cut_row(kit, x0, x1, size, nm(kit, "via1_space"))
-    rows = cut_row(kit, y0, y1, size, nm(kit, "via1_space"))
-    if len(columns) > 3 and len(rows) > 3:
-        columns = cut_row(kit, x0, x1, size, nm(kit, "via1_array_space"))
-        rows = cut_row(kit, y0, y1, size, nm(kit, "via1_array_space"))
-    return [(x, y) for x in columns for y in rows]
+    """Lower left corners of the via1 that fit in a box. The rows stop at the kit's limit, so
+    that the vias of neighbouring heads on one track never make an array that needs a wider
+    spacing."""
+    size, space = nm(kit, "via1_size"), nm(kit, "via1_space")
+    rows = cut_row(kit, y0, y1, size, space)
+    if kit.via1_rows_max and len(rows) > kit.via1_rows_max:
+        first = (len(rows) - kit.via1_rows_max) // 2
+        rows = rows[first:first + kit.via1_rows_max]
+    return [(x, y) for x in cut_row(kit, x0, x1, size, space) for y in rows]
 
 
 def tie_dummies(canvas, nets, heads, inner):
