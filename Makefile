@@ -3,7 +3,7 @@ KITS = sky130 sg13g2
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP = build/.setup
 
-.PHONY: all test signoff draws setup clean $(KITS)
+.PHONY: all test signoff draws characterise setup clean $(KITS)
 
 all: $(KITS)
 
@@ -30,6 +30,15 @@ DRAWS = build/draws/$(DRAW_KIT)_s$(DRAW_SEED)
 draws: $(SETUP)
 	$(PYTHON) -m tiles.draws --kit $(DRAW_KIT) --count $(DRAW_COUNT) --seed $(DRAW_SEED) --out $(DRAWS)
 	-signoff run $(DRAWS)/draws.toml --only drc,lvs
+
+# Matching of the mirror and the resistor pair over 40 mismatch samples at tt, against the area
+# law. Outside signoff's checks; it fails when a law is missed or a run fails.
+SAMPLES ?= 40
+
+characterise: $(SETUP)
+	@status=0; for kit in $(KITS); do \
+		$(PYTHON) -m tiles.characterise --kit $$kit --samples $(SAMPLES) --out build/characterise/$$kit || status=1; \
+	done; exit $$status
 
 setup: $(SETUP)
 

@@ -8,9 +8,9 @@ and ``tiles/kits/sg13g2.py``), where each value carries the name of its rule in 
 The same drawing code serves both kits. ``make all`` writes a GDS and a netlist for every cell
 of each kit's sweep into ``build/<kit>/``.
 
-So far the library holds the differential pair and the guard ring on SKY130 and SG13G2. The
-current mirror and the resistor array are still on the pending list. Every drawn vertex and
-label lies on the kit's grid at every size that the parameter checks accept.
+The library holds the differential pair, the current mirror, the resistor array and the guard
+ring on SKY130 and SG13G2. Every drawn vertex and label lies on the kit's grid at every size
+that the parameter checks accept.
 
 Differential pair
 -----------------
@@ -98,6 +98,179 @@ A parameter outside these limits is refused with a message that names it, and th
 writes no file (``tests/test_primitives.py``). A cell's name carries the device, width,
 length, fingers and rows, and the dummies and bus width where they differ from the defaults
 (``diffpair_p_w3p635_l0p155_f2_r1_d3``).
+
+Current mirror
+--------------
+
+A diode-connected reference (d0) and any number of outputs (d1 to dn) share one gate and one
+source. Every device is built from equal units, a unit being two fingers on one drain with a
+source on each side, so the row runs source, drain, source, drain and every terminal between
+two units is a source. The ratio list gives each device's units, reference first (1, 2, 4
+makes a reference with two outputs of two and four times its current). Units are placed so
+that every device's centroid is the reference's:
+
+- In one row the units are mirrored about the middle, which holds the one device with an odd
+  number of units. A ratio list with two odd entries cannot be centred in one row and is
+  refused, with a hint to use two rows or double the ratios.
+- In two rows the second row is the first reversed, mirrored below shared buses, so every
+  centroid lies on the cell's centre in both directions, whatever the ratios.
+
+Within a row the devices are spread as evenly as their counts allow (1, 2, 4 in one row gives
+d2 d1 d2 d0 d2 d1 d2). The dummies at each end stand beyond an end source, so a dummy has its
+gate and both diffusions on s, and the netlist holds them as one shorted device (XDS). Unlike
+the pair's, they hang on no drain. Gate bars, met1 rails, met2 buses and the closed guard ring are drawn by the same
+routines as the pair. The buses run d0 to dn and then s, and in two rows d0 to dn, s, dn to
+d0 with the drain buses joined at the sides, left and right in turn, and the gate joined
+beyond them.
+
+The cell leaves d0 and g apart, as two ports, so that the level above can tie them directly or
+through a cascode. The ratio bench ties them at the ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer (SKY130 / SG13G2)
+     - meaning
+   * - d0
+     - met2 / Metal2
+     - reference drain, tied to g by the user for a plain mirror
+   * - d1 to dn
+     - met2 / Metal2
+     - output drains
+   * - g
+     - met1 / Metal1
+     - shared gate
+   * - s
+     - met2 / Metal2
+     - shared source
+   * - b
+     - met1 / Metal1
+     - body, on the guard ring
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - device, width, length
+     - as for the pair
+     - as for the pair
+   * - ratios
+     - units of d0, d1, ... (each unit two fingers)
+     - at least two entries, each a whole number from 1 up. In one row at most one may be odd
+   * - rows
+     - 1 (mirrored about the middle) or 2 (the second row reversed)
+     -
+   * - dummies, bus_width
+     - as for the pair
+     - as for the pair
+
+A device with r units has 2r fingers in one row and 4r in two (``Xd1 d1 g s b ... m=8`` for
+two units in two rows). The cell's name carries the ratios after x and the rows
+(``mirror_n_w2_l1_x1_2_4_13_r2``).
+
+Resistor array
+--------------
+
+Equal poly resistor units stand side by side in one row, with dummies at both ends, inside a
+closed p-tap ring on b. The unit is the kit's high-sheet p+ poly resistor: res_high_po on
+SKY130, in the kit's fixed widths, and rppd on SG13G2. A connection list makes ratioed
+resistors from the units, one entry per resistor: ``1`` for one unit, ``Ns`` for N units in
+series and ``Np`` for N in parallel. The units of every resistor are placed as the mirror's
+one row is, mirrored about the middle with the one odd count there, so every resistor's
+centroid is the row's centre. A series resistor's units are chained from left to right,
+turning at the bottom and the top in turn, and its inner nodes are named r<k>_1 to r<k>_<N-1>.
+
+Every net but b has its own met2 track beyond its end of the row, the resistors' ends included,
+and every head meets its track through a via array of the same size. A unit therefore carries
+the same wiring whether it stands alone, in series or in parallel. The wiring still adds the
+resistance of each track between its label, at the middle of the track, and the heads on it,
+which grows with the array's width and matters most for parallel units. A wide array wants wide
+tracks (the track width is a parameter). The dummies' heads run out sideways on met1 into
+the ring.
+
+The layers, the head and the clearances come from the kit tables:
+
+.. list-table:: The unit on each kit
+   :header-rows: 1
+
+   * - item
+     - SKY130 (res_high_po)
+     - SG13G2 (rppd)
+   * - body
+     - poly under poly.res (66/13), in rpm at least 1.27 um wide (rpm.1a) and 0.20 um past the
+       poly (rpm.3)
+     - PolyRes and HeatRes, under SalBlock 0.20 um past the poly (Sal.c). EXTBlock is drawn
+       because Magic writes rppd without it
+   * - head contacts
+     - licon slots 0.19 x 2.0 um (licon.1b, licon.1c) at a 0.71 um pitch, li and mcon to met1
+     - one Cont bar across the head, 0.20 um from SalBlock (Rppd.c), Metal1 0.05 um round it
+       (CntB.h1)
+   * - width
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um, the widths with models
+     - at least 0.50 um (Rppd.a), on the grid
+   * - shortest body
+     - 0.51 um, so that 0.35 um of the body (P+ poly.1a) is left between the li that
+       reaches 0.08 um into it at each end
+     - 0.50 um (Rppd.e)
+   * - units apart
+     - 0.21 um (poly.2), more where the heads' met1 needs it
+     - 0.18 um (Gat.b)
+   * - to the ring's tap
+     - 0.48 um (poly.9)
+     - 0.40 um (Sal.c and Sal.d)
+   * - netlist
+     - ``sky130_fd_pr__res_high_po_1p41 l=4``
+     - ``rppd w=1.41u l=4u``
+
+Each unit is its own instance in the netlist (``XR3 r0a r0b b ...``), and the dummies are
+``XD`` instances with both ends on b. Magic extracts l as the body between the heads, as the
+netlist gives it.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - r0a, r0b, r1a, ...
+     - met2 / Metal2
+     - the two ends of each resistor, in the order of the connection list
+   * - b
+     - met1 / Metal1
+     - the substrate under the bodies, on the guard ring
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - width, length
+     - unit width and body length (um)
+     - the kit's widths and shortest body, above
+   * - resistors
+     - the connection list
+     - at least one entry, each ``1``, ``Ns`` or ``Np`` with N from 1 up. At most one
+       resistor may use an odd number of units
+   * - dummies
+     - dummy units at each end
+     - 0 to 4, default 1
+   * - track_width
+     - met2 tracks (um)
+     - at least the narrowest bus (0.32 um on SKY130, 0.29 um on SG13G2), default 0.5
+
+On SG13G2 a track's via array keeps at most three rows. The vias of neighbouring heads on one
+track share their rows, and an array of more than three rows and three columns would need the
+wider spacing of V1.b1.
+
+A bad parameter of either cell (a ratio of zero, an empty connection list, a width the kit has
+no resistor for, among others) is refused with a message that names it, and the build writes no
+file (``tests/test_mirror.py``, ``tests/test_resarray.py``). The array's test also solves each
+resistor's value from the netlist, with every unit 1 ohm, and compares it with the connection
+list.
 
 Guard ring
 ----------

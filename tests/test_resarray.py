@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as kdb
 import numpy
 import pytest
 
@@ -164,3 +165,34 @@ def test_every_built_array_has_its_closed_ring(tmp_path, kit, spec):
     region = device_region(kit, layout, cell)
     result = check_ring(path, cell.name, region, "b", "p", kit=kit.name)
     assert result.ok, (region, result.reason)
+
+
+# HEAD CONTACTS
+# Neither kit deck checks the contacts in a resistor head: a SKY130 head with short slots or none
+# at all passes DRC and LVS. The heads are therefore counted here.
+
+SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}   # licon slots a head, as the kit's generator draws
+
+
+def head_contacts(kit, layout, cell):
+    """Size in um of every contact over the resistor poly, the ring's excluded."""
+    poly = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["poly"]))).merged()
+    contacts = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["cont"])))
+    return sorted((round(box.width() / 1000, 3), round(box.height() / 1000, 3))
+                  for box in (polygon.bbox() for polygon in contacts.interacting(poly).each()))
+
+
+@pytest.mark.parametrize("width", SKY130.resistor_widths)
+def test_sky130_heads_hold_the_generators_slots(width):
+    spec = ResArray(width, 4.0, ("1", "2s"))
+    layout, cell = resarray(SKY130, spec)
+    units = len(spec.unit_nets())
+    assert head_contacts(SKY130, layout, cell) == [(0.19, 2.0)] * (2 * units * SLOTS[width])
+
+
+@pytest.mark.parametrize("width", (0.5, 1.41, 5.0))
+def test_sg13g2_heads_hold_one_bar_across(width):
+    spec = ResArray(width, 4.0, ("1", "2s"))
+    layout, cell = resarray(SG13G2, spec)
+    units = len(spec.unit_nets())
+    assert head_contacts(SG13G2, layout, cell) == [(round(width - 0.14, 3), 0.16)] * (2 * units)

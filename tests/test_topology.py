@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -141,6 +142,14 @@ def topology_differences(first, second, sizes=None):
         if None not in devices and devices[0] != devices[1]:
             found.append(f"{name}: {devices[0]} against {devices[1]}")
 
+        # a kit whose mismatch scales with mult carries it beside m, and only there
+        first_parameters, second_parameters = dict(first_parameters), dict(second_parameters)
+        for kit, parameters in ((first_kit, first_parameters), (second_kit, second_parameters)):
+            if kit.mismatch_mult:
+                mult, count = parameters.pop("mult", None), parameters.get("m", "1")
+                if mult != count:
+                    found.append(f"{name}: mult={mult} against m={count} on {kit.name}")
+
         # parameters
         if first_parameters.keys() != second_parameters.keys():
             found.append(f"{name}: parameters {sorted(first_parameters)} against {sorted(second_parameters)}")
@@ -212,9 +221,10 @@ def test_shared_pair_gives_one_topology(pair):
 
 def test_only_model_and_unit_differ_in_the_text():
     first, second = on_both(DiffPair("pmos", 2.0, 0.5, 4))
-    assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in first[1]
-    assert "XA d1 g1 s b sg13_lv_pmos w=2u l=0.5u m=4" in second[1]
-    assert first[1].replace("sky130_fd_pr__pfet_01v8 w=2 l=0.5", "sg13_lv_pmos w=2u l=0.5u") == second[1]
+    assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4" in first[1]
+    assert "XA d1 g1 s b sg13_lv_pmos w=2u l=0.5u m=4\n" in second[1]
+    text = first[1].replace("sky130_fd_pr__pfet_01v8 w=2 l=0.5", "sg13_lv_pmos w=2u l=0.5u")
+    assert re.sub(r" mult=\d+", "", text) == second[1]
 
 
 # THE COMPARISON MUST FAIL
@@ -269,6 +279,22 @@ def test_changed_netlist_is_a_difference(instance, change, words):
     differences = topology_differences(first, (SG13G2, edited(second[1], instance, change)))
     assert differences
     assert any(words in difference for difference in differences), differences
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda tokens: [token for token in tokens if not token.startswith("mult=")], "XA: mult=None against m=4 on sky130"),
+    (lambda tokens: ["mult=1" if token.startswith("mult=") else token for token in tokens], "XA: mult=1 against m=4"),
+], ids=["missing", "other"])
+def test_mult_apart_from_m_is_a_difference(change, words):
+    first, second = on_both(DiffPair("nmos", 2.0, 0.5, 4))
+    differences = topology_differences((SKY130, edited(first[1], "XA", change)), second)
+    assert any(words in difference for difference in differences), differences
+
+
+def test_mult_on_a_kit_without_it_is_a_difference():
+    first, second = on_both(DiffPair("nmos", 2.0, 0.5, 4))
+    text = edited(second[1], "XA", lambda tokens: [*tokens, "mult=4"])
+    assert any("parameters" in difference for difference in topology_differences(first, (SG13G2, text)))
 
 
 def test_device_added_on_one_side_is_a_difference():

@@ -50,12 +50,11 @@ def mirror_ratio_deck(mirrors):
         "Vdd vdd 0 {vdd}",
     ]
     for index, mirror in enumerate(mirrors):
-        # a unit is two fingers on one drain
-        unit = CURRENT_PER_SQUARE[mirror.device] * 2 * mirror.width / mirror.length
+        unit = unit_current(mirror)
         reference = unit * mirror.ratios[0]
         drains = [f"{drain}_{index}" for drain in mirror.drains]
         rail = "0" if mirror.device == "nmos" else "vdd"
-        lines.append(f"* {mirror.name}: {unit * 1e6:.3g} uA a unit")
+        lines.append(f"* {mirror.name}: {unit * 1e6:.3g} uA a ratio unit")
         if mirror.device == "nmos":
             lines.append(f"Iref{index} vdd {drains[0]} {reference:.6g}")
         else:
@@ -67,7 +66,7 @@ def mirror_ratio_deck(mirrors):
 
     lines += [".control", "op"]
     for index, mirror in enumerate(mirrors):
-        unit = CURRENT_PER_SQUARE[mirror.device] * 2 * mirror.width / mirror.length
+        unit = unit_current(mirror)
         # an nmos output sinks current from its source, a pmos output drives it
         sign = "" if mirror.device == "nmos" else "-"
         for output, drain in enumerate(mirror.drains[1:], start=1):
@@ -77,6 +76,11 @@ def mirror_ratio_deck(mirrors):
                       f"echo ratio_error_pct = $&error{index}_{output}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def unit_current(mirror):
+    """Current of one ratio unit: two fingers on one drain in each row."""
+    return CURRENT_PER_SQUARE[mirror.device] * 2 * mirror.rows * mirror.width / mirror.length
 
 
 # Volts across each unit of a resistor in series, so that every unit sees the same field

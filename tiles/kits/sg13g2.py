@@ -35,6 +35,7 @@ MODELS = {
     "pmos": "sg13_lv_pmos",
 }
 SIZE_UNIT = "u"
+MISMATCH_MULT = False            # the models divide the mismatch draw by sqrt(m*l*w)
 
 # CONSTRUCTION
 # Cont lands on Metal1: there is no local interconnect, so a dummy gate's tie to its

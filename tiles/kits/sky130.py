@@ -36,6 +36,9 @@ MODELS = {
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 SIZE_UNIT = ""                   # the models take sizes in um
+# The models divide a device's mismatch draw by sqrt(l*w*mult), and m leaves mult at 1, so a
+# netlist that sets m=N must set mult=N too, or N fingers scatter as one.
+MISMATCH_MULT = True
 
 # CONSTRUCTION
 # Contacts (licon) land on local interconnect (li), which meets met1 through mcon.

@@ -17,6 +17,11 @@ class MosRow:
         self.diff = None
 
 
+def multiplier(kit, count):
+    """m=count, and on a kit whose mismatch scales with mult, mult=count as well."""
+    return f"m={count} mult={count}" if kit.mismatch_mult else f"m={count}"
+
+
 def row_pitch(kit, length):
     """Terminal width and finger pitch for a gate length, both in nm."""
     cont = nm(kit, "cont_size")

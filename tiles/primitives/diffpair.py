@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY
+from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
 from tiles.primitives.guardring import RING, ring_around
 from tiles.primitives.routing import bus_width_min, bused_rows, check_rows
@@ -69,15 +69,15 @@ def diffpair_netlist(kit, pair):
     model = kit.models[pair.device]
     size = f"w={pair.width:g}{kit.size_unit} l={pair.length:g}{kit.size_unit}"
     lines = [f".subckt {pair.name} {' '.join(PORTS)}",
-             f"XA d1 g1 s b {model} {size} m={pair.fingers}",
-             f"XB d2 g2 s b {model} {size} m={pair.fingers}"]
+             f"XA d1 g1 s b {model} {size} {multiplier(kit, pair.fingers)}",
+             f"XB d2 g2 s b {model} {size} {multiplier(kit, pair.fingers)}"]
     # an end dummy shares the outer drain, its gate and far side on s
     for row in range(pair.rows):
         if pair.dummies:
             drain = DRAINS[ROW_PATTERNS[row][0]]
-            lines.append(f"XD{row} {drain} s s b {model} {size} m=2")
+            lines.append(f"XD{row} {drain} s s b {model} {size} {multiplier(kit, 2)}")
     if pair.dummies > 1:
-        lines.append(f"XDS s s s b {model} {size} m={2 * (pair.dummies - 1) * pair.rows}")
+        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, 2 * (pair.dummies - 1) * pair.rows)}")
     lines.append(f".ends {pair.name}")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY
+from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
 from tiles.primitives.guardring import RING, ring_around
 from tiles.primitives.placement import centred_row, spread
@@ -82,9 +82,9 @@ def mirror_netlist(kit, spec):
     size = f"w={spec.width:g}{kit.size_unit} l={spec.length:g}{kit.size_unit}"
     lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
     for drain, ratio in zip(spec.drains, spec.ratios):
-        lines.append(f"X{drain} {drain} g s b {model} {size} m={2 * ratio * spec.rows}")
+        lines.append(f"X{drain} {drain} g s b {model} {size} {multiplier(kit, 2 * ratio * spec.rows)}")
     if spec.dummies:
-        lines.append(f"XDS s s s b {model} {size} m={2 * spec.dummies * spec.rows}")
+        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, 2 * spec.dummies * spec.rows)}")
     lines.append(f".ends {spec.name}")
     return "\n".join(lines) + "\n"
 

@@ -5,8 +5,9 @@ reference, on SKY130 and IHP SG13G2 from one netlist. Its cells come from `tiles
 analog layout primitives drawn with klayout.db: a common-centroid differential pair with dummies, a
 ratioed current mirror, a unit-resistor array and a closed guard ring.
 
-So far the library holds the differential pair and the guard ring on SKY130 and SG13G2, drawn by one
-drawing code from two kit tables (see doc/primitives.rst).
+The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
+the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
+doc/primitives.rst).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -21,7 +22,8 @@ from pyproject.toml, and Debian's ngspice where the image has none):
 
 `bash .ci/run` does both and then prints signoff/pending, as CI does. `make draws` draws random
 legal sizes of every primitive and runs them through DRC, LVS and the closed-ring check, as a
-score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`).
+score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`). `make characterise` runs the
+mirror and resistor matching over 40 mismatch samples on both kits, outside signoff's checks.
 
 ## Tools the project needs
 
@@ -37,11 +39,12 @@ score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`).
 | path | holds |
 |---|---|
 | tiles/kits/ | kit tables: layers, grid, rule values with their rule names, model names |
-| tiles/primitives/ | MOS row, guard ring, differential pair, the parameter sweep |
+| tiles/primitives/ | MOS row, bused rows, guard ring, differential pair, current mirror, resistor array, the parameter sweep |
 | tiles/checks/rings.py | the closed-ring check |
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
-| tiles/benches.py | bench decks written from the sweep |
+| tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
+| tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
