@@ -4,8 +4,8 @@ import pytest
 
 from tiles import draws
 from tiles.kits import KITS, load
-from tiles.primitives.diffpair import bus_width_min
 from tiles.primitives.guardring import inner_min
+from tiles.primitives.routing import bus_width_min
 
 LOADED = [load(name) for name in KITS]
 

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 
 import pytest
 from simulate import run_deck
@@ -32,30 +33,55 @@ def judged_as(deck, index, output, units, ratio):
     return deck[:found.start(2)] + f"{expected:.6g}" + deck[found.end(2):]
 
 
-# MIRROR
+# BENCHES
+# deck, the sweep, figures a cell, the cells planted with 1:2 judged as 1:3, the first output's
+# name, and the source that measures it in the first cell
 
-def test_bench_prints_once_per_output(built):
+@dataclass(frozen=True)
+class RatioBench:
+    deck: str
+    cells: object
+    outputs: object
+    planted: object
+    first_output: str
+    first_source: str
+    first_nodes: str
+
+
+BENCHES = {
+    "mirror": RatioBench("mirror_ratio.sp", sweep.mirrors, lambda spec: len(spec.ratios) - 1,
+                         lambda spec: spec.ratios[:2] == (1, 2), "d1", "Vout0_1", "d0_{n}"),
+    "resistor": RatioBench("resistor_ratio.sp", sweep.resarrays, lambda spec: len(spec.resistors) - 1,
+                           lambda spec: spec.resistors[:2] == ("1", "2s"), "r1", "Vr0_1", "r0a_{n} r0b_{n}"),
+}
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_bench_prints_once_per_output(built, name):
     kit, out = built
-    deck = (out / "benches" / "mirror_ratio.sp").read_text()
-    mirrors = sweep.mirrors(kit)
-    assert deck.count("echo ratio_error_pct = ") == sum(len(spec.ratios) - 1 for spec in mirrors)
-    for index, spec in enumerate(mirrors):
-        assert f"X{index} d0_{index} " in deck and deck.count(spec.name) >= 2
+    bench = BENCHES[name]
+    deck = (out / "benches" / bench.deck).read_text()
+    cells = bench.cells(kit)
+    assert deck.count("echo ratio_error_pct = ") == sum(map(bench.outputs, cells))
+    for index, spec in enumerate(cells):
+        assert f"X{index} {bench.first_nodes.format(n=index)} " in deck and deck.count(spec.name) >= 2
 
 
-def test_one_to_two_judged_as_one_to_three_reads_33_percent(built, tmp_path):
+@pytest.mark.parametrize("name", BENCHES)
+def test_one_to_two_judged_as_one_to_three_reads_33_percent(built, name, tmp_path):
     kit, out = built
-    mirrors = sweep.mirrors(kit)
-    deck = (out / "benches" / "mirror_ratio.sp").read_text()
+    bench = BENCHES[name]
+    cells = bench.cells(kit)
+    deck = (out / "benches" / bench.deck).read_text()
     planted = []
-    for device in ("nmos", "pmos"):
-        index = next(index for index, spec in enumerate(mirrors)
-                     if spec.device == device and spec.ratios[:2] == (1, 2))
-        deck = judged_as(deck, index, 1, 2, 3)
-        planted.append((mirrors[index].name, "d1"))
-    text = run_deck(kit, out, [spec.name for spec in mirrors], deck, tmp_path / "planted")
+    for index, spec in enumerate(cells):
+        if bench.planted(spec):
+            deck = judged_as(deck, index, 1, 2, 3)
+            planted.append((spec.name, bench.first_output))
+    assert len(planted) >= 2
+    text = run_deck(kit, out, [spec.name for spec in cells], deck, tmp_path / "planted")
     found = figures(text)
-    assert len(found) == sum(len(spec.ratios) - 1 for spec in mirrors), text[-2000:]
+    assert len(found) == sum(map(bench.outputs, cells)), text[-2000:]
 
     # the schematic's own ratio is exact to well under 0.01 %
     for cell, output, value in found:
@@ -65,56 +91,15 @@ def test_one_to_two_judged_as_one_to_three_reads_33_percent(built, tmp_path):
             assert float(value) < 0.01, (cell, output, value)
 
 
-def test_missing_output_source_prints_no_figure(built, tmp_path):
+@pytest.mark.parametrize("name", BENCHES)
+def test_missing_source_prints_no_figure(built, name, tmp_path):
     kit, out = built
-    mirrors = sweep.mirrors(kit)
-    deck = (out / "benches" / "mirror_ratio.sp").read_text()
-    deck = re.sub(r"^Vout0_1 .*\n", "", deck, flags=re.M)
-    text = run_deck(kit, out, [spec.name for spec in mirrors], deck, tmp_path / "missing")
+    bench = BENCHES[name]
+    cells = bench.cells(kit)
+    deck = (out / "benches" / bench.deck).read_text()
+    deck = re.sub(rf"^{bench.first_source} .*\n", "", deck, flags=re.M)
+    text = run_deck(kit, out, [spec.name for spec in cells], deck, tmp_path / "missing")
     found = figures(text)
-    assert found[0] == (mirrors[0].name, "d1", "")
-    assert all(value for _, _, value in found[1:])
-    assert "Error" in text
-
-
-# RESISTOR ARRAY
-
-def test_resistor_bench_prints_once_per_resistor_after_the_first(built):
-    kit, out = built
-    deck = (out / "benches" / "resistor_ratio.sp").read_text()
-    arrays = sweep.resarrays(kit)
-    assert deck.count("echo ratio_error_pct = ") == sum(len(spec.resistors) - 1 for spec in arrays)
-    for index, spec in enumerate(arrays):
-        assert f"X{index} r0a_{index} r0b_{index} " in deck and deck.count(spec.name) >= 2
-
-
-def test_resistor_one_to_two_judged_as_one_to_three_reads_33_percent(built, tmp_path):
-    kit, out = built
-    arrays = sweep.resarrays(kit)
-    deck = (out / "benches" / "resistor_ratio.sp").read_text()
-    planted = []
-    for index, spec in enumerate(arrays):
-        if spec.resistors[:2] == ("1", "2s"):
-            deck = judged_as(deck, index, 1, 2, 3)
-            planted.append((spec.name, "r1"))
-    assert planted
-    text = run_deck(kit, out, [spec.name for spec in arrays], deck, tmp_path / "planted")
-    found = figures(text)
-    assert len(found) == sum(len(spec.resistors) - 1 for spec in arrays), text[-2000:]
-    for cell, output, value in found:
-        if (cell, output) in planted:
-            assert 32.33 <= float(value) <= 34.33, (cell, output, value)
-        else:
-            assert float(value) < 0.01, (cell, output, value)
-
-
-def test_resistor_missing_source_prints_no_figure(built, tmp_path):
-    kit, out = built
-    arrays = sweep.resarrays(kit)
-    deck = (out / "benches" / "resistor_ratio.sp").read_text()
-    deck = re.sub(r"^Vr0_1 .*\n", "", deck, flags=re.M)
-    text = run_deck(kit, out, [spec.name for spec in arrays], deck, tmp_path / "missing")
-    found = figures(text)
-    assert found[0] == (arrays[0].name, "r1", "")
+    assert found[0] == (cells[0].name, bench.first_output, "")
     assert all(value for _, _, value in found[1:])
     assert "Error" in text

@@ -70,12 +70,17 @@ def mirror_ratio_deck(mirrors):
         # an nmos output sinks current from its source, a pmos output drives it
         sign = "" if mirror.device == "nmos" else "-"
         for output, drain in enumerate(mirror.drains[1:], start=1):
-            expected = unit * mirror.ratios[output]
-            lines += [f"let error{index}_{output} = abs({sign}i(Vout{index}_{output}) / {expected:.6g} - 1) * 100",
-                      f"echo {mirror.name} {drain}",
-                      f"echo ratio_error_pct = $&error{index}_{output}"]
+            lines += ratio_error(f"{index}_{output}", f"{sign}i(Vout{index}_{output})", unit * mirror.ratios[output],
+                                 f"{mirror.name} {drain}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ratio_error(tag, measured, expected, label):
+    """Control lines that print the magnitude of measured against expected, in %, under a label."""
+    return [f"let error{tag} = abs({measured} / {expected:.6g} - 1) * 100",
+            f"echo {label}",
+            f"echo ratio_error_pct = $&error{tag}"]
 
 
 def unit_current(mirror):
@@ -102,10 +107,8 @@ def resistor_ratio_deck(arrays):
         for resistor, volts in enumerate(unit_volts(array)):
             lines.append(f"let res{index}_{resistor} = {volts:g} / i(Vr{index}_{resistor})")
         for resistor in range(1, len(array.resistors)):
-            expected = array.value(resistor) / array.value(0)
-            lines += [f"let error{index}_{resistor} = abs(res{index}_{resistor} / res{index}_0 / {expected:.6g} - 1) * 100",
-                      f"echo {array.name} r{resistor}",
-                      f"echo ratio_error_pct = $&error{index}_{resistor}"]
+            lines += ratio_error(f"{index}_{resistor}", f"res{index}_{resistor} / res{index}_0",
+                                 array.value(resistor) / array.value(0), f"{array.name} r{resistor}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

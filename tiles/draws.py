@@ -6,11 +6,12 @@ import sys
 from tiles.build import write_cells
 from tiles.checks.rings import check_ring
 from tiles.kits import KitError, load
-from tiles.primitives.diffpair import RING, DiffPair, bus_width_min, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import device_region, guardring, guardring_netlist, inner_min, ring_name
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
 from tiles.primitives.resarray import ResArray, resarray, resarray_netlist
+from tiles.primitives.routing import bus_width_min
 
 # UPPER ENDS OF THE DRAWS (um)
 PAIR_WIDTH_MAX = 5.0
@@ -86,6 +87,20 @@ def draw_resarray(rng, kit):
     )
 
 
+def add_devices(cells, rings, total, rng, kit, draw, drawer, netlister):
+    """Cells of one primitive until there are `total` cells, each with its ring's flavour and
+    region. A draw that the parameter checks refuse is not legal, and is drawn again."""
+    while len(cells) < total:
+        spec = draw(rng, kit)
+        try:
+            spec.check(kit)
+        except ParameterError:
+            continue
+        layout, cell = drawer(kit, spec)
+        cells[cell.name] = (layout, netlister(kit, spec))
+        rings[cell.name] = (spec.ring, device_region(kit, layout, cell))
+
+
 def draws(kit, count, seed):
     """`count` cells of legal random sizes of each primitive.
 
@@ -94,16 +109,7 @@ def draws(kit, count, seed):
     """
     rng = random.Random(seed)
     cells, rings = {}, {}
-    # a draw that the parameter checks refuse is not legal, and is drawn again
-    while len(cells) < count:
-        pair = draw_pair(rng, kit)
-        try:
-            pair.check(kit)
-        except ParameterError:
-            continue
-        layout, cell = diffpair(kit, pair)
-        cells[cell.name] = (layout, diffpair_netlist(kit, pair))
-        rings[cell.name] = (RING[pair.device], device_region(kit, layout, cell))
+    add_devices(cells, rings, count, rng, kit, draw_pair, diffpair, diffpair_netlist)
     while len(cells) < 2 * count:
         ring = draw_ring(rng, kit)
         try:
@@ -113,24 +119,8 @@ def draws(kit, count, seed):
         layout, cell = guardring(kit, *ring)
         cells[cell.name] = (layout, guardring_netlist(kit, *ring))
         rings[cell.name] = (ring[0], (0.0, 0.0, ring[1], ring[2]))
-    while len(cells) < 3 * count:
-        spec = draw_mirror(rng, kit)
-        try:
-            spec.check(kit)
-        except ParameterError:
-            continue
-        layout, cell = mirror(kit, spec)
-        cells[cell.name] = (layout, mirror_netlist(kit, spec))
-        rings[cell.name] = (RING[spec.device], device_region(kit, layout, cell))
-    while len(cells) < 4 * count:
-        spec = draw_resarray(rng, kit)
-        try:
-            spec.check(kit)
-        except ParameterError:
-            continue
-        layout, cell = resarray(kit, spec)
-        cells[cell.name] = (layout, resarray_netlist(kit, spec))
-        rings[cell.name] = ("p", device_region(kit, layout, cell))
+    add_devices(cells, rings, 3 * count, rng, kit, draw_mirror, mirror, mirror_netlist)
+    add_devices(cells, rings, 4 * count, rng, kit, draw_resarray, resarray, resarray_netlist)
     return [(name, layout, netlist) for name, (layout, netlist) in cells.items()], rings
 
 

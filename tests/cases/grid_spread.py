@@ -1,10 +1,11 @@
 import itertools
 import math
 
-from tiles.primitives.diffpair import DiffPair, bus_width_min
+from tiles.primitives.diffpair import DiffPair
 from tiles.primitives.guardring import inner_min
 from tiles.primitives.mirror import Mirror
 from tiles.primitives.resarray import ResArray
+from tiles.primitives.routing import bus_width_min
 
 # Odd multiples of the 5 nm grid beside even ones, from each limit up
 PAIR_WIDTHS = (None, 0.425, 2.895, 3.635)      # None for the kit's minimum

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
-from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
+from tiles.primitives.draw import ParameterError, new_canvas, size_tag
 from tiles.primitives.guardring import RING, ring_around
-from tiles.primitives.routing import bus_width_min, bused_rows, check_rows
+from tiles.primitives.routing import bused_rows, check_rows
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 ROW_PATTERNS = ("ABBA", "BAAB")
@@ -20,6 +20,10 @@ class DiffPair:
     rows: int = 1
     dummies: int = 1     # at each end of each row
     bus_width: float = 0.5
+
+    @property
+    def ring(self):
+        return RING[self.device]
 
     @property
     def name(self):
@@ -86,9 +90,7 @@ def diffpair_netlist(kit, pair):
 
 def diffpair(kit, pair):
     pair.check(kit)
-    layout = new_layout()
-    cell = layout.create_cell(pair.name)
-    canvas = Canvas(kit, layout, cell)
+    canvas = new_canvas(kit, pair.name)
     rows = []
     for row in range(pair.rows):
         gates, nets, near = pair.row_pattern(row)
@@ -97,5 +99,5 @@ def diffpair(kit, pair):
     order = ["d1", "d2", "s"] if pair.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
     bused_rows(canvas, pair.device, pair.width, pair.length, rows, order, pair.bus_width,
                joins=("d1", "d2"), gate_nets=("g1", "g2"))
-    ring_around(canvas, RING[pair.device], "b")
-    return layout, cell
+    ring_around(canvas, pair.ring, "b")
+    return canvas.layout, canvas.cell

@@ -49,6 +49,12 @@ def new_layout():
     return layout
 
 
+def new_canvas(kit, name):
+    """A canvas on a new cell of its own layout."""
+    layout = new_layout()
+    return Canvas(kit, layout, layout.create_cell(name))
+
+
 def nm(kit, rule):
     return kit.nm(getattr(kit, rule))
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.draw import Canvas, ParameterError, cut_row, landing, new_layout, nm, size_tag, snap, snap_down
+from tiles.primitives.draw import ParameterError, cut_row, landing, new_canvas, nm, size_tag, snap, snap_down
 
 FLAVOURS = {
     "p": {"implant": "pimplant", "well": None},      # p tap in the substrate
@@ -12,12 +12,10 @@ RING = {"nmos": "p", "pmos": "n"}                    # the ring around each devi
 def guardring(kit, flavour, inner_width, inner_height, ring_width=None, net="b"):
     """A lone closed ring around an empty inner box, as a cell of its own."""
     name, width = ring_name(kit, flavour, inner_width, inner_height, ring_width)
-    layout = new_layout()
-    cell = layout.create_cell(name)
-    canvas = Canvas(kit, layout, cell)
+    canvas = new_canvas(kit, name)
     inner = kdb.Box(0, 0, kit.nm(inner_width), kit.nm(inner_height))
     draw_ring(canvas, flavour, inner, net, width)
-    return layout, cell
+    return canvas.layout, canvas.cell
 
 
 def guardring_netlist(kit, flavour, inner_width, inner_height, ring_width=None, net="b"):

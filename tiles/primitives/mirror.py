@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
-from tiles.primitives.draw import Canvas, ParameterError, new_layout, size_tag
+from tiles.primitives.draw import ParameterError, new_canvas, size_tag
 from tiles.primitives.guardring import RING, ring_around
 from tiles.primitives.placement import centred_row, spread
 from tiles.primitives.routing import bused_rows, check_rows
@@ -17,6 +17,10 @@ class Mirror:
     rows: int = 1
     dummies: int = 1     # at each end of each row
     bus_width: float = 0.5
+
+    @property
+    def ring(self):
+        return RING[self.device]
 
     @property
     def name(self):
@@ -93,14 +97,12 @@ def mirror_netlist(kit, spec):
 
 def mirror(kit, spec):
     spec.check(kit)
-    layout = new_layout()
-    cell = layout.create_cell(spec.name)
-    canvas = Canvas(kit, layout, cell)
+    canvas = new_canvas(kit, spec.name)
     rows = [(*spec.row_pattern(row), {0: "g"}) for row in range(spec.rows)]
     drains = list(spec.drains)
     order = drains + ["s"] if spec.rows == 1 else drains + ["s"] + drains[::-1]
     joins = spec.drains if spec.rows == 2 else ()
     bused_rows(canvas, spec.device, spec.width, spec.length, rows, order, spec.bus_width,
                joins=joins, gate_nets=("g",))
-    ring_around(canvas, RING[spec.device], "b")
-    return layout, cell
+    ring_around(canvas, spec.ring, "b")
+    return canvas.layout, canvas.cell

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from tiles.primitives.draw import Canvas, ParameterError, cut_row, has_local, landing, met1_cut, new_layout, nm, size_tag, snap
+from tiles.primitives.draw import ParameterError, cut_row, has_local, landing, met1_cut, new_canvas, nm, size_tag, snap
 from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row
 from tiles.primitives.routing import bus_width_min
@@ -19,6 +19,8 @@ class ResArray:
     resistors: tuple     # connection list, one entry a resistor: "1", "Ns" (N units in series) or "Np"
     dummies: int = 1     # units at each end, tied to b
     track_width: float = 0.5   # met2 tracks that join the heads, um
+
+    ring = "p"           # the substrate under the bodies
 
     @property
     def name(self):
@@ -121,18 +123,16 @@ def resarray_netlist(kit, spec):
 
 def resarray(kit, spec):
     spec.check(kit)
-    layout = new_layout()
-    cell = layout.create_cell(spec.name)
-    canvas = Canvas(kit, layout, cell)
+    canvas = new_canvas(kit, spec.name)
     nets = spec.unit_nets()
     heads = draw_units(canvas, spec.width, spec.length, len(nets))
     tracks = wire_heads(canvas, nets, heads, spec.track_width)
-    inner = ring_around(canvas, "p", "b", keep=clearances(kit, heads), devices=False)
+    inner = ring_around(canvas, spec.ring, "b", keep=clearances(kit, heads), devices=False)
     tie_dummies(canvas, nets, heads, inner)
     for net in spec.ports[:-1]:
         box = tracks[net]
         canvas.pin(net, "met2", box.left, box.bottom, box.right, box.top)
-    return layout, cell
+    return canvas.layout, canvas.cell
 
 
 def span(edge, outward, near, far):

@@ -41,19 +41,16 @@ RING_SIZES = (
 
 
 def pairs(kit):
-    found = []
-    for device in ("nmos", "pmos"):
-        for width, length, *shape in PAIR_SIZES:
-            found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
-    return found
+    return both_devices(kit, DiffPair, PAIR_SIZES)
 
 
 def mirrors(kit):
-    found = []
-    for device in ("nmos", "pmos"):
-        for width, length, *shape in MIRROR_SIZES:
-            found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape))
-    return found
+    return both_devices(kit, Mirror, MIRROR_SIZES)
+
+
+def both_devices(kit, make, sizes):
+    return [make(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape)
+            for device in ("nmos", "pmos") for width, length, *shape in sizes]
 
 
 def resarrays(kit):
