@@ -115,13 +115,13 @@ that every device's centroid is the reference's:
 - In two rows the second row is the first reversed, mirrored below shared buses, so every
   centroid lies on the cell's centre in both directions, whatever the ratios.
 
-Within a row the devices are spread as evenly as their counts allow (1, 2, 4 in one row gives
-d2 d1 d2 d0 d2 d1 d2). The dummies at each end stand beyond an end source, so a dummy has its
-gate and both diffusions on s, and the netlist holds them as one shorted device (XDS). Unlike
-the pair's, they hang on no drain. Gate bars, met1 rails, met2 buses and the closed guard ring are drawn by the same
-routines as the pair. The buses run d0 to dn and then s, and in two rows d0 to dn, s, dn to
-d0 with the drain buses joined at the sides, left and right in turn, and the gate joined
-beyond them.
+Within a row the devices are spread as evenly as their counts allow (1, 2, 4 in one row gives d2
+d1 d2 d0 d2 d1 d2). The dummies at each end stand beyond an end source, so a dummy has its gate
+and both diffusions on s, and the netlist holds them as one shorted device (XDS). Unlike the
+pair's, they hang on no drain. Gate bars, met1 rails, met2 buses and the closed guard ring are
+drawn by the same routines as the pair. The buses run d0 to dn and then s, and in two rows d0 to
+dn, s, dn to d0 with the drain buses joined at the sides, left and right in turn, and the gate
+joined beyond them.
 
 The cell leaves d0 and g apart, as two ports, so that the level above can tie them directly or
 through a cascode. The ratio bench ties them at the ports.
@@ -341,12 +341,19 @@ and the drawing asks it:
    * - netlist sizes
      - w and l in um
      - w and l with the suffix u, because the models take metres
+   * - parallel fingers in a netlist (``MISMATCH_MULT``)
+     - m=N mult=N, because the models scale mismatch by mult alone
+     - m=N
+   * - resistor unit
+     - res_high_po in five fixed widths
+     - rppd at any width from 0.50 um
 
 One parameter set gives netlists of the same topology on both kits: the same ports, instance
-names, nodes and m, with only the model names and the size unit changed
-(``tests/test_topology.py``, over every cell of both sweeps and four shared parameter sets).
-The test's comparison reports a swapped drain, a missing device, a changed m, a wrong model, a
-size without its unit and a garbled netlist.
+names, nodes and m, with only the model names, the size unit and SKY130's mult changed
+(``tests/test_topology.py``, over every pair, mirror, array and ring of both sweeps and four
+shared pair parameter sets). A SKY130 resistor's width is read from its model's name. The test's
+comparison reports a swapped drain, a missing device, a changed m, a mult apart from m, a wrong
+model, a resistor of another width, a size without its unit and a garbled netlist.
 
 Moving the SKY130 rules under kit-neutral names left the SKY130 cells as they were. The 18
 cells of the earlier sweep, the 240 random draws of seeds 1 to 3 and the 288 cells of the grid
@@ -364,7 +371,8 @@ sit 2.5 nm off the centre. The checks set no upper limit on a length. The pair r
 whose devices lie further from its ring than the kit's latch-up distance.
 
 ``make test`` draws a spread of odd and even sizes of every primitive that the build makes
-(``tests/cases/grid_spread.py``, 192 pairs and 96 rings on each kit) and finds every vertex and
+(``tests/cases/grid_spread.py``, 192 pairs, 192 mirrors and 96 rings on each kit, and 90 resistor
+arrays on SKY130 and 72 on SG13G2, which has no fixed resistor widths) and finds every vertex and
 label off the grid (``tiles/checks/grid.py``). A primitive that the build makes without a
 spread fails the test. The check reports a box 1 nm off, a label, a subcell placed off the
 grid and a hole, and fails on a missing or empty cell. Run against the drawing code of commit
@@ -404,6 +412,26 @@ run always ends in SIGNOFF FAIL. The drc line and the pairs' LVS items are what 
      - ring_width
      - the kit's narrowest (0.41, 0.30)
      - 4
+   * - mirror
+     - width, length, dummies, bus_width
+     - as for the pair
+     - as for the pair
+   * - mirror
+     - ratios, rows
+     - two entries of 1 to 8 units, one or two rows
+     - five entries of 1 to 8 units
+   * - resarray
+     - width
+     - any of SKY130's five widths, or SG13G2's smallest (0.50)
+     - 6 on SG13G2
+   * - resarray
+     - length, track_width
+     - the kit's shortest body (0.51, 0.50), the narrowest track (0.32, 0.29)
+     - 20, 2
+   * - resarray
+     - resistors, dummies
+     - one resistor of 1 unit, 0
+     - four resistors of up to 6 units in series or parallel, 4
 
 Sizes past these ranges were not drawn in the recorded runs.
 
@@ -473,6 +501,51 @@ SKY130, where the cuts are smaller against their spacing:
   ``signoff run --only drc,lvs`` from a scratch configuration that is not committed. Such a
   hole now stays covered, and the sweep gains a ring of that size. After the mend, the same
   spread was clean in DRC on 288 of 288 cells, and LVS matched 192 of 192 pairs.
+
+``make draws`` now draws 40 cells of each of the four primitives a seed. The pairs and rings
+come first, from the same random sequence as before, so they are the cells of the tables above.
+With seeds 1, 2 and 3 on both kits, on a clean clone of commit a17dd30, the mirrors and arrays
+gave the following.
+
+.. list-table:: Random draws of the mirror and the array
+   :header-rows: 1
+
+   * - check
+     - mirrors, SKY130
+     - arrays, SKY130
+     - mirrors, SG13G2
+     - arrays, SG13G2
+   * - DRC
+     - 120 of 120 clean
+     - 120 of 120 clean
+     - 120 of 120 clean
+     - 120 of 120 clean
+   * - LVS
+     - 120 of 120 match
+     - 120 of 120 match
+     - 120 of 120 match
+     - 120 of 120 match
+   * - closed-ring check
+     - 120 of 120 pass
+     - 120 of 120 pass
+     - 120 of 120 pass
+     - 120 of 120 pass
+
+The pairs and rings of the same runs were again clean in DRC, the pairs matched in LVS, and
+every closed-ring check passed. Two faults were found and mended on the way:
+
+- SKY130's shortest resistor body had been taken as 0.5 um, the smallest l of the kit's
+  generator. Magic's rules refused it in the sweep's first DRC run (P+ poly.1a, 0.35 um),
+  because the li of each head reaches 0.08 um into the body. The shortest body is now 0.51 um,
+  and a 0.505 um body is refused.
+- On SG13G2 one array of seed 1 (0.71 um units with 1.655 um tracks) broke V1.b1: the via
+  arrays of neighbouring heads on one track shared their rows and made one array of more than
+  three rows and three columns. A track's vias now keep at most three rows on that kit.
+
+The grid spreads of the mirror and the array (192 mirrors on each kit, 90 arrays on SKY130 and
+72 on SG13G2) went once through ``signoff run --only drc,lvs`` from scratch configurations that
+are not committed, on a clean clone of commit a17dd30: DRC was clean on 192 of 192 mirrors and
+on 90 of 90 and 72 of 72 arrays, and LVS matched every one of them.
 
 Sweep and results on SKY130
 ---------------------------
@@ -713,6 +786,130 @@ schematic (diffpair_p_w3p635_l0p155_f2_r1_d3, 0.114 uV, against 64.0 uV extracte
 extracted figures come from the wiring. A 3 mV source, outside the bench's sweep, leaves that pair without a figure and
 ngspice reports the failed measurement, which voids the run.
 
+Mirrors and resistor arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirrors and arrays below come from ``signoff run signoff/primitives_sky130.toml`` in
+``bash .ci/run`` on a clean clone of commit a17dd30, which gave the same pair and ring figures
+as above. DRC was clean on all 33 cells of the configuration, and LVS matched the 23 cells that
+hold devices.
+
+.. list-table:: Mirrors and arrays in the sweep
+   :header-rows: 1
+
+   * - cell
+     - unit (um)
+     - shape
+     - area (um²)
+   * - mirror_n_w0p42_l0p15_x1_1_r2
+     - 0.42 / 0.15
+     - 1:1, two rows, 1 dummy
+     - 48.7
+   * - mirror_n_w2_l0p5_x1_2_4_r1
+     - 2 / 0.5
+     - 1:2:4, one row, 1 dummy
+     - 112.0
+   * - mirror_n_w2_l1_x1_2_4_13_r2
+     - 2 / 1
+     - 1:2:4:13, two rows, 1 dummy
+     - 836.8
+   * - mirror_n_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 1.005 / 0.355
+     - 2:2, one row, 2 dummies, 0.6 um buses
+     - 60.5
+   * - mirror_p_w0p42_l0p15_x1_1_r2
+     - 0.42 / 0.15
+     - 1:1, two rows
+     - 50.2
+   * - mirror_p_w2_l0p5_x1_2_4_r1
+     - 2 / 0.5
+     - 1:2:4, one row
+     - 114.5
+   * - mirror_p_w2_l1_x1_2_4_13_r2
+     - 2 / 1
+     - 1:2:4:13, two rows
+     - 844.7
+   * - mirror_p_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 1.005 / 0.355
+     - 2:2, one row, 2 dummies, 0.6 um buses
+     - 62.2
+   * - resarray_w0p35_l0p51_c1_2s_2p
+     - 0.35 x 0.51
+     - 1, 2s, 2p
+     - 62.6
+   * - resarray_w1p41_l4_c1_2s_2p_4s
+     - 1.41 x 4
+     - 1, 2s, 2p, 4s
+     - 340.5
+   * - resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5
+     - 2.85 x 10
+     - 2p, 4s, 8s, 1, 2s, 2 dummies, 1.5 um tracks
+     - 3308.2
+
+The mirror_ratio bench (``tiles/benches.py``) ties each mirror's d0 to g, drives it with an
+ideal current of 1.0 uA (nmos) or 0.4 uA (pmos) per square of each unit's fingers, holds every
+output at d0's voltage through a voltage-controlled source and prints the magnitude of each
+output's error against its ratio. The resistor_ratio bench hangs every resistor from vdd, as a
+load would hang, with 0.1 V across each unit in series, and prints each resistor's error
+against the array's first resistor, scaled by their unit counts. The limits are 1 % and 0.5 %.
+
+.. list-table:: mirror.ratio_error_pct and resistor.ratio_error_pct, worst output of each cell, extracted (%)
+   :header-rows: 1
+
+   * - cell
+     - tt 1.8 V 27 °C
+     - ss 1.62 V 125 °C
+     - ff 1.98 V -40 °C
+   * - mirror_n_w0p42_l0p15_x1_1_r2
+     - 0.00001
+     - 0.00001
+     - 0.00002
+   * - mirror_n_w2_l0p5_x1_2_4_r1
+     - 0.071
+     - 0.059
+     - 0.083
+   * - mirror_n_w2_l1_x1_2_4_13_r2
+     - 0.363
+     - 0.305
+     - 0.422
+   * - mirror_n_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 0.280
+     - 0.233
+     - 0.327
+   * - mirror_p_w0p42_l0p15_x1_1_r2
+     - 0.000004
+     - 0.000002
+     - 0.000007
+   * - mirror_p_w2_l0p5_x1_2_4_r1
+     - 0.078
+     - 0.065
+     - 0.093
+   * - mirror_p_w2_l1_x1_2_4_13_r2
+     - 0.125
+     - 0.104
+     - 0.148
+   * - mirror_p_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 0.280
+     - 0.232
+     - 0.335
+   * - resarray_w0p35_l0p51_c1_2s_2p
+     - 0.027
+     - 0.024
+     - 0.031
+   * - resarray_w1p41_l4_c1_2s_2p_4s
+     - 0.325
+     - 0.275
+     - 0.385
+   * - resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5
+     - 0.281
+     - 0.235
+     - 0.336
+
+Every figure comes from the wiring: the schematic netlists read under 0.0000001 % on every
+output. The worst mirror is the largest (0.422 % at ff), where the source bus carries 20 units
+of current. The 1:1 mirrors at minimum size read almost nothing, because in two rows each device
+sees the same source path.
+
 Sweep and results on SG13G2
 ----------------------------
 
@@ -948,3 +1145,239 @@ The second calculation of ``tests/test_pair_offset.py`` runs on SG13G2 as well, 
 minimum pmos pair, ngspice read 1000.08 uV and 1000.35 uV on the schematic netlists at tt,
 balanced at -1.000 mV and +1.000 mV. The other pairs read at most 0.80 uV. These figures are
 from a run of the same deck on commit 407ad63.
+
+Mirrors and resistor arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same sweep shapes, with the kit's own smallest mirror (0.30 / 0.13 um) and array unit
+(0.50 x 0.50 um), come from ``signoff run signoff/primitives_sg13g2.toml`` in the same run on
+commit a17dd30. DRC (the KLayout deck) was clean on all 33 cells and LVS matched the 23 cells
+that hold devices. The pair and ring figures did not change.
+
+.. list-table:: mirror.ratio_error_pct and resistor.ratio_error_pct, worst output of each cell, extracted (%)
+   :header-rows: 1
+
+   * - cell
+     - area (um²)
+     - tt 1.2 V 27 °C
+     - ss 1.08 V 125 °C
+     - ff 1.32 V -40 °C
+   * - mirror_n_w0p3_l0p13_x1_1_r2
+     - 62.4
+     - 0.000002
+     - 0.000002
+     - 0.000001
+   * - mirror_n_w2_l0p5_x1_2_4_r1
+     - 145.2
+     - 0.021
+     - 0.016
+     - 0.025
+   * - mirror_n_w2_l1_x1_2_4_13_r2
+     - 1044.0
+     - 0.290
+     - 0.226
+     - 0.355
+   * - mirror_n_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 81.0
+     - 0.070
+     - 0.056
+     - 0.083
+   * - mirror_p_w0p3_l0p13_x1_1_r2
+     - 64.4
+     - 0.00001
+     - 0.00001
+     - 0.00003
+   * - mirror_p_w2_l0p5_x1_2_4_r1
+     - 148.2
+     - 0.008
+     - 0.007
+     - 0.009
+   * - mirror_p_w2_l1_x1_2_4_13_r2
+     - 1053.4
+     - 0.108
+     - 0.088
+     - 0.128
+   * - mirror_p_w1p005_l0p355_x2_2_r1_d2_b0p6
+     - 83.2
+     - 0.027
+     - 0.022
+     - 0.031
+   * - resarray_w0p5_l0p5_c1_2s_2p
+     - 54.9
+     - 0.048
+     - 0.046
+     - 0.050
+   * - resarray_w1p41_l4_c1_2s_2p_4s
+     - 297.5
+     - 0.119
+     - 0.108
+     - 0.132
+   * - resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5
+     - 3210.6
+     - 0.139
+     - 0.124
+     - 0.155
+
+On the schematic netlists at tt the SG13G2 mirrors read up to 0.003 %, which we did not trace,
+and the arrays under 0.0002 %.
+
+Ratio figures against a second calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_ratio_benches.py`` runs a copy of each ratio bench on the schematic netlists at tt,
+in which the d1 output of both 1:2:4 mirrors and the 2s resistor of both arrays that start with
+1, 2s are judged as three units instead of two. A 1:2 ratio judged as 1:3 must read the
+magnitude of 2/3 - 1, 33.3 %. On both kits every planted figure read 33.333 % (33.3336 % at
+most, on the SG13G2 pmos mirror), and the other figures stayed under 0.003 %. A pmos output
+counted with the wrong sign would read about 200 %. A copy with the first output's measuring
+source removed leaves that figure empty, and ngspice reports the failed vector, which voids a
+signoff run.
+
+Matching over mismatch samples
+------------------------------
+
+``make characterise`` (``tiles/characterise.py``) runs two matching benches outside signoff's
+checks, on the schematic netlists at tt 27 °C, once for each of 40 fixed seeds (1 to 40), one
+ngspice run in its own folder per seed. The mirror bench is the ratio bench's circuit on a 1:1
+mirror in two rows at L 0.5 um and two widths, at the same current per square, and prints the
+signed error of d1 in %. The resistor bench drives a pair of equal resistors of two units in
+series each and prints the signed error of the second against the first. The second calculation
+is the area law: the sigma of the small size over the sigma of the large one must come within
+30 % of the square root of their area ratio. The command fails when a law is missed, and when a
+run fails or a figure is missing or unreadable (``tests/test_characterise.py``).
+
+Mismatch is switched on by the kits' own sections (tt_mm on SKY130, mos_tt_mismatch and
+res_typ_mismatch on SG13G2) and seeded with ``.option seed``. The same seed draws the same
+devices, and the plain sections give no spread at all.
+
+SKY130's MOS models divide a device's mismatch draw by the square root of l·w·mult, and an
+instance's m leaves mult at 1. A netlist with m=4 therefore gave four fingers one draw at the
+spread of one finger: in a run before commit fe0e166, the nmos 1:1 mirror at W 2 um read a sigma
+of 10.16 % as netlisted against 5.82 % with every finger an instance of its own. The SKY130
+netlists of the pair and the mirror now set mult beside m (``MISMATCH_MULT`` in the kit table;
+netgen's set-up for the kit deletes mult before it compares). SG13G2's models divide by the
+square root of m, and its netlists carry m alone. The table repeats each mirror with every
+finger split into its own instance, which is how the fingers are extracted, as a check of the
+netlist's m and mult.
+
+The table comes from ``make characterise`` on a clean clone of commit a17dd30 (134 s on SKY130,
+5 s on SG13G2).
+
+.. list-table:: Sigma of the figure over 40 samples (%), small and large size, against the area law
+   :header-rows: 1
+
+   * - kit
+     - bench
+     - sizes
+     - sigma small / large
+     - ratio
+     - area law
+     - off by
+   * - SKY130
+     - nmos mirror
+     - W 2 and 8 um
+     - 5.11 / 2.12
+     - 2.41
+     - 2.00
+     - +20.2 %
+   * - SKY130
+     - nmos mirror, fingers split
+     - W 2 and 8 um
+     - 5.82 / 2.56
+     - 2.27
+     - 2.00
+     - +13.6 %
+   * - SKY130
+     - pmos mirror
+     - W 2 and 8 um
+     - 5.39 / 3.25
+     - 1.66
+     - 2.00
+     - -17.2 %
+   * - SKY130
+     - pmos mirror, fingers split
+     - W 2 and 8 um
+     - 5.68 / 3.66
+     - 1.55
+     - 2.00
+     - -22.5 %
+   * - SKY130
+     - resistor pair, 2s and 2s
+     - 0.35 x 10 and 1.41 x 10 um
+     - 0.98 / 0.63
+     - 1.56
+     - 2.01
+     - -22.4 %
+   * - SG13G2
+     - nmos mirror
+     - W 2 and 8 um
+     - 4.58 / 1.86
+     - 2.46
+     - 2.00
+     - +22.8 %
+   * - SG13G2
+     - nmos mirror, fingers split
+     - W 2 and 8 um
+     - 4.50 / 2.22
+     - 2.03
+     - 2.00
+     - +1.4 %
+   * - SG13G2
+     - pmos mirror
+     - W 2 and 8 um
+     - 1.90 / 1.19
+     - 1.60
+     - 2.00
+     - -20.0 %
+   * - SG13G2
+     - pmos mirror, fingers split
+     - W 2 and 8 um
+     - 2.46 / 1.19
+     - 2.07
+     - 2.00
+     - +3.4 %
+   * - SG13G2
+     - resistor pair, 2s and 2s
+     - 2 x 5 and 8 x 5 um
+     - 0.53 / 0.27
+     - 1.99
+     - 2.00
+     - -0.6 %
+
+Every size holds the area law within 30 %, but the margin is thin. At 40 samples a sigma ratio
+carries about 16 % of sampling error, so 30 % is about two standard errors. The models also add
+terms that do not follow the area: SKY130's nfet scales its threshold draw with a factor that
+grows at narrow widths, about 28 % off the law at 1 and 4 um before any sampling. An earlier run
+at 1 and 4 um, before commit fe0e166, read +26.6 % with the fingers split and +32.2 % as
+netlisted, which misses the 30 %. The mirrors are therefore drawn at 2 and 8 um. rppd draws a
+fixed width error of 0.01 um, which makes narrow units scatter more than their area says (in a
+scratch run of 300 seeds before commit fe0e166 the ratio read 31 % over the law at 0.5 and
+2 um). The resistor sizes were chosen with this in mind. The means of every figure stay within
+1.7 % of zero.
+
+Known limits of the mirror and the array
+----------------------------------------
+
+- The ratio rows hold the sweep's cells. Random draws go through DRC, LVS and the closed-ring
+  check only, never through a ratio bench.
+- An array of short, wide units is dominated by its wiring. We ran the resistor bench once, from
+  scratch configurations that are not committed, on the drawing code of commit 8665372, on arrays
+  of 1, 2s and 2p. A SKY130 array of
+  5.73 x 0.51 um units (about 100 ohm each at tt) read up to 2.37 % at ff 1.98 V -40 °C with
+  0.5 um tracks and 0.72 % with 2 um tracks. An SG13G2 array of 5 x 0.5 um rppd units (about
+  40 ohm) read 4.50 % and 0.91 %. Long, narrow units of 0.35 x 20 um and 0.5 x 20 um read under
+  0.003 %, and the sweep's smallest units (about 1.5 kohm on SKY130 and 0.4 kohm on SG13G2)
+  0.05 % at most. A ratioed array wants its tracks' resistance across the row to stay well
+  under 0.5 % of a unit.
+- The large array of the sweep needs its 1.5 um tracks. With the default 0.5 um tracks the same
+  array read 0.65 % on SKY130 and 0.61 % on SG13G2 at ff, over the row's 0.5 %, in a scratch
+  run on the drawing code of commit e8a53fb before the sweep's tracks were widened.
+- Neither kit deck checks a resistor head's contacts. On SKY130 a head with short slots, or
+  none, passes DRC and LVS, because Magic takes the contact from rpm and poly alone. The slots
+  of every SKY130 head width (1, 1, 2, 4 and 8 slots of 0.19 x 2.0 um, as the kit's generator
+  draws them) and the SG13G2 contact bar are counted in ``tests/test_resarray.py``.
+- LVS merges series units, so one l = 20 um unit matches two of 10 um although the model counts
+  the heads once, and it does not compare the resistors' bulk net. The netlist writes one
+  instance per unit, so the schematic always has the heads that the layout has.
+- The mirror's dummies tie gate and both sides to s, so they add no leakage to a drain, unlike
+  the pair's. The mirror has no cascode and no option for one. d0 and g are separate ports.

@@ -8,6 +8,8 @@ from tiles.kits import load
 from tiles.primitives import sweep
 from tiles.primitives.diffpair import DiffPair, diffpair_netlist
 from tiles.primitives.guardring import guardring_netlist
+from tiles.primitives.mirror import mirror_netlist
+from tiles.primitives.resarray import ResArray, resarray_netlist
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -94,7 +96,15 @@ def parse_subckt(text):
 # COMPARISON
 
 def device_of(kit, model):
-    return next((device for device, name in kit.models.items() if name == model), None)
+    """The device a model name stands for, and the width its name carries (um) or None."""
+    found = next((device for device, name in kit.models.items() if name == model), None)
+    if found:
+        return found, None
+    pattern = re.escape(kit.resistor_model).replace(re.escape("{width}"), r"(\d+(?:p\d+)?)")
+    match = re.fullmatch(pattern, model)
+    if not match:
+        return None, None
+    return "resistor", float(match.group(1).replace("p", ".")) if match.groups() else None
 
 
 def size_in_um(kit, value):
@@ -133,20 +143,23 @@ def topology_differences(first, second, sizes=None):
         if first_nodes != second_nodes:
             found.append(f"{name}: nodes {' '.join(first_nodes)} against {' '.join(second_nodes)}")
 
-        # models
+        # models; a width in the model's name counts as its w
         devices = []
-        for kit, _, model, _ in sides:
-            devices.append(device_of(kit, model))
-            if devices[-1] is None:
+        for kit, _, model, parameters in sides:
+            device, width = device_of(kit, model)
+            devices.append(device)
+            if device is None:
                 found.append(f"{name}: {model} is no {kit.name} device")
+            if width is not None:
+                parameters.setdefault("w", f"{width:g}{kit.size_unit}")
         if None not in devices and devices[0] != devices[1]:
             found.append(f"{name}: {devices[0]} against {devices[1]}")
 
-        # a kit whose mismatch scales with mult carries it beside m, and only there
+        # a kit whose mismatch scales with mult carries it beside every m, and only there
         first_parameters, second_parameters = dict(first_parameters), dict(second_parameters)
         for kit, parameters in ((first_kit, first_parameters), (second_kit, second_parameters)):
-            if kit.mismatch_mult:
-                mult, count = parameters.pop("mult", None), parameters.get("m", "1")
+            if kit.mismatch_mult and ("m" in parameters or "mult" in parameters):
+                mult, count = parameters.pop("mult", None), parameters.get("m")
                 if mult != count:
                     found.append(f"{name}: mult={mult} against m={count} on {kit.name}")
 
@@ -187,9 +200,45 @@ def on_both(pair):
 # ONE NETLIST FOR BOTH KITS
 
 def test_sweeps_match_by_position():
-    first, second = sweep.pairs(SKY130), sweep.pairs(SG13G2)
-    assert len(first) == len(second)
-    assert len(sweep.rings(SKY130)) == len(sweep.rings(SG13G2))
+    for cells in (sweep.pairs, sweep.mirrors, sweep.resarrays, sweep.rings):
+        assert len(cells(SKY130)) == len(cells(SG13G2))
+
+
+@pytest.mark.parametrize("first, second", [
+    pytest.param(first, second, id=first.name)
+    for first, second in zip(sweep.mirrors(SKY130), sweep.mirrors(SG13G2))
+])
+def test_sweep_mirrors_share_a_topology(first, second):
+    assert dataclasses.replace(first, width=second.width, length=second.length) == second
+    differences = topology_differences((SKY130, mirror_netlist(SKY130, first)),
+                                       (SG13G2, mirror_netlist(SG13G2, second)),
+                                       sizes=((first.width, first.length), (second.width, second.length)))
+    assert differences == []
+
+
+@pytest.mark.parametrize("first, second", [
+    pytest.param(first, second, id=first.name)
+    for first, second in zip(sweep.resarrays(SKY130), sweep.resarrays(SG13G2))
+])
+def test_sweep_arrays_share_a_topology(first, second):
+    assert dataclasses.replace(first, width=second.width, length=second.length) == second
+    differences = topology_differences((SKY130, resarray_netlist(SKY130, first)),
+                                       (SG13G2, resarray_netlist(SG13G2, second)),
+                                       sizes=((first.width, first.length), (second.width, second.length)))
+    assert differences == []
+
+
+def test_resistor_width_in_the_model_name_is_compared():
+    spec = ResArray(1.41, 4.0, ("1", "2s"))
+    first, second = resarray_netlist(SKY130, spec), resarray_netlist(SG13G2, spec)
+    assert topology_differences((SKY130, first), (SG13G2, second)) == []
+    narrower = first.replace("res_high_po_1p41", "res_high_po_0p69")
+    sizes = ((1.41, 4.0), (1.41, 4.0))
+    assert any("w, l (0.69, 4.0) on sky130" in difference
+               for difference in topology_differences((SKY130, narrower), (SG13G2, second), sizes))
+    transistor = first.replace("sky130_fd_pr__res_high_po_1p41 l=4", "sky130_fd_pr__nfet_01v8 w=1.41 l=4")
+    assert any("nmos against resistor" in difference
+               for difference in topology_differences((SKY130, transistor), (SG13G2, second)))
 
 
 @pytest.mark.parametrize("first, second", [
