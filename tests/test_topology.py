@@ -204,26 +204,17 @@ def test_sweeps_match_by_position():
         assert len(cells(SKY130)) == len(cells(SG13G2))
 
 
-@pytest.mark.parametrize("first, second", [
-    pytest.param(first, second, id=first.name)
-    for first, second in zip(sweep.mirrors(SKY130), sweep.mirrors(SG13G2))
-])
-def test_sweep_mirrors_share_a_topology(first, second):
-    assert dataclasses.replace(first, width=second.width, length=second.length) == second
-    differences = topology_differences((SKY130, mirror_netlist(SKY130, first)),
-                                       (SG13G2, mirror_netlist(SG13G2, second)),
-                                       sizes=((first.width, first.length), (second.width, second.length)))
-    assert differences == []
+DEVICE_SWEEPS = ((sweep.mirrors, mirror_netlist), (sweep.resarrays, resarray_netlist))
 
 
-@pytest.mark.parametrize("first, second", [
-    pytest.param(first, second, id=first.name)
-    for first, second in zip(sweep.resarrays(SKY130), sweep.resarrays(SG13G2))
+@pytest.mark.parametrize("first, second, netlist", [
+    pytest.param(first, second, netlist, id=first.name)
+    for cells, netlist in DEVICE_SWEEPS for first, second in zip(cells(SKY130), cells(SG13G2))
 ])
-def test_sweep_arrays_share_a_topology(first, second):
+def test_sweep_mirrors_and_arrays_share_a_topology(first, second, netlist):
+    # Only the kit's minimum width and length may differ between the two sweeps.
     assert dataclasses.replace(first, width=second.width, length=second.length) == second
-    differences = topology_differences((SKY130, resarray_netlist(SKY130, first)),
-                                       (SG13G2, resarray_netlist(SG13G2, second)),
+    differences = topology_differences((SKY130, netlist(SKY130, first)), (SG13G2, netlist(SG13G2, second)),
                                        sizes=((first.width, first.length), (second.width, second.length)))
     assert differences == []
 
