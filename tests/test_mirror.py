@@ -8,8 +8,8 @@ from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
 from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import device_region
-from tiles.primitives.mirror import RING, Mirror, mirror, mirror_netlist
+from tiles.primitives.guardring import RING, device_region
+from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")

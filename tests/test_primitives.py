@@ -10,9 +10,9 @@ from tiles.checks.rings import check_ring
 from tiles.kits import KITS, KitError, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
-from tiles.primitives.diffpair import PORTS, RING, DiffPair, diffpair, diffpair_netlist
+from tiles.primitives.diffpair import PORTS, DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import device_region, guardring, inner_min, ring_name
+from tiles.primitives.guardring import RING, device_region, guardring, inner_min, ring_name
 from tiles.primitives.routing import bus_width_min
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

@@ -56,12 +56,16 @@ BENCHES = {
 }
 
 
-@pytest.mark.parametrize("name", BENCHES)
-def test_bench_prints_once_per_output(built, name):
+def bench_of(built, name):
+    """Kit, build folder, bench, its sweep's cells and its deck's text."""
     kit, out = built
     bench = BENCHES[name]
-    deck = (out / "benches" / bench.deck).read_text()
-    cells = bench.cells(kit)
+    return kit, out, bench, bench.cells(kit), (out / "benches" / bench.deck).read_text()
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_bench_prints_once_per_output(built, name):
+    kit, out, bench, cells, deck = bench_of(built, name)
     assert deck.count("echo ratio_error_pct = ") == sum(map(bench.outputs, cells))
     for index, spec in enumerate(cells):
         assert f"X{index} {bench.first_nodes.format(n=index)} " in deck and deck.count(spec.name) >= 2
@@ -69,10 +73,7 @@ def test_bench_prints_once_per_output(built, name):
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_one_to_two_judged_as_one_to_three_reads_33_percent(built, name, tmp_path):
-    kit, out = built
-    bench = BENCHES[name]
-    cells = bench.cells(kit)
-    deck = (out / "benches" / bench.deck).read_text()
+    kit, out, bench, cells, deck = bench_of(built, name)
     planted = []
     for index, spec in enumerate(cells):
         if bench.planted(spec):
@@ -93,10 +94,7 @@ def test_one_to_two_judged_as_one_to_three_reads_33_percent(built, name, tmp_pat
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_missing_source_prints_no_figure(built, name, tmp_path):
-    kit, out = built
-    bench = BENCHES[name]
-    cells = bench.cells(kit)
-    deck = (out / "benches" / bench.deck).read_text()
+    kit, out, bench, cells, deck = bench_of(built, name)
     deck = re.sub(rf"^{bench.first_source} .*\n", "", deck, flags=re.M)
     text = run_deck(kit, out, [spec.name for spec in cells], deck, tmp_path / "missing")
     found = figures(text)

@@ -23,21 +23,19 @@ RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over
 
 
 def pairs(kit):
-    found = []
-    for device, width, length, (fingers, rows, dummies), bus in itertools.product(
-            sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, PAIR_SHAPES, BUS_WIDTHS):
-        found.append(DiffPair(device, width or kit.mos_width_min, length or kit.mos_length_min,
-                              fingers, rows, dummies, bus or bus_width_min(kit)))
-    return found
+    return bused_cells(kit, DiffPair, PAIR_SHAPES)
 
 
 def mirrors(kit):
-    found = []
-    for device, width, length, (ratios, rows, dummies), bus in itertools.product(
-            sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, MIRROR_SHAPES, BUS_WIDTHS):
-        found.append(Mirror(device, width or kit.mos_width_min, length or kit.mos_length_min,
-                            ratios, rows, dummies, bus or bus_width_min(kit)))
-    return found
+    return bused_cells(kit, Mirror, MIRROR_SHAPES)
+
+
+def bused_cells(kit, make, shapes):
+    """Both devices at every width, length, shape and bus width."""
+    return [make(device, width or kit.mos_width_min, length or kit.mos_length_min, *shape,
+                 bus or bus_width_min(kit))
+            for device, width, length, shape, bus in itertools.product(
+                sorted(kit.models), PAIR_WIDTHS, PAIR_LENGTHS, shapes, BUS_WIDTHS)]
 
 
 def resarrays(kit):

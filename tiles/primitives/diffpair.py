@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import ParameterError, new_canvas, size_tag
-from tiles.primitives.guardring import RING, ring_around
-from tiles.primitives.routing import bused_rows, check_rows
+from tiles.primitives.guardring import ring_around
+from tiles.primitives.routing import BusedCell, bused_rows, check_rows
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 ROW_PATTERNS = ("ABBA", "BAAB")
@@ -12,7 +12,7 @@ GATES = {"A": "g1", "B": "g2"}
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(BusedCell):
     device: str          # nmos or pmos
     width: float         # finger width, um
     length: float        # um
@@ -22,18 +22,10 @@ class DiffPair:
     bus_width: float = 0.5
 
     @property
-    def ring(self):
-        return RING[self.device]
-
-    @property
     def name(self):
         name = (f"diffpair_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}"
                 f"_f{self.fingers}_r{self.rows}")
-        if self.dummies != DiffPair.dummies:
-            name += f"_d{self.dummies}"
-        if self.bus_width != DiffPair.bus_width:
-            name += f"_b{size_tag(self.bus_width)}"
-        return name
+        return name + self.name_tail()
 
     def check(self, kit):
         where = f"diffpair {self.device} w={self.width} l={self.length} fingers={self.fingers} rows={self.rows}"

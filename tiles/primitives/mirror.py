@@ -2,14 +2,14 @@ from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import ParameterError, new_canvas, size_tag
-from tiles.primitives.guardring import RING, ring_around
+from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row, spread
-from tiles.primitives.routing import bused_rows, check_rows
+from tiles.primitives.routing import BusedCell, bused_rows, check_rows
 
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(BusedCell):
     device: str          # nmos or pmos
     width: float         # finger width, um
     length: float        # um
@@ -19,18 +19,10 @@ class Mirror:
     bus_width: float = 0.5
 
     @property
-    def ring(self):
-        return RING[self.device]
-
-    @property
     def name(self):
         ratios = "_".join(str(ratio) for ratio in self.ratios)
         name = f"mirror_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}_x{ratios}_r{self.rows}"
-        if self.dummies != Mirror.dummies:
-            name += f"_d{self.dummies}"
-        if self.bus_width != Mirror.bus_width:
-            name += f"_b{size_tag(self.bus_width)}"
-        return name
+        return name + self.name_tail()
 
     @property
     def drains(self):

@@ -1,7 +1,25 @@
 import klayout.db as kdb
 
 from tiles.primitives.devices import mos_row, strip_width
-from tiles.primitives.draw import ParameterError, centred, has_local, met1_cut, nm, snap, snap_down
+from tiles.primitives.draw import ParameterError, centred, has_local, met1_cut, nm, size_tag, snap, snap_down
+from tiles.primitives.guardring import RING
+
+
+class BusedCell:
+    """What the cells of bused rows share: the ring around their device, and the tail of a
+    name for dummies and bus width where these differ from the cell's defaults."""
+
+    @property
+    def ring(self):
+        return RING[self.device]
+
+    def name_tail(self):
+        tail = ""
+        if self.dummies != type(self).dummies:
+            tail += f"_d{self.dummies}"
+        if self.bus_width != type(self).bus_width:
+            tail += f"_b{size_tag(self.bus_width)}"
+        return tail
 
 
 def bus_width_min(kit):
