@@ -89,3 +89,32 @@ class Law:
     def slope(self):
         """Output current per dB of input, equation (22)."""
         return self.il / (20 * math.log10(self.a))
+
+
+# COMMAND LINE
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.theory")
+    parser.add_argument("--centre", type=float, default=50e-3, help="volts")
+    parser.add_argument("--il", type=float, default=100e-6, help="amperes")
+    parser.add_argument("--ro", type=float, default=1300.0, help="summing load, ohms")
+    parser.add_argument("--span", type=float, default=SPAN)
+    parser.add_argument("--paths", type=int, default=PATHS)
+    parser.add_argument("--range", type=float, nargs=2, default=(5e-3, 0.5), metavar=("LOW", "HIGH"))
+    args = parser.parse_args(argv)
+
+    law = Law.centred(args.centre, args.il, args.span, args.paths)
+    low, high = law.margins_db(*args.range)
+    print(f"A = {law.a:.5g}")
+    print(f"g_m of path 1 = {law.gm * 1e3:.5g} mS")
+    print("path gains G_pk/g_m = " + " ".join(f"{gain / law.gm:.4g}" for gain in law.path_gains()))
+    print("summing tails = " + " ".join(f"{tail * 1e6:.4g}" for tail in law.tails()) + " uA")
+    print("breakpoints = " + " ".join(f"{point * 1e3:.4g}" for point in law.breakpoints()) + " mV")
+    print(f"margins = {low:.3f} dB below, {high:.3f} dB above")
+    print(f"intercept = {law.intercept() * 1e3:.4g} mV")
+    print(f"slope = {law.slope() * 1e6:.5g} uA/dB, {law.slope() * args.ro * 1e3:.5g} mV/dB into R_O")
+
+
+if __name__ == "__main__":
+    main()

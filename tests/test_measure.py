@@ -1,0 +1,203 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tiles import measure
+from tiles.logamp.theory import Law
+
+SLOPE = 10e-3                  # volts per dB
+LOW, HIGH = 5e-3, 0.5
+LIMIT = 2.0
+POINTS = 41
+
+
+def sweep():
+    return np.geomspace(LOW, HIGH, POINTS)
+
+
+def ripple(level, worst, size):
+    """Deviations in dB with their largest, size, at index worst, and none along 1 or the level,
+    so the best-fit line of line + ripple is the line itself."""
+    others = [index for index in range(len(level)) if index != worst]
+    basis = np.array([np.ones(len(others)), level[others]]).T
+    target = -size * np.array([1.0, level[worst]])
+    weights = np.linalg.solve(basis.T @ basis, target)
+    # the rest take the least-squares shape a + b*level that cancels the peak's sum and moment
+    deviation = np.zeros(len(level))
+    deviation[others] = basis @ weights
+    deviation[worst] = size
+    assert np.abs(deviation[others]).max() < 0.2 * abs(size)
+    assert abs(deviation.sum()) < 1e-9 and abs(deviation @ level) < 1e-7
+    return deviation
+
+
+def write(path, vin, vout, header="v-sweep vin vout"):
+    rows = [f"{index:.8e} {x:.10e} {y:.10e}" for index, (x, y) in enumerate(zip(vin, vout))]
+    path.write_text(" " + header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def run(path, *extra):
+    return measure.main(["core", str(path), "--designed-slope", str(SLOPE), "--vin-min", str(LOW),
+                         "--vin-max", str(HIGH), "--conformity-max-db", str(LIMIT), *extra])
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def line_with(deviation, vin=None):
+    vin = sweep() if vin is None else vin
+    level = 20 * np.log10(vin)
+    return vin, SLOPE * (level + 40 + deviation)
+
+
+# THE LIMIT
+@pytest.mark.parametrize("size, ok", [(1.99, 1), (2.01, 0), (-1.99, 1), (-2.01, 0)])
+def test_conformity_just_inside_and_just_past_the_limit(tmp_path, capsys, size, ok):
+    level = 20 * np.log10(sweep())
+    path = write(tmp_path / "core.dat", *line_with(ripple(level, 17, size)))
+    assert run(path) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["conformity_db"] == pytest.approx(abs(size), abs=1e-5)
+    assert figures["conformity_ok"] == ok
+    assert figures["slope_ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+# BOTH ORDERS: WORST AT THE LOWEST AND AT THE HIGHEST INPUT, ROWS RISING AND FALLING
+@pytest.mark.parametrize("worst", [0, POINTS - 1])
+@pytest.mark.parametrize("rows", ["rising", "falling"])
+def test_worst_deviation_at_either_end(tmp_path, capsys, worst, rows):
+    level = 20 * np.log10(sweep())
+    vin, vout = line_with(ripple(level, worst, 1.7))
+    if rows == "falling":
+        vin, vout = vin[::-1], vout[::-1]
+    assert run(write(tmp_path / "core.dat", vin, vout)) == 0
+    assert printed(capsys.readouterr().out)["conformity_db"] == pytest.approx(1.7, abs=1e-5)
+
+
+def test_larger_of_two_deviations_in_both_orders():
+    level = 20 * np.log10(sweep())
+    small, large = ripple(level, 5, 0.6), ripple(level, 30, -1.4)
+    for first, second in ((small, large), (large, small)):
+        vin, vout = line_with(first + second)
+        assert measure.conformity_db(vin, vout) == pytest.approx(np.abs(first + second).max(), abs=1e-9)
+    assert np.abs(small + large).max() > 1.3
+
+
+# SLOPE
+@pytest.mark.parametrize("gain, ratio", [(2.0, 2.0), (0.5, 0.5)])
+def test_slope_ratio_is_fit_over_designed(gain, ratio):
+    vin, vout = line_with(np.zeros(POINTS))
+    figures = measure.core(vin, gain * vout, LOW, HIGH, SLOPE, LIMIT)
+    assert figures["slope_ratio"] == pytest.approx(ratio)
+    assert figures["slope_mv_db"] == pytest.approx(SLOPE * gain * 1e3)
+
+
+def test_output_falling_with_input_fails(tmp_path, capsys):
+    vin, vout = line_with(np.zeros(POINTS))
+    assert run(write(tmp_path / "core.dat", vin, -vout)) == 1
+    assert "does not rise" in capsys.readouterr().err
+
+
+def test_other_polarity_is_measured_apart():
+    level = 20 * np.log10(sweep())
+    vin, rising = line_with(ripple(level, 10, 0.5))
+    _, falling = line_with(ripple(level, 20, 1.2))
+    figures = measure.core(np.r_[vin, -vin], np.r_[rising, -falling], LOW, HIGH, SLOPE, LIMIT)
+    assert figures["conformity_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["conformity_neg_db"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_points_outside_the_range_are_left_out():
+    vin = LOW * 10 ** (np.arange(-10, 51) / 20)
+    vout = SLOPE * (20 * np.log10(vin) + 40)
+    vout[0] += 1.0
+    vout[-1] -= 1.0
+    assert measure.conformity_db(*measure.within(vin, vout, LOW, HIGH)) == pytest.approx(0, abs=1e-9)
+
+
+# HAND CALCULATION: THE RIPPLE OF HARD LIMITERS
+def test_ideal_sweep_against_hand_ripple():
+    # Between two breakpoints the limiters' output is the chord of the law over x = V/V_k in
+    # [1, A], so it sits under the law by r(x) = log_A(x) - (x-1)/(A-1): zero at the breakpoints,
+    # largest at x = (A-1)/ln A. Over whole periods the best-fit line lies under the law by the
+    # mean of r over log x, 1/2 - 1/ln A + 1/(A-1), so the breakpoints stand above it by that much.
+    law = Law.centred(50e-3, 100e-6)
+    a = law.a
+    per_step = 20 * math.log10(a)
+    mean = 0.5 - 1 / math.log(a) + 1 / (a - 1)
+    peak = math.log((a - 1) / math.log(a), a) - ((a - 1) / math.log(a) - 1) / (a - 1)
+    hand = max(mean, peak - mean) * per_step
+    assert hand == pytest.approx(1.456, abs=1e-3)
+
+    low, high = law.design_range()
+    vin = np.geomspace(low, high, 4 * 20 + 1)
+    deviation = measure.deviations_db(vin, law.limited_output(vin))
+    assert np.abs(deviation).max() == pytest.approx(hand, rel=0.05)
+
+    # the largest deviation is above the line, at a breakpoint
+    worst = np.argmax(np.abs(deviation))
+    assert deviation[worst] > 0
+    assert min(abs(vin[worst] / point - 1) for point in law.breakpoints()) < 1e-9
+
+
+# DATA FILES THAT MUST FAIL
+GARBLED = {
+    "empty": "",
+    "blank lines": "\n\n  \n",
+    "header only": " v-sweep vin vout\n",
+    "no vout column": " v-sweep vin vdiff\n0 5e-3 0.1\n1 6e-3 0.2\n2 7e-3 0.3\n",
+    "text in a row": " v-sweep vin vout\n0 5e-3 0.1\n1 6e-3 oops\n2 7e-3 0.3\n",
+    "short row": " v-sweep vin vout\n0 5e-3 0.1\n1 6e-3\n2 7e-3 0.3\n",
+    "not a number": " v-sweep vin vout\n0 5e-3 0.1\n1 6e-3 nan\n2 7e-3 0.3\n",
+    "no header": "0 5e-3 0.1\n1 6e-3 0.2\n2 7e-3 0.3\n",
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_data_file_fails(tmp_path, capsys, name):
+    path = tmp_path / "core.dat"
+    path.write_text(GARBLED[name])
+    assert run(path) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("measure: ")
+
+
+def test_missing_data_file_fails(tmp_path, capsys):
+    assert run(tmp_path / "core.dat") == 1
+    assert "no data file" in capsys.readouterr().err
+
+
+def test_sweep_short_of_the_range_fails(tmp_path, capsys):
+    vin = np.geomspace(LOW, 0.3, POINTS)
+    assert run(write(tmp_path / "core.dat", *line_with(np.zeros(POINTS), vin))) == 1
+    assert "not 0.005 to 0.5" in capsys.readouterr().err
+
+
+def test_parameters_from_signoff(tmp_path, capsys, monkeypatch):
+    path = write(tmp_path / "core.dat", *line_with(np.zeros(POINTS)))
+    for name, value in (("VIN_MIN", LOW), ("VIN_MAX", HIGH), ("CONFORMITY_MAX_DB", LIMIT)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["core", "--designed-slope", str(SLOPE)]) == 0
+    assert printed(capsys.readouterr().out)["conformity_ok"] == 1
+
+    monkeypatch.delenv("SIGNOFF_CONFORMITY_MAX_DB")
+    assert measure.main(["core", "--designed-slope", str(SLOPE)]) == 1
+    assert "SIGNOFF_CONFORMITY_MAX_DB" in capsys.readouterr().err
+
+
+def test_command_exit_status(tmp_path):
+    command = [sys.executable, "-m", "tiles.measure", "core", str(tmp_path / "core.dat"),
+               "--designed-slope", "0.01", "--vin-min", "5e-3", "--vin-max", "0.5",
+               "--conformity-max-db", "2"]
+    assert subprocess.run(command, capture_output=True).returncode == 1
+    write(tmp_path / "core.dat", *line_with(np.zeros(POINTS)))
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "conformity_ok = 1" in done.stdout.splitlines()
