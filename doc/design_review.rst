@@ -8,10 +8,10 @@ architecture") was reviewed once before any design work, and the findings of
 that review ("Design review of the architecture") were fixed in the plan. A
 second reading later raised four more cases.
 
-This note keeps both lists with the bench or run that must show each fix. So
-far only the SKY130 primitive library (diff pair and guard ring) is being
-built. The amplifier, its bias core, the bandgap, the sizing and the SG13G2
-parts do not exist yet, so most rows are open and name the part whose benches
+This note keeps both lists with the bench or run that must show each fix. The
+primitive library is built on both kits, and the reference's law is in code
+with a numpy model study. The amplifier, its bias core, the bandgap and the
+sizing do not exist yet, so most rows are open and name the part whose benches
 will close them.
 
 Findings of the first review
@@ -40,8 +40,11 @@ Findings of the first review
        -40, 27 and 125 °C and at the slow cold and fast hot corners.
      - Core bench on the schematic at ff_bcs_hot_low, ss_wcs_cold_low and tt
        at three temperatures on both kits, then the slope and conformity rows
-       in CI.
-     - open: comes with the amplifier benches
+       in CI. The model study in "Logarithmic law" (Temperature drift)
+       gives 2.15 dB at 125 °C with fixed tails, and 0.72 to 0.74 dB
+       with every breakpoint moving together by -1.65 to +1.84 dB with
+       constant g_m.
+     - open: the model agrees, and the benches come with the amplifier
    * - R2
      - Large input devices spoil phase matching
      - high
@@ -67,8 +70,11 @@ Findings of the first review
        skewed_input_width adds one finger to the vinp device, at least 20 %
        wider. The design is not weakened for either.
      - Faults check of ``signoff run``, and the sizing report's 40-sample
-       yield with each mismatch fault planted.
-     - open: comes with the amplifier faults
+       yield with each mismatch fault planted. The model study in
+       "Logarithmic law" (Faults) gives 2.92 dB for halved_top_load and a
+       yield of 0 for skewed_input_width at every input g_m/I_D from 10 to
+       25, and shows one halved load (1.61 dB) escaping.
+     - open: the model agrees, and the faults come with the amplifier
    * - R4
      - A configuration of stretch rows only cannot run
      - high

@@ -45,7 +45,10 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
 | tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
+| tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
+| tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults (doc/theory.rst) |
+| tiles/measure.py | best-fit line, conformity and slope figures from a bench's data file, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
-| doc/ | primitive library notes, design review |
+| doc/ | primitive library notes, the logarithmic law and its model study, design review |
