@@ -59,7 +59,7 @@ Placing the design range
 
 ``Law.centred(centre, il)`` places the 50 dB design range geometrically on a chosen centre, and
 ``python3 -m tiles.logamp.theory --centre 0.05`` prints the design table. The figures below come
-from that command and ``--centre 0.07`` at ba0c725, with I_L = 100 µA and R_O = 1.3 kΩ.
+from that command and ``--centre 0.07`` at 1a14205, with I_L = 100 µA and R_O = 1.3 kΩ.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ every breakpoint is a point of the sweep.
      - passed
 
 The results are printed by ``python3 -m pytest -q -s tests/test_law_sweep.py`` (run at
-ba0c725). The best-fit slope is 0.2 % low because the chord's ripple is not symmetric within a
+1a14205). The best-fit slope is 0.2 % low because the chord's ripple is not symmetric within a
 step, so a least-squares line over four whole steps tilts slightly.
 
 Conformity and slope figures
@@ -151,7 +151,7 @@ sit under the law by r(x) = log_A(x) - (x-1)/(A-1), with x the input over the lo
 breakpoint. Over whole steps the best-fit line lies under the law by the mean of r over log x,
 1/2 - 1/ln A + 1/(A-1) = 0.1162 steps, so the breakpoints stand 1.456 dB above the line and
 the deepest point of the chord 0.740 dB below it. ``measure`` reads 1.486 dB over V_min to the
-top knee (81 points, printed by ``python3 -m pytest -q -s tests/test_measure.py -k hand``),
+top knee (81 points, printed by ``python3 -m pytest -q -s tests/test_measure.py -k hand`` at 1a14205),
 above the line and at a breakpoint, 2 % over the hand figure. Over the specified 5 mV to 500 mV,
 which is not a whole number of steps, hard limiters read 1.50 dB (201 points, see the model
 study).
@@ -191,7 +191,7 @@ line in dB of input. The slope ratio is the fitted slope over the designed
 slope of equation (22).
 
 Every figure below was printed by the command named above its table, run at
-COMMIT with Python 3.11.7 and numpy 2.4.6. Each ran as one process with
+1a14205 with Python 3.11.7 and numpy 2.4.6. Each ran as one process with
 OPENBLAS_NUM_THREADS=1 and OMP_NUM_THREADS=1 set, so that the fits use one
 thread. The printed tables were the same without these settings.
 
