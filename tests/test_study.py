@@ -75,3 +75,12 @@ def test_halving_path_4_loads_raises_conformity(law):
 
 def test_reversing_path_3_raises_conformity_a_lot(law):
     assert study.conformity(law, scales=[1, 1, -1, 1]) > 10.0
+
+
+# YIELD COUNT
+@pytest.mark.parametrize("figures", [[1.0, 2.01, 2.0, 0.5], [0.5, 2.0, 2.01, 1.0]])
+def test_yield_counts_the_row_and_finds_best_and_worst(law, monkeypatch, figures):
+    results = iter(figures)
+    monkeypatch.setattr(study, "SEEDS", range(1, 5))
+    monkeypatch.setattr(study, "conformity", lambda law, offsets: next(results))
+    assert study.mismatch_yield(law, 1e-3) == (0.75, 0.5, 2.01)
