@@ -49,7 +49,7 @@ spans 50 dB over four paths, as the reference's does (Section IV).
 The N knees and V_min make N+1 breakpoints, V_min·A^j for j = 0 to N. At each of them the
 output of hard limiters equals law (13), and between two of them it runs along the chord, so it
 sits under the law. The reference's printed values (A = 4.23, gains 1.00, 3.23, 13.7 and 57.8)
-and a set worked by hand for N = 3 and A = 5 are held in ``tests/test_theory.py``. The same
+and a set written out in closed form for N = 3 and A = 5 are held in ``tests/test_theory.py``. The same
 tests check that the state gains are sums of the path gains, that the output steps by exactly
 I_L from breakpoint to breakpoint (equation (14)), and that the law's output is zero at the
 intercept.

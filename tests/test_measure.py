@@ -138,7 +138,7 @@ def test_ideal_sweep_against_hand_ripple():
     vin = np.geomspace(low, high, 4 * 20 + 1)
     deviation = measure.deviations_db(vin, law.limited_output(vin))
     assert np.abs(deviation).max() == pytest.approx(hand, rel=0.05)
-    print(f"conformity {np.abs(deviation).max():.3f} dB against {hand:.3f} dB by hand")
+    print(f"conformity {np.abs(deviation).max():.3f} dB against {hand:.3f} dB in closed form")
 
     # the largest deviation is above the line, at a breakpoint
     worst = np.argmax(np.abs(deviation))

@@ -29,7 +29,7 @@ def test_lowest_gain_tail_of_the_fifty_db_design():
     assert paper_law().tails()[1:] == [IL] * 3
 
 
-# A SECOND SET: N = 3, A = 5 (D = 125), worked by hand
+# A SECOND SET: N = 3, A = 5 (D = 125), values in closed form
 def test_three_paths_at_a_of_five():
     law = Law(a=5.0, il=IL, gm=2e-3, paths=3)
     gm = 2e-3
