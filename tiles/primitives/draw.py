@@ -5,6 +5,12 @@ class ParameterError(ValueError):
     pass
 
 
+def check_grid(kit, where, *values):
+    for value in values:
+        if kit.nm(value) % kit.nm(kit.grid):
+            raise ParameterError(f"{where}: {value} um is off the {kit.grid} um grid")
+
+
 class Canvas:
     """Draws boxes on a kit's layers in integer nanometres, under a movable transform."""
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from tiles.primitives.draw import ParameterError, cut_row, has_local, landing, met1_cut, new_canvas, nm, size_tag, snap
+from tiles.primitives.draw import ParameterError, check_grid, cut_row, has_local, landing, met1_cut, new_canvas, nm, size_tag, snap
 from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row
 from tiles.primitives.routing import bus_width_min
@@ -65,9 +65,7 @@ class ResArray:
             raise ParameterError(f"{where}: width under the kit's minimum {kit.resistor_width_min} um")
         if self.length < kit.resistor_length_min:
             raise ParameterError(f"{where}: length under the kit's minimum {kit.resistor_length_min} um")
-        for value in (self.width, self.length, self.track_width):
-            if kit.nm(value) % kit.nm(kit.grid):
-                raise ParameterError(f"{where}: {value} um is off the {kit.grid} um grid")
+        check_grid(kit, where, self.width, self.length, self.track_width)
         if not self.resistors:
             raise ParameterError(f"{where}: the connection list is empty, it needs at least one resistor")
         counts = [units for units, _ in self.connections()]

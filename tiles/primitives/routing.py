@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
 from tiles.primitives.devices import mos_row, strip_width
-from tiles.primitives.draw import ParameterError, centred, has_local, met1_cut, nm, size_tag, snap, snap_down
+from tiles.primitives.draw import ParameterError, centred, check_grid, has_local, met1_cut, nm, size_tag, snap, snap_down
 from tiles.primitives.guardring import RING
 
 
@@ -37,9 +37,7 @@ def check_rows(kit, where, cell):
         raise ParameterError(f"{where}: finger width under the kit's minimum {kit.mos_width_min} um")
     if cell.length < kit.mos_length_min:
         raise ParameterError(f"{where}: length under the kit's minimum {kit.mos_length_min} um")
-    for value in (cell.width, cell.length, cell.bus_width):
-        if kit.nm(value) % kit.nm(kit.grid):
-            raise ParameterError(f"{where}: {value} um is off the {kit.grid} um grid")
+    check_grid(kit, where, cell.width, cell.length, cell.bus_width)
     if not 0 <= cell.dummies <= 4:
         raise ParameterError(f"{where}: dummies must be 0 to 4 at each end")
     if cell.bus_width < bus_width_min(kit):
