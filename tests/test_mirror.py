@@ -2,14 +2,13 @@ import re
 
 import pytest
 
-from tiles import build
 from tiles.checks.rings import check_ring
 from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
-from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import RING, device_region
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
+from refusals import assert_refused
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -50,14 +49,8 @@ PATTERNS = [
     ("sg13g2", Mirror("nmos", 1.0, 0.502, (1, 2)), "off the"),
 ])
 def test_bad_mirror_is_refused_and_nothing_written(tmp_path, monkeypatch, name, spec, words):
-    kit = load(name)
-    with pytest.raises(ParameterError, match=words):
-        mirror(kit, spec)
-    with pytest.raises(ParameterError, match=words):
-        mirror_netlist(kit, spec)
-    monkeypatch.setattr(sweep, "mirrors", lambda kit: [Mirror("nmos", 1.0, 0.5, (1, 2)), spec])
-    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
-    assert not (tmp_path / "out").exists()
+    assert_refused(tmp_path, monkeypatch, name, spec, words, mirror, mirror_netlist, "mirrors",
+                   lambda kit: Mirror("nmos", 1.0, 0.5, (1, 2)))
 
 
 @pytest.mark.parametrize("kit, spec", [

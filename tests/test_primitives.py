@@ -14,6 +14,7 @@ from tiles.primitives.diffpair import PORTS, DiffPair, diffpair, diffpair_netlis
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import RING, device_region, guardring, inner_min, ring_name
 from tiles.primitives.routing import bus_width_min
+from refusals import assert_refused
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = load("sky130")
@@ -91,14 +92,7 @@ def test_sg13g2_limits_behind_the_cases():
     ("sg13g2", DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
 ])
 def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, name, pair, words):
-    kit = load(name)
-    with pytest.raises(ParameterError, match=words):
-        diffpair(kit, pair)
-    with pytest.raises(ParameterError, match=words):
-        diffpair_netlist(kit, pair)
-    monkeypatch.setattr(sweep, "pairs", lambda kit: [smallest_pair(kit), pair])
-    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
-    assert not (tmp_path / "out").exists()
+    assert_refused(tmp_path, monkeypatch, name, pair, words, diffpair, diffpair_netlist, "pairs", smallest_pair)
 
 
 @pytest.mark.parametrize("kit, pair", [

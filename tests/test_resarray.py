@@ -4,13 +4,12 @@ import klayout.db as kdb
 import numpy
 import pytest
 
-from tiles import build
 from tiles.checks.rings import check_ring
 from tiles.kits import KITS, load
 from tiles.primitives import sweep
-from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import device_region
 from tiles.primitives.resarray import ResArray, resarray, resarray_netlist
+from refusals import assert_refused
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -47,14 +46,8 @@ LISTS = [("1",), ("3s",), ("2p", "2p"), ("5s", "2s", "4p"), ("1", "6p", "2s", "8
     ("sg13g2", ResArray(1.0, 4.0, ("1",), track_width=0.285), "track width 0.285 um under 0.29 um"),
 ])
 def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, name, spec, words):
-    kit = load(name)
-    with pytest.raises(ParameterError, match=words):
-        resarray(kit, spec)
-    with pytest.raises(ParameterError, match=words):
-        resarray_netlist(kit, spec)
-    monkeypatch.setattr(sweep, "resarrays", lambda kit: [ResArray(kit.resistor_width_min, 4.0, ("1",)), spec])
-    assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
-    assert not (tmp_path / "out").exists()
+    assert_refused(tmp_path, monkeypatch, name, spec, words, resarray, resarray_netlist, "resarrays",
+                   lambda kit: ResArray(kit.resistor_width_min, 4.0, ("1",)))
 
 
 @pytest.mark.parametrize("kit, spec", [
