@@ -8,7 +8,7 @@ from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
 from tiles.primitives.guardring import RING, device_region
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
-from refusals import assert_refused
+from cells import assert_refused, closed_ring
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -134,8 +134,6 @@ def test_fingers_in_the_layout_match_the_netlist():
 @pytest.mark.parametrize("kit, spec", BUILT_MIRRORS)
 def test_every_built_mirror_has_its_closed_ring(tmp_path, kit, spec):
     layout, cell = mirror(kit, spec)
-    path = tmp_path / f"{cell.name}.gds"
-    layout.write(str(path))
     region = device_region(kit, layout, cell)
-    result = check_ring(path, cell.name, region, "b", RING[spec.device], kit=kit.name)
+    result = closed_ring(tmp_path, kit, layout, cell, region, RING[spec.device])
     assert result.ok, (region, result.reason)

@@ -14,7 +14,7 @@ from tiles.primitives.diffpair import PORTS, DiffPair, diffpair, diffpair_netlis
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import RING, device_region, guardring, inner_min, ring_name
 from tiles.primitives.routing import bus_width_min
-from refusals import assert_refused
+from cells import assert_refused, closed_ring
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT = load("sky130")
@@ -244,12 +244,6 @@ def read(out, name):
     layout = kdb.Layout()
     layout.read(str(out / "gds" / f"{name}.gds"))
     return layout, layout.cell(name)
-
-
-def closed_ring(folder, kit, layout, cell, region, flavour):
-    path = folder / f"{cell.name}.gds"
-    layout.write(str(path))
-    return check_ring(path, cell.name, region, "b", flavour, kit=kit.name)
 
 
 @pytest.mark.parametrize("kit, pair", BUILT_PAIRS)

@@ -9,7 +9,7 @@ from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.guardring import device_region
 from tiles.primitives.resarray import ResArray, resarray, resarray_netlist
-from refusals import assert_refused
+from cells import assert_refused, closed_ring
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -153,10 +153,8 @@ def test_netlist_ports_and_units():
 @pytest.mark.parametrize("kit, spec", BUILT_ARRAYS)
 def test_every_built_array_has_its_closed_ring(tmp_path, kit, spec):
     layout, cell = resarray(kit, spec)
-    path = tmp_path / f"{cell.name}.gds"
-    layout.write(str(path))
     region = device_region(kit, layout, cell)
-    result = check_ring(path, cell.name, region, "b", "p", kit=kit.name)
+    result = closed_ring(tmp_path, kit, layout, cell, region, "p")
     assert result.ok, (region, result.reason)
 
 

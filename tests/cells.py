@@ -1,6 +1,7 @@
 import pytest
 
 from tiles import build
+from tiles.checks.rings import check_ring
 from tiles.kits import load
 from tiles.primitives import sweep
 from tiles.primitives.draw import ParameterError
@@ -17,3 +18,9 @@ def assert_refused(tmp_path, monkeypatch, name, spec, words, draw, netlist, list
     monkeypatch.setattr(sweep, listing, lambda kit: [good(kit), spec])
     assert build.main(["--kit", name, "--out", str(tmp_path / "out")]) == 2
     assert not (tmp_path / "out").exists()
+
+
+def closed_ring(folder, kit, layout, cell, region, flavour):
+    path = folder / f"{cell.name}.gds"
+    layout.write(str(path))
+    return check_ring(path, cell.name, region, "b", flavour, kit=kit.name)
