@@ -4,6 +4,7 @@ import sys
 
 from tiles.benches import mirror_ratio_deck, pair_offset_deck, resistor_ratio_deck
 from tiles.kits import KitError, load
+from tiles.logamp import circuit
 from tiles.primitives import sweep
 from tiles.primitives.diffpair import diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
@@ -57,7 +58,13 @@ def main(argv=None):
         out = pathlib.Path(args.out or f"build/{kit.name}")
         for name in build_primitives(kit, out):
             print(f"built {out}/gds/{name}.gds")
-    except (KitError, ParameterError) as error:
+        sizing = circuit.SIZING / f"{kit.name}.toml"
+        if sizing.is_file():
+            for path in circuit.write(kit, out, out.parent / "neutral"):
+                print(f"built {path}")
+        else:
+            print(f"build: no {sizing}, so no amplifier netlist on {kit.name} yet")
+    except (KitError, ParameterError, circuit.SizingError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,47 @@
+core: DC transfer of the log amplifier in both polarities, after a supply ramp from zero
+* the bandgap is a stand-in: the designed V_BG across a resistor of the load's unit, whose
+* current is drawn from vdd twice (its own branch and the copy into ibias)
+
+.param vin_step = {ln(vin_max / vin_min) / 40}
+
+Xdut vinp vinn voutp voutn ibias vdd 0 logamp
+Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* BANDGAP STAND-IN
+Vbg vbg 0 dc {logamp_vbg} pwl(0 0 1u {logamp_vbg})
+Vsense vbg vr 0
+Xref vr 0 0 logamp_standin
+Fout vdd ibias Vsense 1
+Fown vdd 0 Vsense 1
+
+* INPUT: u = +-1..+-41 steps log-spaced from vin_min to vin_max, 0 is zero input
+Vu u 0 0
+Bd vd 0 v = (v(u) > 0.5 ? 1 : (v(u) < -0.5 ? -1 : 0)) * {vin_min} * exp({vin_step} * (abs(v(u)) - 1))
+Vcm cm 0 {logamp_vicm}
+Ep vinp cm vd 0 0.5
+En vinn cm vd 0 -0.5
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* supply ramp from zero; the core must reach its operating point and hold it
+tran 20n 20u
+meas tran ramp_end find v(xdut.rb) at=20u
+meas tran ramp_low min v(xdut.rb) from=10u to=20u
+set ramp_end = $&ramp_end
+set ramp_low = $&ramp_low
+op
+let ramp_op = v(xdut.rb)
+echo "ramp_end ramp_low ramp_op" > ramp.dat
+echo "$ramp_end $ramp_low $&ramp_op" >> ramp.dat
+
+* transfer and supply current
+dc Vu -41 41 1
+let vin = v(vd)
+let vout = v(voutp) - v(voutn)
+wrdata core.dat vin vout
+let idd = -i(Vsup) * 1e3
+meas dc idd_ma max idd
+.endc
+.end

@@ -1,0 +1,75 @@
+import pytest
+
+from tiles.kits import load
+from tiles.logamp import circuit, headroom
+
+KIT = load("sky130")
+PROBES = [("s1p4", "input", "a"), ("s1p4", "input", "b"), ("s1p4", "tail", "t")]
+
+
+def printed(values):
+    """ngspice lines for PROBES at every level: values[level][probe] = (vds, vdsat)."""
+    lines = []
+    for level, row in zip(headroom.LEVELS, values):
+        for (stage, role, _), (vds, vdsat) in zip(PROBES, row):
+            lines.append(f"level {level:g} {stage} {role} {vds} {vdsat}")
+    return "\n".join(lines) + "\n"
+
+
+def test_least_margin_of_each_column():
+    values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)],
+              [(0.20, 0.10), (0.60, 0.10), (0.25, 0.10)],
+              [(0.70, 0.10), (0.15, 0.10), (0.35, 0.10)]]
+    found = headroom.margins(printed(values), PROBES)["s1p4"]
+    assert found["balanced"] == pytest.approx(0.35)
+    assert found["input"] == pytest.approx(0.05)
+    assert found["tail"] == pytest.approx(0.15)
+
+
+def test_least_margin_in_both_orders():
+    values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)],
+              [(0.70, 0.10), (0.15, 0.10), (0.25, 0.10)],
+              [(0.20, 0.10), (0.60, 0.10), (0.35, 0.10)]]
+    found = headroom.margins(printed(values), PROBES)["s1p4"]
+    assert found["balanced"] == pytest.approx(0.35) and found["input"] == pytest.approx(0.05)
+
+
+def test_a_device_in_triode_reads_negative():
+    values = [[(0.05, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
+    assert headroom.margins(printed(values), PROBES)["s1p4"]["balanced"] == pytest.approx(-0.05)
+
+
+def test_a_missing_device_line_fails():
+    values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
+    text = printed(values).splitlines()
+    with pytest.raises(headroom.StudyError, match="8 of 9"):
+        headroom.margins("\n".join(text[:-1]), PROBES)
+
+
+def test_an_unreadable_value_fails():
+    values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
+    text = printed(values).replace("0.3 0.1", "nan-ish 0.1", 1)
+    with pytest.raises(headroom.StudyError):
+        headroom.margins(text, PROBES)
+
+
+def test_every_stage_has_its_tail():
+    probes = headroom.devices(KIT, circuit.logamp(circuit.Sizing.load("sky130")))
+    stages = {stage for stage, _, _ in probes}
+    assert stages == {f"s{number}p{path}" for number in (1, 2) for path in range(1, 5)} | \
+        {f"sum{path}" for path in range(1, 5)}
+    tails = [path for stage, role, path in probes if role == "tail"]
+    # every degenerated stage has a tail on each side: 5 such stages, 3 plain ones and 4 summing pairs
+    assert len(tails) == len(set(tails)) == 17
+
+
+def test_another_kit_has_no_corner_header_yet():
+    with pytest.raises(headroom.StudyError, match="no corner header"):
+        headroom.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
+
+
+def test_a_value_that_is_not_a_number_fails():
+    values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
+    text = printed(values).replace("0.3 0.1", "nan 0.1", 1)
+    with pytest.raises(headroom.StudyError, match="unreadable"):
+        headroom.margins(text, PROBES)

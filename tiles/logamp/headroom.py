@@ -1,0 +1,162 @@
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+from tiles.kits import KitError, load
+from tiles.logamp import circuit
+
+# Corners of the headroom study: process, supply, temperature and the passives' corner
+CORNERS = {
+    "ss_cold_low": ("ss", 1.62, -40, "high"),
+    "ff_hot_low": ("ff", 1.62, 125, "low"),
+    "tt": ("tt", 1.8, 27, "typical"),
+}
+LEVELS = (0.0, 0.5, -0.5)        # V, differential input
+SKY130_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_{res_short}.spice",
+                "continuous/parameters_cap_{res_short}.spice", "continuous/models_global.spice",
+                "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+                "corners/{process}.spice", "corners/{process}/specialized_cells.spice",
+                "rescap/res_{res}__cap_{res}.spice", "rescap/res_{res}__cap_{res}__lin.spice")
+
+
+class StudyError(Exception):
+    pass
+
+
+def corner_header(kit, process, vdd, temp, res):
+    """Model lines of one SKY130 corner, with only that corner's sections."""
+    if kit.name != "sky130":
+        raise StudyError(f"no corner header for kit {kit.name} yet")
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/combined"
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    lines = [f".param {switch}" for switch in switches]
+    res_short = {"typical": "nom"}.get(res, res)
+    for pattern in SKY130_FILES:
+        path = root / pattern.format(process=process, res=res, res_short=res_short)
+        if not path.is_file():
+            raise StudyError(f"no model file {path}")
+        lines.append(f".include {path}")
+    return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+
+def devices(kit, instances):
+    """(stage, role, device path) of every gain, summing and tail device."""
+    model = kit.models["nmos"]
+    tails = {}
+    for instance in instances:
+        if instance.kind == "mirror" and instance.name in ("bias", "tails"):
+            drains = instance.nets[:len(instance.spec.ratios)]
+            for index, net in enumerate(drains[1:], start=1):
+                tails[net] = f"x{instance.name}.xd{index}"
+
+    found = []
+    for instance in instances:
+        if instance.kind != "diffpair" or not re.fullmatch(r"s\dp\d[ab]?|sum\d", instance.name):
+            continue
+        stage = instance.name.rstrip("ab") if instance.name.startswith("s") and instance.name[1].isdigit() \
+            else instance.name
+        for half in ("xa", "xb"):
+            found.append((stage, "input", f"m.xdut.x{instance.name}.{half}.m{model}"))
+        found.append((stage, "tail", f"m.xdut.{tails[instance.nets[4]]}.m{model}"))
+    return found
+
+
+def deck(kit, corner, netlists):
+    process, vdd, temp, res = CORNERS[corner]
+    probes = devices(kit, circuit.logamp(circuit.Sizing.load(kit.name)))
+    lines = [f"headroom at {corner}", *corner_header(kit, process, vdd, temp, res),
+             *(f".include {path}" for path in netlists),
+             "Xdut vinp vinn voutp voutn ibias vdd 0 logamp",
+             "Vsup vdd 0 {vdd}",
+             "Vbg vbg 0 {logamp_vbg}",
+             "Vsense vbg vr 0",
+             "Xref vr 0 0 logamp_standin",
+             "Fout vdd ibias Vsense 1",
+             "Vd vd 0 0",
+             "Vcm cm 0 {logamp_vicm}",
+             "Ep vinp cm vd 0 0.5",
+             "En vinn cm vd 0 -0.5",
+             ".control"]
+    for level in LEVELS:
+        lines += [f"alter Vd dc = {level:g}", "op"]
+        for stage, role, path in probes:
+            lines.append(f"echo level {level:g} {stage} {role} $&@{path}[vds] $&@{path}[vdsat]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def margins(text, probes):
+    """{stage: {column: least V_DS - V_DSAT}}: the input devices at zero input and over every
+    level, and the tail over every level."""
+    rows = re.findall(r"^level (\S+) (\S+) (input|tail) (\S+) (\S+)$", text, re.M)
+    if len(rows) != len(probes) * len(LEVELS):
+        raise StudyError(f"ngspice printed {len(rows)} of {len(probes) * len(LEVELS)} device lines")
+    found = {}
+    for level, stage, role, vds, vdsat in rows:
+        try:
+            margin = float(vds) - float(vdsat)
+        except ValueError:
+            margin = math.nan
+        if not math.isfinite(margin):
+            raise StudyError(f"unreadable device line for {stage} {role}: {vds} {vdsat}")
+        columns = [role] + (["balanced"] if role == "input" and float(level) == 0 else [])
+        for column in columns:
+            found.setdefault(stage, {}).setdefault(column, margin)
+            found[stage][column] = min(found[stage][column], margin)
+    return found
+
+
+def run(kit, corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    # the kit's ngspice start-up file sets its compatibility mode, as signoff's runs have it
+    spinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/ngspice/spinit"
+    if not spinit.is_file():
+        raise StudyError(f"no {spinit}")
+    shutil.copy(spinit, folder / ".spiceinit")
+    netlists = [pathlib.Path(f"build/{kit.name}/spice/{name}.spice").resolve() for name in ("logamp", "logamp_bench")]
+    for path in netlists:
+        if not path.is_file():
+            raise StudyError(f"no {path}: run make first")
+    text, probes = deck(kit, corner, netlists)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error", output, re.M):
+        raise StudyError(f"ngspice failed at {corner}, see {folder / 'run.log'}")
+    return margins(output, probes)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.headroom")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--out", default="build/studies/headroom")
+    args = parser.parse_args(argv)
+    try:
+        kit = load(args.kit)
+        for corner in args.corner or ["ss_cold_low", "ff_hot_low"]:
+            found = run(kit, corner, pathlib.Path(args.out) / corner)
+            process, vdd, temp, res = CORNERS[corner]
+            print(f"{corner} ({process}, {vdd:g} V, {temp:g} C, res {res}): least V_DS - V_DSAT over inputs "
+                  f"{', '.join(f'{level:g}' for level in LEVELS)} V, in mV")
+            print("| stage | input devices at zero input | input devices, any input | tail, any input |")
+            print("|---|---|---|---|")
+            for stage, roles in found.items():
+                print(f"| {stage} | {roles['balanced'] * 1e3:.0f} | {roles['input'] * 1e3:.0f} | "
+                      f"{roles['tail'] * 1e3:.0f} |")
+    except (KitError, StudyError, circuit.SizingError) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
