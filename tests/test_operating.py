@@ -1,7 +1,7 @@
 import pytest
 
 from tiles.kits import load
-from tiles.logamp import circuit, headroom
+from tiles.logamp import circuit, operating as headroom
 
 KIT = load("sky130")
 PROBES = [("s1p4", "input", "a"), ("s1p4", "input", "b"), ("s1p4", "tail", "t")]
@@ -73,3 +73,22 @@ def test_a_value_that_is_not_a_number_fails():
     text = printed(values).replace("0.3 0.1", "nan 0.1", 1)
     with pytest.raises(headroom.StudyError, match="unreadable"):
         headroom.margins(text, PROBES)
+
+
+def gain_lines(values):
+    return "".join(f"gain s{number}p{path} {values.get((number, path), 1.5)}\n"
+                   for path in range(1, 5) for number in (1, 2))
+
+
+def test_stage_gains_are_read_for_every_stage():
+    found = headroom.gains(gain_lines({(2, 4): 3.66, (1, 1): 0.364}))
+    assert found["s2p4"] == pytest.approx(3.66) and found["s1p1"] == pytest.approx(0.364)
+    assert len(found) == 8
+
+
+def test_a_missing_or_unreadable_gain_fails():
+    text = gain_lines({})
+    with pytest.raises(headroom.StudyError, match="7 of 8"):
+        headroom.gains("".join(text.splitlines(True)[:-1]))
+    with pytest.raises(headroom.StudyError, match="unreadable"):
+        headroom.gains(gain_lines({(1, 3): "nan"}))

@@ -17,6 +17,7 @@ CORNERS = {
     "tt": ("tt", 1.8, 27, "typical"),
 }
 LEVELS = (0.0, 0.5, -0.5)        # V, differential input
+GAIN_STEP = 1e-3                 # V
 SKY130_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_{res_short}.spice",
                 "continuous/parameters_cap_{res_short}.spice", "continuous/models_global.spice",
                 "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
@@ -70,7 +71,7 @@ def devices(kit, instances):
 def deck(kit, corner, netlists):
     process, vdd, temp, res = CORNERS[corner]
     probes = devices(kit, circuit.logamp(circuit.Sizing.load(kit.name)))
-    lines = [f"headroom at {corner}", *corner_header(kit, process, vdd, temp, res),
+    lines = [f"operating point at {corner}", *corner_header(kit, process, vdd, temp, res),
              *(f".include {path}" for path in netlists),
              "Xdut vinp vinn voutp voutn ibias vdd 0 logamp",
              "Vsup vdd 0 {vdd}",
@@ -87,6 +88,17 @@ def deck(kit, corner, netlists):
         lines += [f"alter Vd dc = {level:g}", "op"]
         for stage, role, path in probes:
             lines.append(f"echo level {level:g} {stage} {role} $&@{path}[vds] $&@{path}[vdsat]")
+
+    # small-signal gain of each stage from a +-1 mV step about zero input
+    lines.append(f"dc Vd {-GAIN_STEP:g} {GAIN_STEP:g} {GAIN_STEP:g}")
+    for path in range(1, circuit.PATHS + 1):
+        for stage, (high, low), (into_high, into_low) in (
+                ("s1", (f"a{path}p", f"a{path}n"), ("vinp", "vinn")),
+                ("s2", (f"p{path}p", f"p{path}n"), (f"a{path}p", f"a{path}n"))):
+            output = f"(v(xdut.{high})[2] - v(xdut.{low})[2] - v(xdut.{high})[0] + v(xdut.{low})[0])"
+            inputs = [f"v({net})" if net.startswith("vin") else f"v(xdut.{net})" for net in (into_high, into_low)]
+            source = f"({inputs[0]}[2] - {inputs[1]}[2] - {inputs[0]}[0] + {inputs[1]}[0])"
+            lines += [f"let gain = {output} / {source}", f"echo gain {stage}p{path} $&gain"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
@@ -131,19 +143,35 @@ def run(kit, corner, folder):
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error", output, re.M):
         raise StudyError(f"ngspice failed at {corner}, see {folder / 'run.log'}")
-    return margins(output, probes)
+    return margins(output, probes), gains(output)
+
+
+def gains(text):
+    """{stage: small-signal gain}, two stages on each path."""
+    rows = re.findall(r"^gain (s[12]p\d) (\S+)$", text, re.M)
+    if len(rows) != 2 * circuit.PATHS:
+        raise StudyError(f"ngspice printed {len(rows)} of {2 * circuit.PATHS} stage gains")
+    found = {}
+    for stage, value in rows:
+        try:
+            found[stage] = float(value)
+        except ValueError:
+            found[stage] = math.nan
+        if not math.isfinite(found[stage]):
+            raise StudyError(f"unreadable gain of {stage}: {value}")
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.headroom")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.operating")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
-    parser.add_argument("--out", default="build/studies/headroom")
+    parser.add_argument("--out", default="build/studies/operating")
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
         for corner in args.corner or ["ss_cold_low", "ff_hot_low"]:
-            found = run(kit, corner, pathlib.Path(args.out) / corner)
+            found, stage_gains = run(kit, corner, pathlib.Path(args.out) / corner)
             process, vdd, temp, res = CORNERS[corner]
             print(f"{corner} ({process}, {vdd:g} V, {temp:g} C, res {res}): least V_DS - V_DSAT over inputs "
                   f"{', '.join(f'{level:g}' for level in LEVELS)} V, in mV")
@@ -152,8 +180,14 @@ def main(argv=None):
             for stage, roles in found.items():
                 print(f"| {stage} | {roles['balanced'] * 1e3:.0f} | {roles['input'] * 1e3:.0f} | "
                       f"{roles['tail'] * 1e3:.0f} |")
+            print(f"{corner}: small-signal gains at zero input")
+            print("| path | first stage | second stage | path |")
+            print("|---|---|---|---|")
+            for path in range(1, circuit.PATHS + 1):
+                first, second = stage_gains[f"s1p{path}"], stage_gains[f"s2p{path}"]
+                print(f"| {path} | {first:.3f} | {second:.3f} | {first * second:.3f} |")
     except (KitError, StudyError, circuit.SizingError) as error:
-        print(f"headroom: {error}", file=sys.stderr)
+        print(f"operating: {error}", file=sys.stderr)
         return 1
     return 0
 
