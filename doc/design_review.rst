@@ -10,9 +10,10 @@ second reading later raised four more cases.
 
 This note keeps both lists with the bench or run that must show each fix. The
 primitive library is built on both kits, and the reference's law is in code
-with a numpy model study. The amplifier, its bias core, the bandgap and the
-sizing do not exist yet, so most rows are open and name the part whose benches
-will close them.
+with a numpy model study. The amplifier and its constant-g_m core exist as a
+SKY130 schematic with a core bench ("Log amplifier"). Its layout, SG13G2, the
+bandgap and the sizing study do not exist yet, so most rows are open and name
+the part whose benches will close them.
 
 Findings of the first review
 ----------------------------
@@ -44,7 +45,10 @@ Findings of the first review
        gives 2.15 dB at 125 °C with fixed tails, and 0.72 to 0.74 dB
        with every breakpoint moving together by -1.65 to +1.84 dB with
        constant g_m.
-     - open: the model agrees, and the benches come with the amplifier
+     - open on SG13G2. On the SKY130 schematic, ``signoff run
+       signoff/logamp_sky130.toml`` at 4fd7cbd gives slope ratios of 0.995
+       to 1.042 over the five corners at -40, 27 and 125 °C, and conformity
+       of at most 0.60 dB.
    * - R2
      - Large input devices spoil phase matching
      - high
@@ -85,7 +89,9 @@ Findings of the first review
        binding start-up row. A schematic that misses a row is listed as
        ROW/schematic under the row.
      - ``signoff run`` of logamp_sky130 and logamp_sg13g2 in CI.
-     - open: comes with the amplifier configurations
+     - open: logamp_sky130 runs in CI with the core bench, and the bandgap's
+       rows stand on the pending list until it is built. logamp_sg13g2 comes
+       with the SG13G2 amplifier.
    * - R5
      - Load mismatch missing from the offset budget
      - medium
@@ -109,8 +115,11 @@ Findings of the first review
        SKY130 and 0.9 V on SG13G2. I_L·R_O keeps a 15 % headroom margin.
      - Core bench at ss_cold_low with symmetric drive, printing each tail
        node at full scale.
-     - open: comes with the amplifier benches. S4 shows that 0.9 V is too
-       high on SG13G2.
+     - open on SG13G2, where S4 shows that 0.9 V is too high. On SKY130
+       vicm is 1.2 V, and ``python3 -m tiles.logamp.operating`` at 4fd7cbd
+       keeps every tail saturated at ±500 mV at 1.62 V (least 133 mV at ss
+       -40 °C and 91 mV at ff 125 °C, both on path 1's first stage). The core
+       bench's conformity at ss_cold_low is 0.58 dB.
    * - R7
      - Sizing too slow, yield objective flat
      - medium
@@ -192,14 +201,23 @@ built with them.
        of linear up to 773 mV (787 mV at ss cold) and 1.5 % off at 900 mV.
        With 20 kΩ per side it is 0.3 % off at 900 mV.
      - holds
-     - open: the rule goes into the amplifier. Paths 1 and 2 get separate
-       degenerated first stages, linear up to their knees.
+     - closed on the SKY130 schematic. Paths 1 and 2 have their own
+       degenerated first stages (23.4 kΩ and 10.4 kΩ between the sources,
+       linear range I·R_S of 1.17 V and 0.52 V), and
+       ``tests/test_logamp.py`` refuses a sizing with a plain first stage
+       on either. The core bench's conformity is at most 0.60 dB at every
+       corner.
    * - S2
      - No bench shows that the amplifier's constant-g_m core starts.
-     - Nothing. The core is not built.
-     - none
-     - holds for the plan
-     - open: the rule goes into the amplifier's core bench
+     - ``benches/core.sp`` at every corner, and ``python3 -m pytest -q -s
+       tests/test_logamp_core.py -k startup`` with the start-up pair deleted
+       from a copy of the netlist (tt, 1.8 V)
+     - With start-up, the core resistor's voltage after the ramp equals the
+       operating point at every corner. Without it the core stays at 0.2 µV
+       after the ramp while the operating point holds 66 mV, and the bench
+       prints a conformity of 99 dB.
+     - holds, and the core without start-up is caught
+     - closed on the SKY130 schematic
    * - S3
      - Amplifier offset can hold the bandgap in its diodes-off state.
      - Nothing. The bandgap is not built.

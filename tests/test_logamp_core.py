@@ -127,4 +127,6 @@ def test_a_core_without_startup_fails_conformity(built, tmp_path):
     (planted / "spice" / "logamp.spice").write_text(without_startup(netlist.read_text()))
     (planted / "spice" / "logamp_bench.spice").write_text((built / "spice" / "logamp_bench.spice").read_text())
     _, figures = run_core(planted, tmp_path / "run")
+    ramp = post.read_ramp(tmp_path / "run" / "ramp.dat")
+    print(f"without start-up: {ramp}, conformity_db {figures['conformity_db']:g}")
     assert figures["conformity_db"] == post.DEAD_CORE_DB and figures["conformity_ok"] == 0

@@ -7,7 +7,8 @@ ratioed current mirror, a unit-resistor array and a closed guard ring.
 
 The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
 the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
-doc/primitives.rst).
+doc/primitives.rst). The amplifier exists as a schematic on SKY130, held to its conformity,
+slope and supply-current rows by its core bench (see doc/logamp.rst).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -42,13 +43,19 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/primitives/ | MOS row, bused rows, guard ring, differential pair, current mirror, resistor array, the parameter sweep |
 | tiles/checks/rings.py | the closed-ring check |
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
+| tiles/checks/elements.py | the check that a rendered block holds kit devices only |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
 | tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
 | tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults (doc/theory.rst) |
+| tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
+| tiles/logamp/post.py | the core bench's post step: start-up check and figures |
+| tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
 | tiles/measure.py | best-fit line, conformity and slope figures from a bench's data file, for the benches' post steps |
-| tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches |
+| tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
+| sizing/ | the amplifier's sizes per kit |
+| benches/ | the amplifier's ngspice benches |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
-| doc/ | primitive library notes, the logarithmic law and its model study, design review |
+| doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
