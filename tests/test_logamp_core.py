@@ -10,6 +10,7 @@ from simulate import run_deck
 from tiles import measure
 from tiles.kits import load
 from tiles.logamp import circuit, post
+from tiles.logamp.operating import DUT
 
 KIT = load("sky130")
 BENCH = pathlib.Path("benches/core.sp")
@@ -105,12 +106,7 @@ def test_every_output_rises_with_a_positive_input(built, tmp_path):
     prints = " ".join(f"v(xdut.{net}p)-v(xdut.{net}n)" for net in nets)
     deck = "\n".join([
         "signs: every stage output at +50 mV",
-        "Xdut vinp vinn voutp voutn ibias vdd 0 logamp",
-        "Vsup vdd 0 {vdd}",
-        "Vbg vbg 0 {logamp_vbg}",
-        "Vsense vbg vr 0",
-        "Xref vr 0 0 logamp_standin",
-        "Fout vdd ibias Vsense 1",
+        *DUT,
         "Vp vinp 0 {logamp_vicm + 0.025}",
         "Vn vinn 0 {logamp_vicm - 0.025}",
         ".control", "op", f"print {prints} v(voutp)-v(voutn)", ".endc", ".end"])

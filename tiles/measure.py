@@ -136,10 +136,14 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
+    report(figures)
+    return 0
 
+
+def report(figures):
+    """Figures as signoff reads them from a post step."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -26,6 +26,15 @@ SKY130_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/paramet
                 "rescap/res_{res}__cap_{res}.spice", "rescap/res_{res}__cap_{res}__lin.spice")
 
 
+# The amplifier on a steady supply, with ibias from the bandgap stand-in
+DUT = ("Xdut vinp vinn voutp voutn ibias vdd 0 logamp",
+       "Vsup vdd 0 {vdd}",
+       "Vbg vbg 0 {logamp_vbg}",
+       "Vsense vbg vr 0",
+       "Xref vr 0 0 logamp_standin",
+       "Fout vdd ibias Vsense 1")
+
+
 class StudyError(Exception):
     pass
 
@@ -73,12 +82,7 @@ def deck(kit, corner, netlists):
     probes = devices(kit, circuit.logamp(circuit.Sizing.load(kit.name)))
     lines = [f"operating point at {corner}", *corner_header(kit, process, vdd, temp, res),
              *(f".include {path}" for path in netlists),
-             "Xdut vinp vinn voutp voutn ibias vdd 0 logamp",
-             "Vsup vdd 0 {vdd}",
-             "Vbg vbg 0 {logamp_vbg}",
-             "Vsense vbg vr 0",
-             "Xref vr 0 0 logamp_standin",
-             "Fout vdd ibias Vsense 1",
+             *DUT,
              "Vd vd 0 0",
              "Vcm cm 0 {logamp_vicm}",
              "Ep vinp cm vd 0 0.5",

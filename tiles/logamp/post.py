@@ -85,8 +85,7 @@ def main(argv=None):
     except (measure.MeasureError, SizingError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.report(figures)
     return 0
 
 

@@ -7,8 +7,8 @@ ratioed current mirror, a unit-resistor array and a closed guard ring.
 
 The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
 the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
-doc/primitives.rst). The amplifier exists as a schematic on SKY130, held to its conformity,
-slope and supply-current rows by its core bench (see doc/logamp.rst).
+"Primitive library" in doc/). The amplifier exists as a schematic on SKY130, held to its
+conformity, slope and supply-current rows by its core bench (see "Log amplifier" in doc/).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -48,7 +48,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
 | tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
-| tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults (doc/theory.rst) |
+| tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
 | tiles/logamp/post.py | the core bench's post step: start-up check and figures |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
