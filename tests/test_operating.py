@@ -1,7 +1,14 @@
+import re
+import shutil
+import subprocess
+
 import pytest
+from simulate import run_deck
 
 from tiles.kits import load
-from tiles.logamp import circuit, operating as headroom
+from tiles.logamp import circuit
+from tiles.logamp import operating as headroom
+from tiles.logamp.operating import DUT
 
 KIT = load("sky130")
 PROBES = [("s1p4", "input", "a"), ("s1p4", "input", "b"), ("s1p4", "tail", "t")]
@@ -92,3 +99,28 @@ def test_a_missing_or_unreadable_gain_fails():
         headroom.gains("".join(text.splitlines(True)[:-1]))
     with pytest.raises(headroom.StudyError, match="unreadable"):
         headroom.gains(gain_lines({(1, 3): "nan"}))
+
+
+def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
+    """The drain voltage that the study reads for each stage's tail device, at zero input,
+    against the stage's tail net from a separate operating point."""
+    netlists = tmp_path / "sky130"
+    circuit.write(KIT, netlists, tmp_path / "neutral")
+    cwd = tmp_path / "study"
+    deck, probes = headroom.deck(KIT, "tt", [netlists / "spice" / "logamp.spice",
+                                            netlists / "spice" / "logamp_bench.spice"])
+    cwd.mkdir()
+    shutil.copy(headroom.spinit_path(KIT), cwd / ".spiceinit")
+    (cwd / "run.sp").write_text(deck)
+    text = subprocess.run(["ngspice", "-b", "run.sp"], cwd=cwd, capture_output=True, text=True).stdout
+    read = {stage: float(vds) for stage, vds in
+            re.findall(r"^level 0 (\S+) tail (\S+) \S+$", text, re.M)}
+
+    nets = {"s1p4": "ts1p4", "s2p3": "ts2p3a", "sum1": "tail1"}
+    op = "\n".join(["tails", *DUT, "Vp vinp 0 {logamp_vicm}", "Vn vinn 0 {logamp_vicm}", ".control", "op",
+                    *(f"print v(xdut.{net})" for net in nets.values()), ".endc", ".end"])
+    values = re.findall(r"^v\(xdut\.(\S+)\) = (\S+)$", run_deck(KIT, netlists, ["logamp", "logamp_bench"], op,
+                                                                 tmp_path / "op"), re.M)
+    volts = {net: float(value) for net, value in values}
+    for stage, net in nets.items():
+        assert read[stage] == pytest.approx(volts[net], abs=0.01), (stage, net)

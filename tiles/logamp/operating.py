@@ -55,6 +55,13 @@ def corner_header(kit, process, vdd, temp, res):
     return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
 
 
+def spinit_path(kit):
+    spinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/ngspice/spinit"
+    if not spinit.is_file():
+        raise StudyError(f"no {spinit}")
+    return spinit
+
+
 def devices(kit, instances):
     """(stage, role, device path) of every gain, summing and tail device."""
     model = kit.models["nmos"]
@@ -131,10 +138,7 @@ def margins(text, probes):
 def run(kit, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's ngspice start-up file sets its compatibility mode, as signoff's runs have it
-    spinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/ngspice/spinit"
-    if not spinit.is_file():
-        raise StudyError(f"no {spinit}")
-    shutil.copy(spinit, folder / ".spiceinit")
+    shutil.copy(spinit_path(kit), folder / ".spiceinit")
     netlists = [pathlib.Path(f"build/{kit.name}/spice/{name}.spice").resolve() for name in ("logamp", "logamp_bench")]
     for path in netlists:
         if not path.is_file():
