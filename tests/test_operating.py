@@ -7,7 +7,7 @@ from simulate import run_deck
 
 from tiles.kits import load
 from tiles.logamp import circuit
-from tiles.logamp import operating as headroom
+from tiles.logamp import operating
 from tiles.logamp.operating import DUT
 
 KIT = load("sky130")
@@ -17,7 +17,7 @@ PROBES = [("s1p4", "input", "a"), ("s1p4", "input", "b"), ("s1p4", "tail", "t")]
 def printed(values):
     """ngspice lines for PROBES at every level: values[level][probe] = (vds, vdsat)."""
     lines = []
-    for level, row in zip(headroom.LEVELS, values):
+    for level, row in zip(operating.LEVELS, values):
         for (stage, role, _), (vds, vdsat) in zip(PROBES, row):
             lines.append(f"level {level:g} {stage} {role} {vds} {vdsat}")
     return "\n".join(lines) + "\n"
@@ -27,7 +27,7 @@ def test_least_margin_of_each_column():
     values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)],
               [(0.20, 0.10), (0.60, 0.10), (0.25, 0.10)],
               [(0.70, 0.10), (0.15, 0.10), (0.35, 0.10)]]
-    found = headroom.margins(printed(values), PROBES)["s1p4"]
+    found = operating.margins(printed(values), PROBES)["s1p4"]
     assert found["balanced"] == pytest.approx(0.35)
     assert found["input"] == pytest.approx(0.05)
     assert found["tail"] == pytest.approx(0.15)
@@ -37,31 +37,31 @@ def test_least_margin_in_both_orders():
     values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)],
               [(0.70, 0.10), (0.15, 0.10), (0.25, 0.10)],
               [(0.20, 0.10), (0.60, 0.10), (0.35, 0.10)]]
-    found = headroom.margins(printed(values), PROBES)["s1p4"]
+    found = operating.margins(printed(values), PROBES)["s1p4"]
     assert found["balanced"] == pytest.approx(0.35) and found["input"] == pytest.approx(0.05)
 
 
 def test_a_device_in_triode_reads_negative():
     values = [[(0.05, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
-    assert headroom.margins(printed(values), PROBES)["s1p4"]["balanced"] == pytest.approx(-0.05)
+    assert operating.margins(printed(values), PROBES)["s1p4"]["balanced"] == pytest.approx(-0.05)
 
 
 def test_a_missing_device_line_fails():
     values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
     text = printed(values).splitlines()
-    with pytest.raises(headroom.StudyError, match="8 of 9"):
-        headroom.margins("\n".join(text[:-1]), PROBES)
+    with pytest.raises(operating.StudyError, match="8 of 9"):
+        operating.margins("\n".join(text[:-1]), PROBES)
 
 
 def test_an_unreadable_value_fails():
     values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
     text = printed(values).replace("0.3 0.1", "nan-ish 0.1", 1)
-    with pytest.raises(headroom.StudyError):
-        headroom.margins(text, PROBES)
+    with pytest.raises(operating.StudyError):
+        operating.margins(text, PROBES)
 
 
 def test_every_stage_has_its_tail():
-    probes = headroom.devices(KIT, circuit.logamp(circuit.Sizing.load("sky130")))
+    probes = operating.devices(KIT, circuit.logamp(circuit.Sizing.load("sky130")))
     stages = {stage for stage, _, _ in probes}
     assert stages == {f"s{number}p{path}" for number in (1, 2) for path in range(1, 5)} | \
         {f"sum{path}" for path in range(1, 5)}
@@ -71,15 +71,15 @@ def test_every_stage_has_its_tail():
 
 
 def test_another_kit_has_no_corner_header_yet():
-    with pytest.raises(headroom.StudyError, match="no corner header"):
-        headroom.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
+    with pytest.raises(operating.StudyError, match="no corner header"):
+        operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
 
 
 def test_a_value_that_is_not_a_number_fails():
     values = [[(0.50, 0.10), (0.45, 0.10), (0.30, 0.10)]] * 3
     text = printed(values).replace("0.3 0.1", "nan 0.1", 1)
-    with pytest.raises(headroom.StudyError, match="unreadable"):
-        headroom.margins(text, PROBES)
+    with pytest.raises(operating.StudyError, match="unreadable"):
+        operating.margins(text, PROBES)
 
 
 def gain_lines(values):
@@ -88,17 +88,17 @@ def gain_lines(values):
 
 
 def test_stage_gains_are_read_for_every_stage():
-    found = headroom.gains(gain_lines({(2, 4): 3.66, (1, 1): 0.364}))
+    found = operating.gains(gain_lines({(2, 4): 3.66, (1, 1): 0.364}))
     assert found["s2p4"] == pytest.approx(3.66) and found["s1p1"] == pytest.approx(0.364)
     assert len(found) == 8
 
 
 def test_a_missing_or_unreadable_gain_fails():
     text = gain_lines({})
-    with pytest.raises(headroom.StudyError, match="7 of 8"):
-        headroom.gains("".join(text.splitlines(True)[:-1]))
-    with pytest.raises(headroom.StudyError, match="unreadable"):
-        headroom.gains(gain_lines({(1, 3): "nan"}))
+    with pytest.raises(operating.StudyError, match="7 of 8"):
+        operating.gains("".join(text.splitlines(True)[:-1]))
+    with pytest.raises(operating.StudyError, match="unreadable"):
+        operating.gains(gain_lines({(1, 3): "nan"}))
 
 
 def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
@@ -107,10 +107,10 @@ def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
     netlists = tmp_path / "sky130"
     circuit.write(KIT, netlists, tmp_path / "neutral")
     cwd = tmp_path / "study"
-    deck, probes = headroom.deck(KIT, "tt", [netlists / "spice" / "logamp.spice",
+    deck, probes = operating.deck(KIT, "tt", [netlists / "spice" / "logamp.spice",
                                             netlists / "spice" / "logamp_bench.spice"])
     cwd.mkdir()
-    shutil.copy(headroom.spinit_path(KIT), cwd / ".spiceinit")
+    shutil.copy(operating.spinit_path(KIT), cwd / ".spiceinit")
     (cwd / "run.sp").write_text(deck)
     text = subprocess.run(["ngspice", "-b", "run.sp"], cwd=cwd, capture_output=True, text=True).stdout
     read = {stage: float(vds) for stage, vds in
