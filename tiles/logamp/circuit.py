@@ -4,7 +4,6 @@ import tomllib
 from dataclasses import dataclass
 
 from tiles.logamp.theory import step_ratio
-from tiles.primitives.diffpair import PORTS as PAIR_PORTS
 from tiles.primitives.diffpair import DiffPair, diffpair_netlist
 from tiles.primitives.mirror import Mirror, mirror_netlist
 from tiles.primitives.resarray import ResArray, resarray_netlist
@@ -167,10 +166,12 @@ def stage(sizing, path, number, inputs, outputs):
     if isinstance(units, bool) or not isinstance(units, int) or units < 0:
         raise SizingError(f"{sizing.source}: paths.{role}_degeneration[{path - 1}] is {units!r}, "
                           f"not a count of resistor units")
-    if number == 1 and (units > 0) != (path in DEGENERATED_FIRST):
-        kind = "degenerated" if path in DEGENERATED_FIRST else "plain"
-        raise SizingError(f"{sizing.source}: the first stage of path {path} must be {kind}, because a shared or "
-                          f"plain first stage switches fully near 0.24 V (second review S1)")
+    if number == 1 and path in DEGENERATED_FIRST and units == 0:
+        raise SizingError(f"{sizing.source}: the first stage of path {path} must be degenerated, because a plain "
+                          f"first stage switches fully near 0.24 V, under the path's knee (second review S1)")
+    if number == 1 and path not in DEGENERATED_FIRST and units > 0:
+        raise SizingError(f"{sizing.source}: the first stage of path {path} must be plain, because the high-gain "
+                          f"paths need a plain stage's gain twice")
 
     positive, negative = inputs
     high, low = outputs            # high follows the positive input
