@@ -25,7 +25,8 @@ En vinn cm vd 0 -0.5
 set wr_vecnames
 set wr_singlescale
 
-* supply ramp from zero; the core must reach its operating point and hold it
+* SUPPLY RAMP FROM ZERO
+* the post step fails conformity unless the core's resistor ends the ramp at its operating point
 tran 20n 20u
 meas tran ramp_end find v(xdut.rb) at=20u
 meas tran ramp_low min v(xdut.rb) from=10u to=20u
@@ -36,7 +37,7 @@ let ramp_op = v(xdut.rb)
 echo "ramp_end ramp_low ramp_op" > ramp.dat
 echo "$ramp_end $ramp_low $&ramp_op" >> ramp.dat
 
-* transfer and supply current
+* TRANSFER AND SUPPLY CURRENT
 dc Vu -41 41 1
 let vin = v(vd)
 let vout = v(voutp) - v(voutn)
