@@ -77,7 +77,8 @@ def test_a_dead_core_prints_a_failing_conformity(tmp_path, corner, capsys):
 
 
 @pytest.mark.parametrize("text", ["", "ramp_end ramp_low ramp_op\n", "ramp_end ramp_low\n1 2\n",
-                                  "ramp_end ramp_low ramp_op\n1 x 3\n", "ramp_end ramp_low ramp_op\n1 2\n"])
+                                  "ramp_end ramp_low ramp_op\n1 x 3\n", "ramp_end ramp_low ramp_op\n1 2\n",
+                                  "ramp_end ramp_low ramp_op\n0.065 nan 0.065\n"])
 def test_a_garbled_ramp_file_fails(tmp_path, corner, text):
     write_law(tmp_path)
     (tmp_path / "ramp.dat").write_text(text)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -31,7 +32,9 @@ def read_ramp(path):
     try:
         values = [float(field) for field in lines[1]]
     except ValueError:
-        raise measure.MeasureError(f"{path}: unreadable row '{' '.join(lines[1])}'") from None
+        values = [math.nan]
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"{path}: unreadable row '{' '.join(lines[1])}'")
     return dict(zip(RAMP_COLUMNS, values))
 
 
