@@ -212,3 +212,10 @@ def test_command_line_fails_on_a_planted_resistor(rendered, tmp_path, capsys):
     assert elements.main([str(tmp_path / "missing.spice"), "--top", "logamp", "--kit", "sky130"]) == 2
     assert elements.main([str(clean), "--top", "logamp", "--kit", "nokit"]) == 2
     assert "ideal resistor Rplanted" in capsys.readouterr().out
+
+
+def test_resistance_of_a_connection(sizing):
+    assert sizing.resistance("resistors.output") == pytest.approx(1300)
+    assert sizing.resistance("resistors.core") == pytest.approx(5200)
+    with pytest.raises(SizingError, match="resistors.core is '2x', not a connection"):
+        changed(sizing, "resistors.core", "2x").resistance("resistors.core")

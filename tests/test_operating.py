@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 from simulate import run_deck
@@ -106,13 +104,8 @@ def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
     against the stage's tail net from a separate operating point."""
     netlists = tmp_path / "sky130"
     circuit.write(KIT, netlists, tmp_path / "neutral")
-    cwd = tmp_path / "study"
-    deck, probes = operating.deck(KIT, "tt", [netlists / "spice" / "logamp.spice",
-                                            netlists / "spice" / "logamp_bench.spice"])
-    cwd.mkdir()
-    shutil.copy(operating.spinit_path(KIT), cwd / ".spiceinit")
-    (cwd / "run.sp").write_text(deck)
-    text = subprocess.run(["ngspice", "-b", "run.sp"], cwd=cwd, capture_output=True, text=True).stdout
+    operating.run(KIT, "tt", tmp_path / "study", netlists / "spice")
+    text = (tmp_path / "study" / "run.log").read_text()
     read = {stage: float(vds) for stage, vds in
             re.findall(r"^level 0 (\S+) tail (\S+) \S+$", text, re.M)}
 

@@ -69,15 +69,17 @@ class Sizing:
     def summing_tail(self):
         return self.number("range.il")
 
-    def output_load(self):
-        """Nominal R_O in ohms, from the unit's nominal value."""
-        output = self("resistors.output").value
-        units = ResArray(1.0, 1.0, (output,))
+    def resistance(self, key):
+        """Nominal ohms of a resistor given as a connection of units, from the unit's nominal value."""
+        found = self(key).value
         try:
-            share = units.value(0)
+            share = ResArray(1.0, 1.0, (found,)).value(0)
         except ValueError:
-            raise SizingError(f"{self.source}: resistors.output is {output!r}, not a connection") from None
+            raise SizingError(f"{self.source}: {key} is {found!r}, not a connection") from None
         return self.number("unit.ohms") * share
+
+    def output_load(self):
+        return self.resistance("resistors.output")
 
     def designed_slope(self):
         """Volts per dB of the differential output, I_L*R_O/(20*log10(A))."""

@@ -43,7 +43,7 @@ def corner_header(kit, process, vdd, temp, res):
     """Model lines of one SKY130 corner, with only that corner's sections."""
     if kit.name != "sky130":
         raise StudyError(f"no corner header for kit {kit.name} yet")
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/combined"
+    root = kit_root(kit) / "combined"
     switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
     lines = [f".param {switch}" for switch in switches]
     res_short = {"typical": "nom"}.get(res, res)
@@ -55,8 +55,12 @@ def corner_header(kit, process, vdd, temp, res):
     return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
 
 
+def kit_root(kit):
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech"
+
+
 def spinit_path(kit):
-    spinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/ngspice/spinit"
+    spinit = kit_root(kit) / "ngspice/spinit"
     if not spinit.is_file():
         raise StudyError(f"no {spinit}")
     return spinit
@@ -135,11 +139,14 @@ def margins(text, probes):
     return found
 
 
-def run(kit, corner, folder):
+def run(kit, corner, folder, spice=None):
+    """Margins and stage gains at one corner; the run's output stays in folder/run.log.
+    spice: the folder of the amplifier's netlists, build/<kit>/spice by default."""
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's ngspice start-up file sets its compatibility mode, as signoff's runs have it
     shutil.copy(spinit_path(kit), folder / ".spiceinit")
-    netlists = [pathlib.Path(f"build/{kit.name}/spice/{name}.spice").resolve() for name in ("logamp", "logamp_bench")]
+    spice = pathlib.Path(spice or f"build/{kit.name}/spice")
+    netlists = [(spice / f"{name}.spice").resolve() for name in ("logamp", "logamp_bench")]
     for path in netlists:
         if not path.is_file():
             raise StudyError(f"no {path}: run make first")

@@ -6,7 +6,6 @@ import sys
 
 from tiles import measure
 from tiles.logamp.circuit import Sizing, SizingError
-from tiles.primitives.resarray import ResArray
 
 # Start-up after the supply ramp (second review S2): the core's resistor voltage at the end of
 # the ramp run and its lowest value over the run's second half, against the DC operating point
@@ -40,8 +39,7 @@ def read_ramp(path):
 
 def core_volts(sizing):
     """Designed voltage across the core's resistor."""
-    units = ResArray(1.0, 1.0, (sizing("resistors.core").value,)).value(0)
-    return sizing.number("bias.core_current") * sizing.number("unit.ohms") * units
+    return sizing.number("bias.core_current") * sizing.resistance("resistors.core")
 
 
 def check_start(ramp, designed):
