@@ -1,5 +1,5 @@
 Case 1 plain and degenerated nfet_01v8 pairs, ss 1.62 V -40 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib sky130.lib.spice ss
 .temp -40
 
 vdd vdd 0 1.62

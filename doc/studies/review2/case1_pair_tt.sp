@@ -1,5 +1,5 @@
 Case 1 plain and degenerated nfet_01v8 pairs, tt 1.8 V 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .temp 27
 
 vdd vdd 0 1.8
