@@ -173,7 +173,11 @@ Nothing was simulated when these cases were raised. Where the part exists in
 a form that a short deck can stand for, the shortest simulation that shows
 the case was run (ngspice 45, batch mode, one thread). The decks are in
 ``doc/studies/review2`` and each figure below comes from the command in its
-row, run from the repository root. The output is printed only.
+row, run from the repository root. The decks name no folder. Each runs in a
+folder of its own under ``build/studies/review2``, whose ``.spiceinit`` puts
+the kit's models under ``$PDK_ROOT`` on ngspice's source path. The figures
+are printed only, and ``tests/test_studies.py`` holds the tt and SG13G2
+figures to the values below.
 
 The rules that these cases give for parts not built yet stand in the
 descriptions of those parts' rows in signoff/pending, so that each part is
