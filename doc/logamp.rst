@@ -284,7 +284,7 @@ Core bench
 ``benches/core.sp`` first ramps the supply from zero in 1 µs and runs 20 µs of transient,
 then solves the DC operating point, then sweeps the differential input at vicm over 41
 log-spaced points from vin_min to vin_max in each polarity, and zero. Its post step,
-``python3 -m tiles.logamp.post core --kit sky130``, computes the figures with
+``build/venv/bin/python -m tiles.logamp.post core --kit sky130``, computes the figures with
 ``tiles/measure.py`` against the designed slope from the sizing.
 
 The core must start (second review, case S2). The bench records the voltage on the core's

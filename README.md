@@ -21,6 +21,10 @@ from pyproject.toml, and Debian's ngspice where the image has none):
 | `make signoff` | builds every layout and netlist into build/ and runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the tests |
 
+Set-up makes a virtual environment in build/venv from `python3` (or `make PYTHON=...`), and every
+target, test and bench post step runs through its interpreter, build/venv/bin/python, which is also
+the `python3` of the commands in doc/.
+
 `bash .ci/run` does both and then prints signoff/pending, as CI does. `make draws` draws random
 legal sizes of every primitive and runs them through DRC, LVS and the closed-ring check, as a
 score that gates nothing (`DRAW_SEED`, `DRAW_COUNT`, `DRAW_KIT`). `make characterise` runs the
@@ -33,7 +37,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
   `SIGNOFF OPEN` means that every failing item is on signoff/pending, and is not a sign-off.
 - The process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2), and Magic, Netgen, KLayout and ngspice,
   which come with the machine's image.
-- Python 3.11 with klayout, numpy and pytest.
+- Python 3.11 or newer with its venv module. Set-up installs klayout, numpy and pytest into build/venv.
 
 ## Layout of the repository
 
