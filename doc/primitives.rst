@@ -16,22 +16,32 @@ Differential pair
 -----------------
 
 Two devices, A (d1, g1) and B (d2, g2), share one source. Their fingers are interdigitated
-as ABBA groups in one row, or ABBA over BAAB in two rows. Neighbouring fingers of one device
-share a drain and neighbouring fingers of two devices share a source, so every source
-terminal between fingers carries one finger of each device. In two rows the second row is
-mirrored below shared buses and swaps the devices, which puts both centroids on the cell's
-centre in both directions.
+in ABBA groups. Neighbouring fingers of one device share a drain and neighbouring fingers of
+two devices share a source, so every source terminal between fingers carries one finger of
+each device. A run of such fingers ends on a drain at both ends, and its end drains serve one
+finger each where the inner drains serve two.
+
+- In one row the fingers form two halves side by side, the second the first with A and B
+  swapped (ABBA beside BAAB, or AB beside BA for two fingers a device), parted by dummies on
+  s. Each drain then takes the same end and inner terminals and the same dummies beside it,
+  and both centroids lie on the row's centre.
+- In two rows the second row is mirrored below shared buses and swaps the devices (ABBA over
+  BAAB), which balances the drains across the rows and puts both centroids on the cell's
+  centre in both directions.
 
 - Gates are contacted on two bars above each row, on the layer that contacts land on (li on
   SKY130, Metal1 on SG13G2). The near bar belongs to the device at the row's ends. Each bar has a met1 rail, and in two rows the rails of one device are
   joined by a met1 column at the side (g1 on the left, g2 on the right).
 - Sources and drains go down on met1 straps to met2 buses (d1, d2, s in one row, and
   d1, d2, s, d2, d1 in two rows, with the drain buses joined at the sides).
-- A dummy finger at each end of each row has its gate and its outer diffusion on s. Its
-  inner diffusion is the row's end drain, so the netlist holds it as an off device from that
-  drain to s (XD0 on d1 in an ABBA row, XD1 on d2 in a BAAB row). On SG13G2 the tie from the
-  dummy's gate to its diffusion is Metal1, which would cross the gate rails, so the dummies'
-  gate contacts take a level of their own between the diffusion and the bars.
+- A dummy finger at each end of each row, and in one row on each side of the parting, has
+  its gate and its far diffusion on s. Its near diffusion is a drain, so the netlist holds
+  the dummies as off devices from each drain to s (XD1 on d1, XD2 on d2, two fingers each)
+  and any further dummies as XDS on s. An end dummy's gate is tied to the row's end terminal
+  and a parting dummy's to the s terminal in the parting's middle. The parting lies under
+  the gate bars, so in one row the dummies' gate contacts take a level of their own between
+  the diffusion and the bars. On SG13G2 they always do, because the tie is Metal1 there and
+  would cross the gate rails.
 - The cell sits inside its own closed guard ring on b (p tap for nmos, n tap in an n-well
   for pmos).
 
@@ -78,12 +88,12 @@ centre in both directions.
      - a multiple of 2 in one row, of 4 in two rows
      - the same
    * - rows
-     - 1 (ABBA) or 2 (ABBA over BAAB)
+     - 1 (ABBA beside BAAB) or 2 (ABBA over BAAB)
      -
      -
    * - dummies
-     - dummy fingers at each end of each row
-     - 0 to 4, default 1
+     - dummy fingers at each end of each row, and on each side of the parting in one row
+     - 0 to 4 (1 to 4 in one row), default 1
      - the same
    * - bus_width
      - width of the met2 buses (um)

@@ -9,7 +9,7 @@ from tiles import build
 from tiles.checks.rings import check_ring
 from tiles.kits import KITS, KitError, load
 from tiles.primitives import sweep
-from tiles.primitives.devices import DUMMY
+from tiles.primitives.devices import DUMMY, dummy_ties
 from tiles.primitives.diffpair import PORTS, DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import RING, device_region, guardring, inner_min, ring_name
@@ -83,6 +83,7 @@ def test_sg13g2_limits_behind_the_cases():
     ("sky130", DiffPair("nmos", 1.001, 0.5, 2), "off the"),
     ("sky130", DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
     ("sky130", DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.315), "bus width 0.315 um under 0.32"),
+    ("sky130", DiffPair("nmos", 1.0, 0.5, 2, dummies=0), "at least one dummy"),
 
     # sg13g2
     ("sg13g2", DiffPair("nmos", 0.295, 0.13, 2), "finger width under the kit's minimum 0.3 um"),
@@ -90,6 +91,7 @@ def test_sg13g2_limits_behind_the_cases():
     ("sg13g2", DiffPair("nmos", 1.0, 0.5, 2, bus_width=0.285), "bus width 0.285 um under 0.29 um"),
     ("sg13g2", DiffPair("pmos", 0.3, 0.13, 2, bus_width=0.285), "bus width 0.285 um under 0.29 um"),
     ("sg13g2", DiffPair("nfet", 1.0, 0.5, 2), "device must be"),
+    ("sg13g2", DiffPair("pmos", 1.0, 0.5, 4, dummies=0), "at least one dummy"),
 ])
 def test_bad_pair_is_refused_and_nothing_written(tmp_path, monkeypatch, name, pair, words):
     assert_refused(tmp_path, monkeypatch, name, pair, words, diffpair, diffpair_netlist, "pairs", smallest_pair)
@@ -190,6 +192,48 @@ def test_two_rows_swap_the_devices():
     assert pair.row_pattern(0)[2] == "A" and pair.row_pattern(1)[2] == "B"
 
 
+def drain_terminals(rows):
+    """Per drain, each of its terminals as (fingers on it, dummies beside it), sorted."""
+    found = {"d1": [], "d2": []}
+    for gates, nets in rows:
+        for index, net in enumerate(nets):
+            if net in found:
+                neighbours = [gates[finger] for finger in (index - 1, index) if 0 <= finger < len(gates)]
+                dummies = neighbours.count(DUMMY)
+                found[net].append((len(neighbours) - dummies, dummies))
+    return {net: sorted(terminals) for net, terminals in found.items()}
+
+
+@pytest.mark.parametrize("pair", [DiffPair("pmos", 3.6, 0.15, fingers, dummies=dummies, rows=rows)
+                                  for fingers, dummies, rows in ((2, 1, 1), (4, 1, 1), (6, 2, 1), (8, 3, 1),
+                                                                 (4, 1, 2), (8, 0, 2))],
+                         ids=lambda pair: pair.name)
+def test_both_drains_take_the_same_terminals(pair):
+    terminals = drain_terminals([pair.row_pattern(row)[:2] for row in range(pair.rows)])
+    assert terminals["d1"] == terminals["d2"]
+    if pair.dummies:
+        assert (1, 1) in terminals["d1"]
+
+
+def test_one_row_of_one_group_would_load_one_drain():
+    # the ABBA row that one row held before: ends on d1, so d1 takes both end terminals and dummies
+    gates = [DUMMY, 0, 1, 1, 0, DUMMY]
+    nets = ["s", "d1", "s", "d2", "s", "d1", "s"]
+    terminals = drain_terminals([(gates, nets)])
+    assert terminals["d1"] != terminals["d2"]
+
+
+@pytest.mark.parametrize("gates, ties", [
+    ([DUMMY, 0, 1, DUMMY], {0: 0, 3: 4}),
+    ([DUMMY, DUMMY, 0, 1, DUMMY, DUMMY], {0: 0, 1: 0, 4: 6, 5: 6}),
+    ([0, DUMMY, DUMMY, 1], {1: 2, 2: 2}),
+    ([DUMMY, 0, DUMMY, DUMMY, DUMMY, DUMMY, 1, DUMMY], {0: 0, 2: 4, 3: 4, 4: 4, 5: 4, 7: 8}),
+    ([0, 1], {}),
+])
+def test_dummy_ties(gates, ties):
+    assert dummy_ties(gates) == ties
+
+
 # NETLIST AGAINST LAYOUT
 
 def test_netlist_ports_and_devices():
@@ -198,7 +242,7 @@ def test_netlist_ports_and_devices():
     assert text.splitlines()[0] == f".subckt {pair.name} {' '.join(PORTS)}"
     assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
     assert "XB d2 g2 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
-    assert "XD0 d1 s s b" in text and "XD1 d2 s s b" in text
+    assert "XD1 d1 s s b" in text and "XD2 d2 s s b" in text
     assert re.search(r"XDS s s s b \S+ w=2 l=0.5 m=4", text)
 
 

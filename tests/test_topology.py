@@ -18,7 +18,7 @@ SG13G2 = load("sg13g2")
 SHARED_PAIRS = (
     DiffPair("nmos", 2.0, 0.5, 4),
     DiffPair("pmos", 2.0, 0.5, 4, rows=2, dummies=2),
-    DiffPair("nmos", 0.42, 0.15, 2, dummies=0, bus_width=0.32),
+    DiffPair("nmos", 0.42, 0.15, 4, rows=2, dummies=0, bus_width=0.32),
     DiffPair("pmos", 3.635, 0.155, 8, rows=2, dummies=4, bus_width=0.505),
 )
 
@@ -306,7 +306,7 @@ def removed(tokens):
 
 @pytest.mark.parametrize("instance, change, words", [
     ("XA", swap_drains, "XA: nodes d1 g1 s b against d2 g1 s b"),
-    ("XD0", swap_drains, "XD0: nodes d1 s s b against d2 s s b"),
+    ("XD1", swap_drains, "XD1: nodes d1 s s b against d2 s s b"),
     ("XB", removed, "XB only on sky130"),
     ("XDS", removed, "XDS only on sky130"),
     ("XA", other_count, "XA: m=4 against m=2"),

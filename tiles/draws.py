@@ -43,7 +43,7 @@ def draw_pair(rng, kit):
         length=on_grid(rng, kit, kit.mos_length_min, PAIR_LENGTH_MAX),
         fingers=2 * rows * rng.randint(1, PAIR_GROUPS_MAX),
         rows=rows,
-        dummies=rng.randint(0, 4),
+        dummies=rng.randint(1 if rows == 1 else 0, 4),
         bus_width=on_grid(rng, kit, bus_width_min(kit), BUS_WIDTH_MAX),
     )
 

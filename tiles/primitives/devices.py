@@ -53,7 +53,8 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     Contacts land on the kit's landing layer (li, or met1 where the kit has no local
     interconnect); the bars are drawn on it and the gate rails on met1 meet them.
     gates: per finger, the index of its gate bar (0 is nearest the diffusion) or DUMMY.
-    A dummy's gate is tied to its outer diffusion, which must be the row's end terminal.
+    A dummy's gate is tied to the terminal that dummy_ties gives it, which must be on the
+    dummy's own net.
     """
     kit = canvas.kit
     row = MosRow()
@@ -119,7 +120,9 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     )
     first = snap(kit, first)
     dummy_y = first
-    if not local and DUMMY in gates:
+    ties = dummy_ties(gates)
+    inner = any(0 < tie < fingers for tie in ties.values())
+    if ties and (inner or not local):
         first += bar_height + bar_space
     row.bar_y = [first + index * (bar_height + bar_space) for index in range(bars)]
 
@@ -144,8 +147,8 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
             span[0], span[1] = min(span[0], x), max(span[1], x)
             continue
 
-        # dummy gate to its outer diffusion
-        outer = row.terminal_x[0] if index < fingers / 2 else row.terminal_x[-1]
+        # dummy gate to its tie terminal
+        outer = row.terminal_x[ties[index]]
         canvas.column(land, outer, column, land_bottom, contact + cont + land_end)
         canvas.box(land, centred(kit, min(outer, x), column)[0], contact - land_end,
                    centred(kit, max(outer, x), column)[1], contact + cont + land_end)
@@ -158,5 +161,28 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     # POLY CONTACT IMPLANT
     if "npc" in kit.layers:
         npc = nm(kit, "npc_enclose_poly_cont")
-        canvas.box("npc", -npc, row.bar_y[0] - npc, right + npc, row.bar_y[-1] + cont + npc)
+        canvas.box("npc", -npc, min(dummy_y, row.bar_y[0]) - npc, right + npc, row.bar_y[-1] + cont + npc)
     return row
+
+
+def dummy_ties(gates):
+    """Terminal that each dummy's gate is tied to, by finger. A run of dummies at a row's end
+    ties to the end terminal, and a run inside the row to the terminal at its middle."""
+    ties = {}
+    index = 0
+    while index < len(gates):
+        if gates[index] != DUMMY:
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(gates) and gates[end + 1] == DUMMY:
+            end += 1
+        if index == 0:
+            tie = 0
+        elif end == len(gates) - 1:
+            tie = len(gates)
+        else:
+            tie = (index + end + 1) // 2
+        ties.update({finger: tie for finger in range(index, end + 1)})
+        index = end + 1
+    return ties

@@ -31,31 +31,45 @@ class DiffPair(BusedCell):
         where = f"diffpair {self.device} w={self.width} l={self.length} fingers={self.fingers} rows={self.rows}"
         check_rows(kit, where, self)
         if self.rows not in (1, 2):
-            raise ParameterError(f"{where}: rows must be 1 (ABBA) or 2 (ABBA over BAAB)")
+            raise ParameterError(f"{where}: rows must be 1 (ABBA beside BAAB) or 2 (ABBA over BAAB)")
         if self.fingers <= 0 or self.fingers % (2 * self.rows):
             raise ParameterError(f"{where}: fingers must be a positive multiple of {2 * self.rows}, "
                                  f"because each row holds whole ABBA groups")
+        if self.rows == 1 and not self.dummies:
+            raise ParameterError(f"{where}: one row holds two halves parted by dummies, so it needs at "
+                                 f"least one dummy. A pair without dummies takes two rows")
 
     def row_pattern(self, row):
         """Gate bar per finger and net per terminal of one row.
 
-        Neighbouring fingers of one device share a drain, and of two devices a source,
-        so every source terminal carries one finger of each device.
+        Neighbouring fingers of one device share a drain, and of two devices a source, so every
+        source terminal between fingers carries one finger of each device. One row holds two
+        halves, the second the first with A and B swapped, parted by dummies on s: each drain
+        then takes the same end and inner terminals, and both have dummies beside them.
         """
-        letters = ROW_PATTERNS[row] * (self.fingers // self.rows // 2)
-        near = letters[0]
-        gates = [DUMMY] * self.dummies
-        nets = ["s"] * self.dummies + [DRAINS[letters[0]]]
+        ends = self.dummies
+        if self.rows == 2:
+            letters = ROW_PATTERNS[row] * (self.fingers // 4)
+            gates, nets = self.half(letters, near=letters[0])
+            return [DUMMY] * ends + gates + [DUMMY] * ends, ["s"] * ends + nets + ["s"] * ends, letters[0]
+
+        first = (ROW_PATTERNS[0] * self.fingers)[:self.fingers]
+        second = first.translate(str.maketrans("AB", "BA"))
+        gates, nets = self.half(first, near="A")
+        more_gates, more_nets = self.half(second, near="A")
+        gates = [DUMMY] * ends + gates + [DUMMY] * 2 * ends + more_gates + [DUMMY] * ends
+        nets = ["s"] * ends + nets + ["s"] * (2 * ends - 1) + more_nets + ["s"] * ends
+        return gates, nets, "A"
+
+    @staticmethod
+    def half(letters, near):
+        """Gate bars and terminal nets of fingers that start and end on a drain."""
+        gates = [0 if letter == near else 1 for letter in letters]
+        nets = [DRAINS[letters[0]]]
         for index, letter in enumerate(letters):
-            gates.append(0 if letter == near else 1)
             following = letters[index + 1] if index + 1 < len(letters) else None
-            if following is None:
-                nets.append(DRAINS[letter])
-            else:
-                nets.append(DRAINS[letter] if following == letter else "s")
-        gates += [DUMMY] * self.dummies
-        nets += ["s"] * self.dummies
-        return gates, nets, near
+            nets.append(DRAINS[letter] if following in (letter, None) else "s")
+        return gates, nets
 
 
 # NETLIST
@@ -67,13 +81,19 @@ def diffpair_netlist(kit, pair):
     lines = [f".subckt {pair.name} {' '.join(PORTS)}",
              f"XA d1 g1 s b {model} {size} {multiplier(kit, pair.fingers)}",
              f"XB d2 g2 s b {model} {size} {multiplier(kit, pair.fingers)}"]
-    # an end dummy shares the outer drain, its gate and far side on s
+    # a dummy beside a drain shares it, its gate and far side on s
+    beside = {"d1": 0, "d2": 0, "s": 0}
     for row in range(pair.rows):
-        if pair.dummies:
-            drain = DRAINS[ROW_PATTERNS[row][0]]
-            lines.append(f"XD{row} {drain} s s b {model} {size} {multiplier(kit, 2)}")
-    if pair.dummies > 1:
-        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, 2 * (pair.dummies - 1) * pair.rows)}")
+        gates, nets, _ = pair.row_pattern(row)
+        for index, gate in enumerate(gates):
+            if gate == DUMMY:
+                drains = {nets[index], nets[index + 1]} - {"s"}
+                beside[drains.pop() if drains else "s"] += 1
+    for drain in ("d1", "d2"):
+        if beside[drain]:
+            lines.append(f"XD{drain[1]} {drain} s s b {model} {size} {multiplier(kit, beside[drain])}")
+    if beside["s"]:
+        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, beside['s'])}")
     lines.append(f".ends {pair.name}")
     return "\n".join(lines) + "\n"
 

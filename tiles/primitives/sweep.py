@@ -11,6 +11,8 @@ PAIR_SIZES = (
     (3.635, 0.155, 2, 1, 3),        # odd multiples of the grid
     (2.895, 0.905, 4, 2, 1, 0.505),
     (1.0, 0.5, 4, 2, 0),            # no dummies: the drain joins' vias sit beside the end drains' vias
+    (3.6, 0.15, 2, 1),              # short and wide in one row, where the ABBA row read 110 uV
+    (5.0, 0.15, 2, 1),
 )
 
 # MIRRORS: width, length, ratios (reference first), rows, then dummies and bus width where not the
