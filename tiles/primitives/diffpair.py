@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import ParameterError, new_canvas, size_tag
 from tiles.primitives.guardring import ring_around
-from tiles.primitives.routing import BusedCell, bused_rows, check_rows
+from tiles.primitives.routing import BusedCell, check_rows
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 ROW_PATTERNS = ("ABBA", "BAAB")
@@ -35,6 +35,7 @@ class DiffPair(BusedCell):
         if self.fingers <= 0 or self.fingers % (2 * self.rows):
             raise ParameterError(f"{where}: fingers must be a positive multiple of {2 * self.rows}, "
                                  f"because each row holds whole ABBA groups")
+        self.check_reach(kit, where)
 
     def row_pattern(self, row):
         """Gate bar per finger and net per terminal of one row.
@@ -56,6 +57,16 @@ class DiffPair(BusedCell):
         gates += [DUMMY] * self.dummies
         nets += ["s"] * self.dummies
         return gates, nets, near
+
+    def bus_plan(self):
+        """Rows, bus order, joins and gate nets, as bused_rows takes them."""
+        rows = []
+        for row in range(self.rows):
+            gates, nets, near = self.row_pattern(row)
+            far = "B" if near == "A" else "A"
+            rows.append((gates, nets, {0: GATES[near], 1: GATES[far]}))
+        order = ["d1", "d2", "s"] if self.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
+        return rows, order, ("d1", "d2"), ("g1", "g2")
 
 
 # NETLIST
@@ -83,13 +94,6 @@ def diffpair_netlist(kit, pair):
 def diffpair(kit, pair):
     pair.check(kit)
     canvas = new_canvas(kit, pair.name)
-    rows = []
-    for row in range(pair.rows):
-        gates, nets, near = pair.row_pattern(row)
-        far = "B" if near == "A" else "A"
-        rows.append((gates, nets, {0: GATES[near], 1: GATES[far]}))
-    order = ["d1", "d2", "s"] if pair.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
-    bused_rows(canvas, pair.device, pair.width, pair.length, rows, order, pair.bus_width,
-               joins=("d1", "d2"), gate_nets=("g1", "g2"))
+    pair.draw_rows(canvas)
     ring_around(canvas, pair.ring, "b")
     return canvas.layout, canvas.cell

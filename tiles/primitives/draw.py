@@ -48,6 +48,34 @@ class Canvas:
     def placed(self, box):
         return box.transformed(self.trans)
 
+    def extent(self, name):
+        """Bounding box (nm) of everything on one layer, empty where nothing is drawn."""
+        return self.cell.bbox(self.layer(name))
+
+
+class Outline(Canvas):
+    """A canvas that keeps only each layer's extent, not its shapes.
+
+    Drawing code runs on it unchanged, at a fraction of the cost, for a check that needs to
+    know what a drawing would cover. Labels still go into the cell.
+    """
+
+    def __init__(self, kit, layout, cell):
+        super().__init__(kit, layout, cell)
+        self._extents = {}
+
+    def box(self, name, x0, y0, x1, y1):
+        box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        placed = box.transformed(self.trans)
+        if name in self._extents:
+            self._extents[name] += placed
+        else:
+            self._extents[name] = placed
+        return box
+
+    def extent(self, name):
+        return self._extents.get(name, kdb.Box())
+
 
 def new_layout():
     layout = kdb.Layout()
@@ -59,6 +87,12 @@ def new_canvas(kit, name):
     """A canvas on a new cell of its own layout."""
     layout = new_layout()
     return Canvas(kit, layout, layout.create_cell(name))
+
+
+def new_outline(kit, name):
+    """An outline canvas on a new cell of its own layout."""
+    layout = new_layout()
+    return Outline(kit, layout, layout.create_cell(name))
 
 
 def nm(kit, rule):

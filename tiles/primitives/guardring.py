@@ -63,10 +63,21 @@ def ring_around(canvas, flavour, net, keep=(), devices=True):
     without devices has no latch-up distance to hold.
     """
     kit = canvas.kit
+    inner = ring_hole(canvas, keep)
+    if devices and beyond_reach(kit, inner):
+        raise ParameterError(f"{canvas.cell.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
+    draw_ring(canvas, flavour, inner, net)
+    return inner
+
+
+def ring_hole(canvas, keep=()):
+    """Inner box (nm) of the narrowest closed ring around everything drawn so far in the
+    canvas's cell, with keep as ring_around takes it."""
+    kit = canvas.kit
     content = kdb.Box()
     for name in ("diff", "poly", landing(kit), "met1", "met2", "npc"):
         if name in kit.layers:
-            content += canvas.cell.bbox(canvas.layer(name))
+            content += canvas.extent(name)
     implant = nm(kit, "implant_enclose_diff")
     clearance = max(nm(kit, "tap_diff_space"), nm(kit, f"{landing(kit)}_space"), nm(kit, "met1_space"),
                     nm(kit, "poly_cont_pimplant_space") + implant, nm(kit, "implant_gate_space") + implant,
@@ -75,15 +86,16 @@ def ring_around(canvas, flavour, net, keep=(), devices=True):
     inner = content.enlarged(clearance, clearance)
     for names, distance in keep:
         for name in names:
-            box = canvas.cell.bbox(canvas.layer(name))
+            box = canvas.extent(name)
             if not box.empty():
                 inner += box.enlarged(distance, distance)
-    inner = kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))
-    reach = kit.nm(kit.latchup_tap_distance)
-    if devices and min(inner.width(), inner.height()) >= 2 * reach:
-        raise ParameterError(f"{canvas.cell.name}: devices lie over {kit.latchup_tap_distance} um from the ring")
-    draw_ring(canvas, flavour, inner, net)
-    return inner
+    return kdb.Box(-snap(kit, -inner.left), -snap(kit, -inner.bottom), snap(kit, inner.right), snap(kit, inner.top))
+
+
+def beyond_reach(kit, hole):
+    """True when the middle of a ring's hole (nm box) lies the kit's latch-up tap distance
+    or more from the ring, that is when both sides reach twice the distance."""
+    return min(hole.width(), hole.height()) >= 2 * kit.nm(kit.latchup_tap_distance)
 
 
 def device_region(kit, layout, cell):

@@ -4,7 +4,7 @@ from tiles.primitives.devices import DUMMY, multiplier
 from tiles.primitives.draw import ParameterError, new_canvas, size_tag
 from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row, spread
-from tiles.primitives.routing import BusedCell, bused_rows, check_rows
+from tiles.primitives.routing import BusedCell, check_rows
 
 
 
@@ -47,6 +47,7 @@ class Mirror(BusedCell):
         if self.rows == 1 and len(odd) > 1:
             raise ParameterError(f"{where}: in one row only one ratio may be odd, because only one device can "
                                  f"take the middle; use two rows or double the ratios")
+        self.check_reach(kit, where)
 
     def sequence(self, row):
         """Device of each drain terminal along one row.
@@ -69,6 +70,14 @@ class Mirror(BusedCell):
         nets = ["s"] * self.dummies + nets + ["s"] * self.dummies
         return gates, nets
 
+    def bus_plan(self):
+        """Rows, bus order, joins and gate nets, as bused_rows takes them."""
+        rows = [(*self.row_pattern(row), {0: "g"}) for row in range(self.rows)]
+        drains = list(self.drains)
+        order = drains + ["s"] if self.rows == 1 else drains + ["s"] + drains[::-1]
+        joins = self.drains if self.rows == 2 else ()
+        return rows, order, joins, ("g",)
+
 
 # NETLIST
 
@@ -90,11 +99,6 @@ def mirror_netlist(kit, spec):
 def mirror(kit, spec):
     spec.check(kit)
     canvas = new_canvas(kit, spec.name)
-    rows = [(*spec.row_pattern(row), {0: "g"}) for row in range(spec.rows)]
-    drains = list(spec.drains)
-    order = drains + ["s"] if spec.rows == 1 else drains + ["s"] + drains[::-1]
-    joins = spec.drains if spec.rows == 2 else ()
-    bused_rows(canvas, spec.device, spec.width, spec.length, rows, order, spec.bus_width,
-               joins=joins, gate_nets=("g",))
+    spec.draw_rows(canvas)
     ring_around(canvas, spec.ring, "b")
     return canvas.layout, canvas.cell

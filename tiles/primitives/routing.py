@@ -1,8 +1,9 @@
 import klayout.db as kdb
 
 from tiles.primitives.devices import mos_row, strip_width
-from tiles.primitives.draw import ParameterError, centred, check_grid, has_local, met1_cut, nm, size_tag, snap, snap_down
-from tiles.primitives.guardring import RING
+from tiles.primitives.draw import (ParameterError, centred, check_grid, has_local, met1_cut, new_outline, nm, size_tag,
+                                   snap, snap_down)
+from tiles.primitives.guardring import RING, beyond_reach, ring_hole
 
 
 class BusedCell:
@@ -20,6 +21,29 @@ class BusedCell:
         if self.bus_width != type(self).bus_width:
             tail += f"_b{size_tag(self.bus_width)}"
         return tail
+
+    def draw_rows(self, canvas):
+        """The cell's rows, buses and side columns, without the ring."""
+        rows, order, joins, gate_nets = self.bus_plan()
+        bused_rows(canvas, self.device, self.width, self.length, rows, order, self.bus_width,
+                   joins=joins, gate_nets=gate_nets)
+
+    def ring_hole(self, kit):
+        """Inner box (nm) of the cell's ring."""
+        outline = new_outline(kit, self.name)
+        self.draw_rows(outline)
+        return ring_hole(outline)
+
+    def check_reach(self, kit, where):
+        """Refuse a cell whose ring would stand farther from its devices than the kit's
+        latch-up tap distance. The rows are laid by the drawing's own code on an outline, and
+        the ring's own code takes its hole from that, so the check and the drawing agree."""
+        hole = self.ring_hole(kit)
+        if beyond_reach(kit, hole):
+            width, height = hole.width() / 1000, hole.height() / 1000
+            raise ParameterError(f"{where}: the ring's hole would be {width:g} x {height:g} um, so its middle lies "
+                                 f"over the kit's latch-up tap distance of {kit.latchup_tap_distance:g} um "
+                                 f"from the ring")
 
 
 def bus_width_min(kit):
