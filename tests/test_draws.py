@@ -4,6 +4,7 @@ import pytest
 
 from tiles import draws
 from tiles.kits import KITS, load
+from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.guardring import inner_min
 from tiles.primitives.routing import bus_width_min
 
@@ -49,6 +50,15 @@ def test_same_seed_same_cells(kit):
     second, _ = draws.draws(kit, 3, seed=5)
     assert [name for name, _, _ in first] == [name for name, _, _ in second]
     assert len(first) == 12
+
+
+def test_a_draw_past_the_tap_distance_is_drawn_again():
+    kit = load("sky130")
+    sizes = iter([DiffPair("nmos", 11.365, 0.5, 64, rows=2), DiffPair("nmos", 1.0, 0.5, 4, rows=2)])
+    cells, rings = {}, {}
+    draws.add_devices(cells, rings, 1, random.Random(1), kit, lambda rng, kit: next(sizes), diffpair,
+                      diffpair_netlist)
+    assert list(cells) == list(rings) == ["diffpair_n_w1_l0p5_f4_r2"]
 
 
 def test_unknown_kit_writes_nothing(tmp_path):

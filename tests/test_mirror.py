@@ -6,6 +6,7 @@ from tiles.checks.rings import check_ring
 from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
+from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import RING, device_region
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
 from cells import assert_refused, closed_ring
@@ -37,12 +38,14 @@ PATTERNS = [
     ("sky130", Mirror("nmos", 1.0, 0.5, ()), "at least one output"),
     ("sky130", Mirror("nmos", 1.0, 0.5, (1, 1)), "only one ratio may be odd"),
     ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2, 4, 13)), "only one ratio may be odd"),
+    ("sky130", Mirror("nmos", 1.0, 0.5, (2, 1.5), rows=2), "ratio 1.5 is not a positive whole number"),
     ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), rows=3), "rows must be"),
     ("sky130", Mirror("nmos", 0.415, 0.5, (1, 2)), "finger width under the kit's minimum 0.42 um"),
     ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), dummies=5), "dummies must be 0 to 4"),
     ("sky130", Mirror("nmos", 1.0, 0.5, (1, 2), bus_width=0.315), "bus width 0.315 um under 0.32"),
     ("sky130", Mirror("nfet", 1.0, 0.5, (1, 2)), "device must be"),
     ("sg13g2", Mirror("pmos", 1.0, 0.5, (1, 0)), "ratio 0 is not a positive whole number"),
+    ("sg13g2", Mirror("pmos", 1.0, 0.5, (2, "3"), rows=2), "ratio '3' is not a positive whole number"),
     ("sg13g2", Mirror("nmos", 0.295, 0.13, (1, 2)), "finger width under the kit's minimum 0.3 um"),
     ("sg13g2", Mirror("nmos", 1.0, 0.125, (1, 2)), "length under the kit's minimum 0.13 um"),
     ("sg13g2", Mirror("nmos", 1.0, 0.5, (1, 2), bus_width=0.285), "bus width 0.285 um under 0.29 um"),
@@ -65,6 +68,53 @@ def test_smallest_legal_mirror_is_drawn(tmp_path, kit, spec):
     layout.write(str(path))
     result = check_ring(path, cell.name, device_region(kit, layout, cell), "b", RING[spec.device], kit=kit.name)
     assert result.ok, result.reason
+
+
+# LATCH-UP TAP DISTANCE
+# Largest two-row mirror the check takes and the next size up, one grid step or one unit apart,
+# found by the search in tiles.reach. Many units leave the hole's height to meet the limit, and
+# wide fingers its width.
+EDGES = [
+    ("sky130", Mirror("pmos", 9.505, 0.5, (4, 8, 8, 8, 8), rows=2),
+     Mirror("pmos", 9.51, 0.5, (4, 8, 8, 8, 8), rows=2)),
+    ("sky130", Mirror("nmos", 10.0, 0.5, (4, 4, 4, 2, 2), rows=2),
+     Mirror("nmos", 10.0, 0.5, (4, 4, 4, 2, 3), rows=2)),
+    ("sg13g2", Mirror("nmos", 13.155, 0.5, (4, 8, 8, 8, 8), rows=2),
+     Mirror("nmos", 13.16, 0.5, (4, 8, 8, 8, 8), rows=2)),
+    ("sg13g2", Mirror("pmos", 14.0, 0.5, (4, 4, 4, 2, 5), rows=2),
+     Mirror("pmos", 14.0, 0.5, (4, 4, 4, 2, 6), rows=2)),
+]
+EDGE_IDS = [f"{name}-{inside.name}" for name, inside, _ in EDGES]
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_mirror_just_inside_the_tap_distance_is_drawn(tmp_path, name, inside, past):
+    kit = load(name)
+    layout, cell = mirror(kit, inside)
+    mirror_netlist(kit, inside)
+    result = closed_ring(tmp_path, kit, layout, cell, device_region(kit, layout, cell), RING[inside.device])
+    assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_mirror_just_past_the_tap_distance_is_refused_by_its_check(name, inside, past):
+    kit = load(name)
+    words = rf"ring's hole would be [\d.]+ x [\d.]+ um, .* latch-up tap distance of {kit.latchup_tap_distance:g} um"
+    with pytest.raises(ParameterError, match=words):
+        past.check(kit)
+
+    # the check speaks before the ring is drawn, which would refuse in words of its own
+    with pytest.raises(ParameterError, match=words):
+        mirror(kit, past)
+    with pytest.raises(ParameterError, match=words):
+        mirror_netlist(kit, past)
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_ring_refuses_the_same_mirror_without_the_check(monkeypatch, name, inside, past):
+    monkeypatch.setattr(Mirror, "check_reach", lambda self, kit, where: None)
+    with pytest.raises(ParameterError, match="devices lie over"):
+        mirror(load(name), past)
 
 
 def test_names_differ_in_every_parameter():

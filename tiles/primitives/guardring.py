@@ -95,6 +95,8 @@ def ring_hole(canvas, keep=()):
 def beyond_reach(kit, hole):
     """True when the middle of a ring's hole (nm box) lies the kit's latch-up tap distance
     or more from the ring, that is when both sides reach twice the distance."""
+    if hole.empty():
+        raise ValueError("an empty ring hole has no distance to the ring")
     return min(hole.width(), hole.height()) >= 2 * kit.nm(kit.latchup_tap_distance)
 
 

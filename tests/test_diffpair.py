@@ -1,0 +1,77 @@
+import klayout.db as kdb
+import pytest
+
+from tiles.kits import KITS, load
+from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
+from tiles.primitives.draw import ParameterError
+from tiles.primitives.guardring import RING, beyond_reach, device_region
+from cells import closed_ring
+
+# LATCH-UP TAP DISTANCE
+# Largest two-row pair the check takes and the next size up, one grid step or one ABBA group
+# a row apart, found by the search in tiles.reach. Many fingers leave the hole's height to
+# meet the limit, and wide fingers its width.
+EDGES = [
+    ("sky130", DiffPair("nmos", 11.36, 0.5, 64, rows=2), DiffPair("nmos", 11.365, 0.5, 64, rows=2)),
+    ("sky130", DiffPair("pmos", 12.0, 0.5, 32, rows=2), DiffPair("pmos", 12.0, 0.5, 36, rows=2)),
+    ("sg13g2", DiffPair("pmos", 15.475, 0.5, 64, rows=2), DiffPair("pmos", 15.48, 0.5, 64, rows=2)),
+    ("sg13g2", DiffPair("nmos", 16.0, 0.5, 40, rows=2), DiffPair("nmos", 16.0, 0.5, 44, rows=2)),
+]
+EDGE_IDS = [f"{name}-{inside.name}" for name, inside, _ in EDGES]
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_pair_just_inside_the_tap_distance_is_drawn(tmp_path, name, inside, past):
+    kit = load(name)
+    layout, cell = diffpair(kit, inside)
+    diffpair_netlist(kit, inside)
+    result = closed_ring(tmp_path, kit, layout, cell, device_region(kit, layout, cell), RING[inside.device])
+    assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_pair_just_past_the_tap_distance_is_refused_by_its_check(name, inside, past):
+    kit = load(name)
+    words = rf"ring's hole would be [\d.]+ x [\d.]+ um, .* latch-up tap distance of {kit.latchup_tap_distance:g} um"
+    with pytest.raises(ParameterError, match=words):
+        past.check(kit)
+
+    # the check speaks before the ring is drawn, which would refuse in words of its own
+    with pytest.raises(ParameterError, match=words):
+        diffpair(kit, past)
+    with pytest.raises(ParameterError, match=words):
+        diffpair_netlist(kit, past)
+
+
+@pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
+def test_ring_refuses_the_same_pair_without_the_check(monkeypatch, name, inside, past):
+    monkeypatch.setattr(DiffPair, "check_reach", lambda self, kit, where: None)
+    with pytest.raises(ParameterError, match="devices lie over"):
+        diffpair(load(name), past)
+
+
+# HOLE AGAINST THE TAP DISTANCE
+# The hole is past the distance when its narrower side reaches twice it, taken in both orders.
+
+@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("width, height, beyond", [
+    (0, 0, True),
+    (0, -1, False),
+    (-1, 0, False),
+    (-1, -1, False),
+    (40, -1, False),
+    (-1, 40, False),
+    (40, 0, True),
+    (0, 40, True),
+])
+def test_hole_is_past_the_distance_by_its_narrower_side(name, width, height, beyond):
+    """Sides in grid steps from twice the kit's distance."""
+    kit = load(name)
+    twice, step = 2 * kit.nm(kit.latchup_tap_distance), kit.nm(kit.grid)
+    hole = kdb.Box(0, 0, twice + width * step, twice + height * step)
+    assert beyond_reach(kit, hole) == beyond
+
+
+def test_empty_hole_fails():
+    with pytest.raises(ValueError, match="empty ring hole"):
+        beyond_reach(load("sky130"), kdb.Box())
