@@ -95,7 +95,8 @@ that needs 0.30 um (Cnt.a with Cnt.c on both sides). We draw no widened diffusio
 contacts, so the finger width starts at 0.30 um.
 
 A parameter outside these limits is refused with a message that names it, and the build
-writes no file (``tests/test_primitives.py``). A cell's name carries the device, width,
+writes no file (``tests/test_primitives.py``). So is a cell too large for its ring to keep
+every device within the kit's latch-up tap distance (see Accepted sizes and the grid). A cell's name carries the device, width,
 length, fingers and rows, and the dummies and bus width where they differ from the defaults
 (``diffpair_p_w3p635_l0p155_f2_r1_d3``).
 
@@ -367,8 +368,62 @@ Every size on the 5 nm grid that the parameter checks accept is drawn, odd multi
 grid included. A feature that is centred on something of an odd number of grid steps (the
 gate contact and poly head on a 0.155 um gate, a cut row across a 0.445 um ring, a via on a
 0.505 um bus, a pin label) is placed on the grid point at or left of the centre, so it can
-sit 2.5 nm off the centre. The checks set no upper limit on a length. The pair refuses a size
-whose devices lie further from its ring than the kit's latch-up distance.
+sit 2.5 nm off the centre.
+
+The checks set no upper limit on a length, but they do limit the size of a pair or a mirror
+as a whole. The cell's only taps are in its ring, so the middle of the ring's hole must lie
+within the kit's latch-up tap distance of the ring (15 um on SKY130 by LU.2 and LU.3, 20 um on
+SG13G2 by LU.a and LU.b). The check refuses a cell whose hole is twice that distance or more
+in both directions, and its message gives the hole's size and the distance. The hole is found
+by the drawing's own code. The cell's rows are laid on an outline canvas, which keeps each
+layer's extent and no shapes, and the ring's code takes the hole around them. The ring still
+refuses such a hole when it is drawn, for its other callers.
+
+In two rows the finger width sets the hole's height, and the count of fingers or units sets
+its width. Up to some finger width the height stays under twice the distance and every count
+is taken. Beyond it the count is limited, and the limit was the same at every wider finger
+searched (up to 20 um), because a wider finger does not widen the row. The table gives both
+limits for a gate length of 0.5 um, one dummy at each end and 0.5 um buses. A longer gate,
+more dummies or wider buses lower them.
+
+.. list-table:: Largest two-row pair and mirror
+   :header-rows: 1
+
+   * - cell
+     - widest finger at any count, SKY130 (um)
+     - largest count beyond it, SKY130
+     - widest finger at any count, SG13G2 (um)
+     - largest count beyond it, SG13G2
+   * - pair
+     - 11.36
+     - 32 fingers of each device
+     - 15.475
+     - 40 fingers of each device
+   * - mirror of 3 devices
+     - 11.08
+     - 16 units in all
+     - 14.995
+     - 20 units in all
+   * - mirror of 5 devices
+     - 9.505
+     - 16 units in all
+     - 13.155
+     - 19 units in all
+   * - mirror of 7 devices
+     - 7.96
+     - 15 units in all
+     - 11.315
+     - 19 units in all
+
+The figures are the output of ``python3 -m tiles.reach --kit sky130`` and ``--kit sg13g2`` at
+commit dc6d568. It searches the finger width on the grid at 64 fingers of each device (48
+units for the mirror), then the count at finger widths of 4, 8, 12, 16 and 20 um, and takes
+the last size that the check accepts before the first that it refuses. The tests of the pair
+and the mirror hold such an edge on each kit, set by the height and by the width, with a
+size that draws with a closed ring and the next size up, which the check refuses.
+
+A tap strip across the array, between the rows or between groups of fingers, would bring
+every device within reach of a tap and lift these limits. It is not built.
 
 ``make test`` draws a spread of odd and even sizes of every primitive that the build makes
 (``tests/cases/grid_spread.py``, 192 pairs, 192 mirrors and 96 rings on each kit, and 90 resistor
