@@ -2,9 +2,10 @@ import klayout.db as kdb
 import pytest
 
 from tiles.kits import KITS, load
+from tiles.primitives import sweep
 from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
-from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import RING, beyond_reach, device_region
+from tiles.primitives.draw import ParameterError, new_canvas
+from tiles.primitives.guardring import RING, beyond_reach, device_region, ring_hole
 from cells import closed_ring
 
 # LATCH-UP TAP DISTANCE
@@ -48,6 +49,17 @@ def test_ring_refuses_the_same_pair_without_the_check(monkeypatch, name, inside,
     monkeypatch.setattr(DiffPair, "check_reach", lambda self, kit, where: None)
     with pytest.raises(ParameterError, match="devices lie over"):
         diffpair(load(name), past)
+
+
+# the outline that the check lays must give the hole that the drawn rows give
+@pytest.mark.parametrize("name, pair", [(name, pair) for name in KITS for pair in sweep.pairs(load(name))]
+                         + [(name, pair) for name, inside, past in EDGES for pair in (inside, past)],
+                         ids=lambda value: getattr(value, "name", value))
+def test_check_and_drawing_find_one_hole(name, pair):
+    kit = load(name)
+    canvas = new_canvas(kit, pair.name)
+    pair.draw_rows(canvas)
+    assert pair.ring_hole(kit) == ring_hole(canvas)
 
 
 # HOLE AGAINST THE TAP DISTANCE

@@ -6,8 +6,8 @@ from tiles.checks.rings import check_ring
 from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.devices import DUMMY
-from tiles.primitives.draw import ParameterError
-from tiles.primitives.guardring import RING, device_region
+from tiles.primitives.draw import ParameterError, new_canvas
+from tiles.primitives.guardring import RING, device_region, ring_hole
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
 from cells import assert_refused, closed_ring
 
@@ -115,6 +115,16 @@ def test_ring_refuses_the_same_mirror_without_the_check(monkeypatch, name, insid
     monkeypatch.setattr(Mirror, "check_reach", lambda self, kit, where: None)
     with pytest.raises(ParameterError, match="devices lie over"):
         mirror(load(name), past)
+
+
+# the outline that the check lays must give the hole that the drawn rows give
+@pytest.mark.parametrize("kit, spec", [(kit, spec) for kit in map(load, KITS) for spec in sweep.mirrors(kit)]
+                         + [(load(name), spec) for name, inside, past in EDGES for spec in (inside, past)],
+                         ids=lambda value: getattr(value, "name", value))
+def test_check_and_drawing_find_one_hole(kit, spec):
+    canvas = new_canvas(kit, spec.name)
+    spec.draw_rows(canvas)
+    assert spec.ring_hole(kit) == ring_hole(canvas)
 
 
 def test_names_differ_in_every_parameter():
