@@ -127,3 +127,8 @@ RESISTOR_IMPLANT_ENCLOSE = 0.20  # Rppd.b and Rppd.d ask 0.18, Sal.c 0.20; one o
 RESISTOR_SALICIDE_BLOCK_ENCLOSE = 0.20  # Sal.c
 RESISTOR_TAP_SPACE = 0.40        # Sal.c plus Sal.d, SalBlock to Activ
 RESISTOR_IMPLANT_SPACE = 0.31    # EXTB.c and pSD.b, to the ring's pSD
+
+# RESISTANCES
+RESISTOR_SHEET = 260.0           # ohms a square of body, rsh_rppd of res_typ in libs.tech/ngspice/models/cornerRES.lib
+RESISTOR_HEADS = 70.0            # ohm um, both heads: rzspec 35e-6 ohm m a head in subckt rppd, libs.tech/ngspice/models/resistors_mod.lib
+MET2_SHEET = 0.088               # ohms a square, resist (allm2)/metal2 88 mohm in libs.tech/magic/ihp-sg13g2-extract.tech

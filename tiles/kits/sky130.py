@@ -142,3 +142,24 @@ RESISTOR_MARKER_ENCLOSE = 0.20   # rpm.3
 RESISTOR_MARKER_WIDTH = 1.27     # rpm.1a
 RESISTOR_TAP_SPACE = 0.48        # poly.9, resistor to diffusion or tap
 RESISTOR_IMPLANT_SPACE = 0.38    # psdm.1, to the ring's psdm
+
+# RESISTANCES
+# Each res_high_po width has a model card of its own (libs.ref/sky130_fd_pr/spice/
+# sky130_fd_pr__res_high_po_<width>.model.spice), which gives the body in ohms per um of length
+# (rsheet) and both heads together in ohms (rcon). The table holds a square of body, rsheet
+# times the width, and both heads times the width, as a kit that takes any width gives them.
+RESISTOR_SHEET = {               # ohms a square of body
+    0.35: 389.34,                # rsheet 1112.41 x 0.35, sky130_fd_pr__res_high_po_0p35.model.spice
+    0.69: 339.04,                # rsheet 491.36 x 0.69, sky130_fd_pr__res_high_po_0p69.model.spice
+    1.41: 324.37,                # rsheet 230.05 x 1.41, sky130_fd_pr__res_high_po_1p41.model.spice
+    2.85: 323.65,                # rsheet 113.56 x 2.85, sky130_fd_pr__res_high_po_2p85.model.spice
+    5.73: 323.52,                # rsheet 56.46 x 5.73, sky130_fd_pr__res_high_po_5p73.model.spice
+}
+RESISTOR_HEADS = {               # ohm um, both heads
+    0.35: 206.50,                # rcon 589.99 x 0.35, sky130_fd_pr__res_high_po_0p35.model.spice
+    0.69: 269.03,                # rcon 389.90 x 0.69, sky130_fd_pr__res_high_po_0p69.model.spice
+    1.41: 359.23,                # rcon 254.77 x 1.41, sky130_fd_pr__res_high_po_1p41.model.spice
+    2.85: 371.53,                # rcon 130.36 x 2.85, sky130_fd_pr__res_high_po_2p85.model.spice
+    5.73: 389.93,                # rcon 68.05 x 5.73, sky130_fd_pr__res_high_po_5p73.model.spice
+}
+MET2_SHEET = 0.125               # ohms a square, resist (allm2)/metal2 125 mohm in libs.tech/magic/sky130A.tech (extract style ngspice)
