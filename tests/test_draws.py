@@ -28,7 +28,7 @@ def test_draws_are_legal_and_on_the_grid(kit):
         array = draws.draw_resarray(rng, kit)
         assert array.resistors and array.length >= kit.resistor_length_min
         assert array.width in kit.resistor_widths or not kit.resistor_widths
-        for value in (array.width, array.length, array.track_width):
+        for value in (array.width, array.length, array.track_width or kit.grid):
             assert kit.nm(value) % kit.nm(kit.grid) == 0
 
 

@@ -1,14 +1,21 @@
+import dataclasses
+import math
 import re
+import types
 
 import klayout.db as kdb
 import numpy
 import pytest
 
+from tiles import draws
 from tiles.checks.rings import check_ring
-from tiles.kits import KITS, load
+from tiles.kits import KITS, Kit, KitError, load
+from tiles.primitives import resarray as resarray_module
 from tiles.primitives import sweep
+from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import device_region
-from tiles.primitives.resarray import ResArray, resarray, resarray_netlist
+from tiles.primitives.resarray import (ResArray, resarray, resarray_netlist, track_lengths, track_width_needed,
+                                       unit_ohms)
 from cells import assert_refused, closed_ring
 
 SKY130 = load("sky130")
@@ -44,6 +51,17 @@ LISTS = [("1",), ("3s",), ("2p", "2p"), ("5s", "2s", "4p"), ("1", "6p", "2s", "8
     ("sg13g2", ResArray(1.0, 4.0, ("1p", "1")), "only one resistor may use an odd number"),
     ("sg13g2", ResArray(1.0, 4.0, ("3p", "1")), "only one resistor may use an odd number"),
     ("sg13g2", ResArray(1.0, 4.0, ("1",), track_width=0.285), "track width 0.285 um under 0.29 um"),
+    # tracks: just past the narrowest, the widest and the shortest unit
+    ("sky130", ResArray(5.73, 4.0, ("1", "2s", "2p"), track_width=2.03), "track width 2.03 um under 2.035 um"),
+    ("sg13g2", ResArray(5.0, 4.0, ("1", "2s", "2p"), track_width=1.64), "track width 1.64 um under 1.645 um"),
+    ("sky130", ResArray(1.41, 4.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over 4 um"),
+    ("sg13g2", ResArray(1.41, 4.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over 4 um"),
+    ("sky130", ResArray(5.73, 1.435, ("1", "2s", "2p")), r"need 4.005 um of met2, over the 4 um limit.*lengthen the unit"),
+    ("sg13g2", ResArray(5.0, 1.48, ("1", "2s", "2p")), r"need 4.01 um of met2, over the 4 um limit.*lengthen the unit"),
+    ("sky130", ResArray(5.73, 0.51, ("2p", "1")), r"need 6.165 um of met2.*lengthen the unit"),
+    ("sg13g2", ResArray(5.0, 0.5, ("1", "2s", "2p"), track_width=4.0), r"need 9.12 um of met2.*lengthen the unit"),
+    ("sky130", ResArray(1.41, 4.0, ("1", "2s"), track_width=1.002), "off the"),
+    ("sg13g2", ResArray(1.41, 4.0, ("1", "2s"), track_width="1.0"), "track width '1.0' is not a number"),
 ])
 def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, name, spec, words):
     assert_refused(tmp_path, monkeypatch, name, spec, words, resarray, resarray_netlist, "resarrays",
@@ -52,9 +70,10 @@ def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, name, s
 
 @pytest.mark.parametrize("kit, spec", [
     (SKY130, ResArray(0.35, 0.51, ("1",), dummies=0)),
-    (SKY130, ResArray(5.73, 0.51, ("2p", "1"), dummies=4)),
+    (SKY130, ResArray(5.73, 1.44, ("2p", "1"), dummies=4)),
     (SG13G2, ResArray(0.5, 0.5, ("1",), dummies=0)),
     (SG13G2, ResArray(0.5, 0.5, ("2s", "1"), dummies=4)),
+    (SG13G2, ResArray(5.0, 1.485, ("2p", "1"), dummies=4)),
 ], ids=lambda value: getattr(value, "name", str(value)))
 def test_smallest_legal_array_is_drawn(tmp_path, kit, spec):
     layout, cell = resarray(kit, spec)
@@ -67,9 +86,123 @@ def test_smallest_legal_array_is_drawn(tmp_path, kit, spec):
 def test_names_differ_in_every_parameter():
     arrays = [ResArray(1.41, 4.0, ("1", "2s")), ResArray(1.41, 4.0, ("2s", "1")), ResArray(1.41, 4.0, ("1", "2p")),
               ResArray(0.69, 4.0, ("1", "2s")), ResArray(1.41, 4.5, ("1", "2s")),
-              ResArray(1.41, 4.0, ("1", "2s"), dummies=2), ResArray(1.41, 4.0, ("1", "2s"), track_width=1.0)]
+              ResArray(1.41, 4.0, ("1", "2s"), dummies=2), ResArray(1.41, 4.0, ("1", "2s"), track_width=1.0),
+              ResArray(1.41, 4.0, ("1", "2s"), track_width=0.5)]
     assert len({spec.name for spec in arrays}) == len(arrays)
-    assert arrays[0].name == "resarray_w1p41_l4_c1_2s"
+    assert arrays[0].name == "resarray_w1p41_l4_c1_2s_tc"
+    # an explicit track keeps the name it had when 0.5 um was the default
+    assert arrays[-1].name == "resarray_w1p41_l4_c1_2s"
+    assert arrays[-2].name == "resarray_w1p41_l4_c1_2s_t1"
+
+
+# TRACK WIDTH
+
+@pytest.mark.parametrize("kit, wide, narrow", [
+    (SKY130, ResArray(5.73, 4.0, ("1", "2s", "2p")), ResArray(0.35, 20.0, ("1", "2s", "2p"))),
+    (SG13G2, ResArray(5.0, 4.0, ("1", "2s", "2p")), ResArray(0.5, 20.0, ("1", "2s", "2p"))),
+], ids=KITS)
+def test_short_wide_unit_chooses_wider_tracks_than_a_long_narrow_one(kit, wide, narrow):
+    assert unit_ohms(kit, wide.width, wide.length) < unit_ohms(kit, narrow.width, narrow.length) / 20
+    assert track_width_needed(kit, wide)[0] > 1.5 > 0.01 > track_width_needed(kit, narrow)[0]
+    assert wide.track(kit) == track_width_needed(kit, wide)[0]
+    assert narrow.track(kit) == resarray_module.TRACK_WIDTH_LEAST
+
+
+@pytest.mark.parametrize("kit, spec, needed", [
+    (SKY130, ResArray(5.73, 4.0, ("1", "2s", "2p")), 2.035),
+    (SG13G2, ResArray(5.0, 4.0, ("1", "2s", "2p")), 1.645),
+    (SKY130, ResArray(5.73, 1.44, ("1", "2s", "2p")), 4.0),
+    (SG13G2, ResArray(5.0, 1.485, ("1", "2s", "2p")), 4.0),
+], ids=lambda value: getattr(value, "name", str(value)))
+def test_just_inside_each_track_limit_is_taken(kit, spec, needed):
+    assert track_width_needed(kit, spec)[0] == needed
+    dataclasses.replace(spec, track_width=needed).check(kit)
+    dataclasses.replace(spec, track_width=4.0).check(kit)
+    assert spec.track(kit) == needed
+
+
+def test_unit_estimate_from_the_model_cards():
+    # res_high_po_5p73: rsheet 56.46 ohm/um and rcon 68.05; rppd: 260 ohm a square and 2 x 35 ohm um
+    assert unit_ohms(SKY130, 5.73, 0.51) == pytest.approx(0.51 * 56.46 + 68.05, rel=1e-4)
+    assert unit_ohms(SKY130, 0.35, 0.51) == pytest.approx(0.51 * 1112.41 + 589.99, rel=1e-4)
+    assert unit_ohms(SG13G2, 5.0, 0.5) == pytest.approx(260 * 0.5 / 5 + 70 / 5, rel=1e-9)
+
+
+@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=KITS)
+@pytest.mark.parametrize("resistors", [("4s", "2p"), ("2p", "4s")])
+def test_the_longest_track_sets_the_width_in_either_order(kit, resistors):
+    spec = ResArray(2.85, 4.0, resistors)
+    lengths = track_lengths(kit, spec)
+    assert len(set(lengths)) == 2
+    ohms = unit_ohms(kit, spec.width, spec.length)
+    expected = kit.snap_up(kit.met2_sheet * max(lengths) / (resarray_module.TRACK_SHARE * ohms))
+    assert track_width_needed(kit, spec)[0] == expected
+    assert kit.snap_up(kit.met2_sheet * min(lengths) / (resarray_module.TRACK_SHARE * ohms)) < expected
+
+
+def test_track_lengths_of_series_and_parallel():
+    # one unit alone adds nothing, 2p the distance between its units, 2s its inner node's track over two
+    spec = ResArray(5.73, 4.0, ("1", "2s", "2p"))
+    pitch = resarray_module.unit_pitch(SKY130, 5730) / 1000
+    nets = spec.unit_nets()
+    parallel = [index for index, unit in enumerate(nets) if unit[0] == "r2b"]
+    series = [index for index, unit in enumerate(nets) if unit[0] == "r1_1"]
+    assert track_lengths(SKY130, spec) == pytest.approx(
+        [0.0, (max(series) - min(series)) * pitch / 2, (max(parallel) - min(parallel)) * pitch])
+
+
+def test_chosen_track_is_drawn(tmp_path):
+    spec = ResArray(5.73, 1.44, ("1", "2s", "2p"))
+    layout, cell = resarray(SKY130, spec)
+    pins = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*SKY130.layers["met2_pin"])))
+    assert {min(box.width(), box.height()) for box in (polygon.bbox() for polygon in pins.each())} == {4000}
+    result = closed_ring(tmp_path, SKY130, layout, cell, device_region(SKY130, layout, cell), "p")
+    assert result.ok, result.reason
+
+
+MISSING = object()
+
+
+def with_table(kit, **changes):
+    """The kit with some table values changed, or removed where MISSING."""
+    table = types.SimpleNamespace(**{name: getattr(kit.module, name) for name in dir(kit.module)
+                                     if name.isupper()})
+    for name, value in changes.items():
+        if value is MISSING:
+            delattr(table, name)
+        else:
+            setattr(table, name, value)
+    return Kit(table)
+
+
+@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=KITS)
+@pytest.mark.parametrize("changes, words", [
+    ({"RESISTOR_SHEET": MISSING}, "gives no RESISTOR_SHEET"),
+    ({"RESISTOR_SHEET": "260"}, r"RESISTOR_SHEET is '260', not a positive number"),
+    ({"RESISTOR_SHEET": math.nan}, "RESISTOR_SHEET is nan"),
+    ({"RESISTOR_SHEET": -260.0}, "RESISTOR_SHEET is -260.0"),
+    ({"RESISTOR_SHEET": 0}, "RESISTOR_SHEET is 0"),
+    ({"RESISTOR_SHEET": True}, "RESISTOR_SHEET is True"),
+    ({"RESISTOR_SHEET": {0.7: 300.0}}, "gives no RESISTOR_SHEET for the 5.(0|73) um resistor"),
+    ({"RESISTOR_HEADS": "70"}, "RESISTOR_HEADS is '70'"),
+    ({"RESISTOR_HEADS": MISSING}, "gives no RESISTOR_HEADS"),
+    ({"MET2_SHEET": MISSING}, "gives no MET2_SHEET"),
+    ({"MET2_SHEET": "0.1"}, "MET2_SHEET is '0.1'"),
+])
+def test_a_missing_or_garbled_resistance_fails_loudly(kit, changes, words):
+    broken = with_table(kit, **changes)
+    spec = ResArray(5.73 if kit.resistor_widths else 5.0, 4.0, ("1", "2s"))
+    for call in (spec.check, lambda kit: resarray(kit, spec), lambda kit: resarray_netlist(kit, spec)):
+        with pytest.raises(KitError, match=words):
+            call(broken)
+    # a refused draw is drawn again, so the draws must not take the kit's fault for a refusal
+    with pytest.raises(KitError):
+        draws.draws(broken, 1, seed=1)
+
+
+def test_a_kit_without_head_resistance_gives_none():
+    assert unit_ohms(with_table(SG13G2, RESISTOR_HEADS=None), 5.0, 0.5) == pytest.approx(26.0)
+    assert unit_ohms(SG13G2, 5.0, 0.5) == pytest.approx(40.0)
 
 
 # PATTERN
@@ -187,3 +320,4 @@ def test_sg13g2_heads_hold_one_bar_across(width):
     layout, cell = resarray(SG13G2, spec)
     units = len(spec.unit_nets())
     assert head_contacts(SG13G2, layout, cell) == [(round(width - 0.14, 3), 0.16)] * (2 * units)
+

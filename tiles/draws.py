@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import pathlib
 import random
 import sys
@@ -78,13 +79,19 @@ def draw_resarray(rng, kit):
     for _ in range(rng.randint(1, RESISTORS_MAX)):
         units = rng.randint(1, RESISTOR_UNITS_MAX)
         resistors.append("1" if units == 1 else f"{units}{rng.choice('sp')}")
-    return ResArray(
+    spec = ResArray(
         width=width,
         length=on_grid(rng, kit, kit.resistor_length_min, RESISTOR_LENGTH_MAX),
         resistors=tuple(resistors),
         dummies=rng.randint(0, 4),
         track_width=on_grid(rng, kit, bus_width_min(kit), TRACK_WIDTH_MAX),
     )
+    # a draw that the check refuses is tried with the chosen track, and drawn anew if refused again
+    try:
+        spec.check(kit)
+    except ParameterError:
+        return dataclasses.replace(spec, track_width=None)
+    return spec
 
 
 def add_devices(cells, rings, total, rng, kit, draw, drawer, netlister):

@@ -1,10 +1,12 @@
+import dataclasses
 import itertools
 import math
 
 from tiles.primitives.diffpair import DiffPair
 from tiles.primitives.guardring import inner_min
 from tiles.primitives.mirror import Mirror
-from tiles.primitives.resarray import ResArray
+from tiles.primitives.draw import ParameterError
+from tiles.primitives.resarray import ResArray, track_width_needed
 from tiles.primitives.routing import bus_width_min
 
 # Odd multiples of the 5 nm grid beside even ones, from each limit up
@@ -16,7 +18,7 @@ MIRROR_SHAPES = (((1, 1), 2, 1), ((1, 2, 4), 1, 0), ((3, 2), 2, 3))  # ratios, r
 RESISTOR_WIDTHS = (None, 0.505, 1.41, 2.855)    # on kits that take any width; None for the smallest
 RESISTOR_LENGTHS = (None, 0.515, 4.005)          # None for the kit's smallest
 RESISTOR_LISTS = (("1", "2s", "2p"), ("3s", "2p"), ("1",))
-TRACK_WIDTHS = (None, 0.505)                     # None for the narrowest track
+TRACK_WIDTHS = (None, 0.505)                     # None for the narrowest track; chosen where 0.505 is too narrow
 RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
 RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
 RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over the kit's smallest area
@@ -39,11 +41,19 @@ def bused_cells(kit, make, shapes):
 
 
 def resarrays(kit):
+    """Every size the check takes; a unit too short for any track is left out."""
     widths = kit.resistor_widths or RESISTOR_WIDTHS
     found = []
     for width, length, resistors, track in itertools.product(widths, RESISTOR_LENGTHS, RESISTOR_LISTS, TRACK_WIDTHS):
-        found.append(ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, resistors,
-                              track_width=track or bus_width_min(kit)))
+        chosen = ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, resistors)
+        try:
+            chosen.check(kit)
+        except ParameterError:
+            continue
+        needed, _ = track_width_needed(kit, chosen)
+        if track is None:
+            track = max(bus_width_min(kit), needed)
+        found.append(dataclasses.replace(chosen, track_width=track if track >= needed else None))
     return found
 
 

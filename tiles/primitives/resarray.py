@@ -1,8 +1,10 @@
+import math
 import re
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from tiles.kits import KitError
 from tiles.primitives.draw import ParameterError, check_grid, cut_row, has_local, landing, met1_cut, new_canvas, nm, size_tag, snap
 from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row
@@ -11,6 +13,14 @@ from tiles.primitives.routing import bus_width_min
 CONNECTION = re.compile(r"^(?:1|([1-9][0-9]*)([sp]))$")
 DUMMY_NETS = ("b", "b")
 
+# TRACK WIDTH
+TRACK_SHARE = 0.0025         # what its tracks may add to a resistor, half the ratio row
+TRACK_WIDTH_NAMED = 0.5      # an explicit track this wide adds nothing to the cell's name
+TRACK_WIDTH_LEAST = 0.5      # narrowest chosen track
+# Past 4 um a wider track costs more than it saves: every head's met1 runs out across the nearer
+# tracks to its own, and a 5 x 0.5 um rppd array read 0.08 % at 4 um but 0.87 % at 8 um.
+TRACK_WIDTH_MOST = 4.0
+
 
 @dataclass(frozen=True)
 class ResArray:
@@ -18,7 +28,7 @@ class ResArray:
     length: float        # unit body between the heads, um
     resistors: tuple     # connection list, one entry a resistor: "1", "Ns" (N units in series) or "Np"
     dummies: int = 1     # units at each end, tied to b
-    track_width: float = 0.5   # met2 tracks that join the heads, um
+    track_width: float = None  # met2 tracks that join the heads, um; None to choose from the unit
 
     ring = "p"           # the substrate under the bodies
 
@@ -27,7 +37,9 @@ class ResArray:
         name = f"resarray_w{size_tag(self.width)}_l{size_tag(self.length)}_c{'_'.join(self.resistors)}"
         if self.dummies != ResArray.dummies:
             name += f"_d{self.dummies}"
-        if self.track_width != ResArray.track_width:
+        if self.track_width is None:
+            name += "_tc"
+        elif self.track_width != TRACK_WIDTH_NAMED:
             name += f"_t{size_tag(self.track_width)}"
         return name
 
@@ -65,7 +77,7 @@ class ResArray:
             raise ParameterError(f"{where}: width under the kit's minimum {kit.resistor_width_min} um")
         if self.length < kit.resistor_length_min:
             raise ParameterError(f"{where}: length under the kit's minimum {kit.resistor_length_min} um")
-        check_grid(kit, where, self.width, self.length, self.track_width)
+        check_grid(kit, where, self.width, self.length)
         if not self.resistors:
             raise ParameterError(f"{where}: the connection list is empty, it needs at least one resistor")
         counts = [units for units, _ in self.connections()]
@@ -74,9 +86,33 @@ class ResArray:
                                  f"one can take the middle of the row")
         if not 0 <= self.dummies <= 4:
             raise ParameterError(f"{where}: dummies must be 0 to 4 at each end")
-        if self.track_width < bus_width_min(kit):
-            raise ParameterError(f"{where}: track width {self.track_width} um under {bus_width_min(kit)} um, "
+        self.track(kit)
+
+    def track(self, kit):
+        """Width of the drawn tracks in um: the given one, or the narrowest that the unit needs."""
+        where = self.where()
+        needed, ohms = track_width_needed(kit, self)
+        share = f"{TRACK_SHARE * 100:g} %"
+        if needed > TRACK_WIDTH_MOST:
+            raise ParameterError(f"{where}: the tracks would need {needed:g} um of met2, over the "
+                                 f"{TRACK_WIDTH_MOST:g} um limit, to add at most {share} to a resistor of "
+                                 f"{ohms:.4g} ohm units; lengthen the unit")
+        if self.track_width is None:
+            return max(TRACK_WIDTH_LEAST, needed)
+        width = self.track_width
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise ParameterError(f"{where}: track width {width!r} is not a number of um")
+        check_grid(kit, where, width)
+        if width < bus_width_min(kit):
+            raise ParameterError(f"{where}: track width {width} um under {bus_width_min(kit)} um, "
                                  f"the narrowest met2 that encloses a via1 at its end")
+        if width < needed:
+            raise ParameterError(f"{where}: track width {width} um under {needed:g} um, the width at which "
+                                 f"the tracks add at most {share} to a resistor of {ohms:.4g} ohm units")
+        if width > TRACK_WIDTH_MOST:
+            raise ParameterError(f"{where}: track width {width} um over {TRACK_WIDTH_MOST:g} um, past which "
+                                 f"the heads' met1 out to the far tracks adds more than the width saves")
+        return width
 
     def unit_nets(self):
         """(bottom, top) net of each unit along the row, dummies included.
@@ -102,6 +138,71 @@ class ResArray:
         return nets + [DUMMY_NETS] * self.dummies
 
 
+# TRACK ESTIMATE
+
+def kit_value(kit, rule):
+    try:
+        return getattr(kit, rule)
+    except AttributeError:
+        raise KitError(f"kit {kit.name} gives no {rule.upper()}, which the resistor array's tracks need") from None
+
+
+def kit_ohms(kit, rule, width):
+    """A resistance from the kit's table, given once or for each resistor width."""
+    value = kit_value(kit, rule)
+    if isinstance(value, dict):
+        found = [ohms for key, ohms in value.items() if abs(key - width) < 1e-9]
+        if not found:
+            raise KitError(f"kit {kit.name} gives no {rule.upper()} for the {width} um resistor")
+        value = found[0]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"kit {kit.name}: {rule.upper()} is {value!r}, not a positive number of ohms")
+    return float(value)
+
+
+def unit_ohms(kit, width, length):
+    """Estimated resistance of one unit: the body's squares at the sheet resistance, and the heads
+    where the kit gives them."""
+    ohms = kit_ohms(kit, "resistor_sheet", width) * length / width
+    if kit_value(kit, "resistor_heads") is not None:
+        ohms += kit_ohms(kit, "resistor_heads", width) / width
+    return ohms
+
+
+def track_lengths(kit, spec):
+    """Length of met2 (um) that each resistor's tracks add, counted against one unit.
+
+    A series resistor's current runs the whole of each inner node's track, and its N units
+    share the sum. A parallel pair is fed from the middle of its track, so each end adds a
+    quarter of the distance between the units, and both ends add half of it to half a unit.
+    More units in parallel add less than their outermost pair would.
+    """
+    pitch = unit_pitch(kit, kit.nm(spec.width)) / 1000
+    spans = {}
+    for end in (0, 1):
+        places = {}
+        for index, unit in enumerate(spec.unit_nets()):
+            places.setdefault(unit[end], []).append(index)
+        for net, found in places.items():
+            spans[net] = max(spans.get(net, 0.0), (max(found) - min(found)) * pitch)
+    lengths = []
+    for resistor, (units, how) in enumerate(spec.connections()):
+        if how == "p":
+            lengths.append(spans[f"r{resistor}a"])
+        else:
+            lengths.append(sum(spans[f"r{resistor}_{node}"] for node in range(1, units)) / units)
+    return lengths
+
+
+def track_width_needed(kit, spec):
+    """(narrowest met2 track in um, on the grid, at which no resistor's tracks add more than
+    TRACK_SHARE to it; the unit's estimated ohms)."""
+    ohms = unit_ohms(kit, spec.width, spec.length)
+    longest = max(track_lengths(kit, spec))
+    width = kit_ohms(kit, "met2_sheet", spec.width) * longest / (TRACK_SHARE * ohms)
+    return kit.snap_up(width), ohms
+
+
 # NETLIST
 
 def resarray_netlist(kit, spec):
@@ -124,12 +225,13 @@ def resarray(kit, spec):
     canvas = new_canvas(kit, spec.name)
     nets = spec.unit_nets()
     heads = draw_units(canvas, spec.width, spec.length, len(nets))
-    tracks = wire_heads(canvas, nets, heads, spec.track_width)
+    tracks = wire_heads(canvas, nets, heads, spec.track(kit))
     inner = ring_around(canvas, spec.ring, "b", keep=clearances(kit, heads), devices=False)
     tie_dummies(canvas, nets, heads, inner)
     for net in spec.ports[:-1]:
         box = tracks[net]
         canvas.pin(net, "met2", box.left, box.bottom, box.right, box.top)
+
     return canvas.layout, canvas.cell
 
 
