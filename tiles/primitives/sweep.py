@@ -22,13 +22,16 @@ MIRROR_SIZES = (
     (1.005, 0.355, (2, 2), 1, 2, 0.6),
 )
 
-# RESISTOR ARRAYS: unit width, body length, connection list, then dummies where not the default;
-# None for the kit's smallest width or length
+# RESISTOR ARRAYS: unit width, body length, connection list, then dummies and track width where
+# not the default; None for the kit's smallest width or length
 RESARRAY_SIZES = (
     (None, None, ("1", "2s", "2p")),            # kit minimum
     (1.41, 4.0, ("1", "2s", "2p", "4s")),       # the load unit
     (2.85, 10.0, ("2p", "4s", "8s", "1", "2s"), 2, 1.5),   # large
 )
+# A short, wide unit on each kit, the shortest that the check takes with the widest tracks
+SHORT_WIDE_UNITS = {"sky130": (5.73, 1.44), "sg13g2": (5.0, 1.485)}
+SHORT_WIDE_RESISTORS = ("1", "2s", "2p")
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
 RING_SIZES = (
@@ -54,8 +57,9 @@ def both_devices(kit, make, sizes):
 
 
 def resarrays(kit):
-    return [ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, *shape)
-            for width, length, *shape in RESARRAY_SIZES]
+    arrays = [ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, *shape)
+              for width, length, *shape in RESARRAY_SIZES]
+    return arrays + [ResArray(*SHORT_WIDE_UNITS[kit.name], SHORT_WIDE_RESISTORS)]
 
 
 def rings(kit):
