@@ -306,12 +306,13 @@ def head_contacts(kit, layout, cell):
                   for box in (polygon.bbox() for polygon in contacts.interacting(poly).each()))
 
 
+# The row stands upright, so a slot's length runs along x.
 @pytest.mark.parametrize("width", SKY130.resistor_widths)
 def test_sky130_heads_hold_the_generators_slots(width):
     spec = ResArray(width, 4.0, ("1", "2s"))
     layout, cell = resarray(SKY130, spec)
     units = len(spec.unit_nets())
-    assert head_contacts(SKY130, layout, cell) == [(0.19, 2.0)] * (2 * units * SLOTS[width])
+    assert head_contacts(SKY130, layout, cell) == [(2.0, 0.19)] * (2 * units * SLOTS[width])
 
 
 @pytest.mark.parametrize("width", (0.5, 1.41, 5.0))
@@ -319,5 +320,16 @@ def test_sg13g2_heads_hold_one_bar_across(width):
     spec = ResArray(width, 4.0, ("1", "2s"))
     layout, cell = resarray(SG13G2, spec)
     units = len(spec.unit_nets())
-    assert head_contacts(SG13G2, layout, cell) == [(round(width - 0.14, 3), 0.16)] * (2 * units)
+    assert head_contacts(SG13G2, layout, cell) == [(0.16, round(width - 0.14, 3))] * (2 * units)
 
+
+@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=KITS)
+def test_row_stands_upright(kit):
+    # Magic's resistance extraction treats the lower and upper heads of a row drawn across alike
+    # only when the row stands upright: bodies run along x, units are stacked along y
+    spec = ResArray(1.41, 4.0, ("1", "2s", "2p"))
+    layout, cell = resarray(kit, spec)
+    body = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["resistor_body"]))).merged()
+    boxes = [polygon.bbox() for polygon in body.each()]
+    assert len(boxes) == len(spec.unit_nets())
+    assert all((box.width(), box.height()) == (4000, 1410) for box in boxes)

@@ -115,7 +115,8 @@ class ResArray:
         return width
 
     def unit_nets(self):
-        """(bottom, top) net of each unit along the row, dummies included.
+        """(bottom, top) net of each unit along the row, dummies included, as drawn before the row
+        is turned upright.
 
         A series resistor's units are chained from left to right, turning at the top and
         the bottom in turn. Its inner nodes are r<k>_<j>.
@@ -232,6 +233,10 @@ def resarray(kit, spec):
         box = tracks[net]
         canvas.pin(net, "met2", box.left, box.bottom, box.right, box.top)
 
+    # Turned upright, because Magic's resistance extraction of a row drawn across gives every
+    # lower head on SKY130 about 14 ohm um more li than the upper one, which sets units in
+    # series apart from lone units (1.2 % on 1.41 x 0.51 um units). Upright, both heads get it.
+    canvas.cell.transform(kdb.Trans(kdb.Trans.R90))
     return canvas.layout, canvas.cell
 
 
