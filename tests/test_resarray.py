@@ -12,10 +12,10 @@ from tiles.checks.rings import check_ring
 from tiles.kits import KITS, Kit, KitError, load
 from tiles.primitives import resarray as resarray_module
 from tiles.primitives import sweep
-from tiles.primitives.draw import ParameterError
 from tiles.primitives.guardring import device_region
 from tiles.primitives.resarray import (ResArray, resarray, resarray_netlist, track_lengths, track_width_needed,
                                        unit_ohms)
+from tiles.primitives.routing import bus_width_min
 from cells import assert_refused, closed_ring
 
 SKY130 = load("sky130")
@@ -51,15 +51,18 @@ LISTS = [("1",), ("3s",), ("2p", "2p"), ("5s", "2s", "4p"), ("1", "6p", "2s", "8
     ("sg13g2", ResArray(1.0, 4.0, ("1p", "1")), "only one resistor may use an odd number"),
     ("sg13g2", ResArray(1.0, 4.0, ("3p", "1")), "only one resistor may use an odd number"),
     ("sg13g2", ResArray(1.0, 4.0, ("1",), track_width=0.285), "track width 0.285 um under 0.29 um"),
-    # tracks: just past the narrowest, the widest and the shortest unit
-    ("sky130", ResArray(5.73, 4.0, ("1", "2s", "2p"), track_width=2.03), "track width 2.03 um under 2.035 um"),
-    ("sg13g2", ResArray(5.0, 4.0, ("1", "2s", "2p"), track_width=1.64), "track width 1.64 um under 1.645 um"),
-    ("sky130", ResArray(1.41, 4.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over 4 um"),
-    ("sg13g2", ResArray(1.41, 4.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over 4 um"),
-    ("sky130", ResArray(5.73, 1.435, ("1", "2s", "2p")), r"need 4.005 um of met2, over the 4 um limit.*lengthen the unit"),
-    ("sg13g2", ResArray(5.0, 1.48, ("1", "2s", "2p")), r"need 4.01 um of met2, over the 4 um limit.*lengthen the unit"),
-    ("sky130", ResArray(5.73, 0.51, ("2p", "1")), r"need 6.165 um of met2.*lengthen the unit"),
-    ("sg13g2", ResArray(5.0, 0.5, ("1", "2s", "2p"), track_width=4.0), r"need 9.12 um of met2.*lengthen the unit"),
+    # tracks: just past the narrowest and the widest track, and the shortest unit
+    ("sky130", ResArray(5.73, 4.0, ("1", "2s", "2p"), track_width=1.815), "track width 1.815 um under 1.82 um"),
+    ("sg13g2", ResArray(5.0, 4.0, ("1", "2s", "2p"), track_width=1.445), "track width 1.445 um under 1.45 um"),
+    ("sky130", ResArray(0.35, 0.51, ("1", "2s", "2p"), track_width=2.6),
+     r"track width 2.6 um sets the resistors' wiring 0.25\d* % apart, over 0.25 %.*from 0.32 um"),
+    ("sg13g2", ResArray(0.5, 0.5, ("1", "2s", "2p"), track_width=1.565),
+     r"track width 1.565 um sets the resistors' wiring 0.25\d* % apart, over 0.25 %.*from 0.29 um"),
+    ("sky130", ResArray(1.41, 20.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over the 4 um limit"),
+    ("sg13g2", ResArray(1.41, 20.0, ("1", "2s"), track_width=4.005), "track width 4.005 um over the 4 um limit"),
+    ("sky130", ResArray(5.73, 2.08, ("1", "2s", "2p", "4s")), "no track up to 4 um keeps.*lengthen the unit"),
+    ("sg13g2", ResArray(5.0, 1.065, ("1", "2s", "2p", "4s")), "no track up to 4 um keeps.*lengthen the unit"),
+    ("sg13g2", ResArray(5.0, 1.065, ("1", "2s", "2p", "4s"), track_width=4.0), "lengthen the unit"),
     ("sky130", ResArray(1.41, 4.0, ("1", "2s"), track_width=1.002), "off the"),
     ("sg13g2", ResArray(1.41, 4.0, ("1", "2s"), track_width="1.0"), "track width '1.0' is not a number"),
 ])
@@ -70,10 +73,10 @@ def test_bad_array_is_refused_and_nothing_written(tmp_path, monkeypatch, name, s
 
 @pytest.mark.parametrize("kit, spec", [
     (SKY130, ResArray(0.35, 0.51, ("1",), dummies=0)),
-    (SKY130, ResArray(5.73, 1.44, ("2p", "1"), dummies=4)),
+    (SKY130, ResArray(5.73, 0.51, ("2p", "1"), dummies=4)),
     (SG13G2, ResArray(0.5, 0.5, ("1",), dummies=0)),
     (SG13G2, ResArray(0.5, 0.5, ("2s", "1"), dummies=4)),
-    (SG13G2, ResArray(5.0, 1.485, ("2p", "1"), dummies=4)),
+    (SG13G2, ResArray(5.0, 0.5, ("2p", "1"), dummies=4)),
 ], ids=lambda value: getattr(value, "name", str(value)))
 def test_smallest_legal_array_is_drawn(tmp_path, kit, spec):
     layout, cell = resarray(kit, spec)
@@ -103,22 +106,25 @@ def test_names_differ_in_every_parameter():
 ], ids=KITS)
 def test_short_wide_unit_chooses_wider_tracks_than_a_long_narrow_one(kit, wide, narrow):
     assert unit_ohms(kit, wide.width, wide.length) < unit_ohms(kit, narrow.width, narrow.length) / 20
-    assert track_width_needed(kit, wide)[0] > 1.5 > 0.01 > track_width_needed(kit, narrow)[0]
+    assert track_width_needed(kit, wide)[0] > 1.4
+    assert track_width_needed(kit, narrow)[0] == bus_width_min(kit)
     assert wide.track(kit) == track_width_needed(kit, wide)[0]
     assert narrow.track(kit) == resarray_module.TRACK_WIDTH_LEAST
 
 
-@pytest.mark.parametrize("kit, spec, needed", [
-    (SKY130, ResArray(5.73, 4.0, ("1", "2s", "2p")), 2.035),
-    (SG13G2, ResArray(5.0, 4.0, ("1", "2s", "2p")), 1.645),
-    (SKY130, ResArray(5.73, 1.44, ("1", "2s", "2p")), 4.0),
-    (SG13G2, ResArray(5.0, 1.485, ("1", "2s", "2p")), 4.0),
+@pytest.mark.parametrize("kit, spec, needed, widest", [
+    (SKY130, ResArray(5.73, 4.0, ("1", "2s", "2p")), 1.82, 4.0),
+    (SG13G2, ResArray(5.0, 4.0, ("1", "2s", "2p")), 1.45, 4.0),
+    (SKY130, ResArray(0.35, 0.51, ("1", "2s", "2p")), 0.32, 2.595),
+    (SG13G2, ResArray(0.5, 0.5, ("1", "2s", "2p")), 0.29, 1.56),
+    (SKY130, ResArray(5.73, 2.085, ("1", "2s", "2p", "4s")), 4.0, 4.0),
+    (SG13G2, ResArray(5.0, 1.07, ("1", "2s", "2p", "4s")), 4.0, 4.0),
 ], ids=lambda value: getattr(value, "name", str(value)))
-def test_just_inside_each_track_limit_is_taken(kit, spec, needed):
+def test_just_inside_each_track_limit_is_taken(kit, spec, needed, widest):
     assert track_width_needed(kit, spec)[0] == needed
-    dataclasses.replace(spec, track_width=needed).check(kit)
-    dataclasses.replace(spec, track_width=4.0).check(kit)
-    assert spec.track(kit) == needed
+    for width in (needed, widest):
+        dataclasses.replace(spec, track_width=width).check(kit)
+    assert spec.track(kit) == max(needed, resarray_module.TRACK_WIDTH_LEAST)
 
 
 def test_unit_estimate_from_the_model_cards():
@@ -126,18 +132,6 @@ def test_unit_estimate_from_the_model_cards():
     assert unit_ohms(SKY130, 5.73, 0.51) == pytest.approx(0.51 * 56.46 + 68.05, rel=1e-4)
     assert unit_ohms(SKY130, 0.35, 0.51) == pytest.approx(0.51 * 1112.41 + 589.99, rel=1e-4)
     assert unit_ohms(SG13G2, 5.0, 0.5) == pytest.approx(260 * 0.5 / 5 + 70 / 5, rel=1e-9)
-
-
-@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=KITS)
-@pytest.mark.parametrize("resistors", [("4s", "2p"), ("2p", "4s")])
-def test_the_longest_track_sets_the_width_in_either_order(kit, resistors):
-    spec = ResArray(2.85, 4.0, resistors)
-    lengths = track_lengths(kit, spec)
-    assert len(set(lengths)) == 2
-    ohms = unit_ohms(kit, spec.width, spec.length)
-    expected = kit.snap_up(kit.met2_sheet * max(lengths) / (resarray_module.TRACK_SHARE * ohms))
-    assert track_width_needed(kit, spec)[0] == expected
-    assert kit.snap_up(kit.met2_sheet * min(lengths) / (resarray_module.TRACK_SHARE * ohms)) < expected
 
 
 def test_track_lengths_of_series_and_parallel():
@@ -151,11 +145,38 @@ def test_track_lengths_of_series_and_parallel():
         [0.0, (max(series) - min(series)) * pitch / 2, (max(parallel) - min(parallel)) * pitch])
 
 
+def test_tracks_crossed_follow_the_drawn_order():
+    # ("2p", "1"): the row runs b, r0, r1, r0, b; at each end r0's track comes first, then r1's
+    spec = ResArray(1.41, 4.0, ("2p", "1"))
+    assert spec.unit_nets()[1:4] == [("r0b", "r0a"), ("r1b", "r1a"), ("r0b", "r0a")]
+    assert resarray_module.tracks_crossed(spec) == [0.0, 2.0]
+
+
+@pytest.mark.parametrize("kit", [SKY130, SG13G2], ids=KITS)
+@pytest.mark.parametrize("resistors", [("1", "4s", "2p"), ("2p", "4s", "1")])
+def test_spread_is_the_largest_difference_in_either_order(kit, resistors):
+    spec = ResArray(2.85, 4.0, resistors)
+    found = resarray_module.wiring(kit, spec, 1.0)
+    assert len(set(found)) == 3
+    assert resarray_module.wiring_spread(kit, spec, 1.0) == pytest.approx(max(found) - min(found))
+    needed = track_width_needed(kit, spec)[0]
+    assert resarray_module.wiring_spread(kit, spec, needed) <= resarray_module.TRACK_SHARE
+    assert resarray_module.wiring_spread(kit, spec, round(needed - kit.grid, 6)) > resarray_module.TRACK_SHARE
+
+
+def test_wiring_grows_with_the_tracks_crossed():
+    # the heads' met1 runs across every nearer track, so a wider track adds to the far heads
+    spec = ResArray(0.5, 0.5, ("1", "2s", "2p"))
+    narrow, wide = (resarray_module.wiring(SG13G2, spec, width) for width in (0.5, 2.0))
+    assert wide[0] - wide[1] > narrow[0] - narrow[1] > 0
+
+
 def test_chosen_track_is_drawn(tmp_path):
-    spec = ResArray(5.73, 1.44, ("1", "2s", "2p"))
+    spec = ResArray(5.73, 0.51, ("1", "2s", "2p"))
+    assert spec.track(SKY130) == 3.615
     layout, cell = resarray(SKY130, spec)
     pins = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*SKY130.layers["met2_pin"])))
-    assert {min(box.width(), box.height()) for box in (polygon.bbox() for polygon in pins.each())} == {4000}
+    assert {min(box.width(), box.height()) for box in (polygon.bbox() for polygon in pins.each())} == {3615}
     result = closed_ring(tmp_path, SKY130, layout, cell, device_region(SKY130, layout, cell), "p")
     assert result.ok, result.reason
 
@@ -188,6 +209,8 @@ def with_table(kit, **changes):
     ({"RESISTOR_HEADS": MISSING}, "gives no RESISTOR_HEADS"),
     ({"MET2_SHEET": MISSING}, "gives no MET2_SHEET"),
     ({"MET2_SHEET": "0.1"}, "MET2_SHEET is '0.1'"),
+    ({"MET1_SHEET": MISSING}, "gives no MET1_SHEET"),
+    ({"MET1_SHEET": -0.1}, "MET1_SHEET is -0.1"),
 ])
 def test_a_missing_or_garbled_resistance_fails_loudly(kit, changes, words):
     broken = with_table(kit, **changes)

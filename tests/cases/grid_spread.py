@@ -18,7 +18,7 @@ MIRROR_SHAPES = (((1, 1), 2, 1), ((1, 2, 4), 1, 0), ((3, 2), 2, 3))  # ratios, r
 RESISTOR_WIDTHS = (None, 0.505, 1.41, 2.855)    # on kits that take any width; None for the smallest
 RESISTOR_LENGTHS = (None, 0.515, 4.005)          # None for the kit's smallest
 RESISTOR_LISTS = (("1", "2s", "2p"), ("3s", "2p"), ("1",))
-TRACK_WIDTHS = (None, 0.505)                     # None for the narrowest track; chosen where 0.505 is too narrow
+TRACK_WIDTHS = (None, 0.505)                     # None for the narrowest track; chosen where 0.505 is refused
 RING_WIDTHS = (None, 0.415, 1.0, 3.005)         # None for the kit's narrowest ring
 RING_INNERS = (None, 0.285, 1.0, 4.695)          # None for the narrowest hole
 RING_HEIGHTS = (None, 1.0, 6.145)                # None for the lowest hole over the kit's smallest area
@@ -41,20 +41,22 @@ def bused_cells(kit, make, shapes):
 
 
 def resarrays(kit):
-    """Every size the check takes; a unit too short for any track is left out."""
+    """Every size the check takes, once; a unit too short for any track is left out."""
     widths = kit.resistor_widths or RESISTOR_WIDTHS
-    found = []
+    found = {}
     for width, length, resistors, track in itertools.product(widths, RESISTOR_LENGTHS, RESISTOR_LISTS, TRACK_WIDTHS):
         chosen = ResArray(width or kit.resistor_width_min, length or kit.resistor_length_min, resistors)
         try:
             chosen.check(kit)
         except ParameterError:
             continue
-        needed, _ = track_width_needed(kit, chosen)
-        if track is None:
-            track = max(bus_width_min(kit), needed)
-        found.append(dataclasses.replace(chosen, track_width=track if track >= needed else None))
-    return found
+        spec = dataclasses.replace(chosen, track_width=track or track_width_needed(kit, chosen)[0])
+        try:
+            spec.check(kit)
+        except ParameterError:
+            spec = chosen
+        found.setdefault(spec.name, spec)
+    return list(found.values())
 
 
 def lowest_hole(kit):

@@ -131,4 +131,5 @@ RESISTOR_IMPLANT_SPACE = 0.31    # EXTB.c and pSD.b, to the ring's pSD
 # RESISTANCES
 RESISTOR_SHEET = 260.0           # ohms a square of body, rsh_rppd of res_typ in libs.tech/ngspice/models/cornerRES.lib
 RESISTOR_HEADS = 70.0            # ohm um, both heads: rzspec 35e-6 ohm m a head in subckt rppd, libs.tech/ngspice/models/resistors_mod.lib
+MET1_SHEET = 0.110               # ohms a square, resist (allm1)/metal1 110 mohm in libs.tech/magic/ihp-sg13g2-extract.tech
 MET2_SHEET = 0.088               # ohms a square, resist (allm2)/metal2 88 mohm in libs.tech/magic/ihp-sg13g2-extract.tech

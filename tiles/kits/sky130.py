@@ -162,4 +162,5 @@ RESISTOR_HEADS = {               # ohm um, both heads
     2.85: 371.53,                # rcon 130.36 x 2.85, sky130_fd_pr__res_high_po_2p85.model.spice
     5.73: 389.93,                # rcon 68.05 x 5.73, sky130_fd_pr__res_high_po_5p73.model.spice
 }
+MET1_SHEET = 0.125               # ohms a square, resist (allm1)/metal1 125 mohm in libs.tech/magic/sky130A.tech (extract style ngspice)
 MET2_SHEET = 0.125               # ohms a square, resist (allm2)/metal2 125 mohm in libs.tech/magic/sky130A.tech (extract style ngspice)

@@ -14,11 +14,11 @@ CONNECTION = re.compile(r"^(?:1|([1-9][0-9]*)([sp]))$")
 DUMMY_NETS = ("b", "b")
 
 # TRACK WIDTH
-TRACK_SHARE = 0.0025         # what its tracks may add to a resistor, half the ratio row
+TRACK_SHARE = 0.0025         # most that two resistors' wiring may differ by, half the ratio row
 TRACK_WIDTH_NAMED = 0.5      # an explicit track this wide adds nothing to the cell's name
 TRACK_WIDTH_LEAST = 0.5      # narrowest chosen track
-# Past 4 um a wider track costs more than it saves: every head's met1 runs out across the nearer
-# tracks to its own, and a 5 x 0.5 um rppd array read 0.08 % at 4 um but 0.87 % at 8 um.
+# Widest track. Past 4 um the heads' met1 across the nearer tracks takes back most of what a
+# wider track saves along the row, and a unit that needs more is better made longer.
 TRACK_WIDTH_MOST = 4.0
 
 
@@ -93,12 +93,13 @@ class ResArray:
         where = self.where()
         needed, ohms = track_width_needed(kit, self)
         share = f"{TRACK_SHARE * 100:g} %"
-        if needed > TRACK_WIDTH_MOST:
-            raise ParameterError(f"{where}: the tracks would need {needed:g} um of met2, over the "
-                                 f"{TRACK_WIDTH_MOST:g} um limit, to add at most {share} to a resistor of "
-                                 f"{ohms:.4g} ohm units; lengthen the unit")
+        if needed is None:
+            raise ParameterError(f"{where}: no track up to {TRACK_WIDTH_MOST:g} um keeps the resistors' wiring "
+                                 f"within {share} of each other on units of {ohms:.4g} ohm; lengthen the unit")
         if self.track_width is None:
-            return max(TRACK_WIDTH_LEAST, needed)
+            if needed >= TRACK_WIDTH_LEAST:
+                return needed
+            return track_width_needed(kit, self, TRACK_WIDTH_LEAST)[0] or needed
         width = self.track_width
         if isinstance(width, bool) or not isinstance(width, (int, float)):
             raise ParameterError(f"{where}: track width {width!r} is not a number of um")
@@ -106,12 +107,17 @@ class ResArray:
         if width < bus_width_min(kit):
             raise ParameterError(f"{where}: track width {width} um under {bus_width_min(kit)} um, "
                                  f"the narrowest met2 that encloses a via1 at its end")
-        if width < needed:
-            raise ParameterError(f"{where}: track width {width} um under {needed:g} um, the width at which "
-                                 f"the tracks add at most {share} to a resistor of {ohms:.4g} ohm units")
         if width > TRACK_WIDTH_MOST:
-            raise ParameterError(f"{where}: track width {width} um over {TRACK_WIDTH_MOST:g} um, past which "
-                                 f"the heads' met1 out to the far tracks adds more than the width saves")
+            raise ParameterError(f"{where}: track width {width} um over the {TRACK_WIDTH_MOST:g} um limit")
+        spread = wiring_spread(kit, self, width)
+        if spread > TRACK_SHARE and width < needed:
+            raise ParameterError(f"{where}: track width {width} um under {needed:g} um, the narrowest at which "
+                                 f"the resistors' wiring stays within {share} of each other on units of "
+                                 f"{ohms:.4g} ohm")
+        if spread > TRACK_SHARE:
+            raise ParameterError(f"{where}: track width {width} um sets the resistors' wiring "
+                                 f"{spread * 100:.4f} % apart, over {share}, as the heads' met1 runs out across "
+                                 f"the nearer tracks; a narrower track serves, from {needed:g} um")
         return width
 
     def unit_nets(self):
@@ -195,13 +201,55 @@ def track_lengths(kit, spec):
     return lengths
 
 
-def track_width_needed(kit, spec):
-    """(narrowest met2 track in um, on the grid, at which no resistor's tracks add more than
-    TRACK_SHARE to it; the unit's estimated ohms)."""
+def tracks_crossed(spec):
+    """Tracks that each resistor's heads cross on met1 to reach their own, the two heads of a
+    unit together, over its units. The tracks at each end are in the order that wire_heads
+    draws them, the first next to the row."""
+    nets = spec.unit_nets()
+    order = {}
+    for end in (0, 1):
+        at_end = [net for net in dict.fromkeys(unit[end] for unit in nets) if net != "b"]
+        order.update({(end, net): index for index, net in enumerate(at_end)})
+    crossed = []
+    for resistor in range(len(spec.resistors)):
+        units = [unit for unit in nets if re.match(rf"r{resistor}(?:[ab]|_\d+)$", unit[0])]
+        crossed.append(sum(order[(end, unit[end])] for unit in units for end in (0, 1)) / len(units))
+    return crossed
+
+
+def wiring_terms(kit, spec):
+    """Each resistor's wiring against its value: (along the tracks, in um of track width; across
+    the nearer tracks on the heads' met1, for each um of track pitch)."""
     ohms = unit_ohms(kit, spec.width, spec.length)
-    longest = max(track_lengths(kit, spec))
-    width = kit_ohms(kit, "met2_sheet", spec.width) * longest / (TRACK_SHARE * ohms)
-    return kit.snap_up(width), ohms
+    left, right, _ = head_metal(kit, kit.nm(spec.width))
+    track = kit_ohms(kit, "met2_sheet", spec.width) / ohms
+    head = kit_ohms(kit, "met1_sheet", spec.width) / ((right - left) / 1000) / ohms
+    return [(track * length, head * crossed)
+            for length, crossed in zip(track_lengths(kit, spec), tracks_crossed(spec))]
+
+
+def wiring(kit, spec, width, terms=None):
+    """What its wiring adds to each resistor with tracks `width` um wide, as a share of it."""
+    wide = kit.nm(width) > nm(kit, "met2_wide_width")
+    pitch = width + (kit.met2_wide_space if wide else kit.met2_space)
+    return [along / width + across * pitch for along, across in terms or wiring_terms(kit, spec)]
+
+
+def wiring_spread(kit, spec, width, terms=None):
+    """Largest difference between two resistors' wiring, as a share of a resistor."""
+    found = wiring(kit, spec, width, terms)
+    return max(found) - min(found)
+
+
+def track_width_needed(kit, spec, least=None):
+    """(narrowest met2 track in um on the grid, from `least` or the narrowest bus up to
+    TRACK_WIDTH_MOST, at which no two resistors' wiring differs by more than TRACK_SHARE,
+    None where no track does; the unit's estimated ohms)."""
+    terms = wiring_terms(kit, spec)
+    for width in range(kit.nm(least or bus_width_min(kit)), kit.nm(TRACK_WIDTH_MOST) + 1, kit.nm(kit.grid)):
+        if wiring_spread(kit, spec, width / 1000, terms) <= TRACK_SHARE:
+            return width / 1000, unit_ohms(kit, spec.width, spec.length)
+    return None, unit_ohms(kit, spec.width, spec.length)
 
 
 # NETLIST
