@@ -29,8 +29,9 @@ RESARRAY_SIZES = (
     (1.41, 4.0, ("1", "2s", "2p", "4s")),       # the load unit
     (2.85, 10.0, ("2p", "4s", "8s", "1", "2s"), 2, 1.5),   # large
 )
-# A short, wide unit on each kit, the shortest that the check takes with the widest tracks
-SHORT_WIDE_UNITS = {"sky130": (5.73, 1.44), "sg13g2": (5.0, 1.485)}
+# A short, wide unit on each kit: the shortest body, 5.73 um wide on SKY130 (its widest model) and
+# 5 um on SG13G2
+SHORT_WIDE_UNITS = {"sky130": (5.73, 0.51), "sg13g2": (5.0, 0.5)}
 SHORT_WIDE_RESISTORS = ("1", "2s", "2p")
 
 # GUARD RINGS: inner box and ring width in um, None for the kit's narrowest ring
