@@ -185,11 +185,123 @@ turning at the bottom and the top in turn, and its inner nodes are named r<k>_1 
 
 Every net but b has its own met2 track beyond its end of the row, the resistors' ends included,
 and every head meets its track through a via array of the same size. A unit therefore carries
-the same wiring whether it stands alone, in series or in parallel. The wiring still adds the
-resistance of each track between its label, at the middle of the track, and the heads on it,
-which grows with the array's width and matters most for parallel units. A wide array wants wide
-tracks (the track width is a parameter). The dummies' heads run out sideways on met1 into
-the ring.
+the same wiring whether it stands alone, in series or in parallel. The dummies' heads run out
+sideways on met1 into the ring. The row is drawn across and then turned upright, so that the
+bodies run along x and the units stand one above the other (see Turned upright, below).
+
+Track width
+~~~~~~~~~~~
+
+The wiring still differs between resistors in two ways, and both are estimated from the kit's
+resistances:
+
+- Along the tracks. A series resistor's current runs the whole of each inner node's track, and
+  a parallel one is fed from the label at the middle of its track. With units a distance d apart
+  on a track of width w, 2p adds d·R\ :sub:`met2`/(2w) to half a unit, a share of
+  d·R\ :sub:`met2`/(w·R\ :sub:`unit`), and 2s adds d·R\ :sub:`met2`/w to two units, half that
+  share. Short, wide units suffer most, since the distance grows with the width and the unit's
+  resistance falls with it.
+- Across the nearer tracks. Each head's met1 runs out across every track that lies between it
+  and its own, so a wider track adds to the far heads. This grows with the track width and
+  with the number of tracks at an end, and matters on narrow heads.
+
+Each resistor's wiring is summed against its own value, with the unit taken as its body's
+squares at the sheet resistance plus both heads, and the check finds the narrowest track on the
+grid at which no two resistors of the array differ by more than 0.25 %, half the ratio row.
+That is the chosen width (``track_width=None``, the default), and it is never under 0.5 um.
+Tracks run to 4 um at most, since past that the crossing takes back most of what a wider
+track saves. The resistances come from the kits' own files, as the kit tables cite them:
+
+.. list-table:: Resistances used for the track width
+   :header-rows: 1
+
+   * - value
+     - SKY130
+     - SG13G2
+   * - body, a square
+     - rsheet times the width, from each res_high_po model card (323.5 ohm at 5.73 um, 389.3 ohm
+       at 0.35 um)
+     - 260 ohm (rsh_rppd, typical resistor corner)
+   * - both heads, times the width
+     - rcon times the width, from each model card (389.9 ohm um at 5.73 um, 206.5 ohm um at
+       0.35 um)
+     - 70 ohm um (twice rzspec of rppd)
+   * - met1, a square
+     - 0.125 ohm (Magic's technology file, extract section)
+     - 0.110 ohm (Magic's extraction rules for the kit)
+   * - met2, a square
+     - 0.125 ohm (Magic's technology file, extract section)
+     - 0.088 ohm (Magic's extraction rules for the kit)
+
+A 5.73 x 0.51 um SKY130 unit comes to 96.8 ohm and chooses 3.615 um tracks in an array of 1,
+2s and 2p. A 5 x 0.5 um rppd unit comes to 40 ohm and chooses 3.455 um. The sweep's smallest
+and load units choose 0.5 um. A missing, negative or non-numeric resistance in a kit table, or
+one missing for a width, stops the check with a kit error rather than a refusal, so a random
+draw cannot pass over it.
+
+The estimate was set against the resistor_ratio bench in scratch runs of ``signoff run
+--only drc,lvs,pex,spec`` at commit db5f40f, from configurations that are not committed. On each
+kit, twelve arrays of three to five resistors on units 5.73 um (SKY130) or 5 um (SG13G2), 2.85
+and 1.41 um wide, each at the shortest length the check accepts, and the sweep's large array at
+its chosen width (1.08 and 0.995 um), read between 0.238 % and 0.291 % at ff and between
+0.219 % and 0.250 % at tt, against an estimate of 0.25 %. All 26 were clean in DRC and matched
+in LVS. In the same runs, arrays drawn at fixed widths followed the estimate:
+
+.. list-table:: Arrays of 1, 2s and 2p at the kits' shortest body, worst output at ff (%)
+   :header-rows: 1
+
+   * - track (um)
+     - 5.73 x 0.51 um, SKY130, estimate
+     - measured
+     - 5 x 0.5 um, SG13G2, estimate
+     - measured
+   * - 0.5
+     - 3.05
+     - 2.77
+     - 4.48
+     - 4.50
+   * - 1
+     - 1.49
+     - 1.56
+     - 2.14
+     - 2.19
+   * - 2
+     - 0.67
+     - 0.70
+     - 0.89
+     - 0.91
+   * - 3
+     - 0.37
+     - 0.39
+     - 0.40
+     - 0.41
+   * - 4
+     - 0.19
+     - 0.20
+     - 0.12
+     - 0.08
+
+Earlier scratch runs show the crossing. On the drawing code of commit d28b21e the 5 x 0.5 um
+rppd array read 0.08 % at 4 um, 0.50 % at 6 um and 0.87 % at 8 um. The check of commit 7741e08
+left the crossing out, and accepted SG13G2 arrays of 1.41 x 0.5 um units with four and five
+resistors at 2.37 to 3.95 um that read up to 1.47 %. The estimate with the crossing gives
+1.41 % for that array.
+
+Turned upright
+~~~~~~~~~~~~~~
+
+Magic's resistance extraction on SKY130 puts a lump of li resistance between each head's label
+and its device, and the lump depends on where the head lies in the drawing. In a row drawn
+across, every lower head got about 14 ohm um over its width more than the upper one (12.0
+against 2.2 ohm on a 1.41 um head), and a mirrored row swapped them. A lone unit carries its
+own lower lump, but a series resistor's inner node at the bottom serves two units through one
+lump, so series resistors read apart from lone ones whatever their tracks. In scratch runs on
+the drawing code of commit d28b21e, arrays of 1, 2s and 2p with 0.5 um tracks read 1.43 % on
+0.69 x 0.51 um units and 1.22 % on 1.41 x 0.51 um units at ff, and 0.017 % and 0.16 % with the
+cells turned upright. Upright, both heads of a unit get the same lump. At ff the sweep's load
+array went from 0.385 % (commit a17dd30) to 0.124 % (commit db5f40f), and its large array from
+0.336 % to 0.188 %. SG13G2's extraction
+gave the same figures in both orientations.
 
 The layers, the head and the clearances come from the kit tables:
 
@@ -259,8 +371,10 @@ netlist gives it.
      - dummy units at each end
      - 0 to 4, default 1
    * - track_width
-     - met2 tracks (um)
-     - at least the narrowest bus (0.32 um on SKY130, 0.29 um on SG13G2), default 0.5
+     - met2 tracks (um), or None to choose them
+     - None by default. A given width is at least the narrowest bus (0.32 um on SKY130,
+       0.29 um on SG13G2), at most 4 um, and one at which the resistors' wiring stays within
+       0.25 % of each other
 
 On SG13G2 a track's via array keeps at most three rows. The vias of neighbouring heads on one
 track share their rows, and an array of more than three rows and three columns would need the
@@ -271,6 +385,20 @@ no resistor for, among others) is refused with a message that names it, and the 
 file (``tests/test_mirror.py``, ``tests/test_resarray.py``). The array's test also solves each
 resistor's value from the netlist, with every unit 1 ohm, and compares it with the connection
 list.
+
+The array's check refuses three more things, all before anything is drawn:
+
+- A given track narrower than the unit needs, naming the narrowest that serves. On SKY130,
+  5.73 x 4 um units with 1, 2s and 2p take 1.82 um and refuse 1.815 um.
+- A given track so wide that the crossing sets the resistors apart. 0.5 x 0.5 um rppd units
+  with 1, 2s and 2p take 1.56 um and refuse 1.565 um.
+- A unit that no track up to 4 um serves, with the advice to lengthen it. With 1, 2s, 2p and
+  4s, 5.73 um units need 2.085 um of body on SKY130, and 5 um units 1.07 um on SG13G2.
+
+A cell's name carries the track as ``_tc`` where it was chosen, and as ``_t`` and the width
+where it was given and is not 0.5 um, so a given track keeps the name it had when 0.5 um was
+the default (``resarray_w5p73_l0p51_c1_2s_2p_tc``, ``resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5``).
+Within one kit's library, a chosen track is fixed by the other parameters.
 
 Guard ring
 ----------
@@ -371,14 +499,15 @@ sit 2.5 nm off the centre. The checks set no upper limit on a length. The pair r
 whose devices lie further from its ring than the kit's latch-up distance.
 
 ``make test`` draws a spread of odd and even sizes of every primitive that the build makes
-(``tests/cases/grid_spread.py``, 192 pairs, 192 mirrors and 96 rings on each kit, and 90 resistor
-arrays on SKY130 and 72 on SG13G2, which has no fixed resistor widths) and finds every vertex and
-label off the grid (``tiles/checks/grid.py``). A primitive that the build makes without a
-spread fails the test. The check reports a box 1 nm off, a label, a subcell placed off the
-grid and a hole, and fails on a missing or empty cell. Run against the drawing code of commit
-a3ee9ec, before the repair, the test failed for both primitives: 72 of the 96 rings and at
-least 96 of the 192 pairs were off the grid (that code's names left out dummies and bus
-width, so pairs that differ only in those shared a name and were counted once).
+(``tests/cases/grid_spread.py``, 192 pairs, 192 mirrors and 96 rings on each kit, and 89
+resistor arrays on SKY130 and 72 on SG13G2, which has no fixed resistor widths, leaving out
+units too short for any track) and finds every vertex and label off the grid
+(``tiles/checks/grid.py``). A primitive that the build makes without a spread fails the test.
+The check reports a box 1 nm off, a label, a subcell placed off the grid and a hole, and fails
+on a missing or empty cell. Run against the drawing code of commit a3ee9ec, before the repair,
+the test failed for both primitives: 72 of the 96 rings and at least 96 of the 192 pairs were
+off the grid (that code's names left out dummies and bus width, so pairs that differ only in
+those shared a name and were counted once).
 
 ``make draws`` draws random legal sizes with a fixed seed (``tiles/draws.py``), runs the
 closed-ring check on each cell, and runs ``signoff run --only drc,lvs`` on them. The result
@@ -426,7 +555,8 @@ run always ends in SIGNOFF FAIL. The drc line and the pairs' LVS items are what 
      - 6 on SG13G2
    * - resarray
      - length, track_width
-     - the kit's shortest body (0.51, 0.50), the narrowest track (0.32, 0.29)
+     - the kit's shortest body (0.51, 0.50), the narrowest track (0.32, 0.29), or the chosen
+       track where the check refuses the drawn one
      - 20, 2
    * - resarray
      - resistors, dummies
@@ -505,7 +635,8 @@ SKY130, where the cuts are smaller against their spacing:
 ``make draws`` now draws 40 cells of each of the four primitives a seed. The pairs and rings
 come first, from the same random sequence as before, so they are the cells of the tables above.
 With seeds 1, 2 and 3 on both kits, on a clean clone of commit a17dd30, the mirrors and arrays
-gave the following.
+gave the following. Since commit 360c97f an array draw whose track the check refuses takes the
+chosen track instead, so the arrays of these seeds are no longer the ones below.
 
 .. list-table:: Random draws of the mirror and the array
    :header-rows: 1
@@ -789,10 +920,13 @@ ngspice reports the failed measurement, which voids the run.
 Mirrors and resistor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mirrors and arrays below come from ``signoff run signoff/primitives_sky130.toml`` in
+The mirrors below come from ``signoff run signoff/primitives_sky130.toml`` in
 ``bash .ci/run`` on a clean clone of commit a17dd30, which gave the same pair and ring figures
 as above. DRC was clean on all 33 cells of the configuration, and LVS matched the 23 cells that
-hold devices.
+hold devices. The arrays come from ``python3 -m tiles.build --kit sky130`` and ``signoff run
+signoff/primitives_sky130.toml`` at commit db5f40f, where DRC was clean on all 34 cells and LVS
+matched the 24 that hold devices. That run gave the same worst pair and mirror figures (90.7 uV
+and 0.422 %).
 
 .. list-table:: Mirrors and arrays in the sweep
    :header-rows: 1
@@ -833,18 +967,22 @@ hold devices.
      - 1.005 / 0.355
      - 2:2, one row, 2 dummies, 0.6 um buses
      - 62.2
-   * - resarray_w0p35_l0p51_c1_2s_2p
+   * - resarray_w0p35_l0p51_c1_2s_2p_tc
      - 0.35 x 0.51
-     - 1, 2s, 2p
+     - 1, 2s, 2p, 0.5 um tracks chosen
      - 62.6
-   * - resarray_w1p41_l4_c1_2s_2p_4s
+   * - resarray_w1p41_l4_c1_2s_2p_4s_tc
      - 1.41 x 4
-     - 1, 2s, 2p, 4s
+     - 1, 2s, 2p, 4s, 0.5 um tracks chosen
      - 340.5
    * - resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5
      - 2.85 x 10
      - 2p, 4s, 8s, 1, 2s, 2 dummies, 1.5 um tracks
      - 3308.2
+   * - resarray_w5p73_l0p51_c1_2s_2p_tc
+     - 5.73 x 0.51
+     - 1, 2s, 2p, 3.615 um tracks chosen
+     - 1444.2
 
 The mirror_ratio bench (``tiles/benches.py``) ties each mirror's d0 to g, drives it with an
 ideal current of 1.0 uA (nmos) or 0.4 uA (pmos) per square of each unit's fingers, holds every
@@ -892,23 +1030,39 @@ against the array's first resistor, scaled by their unit counts. The limits are 
      - 0.280
      - 0.232
      - 0.335
-   * - resarray_w0p35_l0p51_c1_2s_2p
+   * - resarray_w0p35_l0p51_c1_2s_2p_tc
      - 0.027
      - 0.024
      - 0.031
-   * - resarray_w1p41_l4_c1_2s_2p_4s
-     - 0.325
-     - 0.275
-     - 0.385
+   * - resarray_w1p41_l4_c1_2s_2p_4s_tc
+     - 0.105
+     - 0.089
+     - 0.124
    * - resarray_w2p85_l10_c2p_4s_8s_1_2s_d2_t1p5
-     - 0.281
-     - 0.235
-     - 0.336
+     - 0.157
+     - 0.132
+     - 0.188
+   * - resarray_w5p73_l0p51_c1_2s_2p_tc
+     - 0.225
+     - 0.196
+     - 0.261
 
-Every figure comes from the wiring: the schematic netlists read under 0.0000001 % on every
-output. The worst mirror is the largest (0.422 % at ff), where the source bus carries 20 units
-of current. The 1:1 mirrors at minimum size read almost nothing, because in two rows each device
-sees the same source path.
+Every mirror figure comes from the wiring: the schematic netlists read under 0.0000001 % on
+every output. The worst mirror is the largest (0.422 % at ff), where the source bus carries 20
+units of current. The 1:1 mirrors at minimum size read almost nothing, because in two rows each
+device sees the same source path.
+
+The arrays choose their tracks as the Resistor array section sets out, so that no two
+resistors' wiring differs by more than 0.25 %. The short, wide array of 5.73 x 0.51 um units
+(96.8 ohm) chooses 3.615 um tracks and reads 0.261 % at ff, under the row's 0.5 %. With the
+former default of 0.5 um tracks it read 2.37 % drawn across, on the drawing code of commit
+d28b21e, and 2.77 % upright, in a scratch run at commit db5f40f. The check now refuses that
+width, as it refuses any unit that no track up to 4 um serves.
+
+The large array keeps its given 1.5 um tracks, which the check accepts. The width it would
+choose, 1.08 um, read 0.291 % in a scratch run at the same commit. The smallest and load arrays
+choose 0.5 um, as before, and since the row stands upright the load array reads 0.124 % where
+it read 0.385 %.
 
 Sweep and results on SG13G2
 ----------------------------
@@ -1150,9 +1304,13 @@ Mirrors and resistor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same sweep shapes, with the kit's own smallest mirror (0.30 / 0.13 um) and array unit
-(0.50 x 0.50 um), come from ``signoff run signoff/primitives_sg13g2.toml`` in the same run on
-commit a17dd30. DRC (the KLayout deck) was clean on all 33 cells and LVS matched the 23 cells
-that hold devices. The pair and ring figures did not change.
+(0.50 x 0.50 um), come from ``signoff run signoff/primitives_sg13g2.toml``. The mirrors are from
+the same run on commit a17dd30, where DRC (the KLayout deck) was clean on all 33 cells and LVS
+matched the 23 cells that hold devices, and the pair and ring figures did not change. The arrays
+are from ``python3 -m tiles.build --kit sg13g2`` and ``signoff run
+signoff/primitives_sg13g2.toml`` at commit db5f40f, where DRC was clean on all 34 cells, LVS
+matched the 24 that hold devices, and the worst pair and mirror figures were again 22.6 uV and
+0.355 %.
 
 .. list-table:: mirror.ratio_error_pct and resistor.ratio_error_pct, worst output of each cell, extracted (%)
    :header-rows: 1
@@ -1202,12 +1360,12 @@ that hold devices. The pair and ring figures did not change.
      - 0.027
      - 0.022
      - 0.031
-   * - resarray_w0p5_l0p5_c1_2s_2p
+   * - resarray_w0p5_l0p5_c1_2s_2p_tc
      - 54.9
      - 0.048
      - 0.046
      - 0.050
-   * - resarray_w1p41_l4_c1_2s_2p_4s
+   * - resarray_w1p41_l4_c1_2s_2p_4s_tc
      - 297.5
      - 0.119
      - 0.108
@@ -1217,21 +1375,33 @@ that hold devices. The pair and ring figures did not change.
      - 0.139
      - 0.124
      - 0.155
+   * - resarray_w5_l0p5_c1_2s_2p_tc
+     - 1099.8
+     - 0.225
+     - 0.214
+     - 0.237
 
 On the schematic netlists at tt the SG13G2 mirrors read up to 0.003 %, which we did not trace,
-and the arrays under 0.0002 %.
+and the arrays of commit a17dd30 under 0.0002 %.
+
+The short, wide array of 5 x 0.5 um rppd units (40 ohm) chooses 3.455 um tracks and reads
+0.237 % at ff, under the row's 0.5 %. With the former default of 0.5 um it read 4.50 % (scratch
+run at the same commit), and the check now refuses that width. The large array keeps its given
+1.5 um tracks. The width it would choose, 0.995 um, read 0.279 % in a scratch run at the same
+commit. The other arrays choose 0.5 um, as before, and read as they did.
 
 Ratio figures against a second calculation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/test_ratio_benches.py`` runs a copy of each ratio bench on the schematic netlists at tt,
-in which the d1 output of both 1:2:4 mirrors and the 2s resistor of both arrays that start with
+in which the d1 output of both 1:2:4 mirrors and the 2s resistor of every array that starts with
 1, 2s are judged as three units instead of two. A 1:2 ratio judged as 1:3 must read the
 magnitude of 2/3 - 1, 33.3 %. On both kits every planted figure read 33.333 % (33.3336 % at
 most, on the SG13G2 pmos mirror), and the other figures stayed under 0.003 %. A pmos output
 counted with the wrong sign would read about 200 %. A copy with the first output's measuring
 source removed leaves that figure empty, and ngspice reports the failed vector, which voids a
-signoff run.
+signoff run. The test passed again on the code of commit db5f40f, where the short, wide arrays
+are planted too.
 
 Matching over mismatch samples
 ------------------------------
@@ -1360,18 +1530,14 @@ Known limits of the mirror and the array
 
 - The ratio rows hold the sweep's cells. Random draws go through DRC, LVS and the closed-ring
   check only, never through a ratio bench.
-- An array of short, wide units is dominated by its wiring. We ran the resistor bench once, from
-  scratch configurations that are not committed, on the drawing code of commit 8665372, on arrays
-  of 1, 2s and 2p. A SKY130 array of
-  5.73 x 0.51 um units (about 100 ohm each at tt) read up to 2.37 % at ff 1.98 V -40 °C with
-  0.5 um tracks and 0.72 % with 2 um tracks. An SG13G2 array of 5 x 0.5 um rppd units (about
-  40 ohm) read 4.50 % and 0.91 %. Long, narrow units of 0.35 x 20 um and 0.5 x 20 um read under
-  0.003 %, and the sweep's smallest units (about 1.5 kohm on SKY130 and 0.4 kohm on SG13G2)
-  0.05 % at most. A ratioed array wants its tracks' resistance across the row to stay well
-  under 0.5 % of a unit.
-- The large array of the sweep needs its 1.5 um tracks. With the default 0.5 um tracks the same
-  array read 0.65 % on SKY130 and 0.61 % on SG13G2 at ff, over the row's 0.5 %, in a scratch
-  run on the drawing code of commit e8a53fb before the sweep's tracks were widened.
+- The array's check rests on an estimate of its wiring, set against the resistor_ratio bench
+  on 13 arrays a kit, 12 of them at the shortest unit it accepts, which read up to 0.291 % at
+  ff against 0.25 % estimated. Shapes outside those measured (more resistors, more units in
+  parallel, the narrowest SKY130 widths at their widest tracks) are held to the same estimate
+  but were not measured.
+- The upright row rests on how Magic's resistance extraction treats SKY130's heads. A change
+  in that extraction could set series and lone units apart again, by up to 1.4 % on short
+  units, and only the ratio bench would show it.
 - Neither kit deck checks a resistor head's contacts. On SKY130 a head with short slots, or
   none, passes DRC and LVS, because Magic takes the contact from rpm and poly alone. The slots
   of every SKY130 head width (1, 1, 2, 4 and 8 slots of 0.19 x 2.0 um, as the kit's generator
