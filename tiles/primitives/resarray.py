@@ -282,8 +282,9 @@ def resarray(kit, spec):
         canvas.pin(net, "met2", box.left, box.bottom, box.right, box.top)
 
     # Turned upright, because Magic's resistance extraction of a row drawn across gives every
-    # lower head on SKY130 about 14 ohm um more li than the upper one, which sets units in
-    # series apart from lone units (1.2 % on 1.41 x 0.51 um units). Upright, both heads get it.
+    # lower head on SKY130 a lump of li some 14 ohm um over its width larger than the upper
+    # one's, which sets units in series apart from lone units (1.2 % on 1.41 x 0.51 um units).
+    # Upright, both heads of a unit get the same.
     canvas.cell.transform(kdb.Trans(kdb.Trans.R90))
     return canvas.layout, canvas.cell
 
