@@ -1,8 +1,10 @@
+import math
 import re
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from tiles.kits import KitError
 from tiles.primitives.draw import ParameterError, check_grid, cut_row, has_local, landing, met1_cut, new_canvas, nm, size_tag, snap
 from tiles.primitives.guardring import ring_around
 from tiles.primitives.placement import centred_row
@@ -11,6 +13,14 @@ from tiles.primitives.routing import bus_width_min
 CONNECTION = re.compile(r"^(?:1|([1-9][0-9]*)([sp]))$")
 DUMMY_NETS = ("b", "b")
 
+# TRACK WIDTH
+TRACK_SHARE = 0.0025         # most that two resistors' wiring may differ by, half the ratio row
+TRACK_WIDTH_NAMED = 0.5      # an explicit track this wide adds nothing to the cell's name
+TRACK_WIDTH_LEAST = 0.5      # narrowest chosen track
+# Widest track. Past 4 um the heads' met1 across the nearer tracks takes back most of what a
+# wider track saves along the row, and a unit that needs more is better made longer.
+TRACK_WIDTH_MOST = 4.0
+
 
 @dataclass(frozen=True)
 class ResArray:
@@ -18,7 +28,7 @@ class ResArray:
     length: float        # unit body between the heads, um
     resistors: tuple     # connection list, one entry a resistor: "1", "Ns" (N units in series) or "Np"
     dummies: int = 1     # units at each end, tied to b
-    track_width: float = 0.5   # met2 tracks that join the heads, um
+    track_width: float = None  # met2 tracks that join the heads, um; None to choose from the unit
 
     ring = "p"           # the substrate under the bodies
 
@@ -27,7 +37,9 @@ class ResArray:
         name = f"resarray_w{size_tag(self.width)}_l{size_tag(self.length)}_c{'_'.join(self.resistors)}"
         if self.dummies != ResArray.dummies:
             name += f"_d{self.dummies}"
-        if self.track_width != ResArray.track_width:
+        if self.track_width is None:
+            name += "_tc"
+        elif self.track_width != TRACK_WIDTH_NAMED:
             name += f"_t{size_tag(self.track_width)}"
         return name
 
@@ -65,7 +77,7 @@ class ResArray:
             raise ParameterError(f"{where}: width under the kit's minimum {kit.resistor_width_min} um")
         if self.length < kit.resistor_length_min:
             raise ParameterError(f"{where}: length under the kit's minimum {kit.resistor_length_min} um")
-        check_grid(kit, where, self.width, self.length, self.track_width)
+        check_grid(kit, where, self.width, self.length)
         if not self.resistors:
             raise ParameterError(f"{where}: the connection list is empty, it needs at least one resistor")
         counts = [units for units, _ in self.connections()]
@@ -74,12 +86,43 @@ class ResArray:
                                  f"one can take the middle of the row")
         if not 0 <= self.dummies <= 4:
             raise ParameterError(f"{where}: dummies must be 0 to 4 at each end")
-        if self.track_width < bus_width_min(kit):
-            raise ParameterError(f"{where}: track width {self.track_width} um under {bus_width_min(kit)} um, "
+        self.track(kit)
+
+    def track(self, kit):
+        """Width of the drawn tracks in um: the given one, or the narrowest that the unit needs."""
+        where = self.where()
+        needed, ohms = track_width_needed(kit, self)
+        share = f"{TRACK_SHARE * 100:g} %"
+        if needed is None:
+            raise ParameterError(f"{where}: no track up to {TRACK_WIDTH_MOST:g} um keeps the resistors' wiring "
+                                 f"within {share} of each other on units of {ohms:.4g} ohm; lengthen the unit")
+        if self.track_width is None:
+            if needed >= TRACK_WIDTH_LEAST:
+                return needed
+            return track_width_needed(kit, self, TRACK_WIDTH_LEAST)[0] or needed
+        width = self.track_width
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
+            raise ParameterError(f"{where}: track width {width!r} is not a number of um")
+        check_grid(kit, where, width)
+        if width < bus_width_min(kit):
+            raise ParameterError(f"{where}: track width {width} um under {bus_width_min(kit)} um, "
                                  f"the narrowest met2 that encloses a via1 at its end")
+        if width > TRACK_WIDTH_MOST:
+            raise ParameterError(f"{where}: track width {width} um over the {TRACK_WIDTH_MOST:g} um limit")
+        spread = wiring_spread(kit, self, width)
+        if spread > TRACK_SHARE and width < needed:
+            raise ParameterError(f"{where}: track width {width} um under {needed:g} um, the narrowest at which "
+                                 f"the resistors' wiring stays within {share} of each other on units of "
+                                 f"{ohms:.4g} ohm")
+        if spread > TRACK_SHARE:
+            raise ParameterError(f"{where}: track width {width} um sets the resistors' wiring "
+                                 f"{spread * 100:.4f} % apart, over {share}, as the heads' met1 runs out across "
+                                 f"the nearer tracks; a narrower track serves, from {needed:g} um")
+        return width
 
     def unit_nets(self):
-        """(bottom, top) net of each unit along the row, dummies included.
+        """(bottom, top) net of each unit along the row, dummies included, as drawn before the row
+        is turned upright.
 
         A series resistor's units are chained from left to right, turning at the top and
         the bottom in turn. Its inner nodes are r<k>_<j>.
@@ -100,6 +143,113 @@ class ResArray:
             else:
                 nets.append((ends[step], ends[step + 1]))
         return nets + [DUMMY_NETS] * self.dummies
+
+
+# TRACK ESTIMATE
+
+def kit_value(kit, rule):
+    try:
+        return getattr(kit, rule)
+    except AttributeError:
+        raise KitError(f"kit {kit.name} gives no {rule.upper()}, which the resistor array's tracks need") from None
+
+
+def kit_ohms(kit, rule, width):
+    """A resistance from the kit's table, given once or for each resistor width."""
+    value = kit_value(kit, rule)
+    if isinstance(value, dict):
+        found = [ohms for key, ohms in value.items() if abs(key - width) < 1e-9]
+        if not found:
+            raise KitError(f"kit {kit.name} gives no {rule.upper()} for the {width} um resistor")
+        value = found[0]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise KitError(f"kit {kit.name}: {rule.upper()} is {value!r}, not a positive number of ohms")
+    return float(value)
+
+
+def unit_ohms(kit, width, length):
+    """Estimated resistance of one unit: the body's squares at the sheet resistance, and the heads
+    where the kit gives them."""
+    ohms = kit_ohms(kit, "resistor_sheet", width) * length / width
+    if kit_value(kit, "resistor_heads") is not None:
+        ohms += kit_ohms(kit, "resistor_heads", width) / width
+    return ohms
+
+
+def track_lengths(kit, spec):
+    """Length of met2 (um) that each resistor's tracks add, counted against one unit.
+
+    A series resistor's current runs the whole of each inner node's track, and its N units
+    share the sum. A parallel pair is fed from the middle of its track, so each end adds a
+    quarter of the distance between the units, and both ends add half of it to half a unit.
+    More units in parallel add less than their outermost pair would.
+    """
+    pitch = unit_pitch(kit, kit.nm(spec.width)) / 1000
+    spans = {}
+    for end in (0, 1):
+        places = {}
+        for index, unit in enumerate(spec.unit_nets()):
+            places.setdefault(unit[end], []).append(index)
+        for net, found in places.items():
+            spans[net] = max(spans.get(net, 0.0), (max(found) - min(found)) * pitch)
+    lengths = []
+    for resistor, (units, how) in enumerate(spec.connections()):
+        if how == "p":
+            lengths.append(spans[f"r{resistor}a"])
+        else:
+            lengths.append(sum(spans[f"r{resistor}_{node}"] for node in range(1, units)) / units)
+    return lengths
+
+
+def tracks_crossed(spec):
+    """Tracks that each resistor's heads cross on met1 to reach their own, the two heads of a
+    unit together, over its units. The tracks at each end are in the order that wire_heads
+    draws them, the first next to the row."""
+    nets = spec.unit_nets()
+    order = {}
+    for end in (0, 1):
+        at_end = [net for net in dict.fromkeys(unit[end] for unit in nets) if net != "b"]
+        order.update({(end, net): index for index, net in enumerate(at_end)})
+    crossed = []
+    for resistor in range(len(spec.resistors)):
+        units = [unit for unit in nets if re.match(rf"r{resistor}(?:[ab]|_\d+)$", unit[0])]
+        crossed.append(sum(order[(end, unit[end])] for unit in units for end in (0, 1)) / len(units))
+    return crossed
+
+
+def wiring_terms(kit, spec):
+    """Each resistor's wiring against its value: (along the tracks, in um of track width; across
+    the nearer tracks on the heads' met1, for each um of track pitch)."""
+    ohms = unit_ohms(kit, spec.width, spec.length)
+    left, right, _ = head_metal(kit, kit.nm(spec.width))
+    track = kit_ohms(kit, "met2_sheet", spec.width) / ohms
+    head = kit_ohms(kit, "met1_sheet", spec.width) / ((right - left) / 1000) / ohms
+    return [(track * length, head * crossed)
+            for length, crossed in zip(track_lengths(kit, spec), tracks_crossed(spec))]
+
+
+def wiring(kit, spec, width, terms=None):
+    """What its wiring adds to each resistor with tracks `width` um wide, as a share of it."""
+    wide = kit.nm(width) > nm(kit, "met2_wide_width")
+    pitch = width + (kit.met2_wide_space if wide else kit.met2_space)
+    return [along / width + across * pitch for along, across in terms or wiring_terms(kit, spec)]
+
+
+def wiring_spread(kit, spec, width, terms=None):
+    """Largest difference between two resistors' wiring, as a share of a resistor."""
+    found = wiring(kit, spec, width, terms)
+    return max(found) - min(found)
+
+
+def track_width_needed(kit, spec, least=None):
+    """(narrowest met2 track in um on the grid, from `least` or the narrowest bus up to
+    TRACK_WIDTH_MOST, at which no two resistors' wiring differs by more than TRACK_SHARE,
+    None where no track does; the unit's estimated ohms)."""
+    terms = wiring_terms(kit, spec)
+    for width in range(kit.nm(least or bus_width_min(kit)), kit.nm(TRACK_WIDTH_MOST) + 1, kit.nm(kit.grid)):
+        if wiring_spread(kit, spec, width / 1000, terms) <= TRACK_SHARE:
+            return width / 1000, unit_ohms(kit, spec.width, spec.length)
+    return None, unit_ohms(kit, spec.width, spec.length)
 
 
 # NETLIST
@@ -124,12 +274,18 @@ def resarray(kit, spec):
     canvas = new_canvas(kit, spec.name)
     nets = spec.unit_nets()
     heads = draw_units(canvas, spec.width, spec.length, len(nets))
-    tracks = wire_heads(canvas, nets, heads, spec.track_width)
+    tracks = wire_heads(canvas, nets, heads, spec.track(kit))
     inner = ring_around(canvas, spec.ring, "b", keep=clearances(kit, heads), devices=False)
     tie_dummies(canvas, nets, heads, inner)
     for net in spec.ports[:-1]:
         box = tracks[net]
         canvas.pin(net, "met2", box.left, box.bottom, box.right, box.top)
+
+    # Turned upright, because Magic's resistance extraction of a row drawn across gives every
+    # lower head on SKY130 a lump of li some 14 ohm um over its width larger than the upper
+    # one's, which sets units in series apart from lone units (1.2 % on 1.41 x 0.51 um units).
+    # Upright, both heads of a unit get the same.
+    canvas.cell.transform(kdb.Trans(kdb.Trans.R90))
     return canvas.layout, canvas.cell
 
 
