@@ -22,8 +22,8 @@ each device. A run of such fingers ends on a drain at both ends, and its end dra
 finger each where the inner drains serve two.
 
 - In one row the fingers form two halves side by side, the second the first with A and B
-  swapped (ABBA beside BAAB, or AB beside BA for two fingers a device), parted by dummies on
-  s. Each drain then takes the same end and inner terminals and the same dummies beside it,
+  swapped (ABBA beside BAAB, or AB beside BA for two fingers a device), parted by one dummy on
+  each side of an s terminal. Each drain then takes the same end and inner terminals and the same dummies beside it,
   and both centroids lie on the row's centre.
 - In two rows the second row is mirrored below shared buses and swaps the devices (ABBA over
   BAAB), which balances the drains across the rows and puts both centroids on the cell's
@@ -34,7 +34,7 @@ finger each where the inner drains serve two.
   joined by a met1 column at the side (g1 on the left, g2 on the right).
 - Sources and drains go down on met1 straps to met2 buses (d1, d2, s in one row, and
   d1, d2, s, d2, d1 in two rows, with the drain buses joined at the sides).
-- A dummy finger at each end of each row, and in one row on each side of the parting, has
+- A dummy finger at each end of each row, and in one row one on each side of the parting, has
   its gate and its far diffusion on s. Its near diffusion is a drain, so the netlist holds
   the dummies as off devices from each drain to s (XD1 on d1, XD2 on d2, two fingers each)
   and any further dummies as XDS on s. An end dummy's gate is tied to the row's end terminal
@@ -92,7 +92,7 @@ finger each where the inner drains serve two.
      -
      -
    * - dummies
-     - dummy fingers at each end of each row, and on each side of the parting in one row
+     - dummy fingers at each end of each row (the parting in one row always has one a side)
      - 0 to 4 (1 to 4 in one row), default 1
      - the same
    * - bus_width

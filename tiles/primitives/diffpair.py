@@ -36,8 +36,8 @@ class DiffPair(BusedCell):
             raise ParameterError(f"{where}: fingers must be a positive multiple of {2 * self.rows}, "
                                  f"because each row holds whole ABBA groups")
         if self.rows == 1 and not self.dummies:
-            raise ParameterError(f"{where}: one row holds two halves parted by dummies, so it needs at "
-                                 f"least one dummy. A pair without dummies takes two rows")
+            raise ParameterError(f"{where}: one row holds two halves parted by dummies, and its ends need "
+                                 f"at least one dummy to match the parting. A pair without dummies takes two rows")
         self.check_reach(kit, where)
 
     def row_pattern(self, row):
@@ -45,8 +45,9 @@ class DiffPair(BusedCell):
 
         Neighbouring fingers of one device share a drain, and of two devices a source, so every
         source terminal between fingers carries one finger of each device. One row holds two
-        halves, the second the first with A and B swapped, parted by dummies on s: each drain
-        then takes the same end and inner terminals, and both have dummies beside them.
+        halves, the second the first with A and B swapped, parted by a dummy on each side of an
+        s terminal: each drain then takes the same end and inner terminals, and both have
+        dummies beside them.
         """
         ends = self.dummies
         if self.rows == 2:
@@ -58,8 +59,8 @@ class DiffPair(BusedCell):
         second = first.translate(str.maketrans("AB", "BA"))
         gates, nets = self.half(first, near="A")
         more_gates, more_nets = self.half(second, near="A")
-        gates = [DUMMY] * ends + gates + [DUMMY] * 2 * ends + more_gates + [DUMMY] * ends
-        nets = ["s"] * ends + nets + ["s"] * (2 * ends - 1) + more_nets + ["s"] * ends
+        gates = [DUMMY] * ends + gates + [DUMMY, DUMMY] + more_gates + [DUMMY] * ends
+        nets = ["s"] * ends + nets + ["s"] + more_nets + ["s"] * ends
         return gates, nets, "A"
 
     @staticmethod
