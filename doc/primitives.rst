@@ -746,8 +746,11 @@ on 90 of 90 and 72 of 72 arrays, and LVS matched every one of them.
 Sweep and results on SKY130
 ---------------------------
 
-The figures below come from ``signoff run signoff/primitives_sky130.toml`` (signoff 1.6c) in
-``bash .ci/run`` on a clean clone of commit 407ad63. DRC is the kit's KLayout deck and Magic's
+The ring figures below come from ``signoff run signoff/primitives_sky130.toml`` (signoff 1.6c)
+in ``bash .ci/run`` on a clean clone of commit 407ad63, and the rings are drawn as they were
+then. The pair figures come from ``python3 -m tiles.build --kit sky130`` and the same ``signoff
+run`` at commit 04fa5b6, where DRC was clean on all 38 cells and LVS matched the 28 that hold
+devices. DRC is the kit's KLayout deck and Magic's
 full rules. LVS is Magic's extraction against Netgen. The pairs are extracted with wire
 resistance (parasitics "rc"). The pairs at 3.635 and 2.895 um and the rings of 4.695 x 6.145 um
 are odd multiples of the grid. The run on commit fe3dfe9 gave the same figures for the 18 cells
@@ -767,13 +770,13 @@ and the rings of 1 x 0.715 um came with the SG13G2 cells.
    * - diffpair_n_w0p42_l0p15_f2_r1
      - 0.42 / 0.15
      - 2, 1, 1, 0.5
-     - 35.8
+     - 44.9
      - clean
      - match
    * - diffpair_n_w2_l0p5_f4_r1
      - 2 / 0.5
      - 4, 1, 1, 0.5
-     - 81.8
+     - 99.5
      - clean
      - match
    * - diffpair_n_w4_l1_f8_r2
@@ -785,7 +788,7 @@ and the rings of 1 x 0.715 um came with the SG13G2 cells.
    * - diffpair_n_w3p635_l0p155_f2_r1_d3
      - 3.635 / 0.155
      - 2, 1, 3, 0.5
-     - 73.7
+     - 87.0
      - clean
      - match
    * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
@@ -800,16 +803,28 @@ and the rings of 1 x 0.715 um came with the SG13G2 cells.
      - 68.4
      - clean
      - match
+   * - diffpair_n_w3p6_l0p15_f2_r1
+     - 3.6 / 0.15
+     - 2, 1, 1, 0.5
+     - 68.2
+     - clean
+     - match
+   * - diffpair_n_w5_l0p15_f2_r1
+     - 5 / 0.15
+     - 2, 1, 1, 0.5
+     - 78.4
+     - clean
+     - match
    * - diffpair_p_w0p42_l0p15_f2_r1
      - 0.42 / 0.15
      - 2, 1, 1, 0.5
-     - 37.2
+     - 46.4
      - clean
      - match
    * - diffpair_p_w2_l0p5_f4_r1
      - 2 / 0.5
      - 4, 1, 1, 0.5
-     - 83.8
+     - 101.8
      - clean
      - match
    * - diffpair_p_w4_l1_f8_r2
@@ -821,7 +836,7 @@ and the rings of 1 x 0.715 um came with the SG13G2 cells.
    * - diffpair_p_w3p635_l0p155_f2_r1_d3
      - 3.635 / 0.155
      - 2, 1, 3, 0.5
-     - 75.6
+     - 89.0
      - clean
      - match
    * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
@@ -834,6 +849,18 @@ and the rings of 1 x 0.715 um came with the SG13G2 cells.
      - 1 / 0.5
      - 4, 2, 0, 0.5
      - 70.3
+     - clean
+     - match
+   * - diffpair_p_w3p6_l0p15_f2_r1
+     - 3.6 / 0.15
+     - 2, 1, 1, 0.5
+     - 70.0
+     - clean
+     - match
+   * - diffpair_p_w5_l0p15_f2_r1
+     - 5 / 0.15
+     - 2, 1, 1, 0.5
+     - 80.4
      - clean
      - match
    * - guardring_p_1x1_w0p41
@@ -917,81 +944,109 @@ drains. The limit is 100 uV.
      - ss 1.62 V 125 °C
      - ff 1.98 V -40 °C
    * - diffpair_n_w0p42_l0p15_f2_r1
-     - 22.6
-     - 24.6
-     - 21.1
+     - 0.015
+     - 0.016
+     - 0.014
    * - diffpair_n_w2_l0p5_f4_r1
-     - 0.52
-     - 0.67
-     - 0.52
+     - 0.014
+     - 0.015
+     - 0.014
    * - diffpair_n_w4_l1_f8_r2
-     - 0.020
+     - 0.02
      - 0.021
-     - 0.020
+     - 0.02
    * - diffpair_n_w3p635_l0p155_f2_r1_d3
-     - 22.4
-     - 20.2
-     - 22.1
+     - 0.112
+     - 0.101
+     - 0.112
    * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
-     - 0.020
+     - 0.02
      - 0.022
      - 0.018
    * - diffpair_n_w1_l0p5_f4_r2_d0
      - 0.014
      - 0.014
      - 0.013
+   * - diffpair_n_w3p6_l0p15_f2_r1
+     - 0.124
+     - 0.116
+     - 0.116
+   * - diffpair_n_w5_l0p15_f2_r1
+     - 0.168
+     - 0.142
+     - 0.147
    * - diffpair_p_w0p42_l0p15_f2_r1
-     - 32.5
-     - 40.3
-     - 41.9
+     - 0.0073
+     - 0.0062
+     - 0.0095
    * - diffpair_p_w2_l0p5_f4_r1
-     - 0.56
-     - 0.66
-     - 0.58
+     - 0.0055
+     - 0.0059
+     - 0.0057
    * - diffpair_p_w4_l1_f8_r2
-     - 0.002
-     - 0.003
-     - 0.002
+     - 0.0021
+     - 0.0027
+     - 0.0017
    * - diffpair_p_w3p635_l0p155_f2_r1_d3
-     - 64.0
-     - 54.7
-     - 90.7
+     - 0.128
+     - 0.094
+     - 0.182
    * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
-     - 0.003
-     - 0.003
-     - 0.002
+     - 0.0026
+     - 0.0034
+     - 0.0022
    * - diffpair_p_w1_l0p5_f4_r2_d0
-     - 0.004
-     - 0.004
-     - 0.004
+     - 0.0036
+     - 0.0036
+     - 0.0039
+   * - diffpair_p_w3p6_l0p15_f2_r1
+     - 0.156
+     - 0.114
+     - 0.225
+   * - diffpair_p_w5_l0p15_f2_r1
+     - 0.204
+     - 0.144
+     - 0.308
 
-The single-group pairs are the worst. Their end drains serve one finger each and the inner
-drain two, so the drain contact drops differ and reach the input through the output
-conductance of a short device. A second row cancels this. The single-group pmos pair at
-0.155 um is the closest to the limit (90.7 uV at ff 1.98 V -40 °C). Its drop and its current
-both scale with the width, so a wider pair of this pattern does not do better, and a pair
-that must hold the limit with margin at minimum length wants a second group or a second row. An earlier pattern with two-finger
-groups (AABBBBAA) left the end sources lightly loaded instead and gave 406 to 488 uV on the
-minimum pairs at tt, which is why every source terminal now carries one finger of each device.
+The worst pair reads 0.31 uV (diffpair_p_w5_l0p15_f2_r1 at ff 1.98 V -40 °C), against the
+limit of 100 uV.
+
+Before commit d2900c2 a one-row pair was a single ABBA run. Its end drains, both on d1, served
+one finger each and carried both end dummies, while the inner drain d2 served two fingers. The
+drain contact drops and the dummies' off current then differed between the sides, and reached
+the input through the output conductance of a short device. A scratch copy of commit d28b21e
+with one-row pmos pairs of 3.6 and 5 um at 0.15 um in the sweep read 110.3 and 112.0 uV at ff
+1.98 V -40 °C, over the row, and 56.4 and 57.7 uV with four fingers a device. The same pairs
+now read 0.22 and 0.31 uV at that corner (the last two pmos rows above), because the two
+halves give each drain the same terminals and the same dummies. The halves cost area: the
+parting adds two dummy fingers, and on SKY130 the dummies' gate contacts move below the bars,
+so the minimum nmos pair grows from 35.8 to 44.9 um².
+
+A pattern of two-finger groups (AABBBBAA) starts and ends on s and gives both drains inner
+terminals only, but it loads the sources unevenly: the end sources carry one finger of A and
+the middle source two of B. It gave 406 to 488 uV on the minimum pairs at tt when it was
+tried before, and 384 to 459 uV on one-row pairs of four fingers a device, 3.6 and 5 um wide at
+0.15 um, in a scratch run on commit d28b21e. This is why every source terminal between fingers
+carries one finger of each device.
 
 The figure was compared once with a second calculation (``tests/test_pair_offset.py``). A copy
 of the bench with a 1 mV source in series with g1 of the minimum nmos pair and with g2 of the
-minimum pmos pair, run by ngspice on the schematic netlists at tt, read 1000.04 uV and
-1000.3 uV, balanced at -1.000 mV and +1.000 mV. The other pairs read at most 0.12 uV on the
-schematic (diffpair_p_w3p635_l0p155_f2_r1_d3, 0.114 uV, against 64.0 uV extracted), so the
-extracted figures come from the wiring. A 3 mV source, outside the bench's sweep, leaves that pair without a figure and
+minimum pmos pair, run by ngspice on the schematic netlists at tt, read 1000 uV for both,
+balanced at -1.000 mV and +1.000 mV. The other pairs read at most 0.00001 uV on the
+schematic, so the extracted figures come from the wiring. These figures are from a run of the
+same deck at commit 04fa5b6. A 3 mV source, outside the bench's sweep, leaves that pair without a figure and
 ngspice reports the failed measurement, which voids the run.
 
 Mirrors and resistor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mirrors below come from ``signoff run signoff/primitives_sky130.toml`` in
-``bash .ci/run`` on a clean clone of commit a17dd30, which gave the same pair and ring figures
-as above. DRC was clean on all 33 cells of the configuration, and LVS matched the 23 cells that
+``bash .ci/run`` on a clean clone of commit a17dd30, which gave the same ring figures as
+above. DRC was clean on all 33 cells of the configuration, and LVS matched the 23 cells that
 hold devices. The arrays come from ``python3 -m tiles.build --kit sky130`` and ``signoff run
 signoff/primitives_sky130.toml`` at commit db5f40f, where DRC was clean on all 34 cells and LVS
-matched the 24 that hold devices. That run gave the same worst pair and mirror figures (90.7 uV
-and 0.422 %).
+matched the 24 that hold devices. That run gave the same worst mirror figure (0.422 %), and
+the run at commit 04fa5b6, after the pair's change, gave the same mirror and array figures.
 
 .. list-table:: Mirrors and arrays in the sweep
    :header-rows: 1
@@ -1132,8 +1187,10 @@ it read 0.385 %.
 Sweep and results on SG13G2
 ----------------------------
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` (signoff 1.6c) in
-``bash .ci/run`` on a clean clone of commit 407ad63. The sweep has the same shapes as on
+The ring figures below come from ``signoff run signoff/primitives_sg13g2.toml`` (signoff 1.6c)
+in ``bash .ci/run`` on a clean clone of commit 407ad63, and the pair figures from
+``python3 -m tiles.build --kit sg13g2`` and the same ``signoff run`` at commit 04fa5b6, where
+DRC was clean on all 38 cells and LVS matched the 28 that hold devices. The sweep has the same shapes as on
 SKY130, with the kit's own smallest pair (0.30 / 0.13 um) and narrowest ring (0.30 um). DRC is
 the kit's KLayout deck. signoff runs no Magic rules on SG13G2. LVS is Magic's extraction against
 Netgen, and the pairs are extracted with wire resistance.
@@ -1148,15 +1205,15 @@ Netgen, and the pairs are extracted with wire resistance.
      - DRC
      - LVS
    * - diffpair_n_w0p3_l0p13_f2_r1
-     - 0.30 / 0.13
+     - 0.3 / 0.13
      - 2, 1, 1, 0.5
-     - 44.5
+     - 51.1
      - clean
      - match
    * - diffpair_n_w2_l0p5_f4_r1
      - 2 / 0.5
      - 4, 1, 1, 0.5
-     - 103.2
+     - 117.6
      - clean
      - match
    * - diffpair_n_w4_l1_f8_r2
@@ -1168,7 +1225,7 @@ Netgen, and the pairs are extracted with wire resistance.
    * - diffpair_n_w3p635_l0p155_f2_r1_d3
      - 3.635 / 0.155
      - 2, 1, 3, 0.5
-     - 89.8
+     - 100.3
      - clean
      - match
    * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
@@ -1183,16 +1240,28 @@ Netgen, and the pairs are extracted with wire resistance.
      - 81.1
      - clean
      - match
-   * - diffpair_p_w0p3_l0p13_f2_r1
-     - 0.30 / 0.13
+   * - diffpair_n_w3p6_l0p15_f2_r1
+     - 3.6 / 0.15
      - 2, 1, 1, 0.5
-     - 46.1
+     - 78.6
+     - clean
+     - match
+   * - diffpair_n_w5_l0p15_f2_r1
+     - 5 / 0.15
+     - 2, 1, 1, 0.5
+     - 89.8
+     - clean
+     - match
+   * - diffpair_p_w0p3_l0p13_f2_r1
+     - 0.3 / 0.13
+     - 2, 1, 1, 0.5
+     - 52.8
      - clean
      - match
    * - diffpair_p_w2_l0p5_f4_r1
      - 2 / 0.5
      - 4, 1, 1, 0.5
-     - 105.7
+     - 120.4
      - clean
      - match
    * - diffpair_p_w4_l1_f8_r2
@@ -1204,7 +1273,7 @@ Netgen, and the pairs are extracted with wire resistance.
    * - diffpair_p_w3p635_l0p155_f2_r1_d3
      - 3.635 / 0.155
      - 2, 1, 3, 0.5
-     - 92.1
+     - 102.7
      - clean
      - match
    * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
@@ -1217,6 +1286,18 @@ Netgen, and the pairs are extracted with wire resistance.
      - 1 / 0.5
      - 4, 2, 0, 0.5
      - 83.3
+     - clean
+     - match
+   * - diffpair_p_w3p6_l0p15_f2_r1
+     - 3.6 / 0.15
+     - 2, 1, 1, 0.5
+     - 80.7
+     - clean
+     - match
+   * - diffpair_p_w5_l0p15_f2_r1
+     - 5 / 0.15
+     - 2, 1, 1, 0.5
+     - 92.1
      - clean
      - match
    * - guardring_p_1x1_w0p3
@@ -1294,76 +1375,87 @@ and common-mode shares of the supply), run at the SG13G2 corners of the locked s
      - ss 1.08 V 125 °C
      - ff 1.32 V -40 °C
    * - diffpair_n_w0p3_l0p13_f2_r1
-     - 2.9
-     - 4.1
-     - 2.5
+     - 0.032
+     - 0.036
+     - 0.028
    * - diffpair_n_w2_l0p5_f4_r1
-     - 2.1
-     - 21.8
-     - 1.1
+     - 0.120
+     - 0.154
+     - 0.097
    * - diffpair_n_w4_l1_f8_r2
-     - 0.16
-     - 0.19
-     - 0.13
+     - 0.160
+     - 0.192
+     - 0.130
    * - diffpair_n_w3p635_l0p155_f2_r1_d3
-     - 16.4
-     - 22.6
-     - 13.7
+     - 0.380
+     - 0.455
+     - 0.320
    * - diffpair_n_w2p895_l0p905_f4_r2_b0p505
-     - 0.12
-     - 0.15
+     - 0.121
+     - 0.147
      - 0.098
    * - diffpair_n_w1_l0p5_f4_r2_d0
-     - 0.78
-     - 1.00
-     - 0.64
+     - 0.782
+     - 0.999
+     - 0.637
+   * - diffpair_n_w3p6_l0p15_f2_r1
+     - 0.394
+     - 0.468
+     - 0.332
+   * - diffpair_n_w5_l0p15_f2_r1
+     - 0.544
+     - 0.647
+     - 0.459
    * - diffpair_p_w0p3_l0p13_f2_r1
-     - 1.5
-     - 5.9
-     - 1.3
+     - 0.013
+     - 0.012
+     - 0.013
    * - diffpair_p_w2_l0p5_f4_r1
-     - 0.13
-     - 6.1
-     - 0.099
+     - 0.0079
+     - 0.0083
+     - 0.0079
    * - diffpair_p_w4_l1_f8_r2
-     - 0.008
-     - 0.007
-     - 0.008
+     - 0.0075
+     - 0.0074
+     - 0.0076
    * - diffpair_p_w3p635_l0p155_f2_r1_d3
-     - 4.2
-     - 9.8
-     - 4.2
+     - 0.096
+     - 0.096
+     - 0.097
    * - diffpair_p_w2p895_l0p905_f4_r2_b0p505
-     - 0.006
-     - 0.006
-     - 0.006
+     - 0.0059
+     - 0.0059
+     - 0.0059
    * - diffpair_p_w1_l0p5_f4_r2_d0
      - 0.051
-     - 0.054
+     - 0.053
      - 0.051
+   * - diffpair_p_w3p6_l0p15_f2_r1
+     - 0.106
+     - 0.106
+     - 0.107
+   * - diffpair_p_w5_l0p15_f2_r1
+     - 0.147
+     - 0.147
+     - 0.149
 
-The worst figure is 22.6 uV (diffpair_n_w3p635_l0p155_f2_r1_d3 at ss 1.08 V 125 °C), against
-the limit of 100 uV, and most of it is wiring, since the schematic reads 3.2 uV there.
+The worst figure is 1.0 uV (diffpair_n_w1_l0p5_f4_r2_d0 at ss 1.08 V 125 °C), against the
+limit of 100 uV. Before the one-row pair was parted into halves (commit d2900c2) the worst was
+22.6 uV, on the single-group nmos pair at 0.155 um at the same corner.
 
-The one-row pairs with one dummy a side rise at the hot corner for another reason. Both end
-dummies of an ABBA row hang on d1, and at 125 °C their off current is no longer small beside
-the pair's current. We ran the bench at ss 1.08 V 125 °C on the schematic netlists, and on a
-copy with the dummies deleted (scratch runs, not committed). diffpair_n_w2_l0p5_f4_r1 read
-20.2 uV (21.8 uV extracted) and diffpair_p_w2_l0p5_f4_r1 6.0 uV, and without dummies both read
-under 0.0001 uV. SKY130 shows the same in its pmos pairs. At ss 1.62 V 125 °C the schematic of
-diffpair_p_w0p42_l0p15_f2_r1 reads 12.7 uV with dummies and under 0.0001 uV without, which is
-part of its 40.3 uV extracted. A pair that must hold its offset hot wants two rows, or dummy
-gates tied harder off than s, which the pair does not offer yet.
-
-A scratch run of single-group one-row pairs at 0.13 um, which are not in the sweep, read at
-most 32.0 uV (nmos, W 5 um, ss 1.08 V 125 °C) over W of 1, 2, 3.635 and 5 um. The pmos pairs of
-this pattern, which pass close to the limit on SKY130, read at most 14.5 uV here.
+The one-row pairs used to rise at the hot corner for another reason as well. Both end dummies
+of an ABBA row hung on d1, and at 125 °C their off current is no longer small beside the pair's
+current. diffpair_n_w2_l0p5_f4_r1 read 20.2 uV on the schematic at ss 1.08 V 125 °C (21.8 uV
+extracted), and under 0.0001 uV with the dummies deleted, in scratch runs on commit 407ad63. With
+the halves parted each drain carries two dummy fingers, and the same pair reads 0.154 uV
+extracted. The dummies' leakage is now common to both drains, so it no longer sets an offset,
+but it still adds to the drain currents at 125 °C.
 
 The second calculation of ``tests/test_pair_offset.py`` runs on SG13G2 as well, with the kit's
 .spiceinit beside the deck. With 1 mV in series with g1 of the minimum nmos pair and g2 of the
-minimum pmos pair, ngspice read 1000.08 uV and 1000.35 uV on the schematic netlists at tt,
-balanced at -1.000 mV and +1.000 mV. The other pairs read at most 0.80 uV. These figures are
-from a run of the same deck on commit 407ad63.
+minimum pmos pair, ngspice read 1000 uV for both on the schematic netlists at tt, balanced at
+-1.000 mV and +1.000 mV. The other pairs read at most 0.00002 uV. These figures are from a run
+of the same deck at commit 04fa5b6.
 
 Mirrors and resistor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1371,11 +1463,11 @@ Mirrors and resistor arrays
 The same sweep shapes, with the kit's own smallest mirror (0.30 / 0.13 um) and array unit
 (0.50 x 0.50 um), come from ``signoff run signoff/primitives_sg13g2.toml``. The mirrors are from
 the same run on commit a17dd30, where DRC (the KLayout deck) was clean on all 33 cells and LVS
-matched the 23 cells that hold devices, and the pair and ring figures did not change. The arrays
+matched the 23 cells that hold devices, and the ring figures did not change. The arrays
 are from ``python3 -m tiles.build --kit sg13g2`` and ``signoff run
 signoff/primitives_sg13g2.toml`` at commit db5f40f, where DRC was clean on all 34 cells, LVS
-matched the 24 that hold devices, and the worst pair and mirror figures were again 22.6 uV and
-0.355 %.
+matched the 24 that hold devices, and the worst mirror figure was again 0.355 %. The run at
+commit 04fa5b6, after the pair's change, gave the same mirror and array figures.
 
 .. list-table:: mirror.ratio_error_pct and resistor.ratio_error_pct, worst output of each cell, extracted (%)
    :header-rows: 1
