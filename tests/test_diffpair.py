@@ -5,8 +5,8 @@ from tiles.kits import KITS, load
 from tiles.primitives import sweep
 from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
 from tiles.primitives.draw import ParameterError, new_canvas
-from tiles.primitives.guardring import RING, beyond_reach, device_region, ring_hole
-from cells import closed_ring
+from tiles.primitives.guardring import beyond_reach, ring_hole
+from cells import assert_drawn_in_its_ring, assert_refused_for_tap_distance
 
 # LATCH-UP TAP DISTANCE
 # Largest two-row pair the check takes and the next size up, one grid step or one ABBA group
@@ -23,25 +23,12 @@ EDGE_IDS = [f"{name}-{inside.name}" for name, inside, _ in EDGES]
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
 def test_pair_just_inside_the_tap_distance_is_drawn(tmp_path, name, inside, past):
-    kit = load(name)
-    layout, cell = diffpair(kit, inside)
-    diffpair_netlist(kit, inside)
-    result = closed_ring(tmp_path, kit, layout, cell, device_region(kit, layout, cell), RING[inside.device])
-    assert result.ok, result.reason
+    assert_drawn_in_its_ring(tmp_path, load(name), inside, diffpair, diffpair_netlist)
 
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
 def test_pair_just_past_the_tap_distance_is_refused_by_its_check(name, inside, past):
-    kit = load(name)
-    words = rf"ring's hole would be [\d.]+ x [\d.]+ um, .* latch-up tap distance of {kit.latchup_tap_distance:g} um"
-    with pytest.raises(ParameterError, match=words):
-        past.check(kit)
-
-    # the check speaks before the ring is drawn, which would refuse in words of its own
-    with pytest.raises(ParameterError, match=words):
-        diffpair(kit, past)
-    with pytest.raises(ParameterError, match=words):
-        diffpair_netlist(kit, past)
+    assert_refused_for_tap_distance(load(name), past, diffpair, diffpair_netlist)
 
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)

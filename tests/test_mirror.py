@@ -9,7 +9,7 @@ from tiles.primitives.devices import DUMMY
 from tiles.primitives.draw import ParameterError, new_canvas
 from tiles.primitives.guardring import RING, device_region, ring_hole
 from tiles.primitives.mirror import Mirror, mirror, mirror_netlist
-from cells import assert_refused, closed_ring
+from cells import assert_drawn_in_its_ring, assert_refused, assert_refused_for_tap_distance, closed_ring
 
 SKY130 = load("sky130")
 SG13G2 = load("sg13g2")
@@ -89,25 +89,12 @@ EDGE_IDS = [f"{name}-{inside.name}" for name, inside, _ in EDGES]
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
 def test_mirror_just_inside_the_tap_distance_is_drawn(tmp_path, name, inside, past):
-    kit = load(name)
-    layout, cell = mirror(kit, inside)
-    mirror_netlist(kit, inside)
-    result = closed_ring(tmp_path, kit, layout, cell, device_region(kit, layout, cell), RING[inside.device])
-    assert result.ok, result.reason
+    assert_drawn_in_its_ring(tmp_path, load(name), inside, mirror, mirror_netlist)
 
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)
 def test_mirror_just_past_the_tap_distance_is_refused_by_its_check(name, inside, past):
-    kit = load(name)
-    words = rf"ring's hole would be [\d.]+ x [\d.]+ um, .* latch-up tap distance of {kit.latchup_tap_distance:g} um"
-    with pytest.raises(ParameterError, match=words):
-        past.check(kit)
-
-    # the check speaks before the ring is drawn, which would refuse in words of its own
-    with pytest.raises(ParameterError, match=words):
-        mirror(kit, past)
-    with pytest.raises(ParameterError, match=words):
-        mirror_netlist(kit, past)
+    assert_refused_for_tap_distance(load(name), past, mirror, mirror_netlist)
 
 
 @pytest.mark.parametrize("name, inside, past", EDGES, ids=EDGE_IDS)

@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
-from tiles.primitives.draw import ParameterError, new_canvas, size_tag
-from tiles.primitives.guardring import ring_around
-from tiles.primitives.routing import BusedCell, check_rows
+from tiles.primitives.draw import ParameterError, size_tag
+from tiles.primitives.routing import BusedCell, bused_cell, check_rows
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 ROW_PATTERNS = ("ABBA", "BAAB")
@@ -113,8 +112,4 @@ def diffpair_netlist(kit, pair):
 # LAYOUT
 
 def diffpair(kit, pair):
-    pair.check(kit)
-    canvas = new_canvas(kit, pair.name)
-    pair.draw_rows(canvas)
-    ring_around(canvas, pair.ring, "b")
-    return canvas.layout, canvas.cell
+    return bused_cell(kit, pair)

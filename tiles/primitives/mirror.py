@@ -1,10 +1,9 @@
 from dataclasses import dataclass
 
 from tiles.primitives.devices import DUMMY, multiplier
-from tiles.primitives.draw import ParameterError, new_canvas, size_tag
-from tiles.primitives.guardring import ring_around
+from tiles.primitives.draw import ParameterError, size_tag
 from tiles.primitives.placement import centred_row, spread
-from tiles.primitives.routing import BusedCell, check_rows
+from tiles.primitives.routing import BusedCell, bused_cell, check_rows
 
 
 
@@ -97,8 +96,4 @@ def mirror_netlist(kit, spec):
 # LAYOUT
 
 def mirror(kit, spec):
-    spec.check(kit)
-    canvas = new_canvas(kit, spec.name)
-    spec.draw_rows(canvas)
-    ring_around(canvas, spec.ring, "b")
-    return canvas.layout, canvas.cell
+    return bused_cell(kit, spec)

@@ -1,9 +1,9 @@
 import klayout.db as kdb
 
 from tiles.primitives.devices import mos_row, strip_width
-from tiles.primitives.draw import (ParameterError, centred, check_grid, has_local, met1_cut, new_outline, nm, size_tag,
-                                   snap, snap_down)
-from tiles.primitives.guardring import RING, beyond_reach, ring_hole
+from tiles.primitives.draw import (ParameterError, centred, check_grid, has_local, met1_cut, new_canvas, new_outline, nm,
+                                   size_tag, snap, snap_down)
+from tiles.primitives.guardring import RING, beyond_reach, ring_around, ring_hole
 
 
 class BusedCell:
@@ -44,6 +44,16 @@ class BusedCell:
             raise ParameterError(f"{where}: the ring's hole would be {width:g} x {height:g} um, so its middle lies "
                                  f"over the kit's latch-up tap distance of {kit.latchup_tap_distance:g} um "
                                  f"from the ring")
+
+
+
+def bused_cell(kit, spec):
+    """Layout of a bused cell: its rows and buses inside its closed ring."""
+    spec.check(kit)
+    canvas = new_canvas(kit, spec.name)
+    spec.draw_rows(canvas)
+    ring_around(canvas, spec.ring, "b")
+    return canvas.layout, canvas.cell
 
 
 def bus_width_min(kit):
