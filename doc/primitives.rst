@@ -738,6 +738,12 @@ every closed-ring check passed. Two faults were found and mended on the way:
   arrays of neighbouring heads on one track shared their rows and made one array of more than
   three rows and three columns. A track's vias now keep at most three rows on that kit.
 
+After the one-row pair was parted into halves, the refusals moved into the checks and the
+arrays began to choose their tracks, ``make draws DRAW_SEED=1`` on both kits at commit 3de2ba6
+drew 160 cells a kit (40 of each primitive). DRC was clean on 160 of 160 on each kit, LVS
+matched the 120 cells that hold devices (the 40 lone rings fail it, as the pending list says),
+and the closed-ring check passed 160 of 160. Seeds 2 and 3 were not run again.
+
 The grid spreads of the mirror and the array (192 mirrors on each kit, 90 arrays on SKY130 and
 72 on SG13G2) went once through ``signoff run --only drc,lvs`` from scratch configurations that
 are not committed, on a clean clone of commit a17dd30: DRC was clean on 192 of 192 mirrors and
