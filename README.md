@@ -49,6 +49,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
 | tiles/checks/elements.py | the check that a rendered block holds kit devices only |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
+| tiles/reach.py | `python3 -m tiles.reach --kit sky130`: the largest two-row pair and mirror that the checks take against the latch-up tap distance |
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
 | tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
@@ -63,3 +64,4 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
+| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, run under build/studies |
