@@ -148,10 +148,10 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
             continue
 
         # dummy gate to its tie terminal
-        outer = row.terminal_x[ties[index]]
-        canvas.column(land, outer, column, land_bottom, contact + cont + land_end)
-        canvas.box(land, centred(kit, min(outer, x), column)[0], contact - land_end,
-                   centred(kit, max(outer, x), column)[1], contact + cont + land_end)
+        tie_x = row.terminal_x[ties[index]]
+        canvas.column(land, tie_x, column, land_bottom, contact + cont + land_end)
+        canvas.box(land, centred(kit, min(tie_x, x), column)[0], contact - land_end,
+                   centred(kit, max(tie_x, x), column)[1], contact + cont + land_end)
 
     for bar, (left, right_x) in row.bar_span.items():
         y = row.bar_y[bar]

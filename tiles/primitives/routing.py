@@ -46,7 +46,6 @@ class BusedCell:
                                  f"from the ring")
 
 
-
 def bused_cell(kit, spec):
     """Layout of a bused cell: its rows and buses inside its closed ring."""
     spec.check(kit)
