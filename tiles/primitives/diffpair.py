@@ -19,12 +19,14 @@ class DiffPair(BusedCell):
     rows: int = 1
     dummies: int = 1     # at each end of each row
     bus_width: float = 0.5
+    neutralisers: int = 0   # minimum-length fingers per device, gate on its gate, both sides on the other drain
 
     @property
     def name(self):
         name = (f"diffpair_{self.device[0]}_w{size_tag(self.width)}_l{size_tag(self.length)}"
                 f"_f{self.fingers}_r{self.rows}")
-        return name + self.name_tail()
+        name += self.name_tail()
+        return name + (f"_n{self.neutralisers}" if self.neutralisers else "")
 
     def check(self, kit):
         where = f"diffpair {self.device} w={self.width} l={self.length} fingers={self.fingers} rows={self.rows}"
@@ -37,6 +39,8 @@ class DiffPair(BusedCell):
         if self.rows == 1 and not self.dummies:
             raise ParameterError(f"{where}: one row holds two halves parted by dummies, and its ends need "
                                  f"at least one dummy to match the parting. A pair without dummies takes two rows")
+        if isinstance(self.neutralisers, bool) or not isinstance(self.neutralisers, int) or self.neutralisers < 0:
+            raise ParameterError(f"{where}: neutralisers must be a whole number of fingers per device, 0 for none")
         self.check_reach(kit, where)
 
     def row_pattern(self, row):
@@ -105,6 +109,14 @@ def diffpair_netlist(kit, pair):
             lines.append(f"XD{drain[1]} {drain} s s b {model} {size} {multiplier(kit, beside[drain])}")
     if beside["s"]:
         lines.append(f"XDS s s s b {model} {size} {multiplier(kit, beside['s'])}")
+
+    # NEUTRALISERS
+    # off devices whose overlap carries each gate's signal onto the other drain, against the
+    # pair device's own gate-drain capacitance
+    if pair.neutralisers:
+        short = f"w={pair.width:g}{kit.size_unit} l={kit.mos_length_min:g}{kit.size_unit}"
+        lines += [f"XNA d2 g1 d2 b {model} {short} {multiplier(kit, pair.neutralisers)}",
+                  f"XNB d1 g2 d1 b {model} {short} {multiplier(kit, pair.neutralisers)}"]
     lines.append(f".ends {pair.name}")
     return "\n".join(lines) + "\n"
 
