@@ -96,6 +96,81 @@ def core(vin, vout, low, high, designed_slope, conformity_max):
     return figures
 
 
+# SMALL-SIGNAL RESPONSE
+# A path carries at a level when it holds at least this share of the summing pairs' current
+CARRYING = 0.10
+
+
+def bandwidth(frequency, response):
+    """Lowest frequency at which the response falls 3 dB under its value at the sweep's first
+    point, interpolated on log frequency."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a response needs at least two points of rising frequency")
+    if magnitude[0] <= 0:
+        raise MeasureError("the response is zero at the sweep's first point")
+    gain = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    below = np.flatnonzero(gain <= -3.0103)
+    if not len(below):
+        raise MeasureError(f"the response never falls 3 dB below its value at {frequency[0]:g} Hz up to "
+                           f"{frequency[-1]:g} Hz")
+    high = below[0]
+    low = high - 1
+    share = (-3.0103 - gain[low]) / (gain[high] - gain[low])
+    return float(np.exp(np.log(frequency[low]) + share * (np.log(frequency[high]) - np.log(frequency[low]))))
+
+
+def phase_at(frequency, response, at):
+    """Phase in degrees at one frequency against the phase at the sweep's first point,
+    unwrapped along the sweep and interpolated on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    response = np.asarray(response)
+    if np.any(response == 0):
+        raise MeasureError("a phase of a zero response")
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(np.log(at), np.log(frequency), phase - phase[0]))
+
+
+def shares(differential, common, tail, follower, weights):
+    """Share of each summing pair in the pairs' small-signal current.
+
+    differential, common: each pair's differential and common-mode input, tail: its tail
+    voltage, all at a low frequency in one run. follower: each tail's gain from its balanced
+    pair's common mode, g_m/(g_m + g_mb). The tail follows the common mode by that gain and the
+    difference by half of it times the pair's imbalance (g_1 - g_2)/(g_1 + g_2), and the pair's
+    differential transconductance falls as 1 minus the imbalance squared. weights: each pair's
+    tail current.
+    """
+    differential, common = np.asarray(differential, dtype=float), np.asarray(common, dtype=float)
+    tail, follower = np.asarray(tail, dtype=float), np.asarray(follower, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if not len(differential) == len(common) == len(tail) == len(follower) == len(weights):
+        raise MeasureError("shares need one differential and common-mode input, tail, follower gain and "
+                           "weight a pair")
+    if np.any(follower <= 0) or np.any(weights <= 0):
+        raise MeasureError("a follower gain or a pair weight that is not positive")
+    currents = np.zeros(len(differential))
+    live = differential != 0
+    imbalance = 2 * (tail[live] / follower[live] - common[live]) / differential[live]
+    currents[live] = weights[live] * np.clip(1 - imbalance ** 2, 0, 1) * np.abs(differential[live])
+    if currents.sum() <= 0:
+        raise MeasureError("no summing pair carries any current")
+    return currents / currents.sum()
+
+
+def spread(phases, carried, least=CARRYING):
+    """Largest phase difference between the paths that carry at least `least`."""
+    phases, carried = np.asarray(phases, dtype=float), np.asarray(carried, dtype=float)
+    if len(phases) != len(carried) or not len(phases):
+        raise MeasureError("a spread needs one phase and one share a path")
+    chosen = phases[carried >= least]
+    if not len(chosen):
+        raise MeasureError(f"no path carries {least:.0%} of the current")
+    return float(chosen.max() - chosen.min())
+
+
 # COMMAND LINE
 def parameter(value, name):
     """A value from the command line, else signoff's corner parameter of that name."""

@@ -3,7 +3,7 @@ import pathlib
 import tomllib
 from dataclasses import dataclass
 
-from tiles.logamp.theory import step_ratio
+from tiles.logamp.theory import Law, step_ratio
 from tiles.primitives.diffpair import DiffPair, diffpair_netlist
 from tiles.primitives.mirror import Mirror, mirror_netlist
 from tiles.primitives.resarray import ResArray, resarray_netlist
@@ -107,18 +107,33 @@ def value(item):
     return item.value if isinstance(item, Sized) else item
 
 
-def role_fields(sizing, role, names):
-    """A role's sizes by key; rows is optional and one by default."""
+def role_fields(sizing, role, names, optional=("rows",)):
+    """A role's sizes by key; the optional ones take the cell's default where the role has none."""
     fields = {name: sizing(f"{role}.{name}") for name in names}
-    if "rows" in sizing(role).value:
-        fields["rows"] = sizing(f"{role}.rows")
+    for name in optional:
+        if name in sizing(role).value:
+            fields[name] = sizing(f"{role}.{name}")
     return fields
 
 
 def pair(sizing, name, role, d1, d2, g1, g2, s):
-    fields = role_fields(sizing, role, ("device", "width", "length", "fingers"))
+    fields = role_fields(sizing, role, ("device", "width", "length", "fingers"), ("rows", "neutralisers"))
     spec = DiffPair(**{field: value(item) for field, item in fields.items()})
     return Instance(name, "diffpair", spec, fields, (d1, d2, g1, g2, s, "vss"))
+
+
+def capacitor(sizing, name, key, path, nodes):
+    """A pair cell wired as two matched gate capacitors on a node pair, with drains, sources and
+    body on vss; none where the sizing gives no fingers."""
+    fingers = sizing(f"matching.{key}", path - 1)
+    if isinstance(fingers.value, bool) or not isinstance(fingers.value, int) or fingers.value < 0:
+        raise SizingError(f"{sizing.source}: matching.{key}[{path - 1}] is {fingers.value!r}, not a count of fingers")
+    if not fingers.value:
+        return []
+    fields = role_fields(sizing, "matching", ("device", "width", "length"))
+    fields["fingers"] = fingers
+    spec = DiffPair(**{field: value(item) for field, item in fields.items()})
+    return [Instance(name, "diffpair", spec, fields, ("vss", "vss", *nodes, "vss", "vss"))]
 
 
 def side(sizing, name, role, drain, gate, source):
@@ -210,6 +225,13 @@ def logamp(sizing):
         instances += first + second
         tails += first_tails + second_tails
 
+    # MATCHING CAPACITORS
+    # gate capacitors on the lighter nodes between stages, so that every path's two poles
+    # match path 4's
+    for path in range(1, PATHS + 1):
+        for node, key in (("a", "inner"), ("p", "outer")):
+            instances += capacitor(sizing, f"c{node}{path}", key, path, (f"{node}{path}p", f"{node}{path}n"))
+
     # SUMMING AND LIMITING STAGE
     for path in range(1, PATHS + 1):
         instances.append(pair(sizing, f"sum{path}", "summing", "voutn", "voutp", f"p{path}p", f"p{path}n",
@@ -267,7 +289,8 @@ def rendered_netlist(kit, sizing, instances):
 
 def bench_netlist(kit, sizing):
     """What the amplifier's benches take from the sizing: the bandgap stand-in's resistor, on
-    which a bench puts the designed V_BG so that ibias follows the load's unit, V_BG and vicm."""
+    which a bench puts the designed V_BG so that ibias follows the load's unit, V_BG, vicm and
+    the design's breakpoints."""
     spec = ResArray(width=sizing("unit.width").value, length=sizing("unit.length").value,
                     resistors=(connection(sizing("resistors.reference")),))
     lines = [f"* {NAME} bench values on {kit.name}: written by tiles.logamp.circuit from {sizing.source}",
@@ -277,6 +300,8 @@ def bench_netlist(kit, sizing):
              f".ends {NAME}_standin",
              f".param {NAME}_vbg = {sizing.number('interface.vbg'):g}",
              f".param {NAME}_vicm = {sizing.number('interface.vicm'):g}"]
+    breakpoints = Law.centred(sizing.number("range.centre"), sizing.summing_tail()).breakpoints()
+    lines += [f".param {NAME}_break{index} = {point:.6g}" for index, point in enumerate(breakpoints)]
     return "\n".join(lines) + "\n"
 
 

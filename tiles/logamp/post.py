@@ -72,9 +72,83 @@ def core(folder, sizing):
     return figures
 
 
+# AC BENCH
+PATHS = 4
+REFERENCE_HZ = 1e3      # the sweep's first point, against which gain and phase are taken
+
+
+def read_count(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no level count")
+    words = path.read_text().split()
+    try:
+        count = int(float(words[0])) if len(words) == 1 else 0
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise measure.MeasureError(f"{path}: expected one positive count of levels")
+    return count
+
+
+def ac_levels(folder):
+    """(level, frequency, output, path responses, and the paths' common mode and tail voltages
+    at the first point) of each level."""
+    count = read_count(folder / "ac_levels.dat")
+    paths = range(1, PATHS + 1)
+    columns = ["frequency", "level", "out_re", "out_im"]
+    for path in paths:
+        columns += [f"p{path}_re", f"p{path}_im", f"c{path}_re", f"t{path}_re"]
+    levels = []
+    for index in range(count):
+        table = dict(zip(columns, measure.read_table(folder / f"ac_{index}.dat", columns)))
+        frequency = table["frequency"]
+        if abs(frequency[0] / REFERENCE_HZ - 1) > 1e-6:
+            raise measure.MeasureError(f"ac_{index}.dat starts at {frequency[0]:g} Hz, not {REFERENCE_HZ:g} Hz")
+        output = table["out_re"] + 1j * table["out_im"]
+        responses = [table[f"p{path}_re"] + 1j * table[f"p{path}_im"] for path in paths]
+        commons = [table[f"c{path}_re"][0] for path in paths]
+        tails = [table[f"t{path}_re"][0] for path in paths]
+        levels.append((table["level"][0], frequency, output, responses, commons, tails))
+    return levels
+
+
+def followers(folder):
+    """Each summing tail's common-mode gain from its pair's gates at zero input."""
+    columns = [name for path in range(1, PATHS + 1) for name in (f"c{path}", f"t{path}")]
+    table = dict(zip(columns, measure.read_table(folder / "cm.dat", columns)))
+    gains = []
+    for path in range(1, PATHS + 1):
+        if table[f"c{path}"][0] == 0:
+            raise measure.MeasureError(f"cm.dat: no common-mode signal on path {path}")
+        gains.append(table[f"t{path}"][0] / table[f"c{path}"][0])
+    return gains
+
+
+def ac(folder, sizing, at):
+    """Worst bandwidth over the levels, and the largest phase spread at `at` among the paths
+    that carry at each level."""
+    weights = [sizing.number("tails.wide")] + [sizing.number("tails.narrow")] * (PATHS - 1)
+    gains = followers(folder)
+    figures = {"bw_mhz": math.inf, "phase_mismatch_deg": 0.0}
+    print(f"{'level mV':>9} {'bw MHz':>8} " + " ".join(f"{'ph' + str(path):>7}" for path in range(1, PATHS + 1))
+          + " " + " ".join(f"{'sh' + str(path):>6}" for path in range(1, PATHS + 1)) + f" {'spread':>7}",
+          file=sys.stderr)
+    for level, frequency, output, responses, commons, tails in ac_levels(folder):
+        bandwidth = measure.bandwidth(frequency, output) / 1e6
+        phases = [measure.phase_at(frequency, response, at) for response in responses]
+        carried = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
+        spread = measure.spread(phases, carried)
+        figures["bw_mhz"] = min(figures["bw_mhz"], bandwidth)
+        figures["phase_mismatch_deg"] = max(figures["phase_mismatch_deg"], spread)
+        print(f"{level * 1e3:9.3f} {bandwidth:8.1f} " + " ".join(f"{phase:7.1f}" for phase in phases) + " "
+              + " ".join(f"{share:6.3f}" for share in carried) + f" {spread:7.2f}", file=sys.stderr)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.post")
-    parser.add_argument("bench", choices=["core"])
+    parser.add_argument("bench", choices=["core", "ac"])
     parser.add_argument("--kit", required=True)
     parser.add_argument("--folder", help="default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
@@ -82,7 +156,11 @@ def main(argv=None):
         folder = args.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise measure.MeasureError("no --folder and no SIGNOFF_DIR")
-        figures = core(pathlib.Path(folder), Sizing.load(args.kit))
+        sizing = Sizing.load(args.kit)
+        if args.bench == "core":
+            figures = core(pathlib.Path(folder), sizing)
+        else:
+            figures = ac(pathlib.Path(folder), sizing, measure.parameter(None, "f_phase"))
     except (measure.MeasureError, SizingError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
