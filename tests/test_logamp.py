@@ -116,12 +116,30 @@ def test_first_stage_inputs_are_one_device_size(instances):
 
 
 def test_every_inner_node_drives_the_same_devices(instances):
-    inner = [sorted(size for _, size in gates_on(instances, f"a{path}{side}"))
+    signal = [instance for instance in instances if not re.fullmatch(r"c[ap]\d", instance.name)]
+    inner = [sorted(size for _, size in gates_on(signal, f"a{path}{side}"))
              for path in range(1, PATHS + 1) for side in "pn"]
-    outer = [sorted(size for _, size in gates_on(instances, f"p{path}{side}"))
+    outer = [sorted(size for _, size in gates_on(signal, f"p{path}{side}"))
              for path in range(1, PATHS + 1) for side in "pn"]
     assert all(loads == inner[0] and len(loads) == 1 for loads in inner)
     assert all(loads == outer[0] and len(loads) == 1 for loads in outer)
+
+
+def test_matching_capacitors_load_both_sides_of_a_node_alike(instances):
+    capacitors = [instance for instance in instances if re.fullmatch(r"c[ap]\d", instance.name)]
+    assert {instance.name for instance in capacitors} == {"ca1", "ca2", "ca3", "cp1"}
+    for instance in capacitors:
+        node = instance.name[1:]
+        assert instance.nets == ("vss", "vss", f"{node}p", f"{node}n", "vss", "vss")
+        assert instance.spec.length >= 1.0
+
+
+def test_summing_pairs_are_neutralised(instances, rendered):
+    summing = [instance for instance in instances if instance.name.startswith("sum")]
+    assert len(summing) == PATHS and all(instance.spec.neutralisers > 0 for instance in summing)
+    cell = summing[0].spec.name
+    body = rendered.split(f".subckt {cell} ")[1].split(".ends")[0]
+    assert re.search(r"^XNA d2 g1 d2 b ", body, re.M) and re.search(r"^XNB d1 g2 d1 b ", body, re.M)
 
 
 def test_gain_stage_tails_come_from_the_core(instances):
