@@ -10,9 +10,8 @@ of load resistors R_O, whose nodes are the outputs. Each summing pair limits at 
 current, so the output rises by one step I_L·R_O each time the input grows by A = 4.2295.
 
 This note covers the schematic on SKY130. The circuit is described once, kit-neutrally, in
-``tiles/logamp/circuit.py``, and ``sizing/sky130.toml`` holds the SKY130 sizes. The layout,
-the AC, noise and step benches, and SG13G2 come later, and their rows stand on
-signoff/pending.
+``tiles/logamp/circuit.py``, and ``sizing/sky130.toml`` holds the SKY130 sizes. The layout and
+SG13G2 come later, and their rows stand on signoff/pending.
 
 Circuit
 -------
@@ -33,6 +32,11 @@ resistor a unit of one resistor array type (res_high_po, 1.41 µm wide, 10.08 µ
   sources. The pair cell shares one source between its interdigitated halves, so each side of
   a degenerated stage is a pair cell with its two halves joined, a device of the plain stage's
   size on its own source.
+* Every summing pair is neutralised inside its own cell. Beside each summing device the pair
+  cell draws three minimum-length fingers whose gate is that device's gate and whose two
+  sides lie on the other drain (see "Neutralised summing pairs").
+* Pair cells wired as gate capacitors load the lighter nodes between stages, so that every
+  path's two poles match path 4's (see "Matching capacitors").
 * The summing pairs have tails I_L on pairs 2 to 4 and I_L·A/(A-1) on pair 1, mirrored
   from the ``ibias`` pin in units of 4 : 17 : 13 : 13 : 13 (17/13 = 1.3077 against
   1.3096).
@@ -270,6 +274,61 @@ down. The one negative entry is path 4's second stage at full scale on the fast 
 That stage is fully switched there, so its conducting device sits at the edge of triode while
 it carries the whole tail, and the path is limited either way.
 
+Neutralised summing pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At zero input the output moves about 18 times the input, and each summing device's
+gate-drain capacitance carries that swing back onto its own path's output node. Path 1's node
+carries only 0.19 times the input, so the returned signal outweighs its own at 100 MHz. Without
+neutralisation its phase read −107° at tt against −37, −25 and −29° on paths 2 to 4 (the AC bench of
+f0c935a on the netlist of 1b303ee, which has neither neutralisers nor capacitors).
+
+Each summing device therefore has a neutraliser, an off device whose gate is the summing
+device's gate and whose drain and source both sit on the other output. Its two overlaps carry
+the opposite output's swing onto the gate and cancel the device's own gate-drain charge. It is
+drawn in the pair's own rows and ring, so its wiring follows the pair's.
+
+A summing device has 6 fingers, so 3 neutraliser fingers of the same width, with two overlaps
+each, match its overlap. In the operating point at tt the neutraliser's two overlaps add to
+5.17 fF against 5.17 fF of summing C_gd (``tests/test_logamp_ac.py``). The neutraliser's
+largest V_GS is the path output's DC level over an output, which stays well under threshold.
+Its gate-bulk capacitance (2.5 fF at tt) loads the path node like any other device.
+
+Matching capacitors
+~~~~~~~~~~~~~~~~~~~
+
+A path's phase at 100 MHz is the sum of its two stage poles, each set by R_D and the node's
+capacitance. The nodes differ because the next stage differs. Path 4's first stage drives a
+plain second stage with a gain of 3.66, whose Miller capacitance makes a4 the heaviest node,
+while the degenerated second stages of paths 1 to 3 bootstrap their gates and have gains of
+0.51 to 1.18. Path 1's output node p1 is also the lightest once its summing pair is
+neutralised. The lighter nodes get NMOS gate capacitors of 1/1 µm fingers, pair cells with
+drains, sources and body on vss, so that they track the gate loads they stand beside.
+
+.. list-table:: Matching capacitors (fingers of 1/1 µm a side)
+   :header-rows: 1
+   :widths: 10 10 40
+
+   * - node
+     - fingers
+     - why
+   * - a1
+     - 6
+     - drives path 1's degenerated second stage, gain 0.51
+   * - a2
+     - 4
+     - drives path 2's degenerated second stage, gain 1.18
+   * - a3
+     - 4
+     - drives path 3's degenerated second stage, gain 0.88
+   * - p1
+     - 6
+     - path 1's output, where the neutralised summing gate is the whole load
+
+The counts were chosen from AC bench runs at the five corners. Without capacitors the
+neutralised design read spreads of 9.6 to 15.3° over the corners, with these counts 1.1 to
+2.8°. With 4 fingers on p1 in place of 6 the worst corner read 5.7°.
+
 Supply current
 ~~~~~~~~~~~~~~
 
@@ -303,11 +362,271 @@ unit rendered into ``build/sky130/spice/logamp_bench.spice``, and two current-co
 sources that copy its current into ``ibias`` and once more out of vdd for the reference's own
 branch. The figures below are all taken with the stand-in.
 
+AC, noise and step benches
+--------------------------
+
+Every bench drives the input as a differential source at vicm with ``cload`` on each output,
+and feeds ``ibias`` from the bandgap stand-in.
+
+``benches/ac.sp`` solves the operating point at each DC level and runs AC from 1 kHz to
+2 GHz at 10 points a decade. The levels are zero, vin_min, every breakpoint of the design
+inside the range, vin_max and the geometric midpoints between neighbours, ten levels at the
+50 mV centre. The breakpoints come from the sizing (``logamp_break0`` to ``logamp_break4``
+in ``build/sky130/spice/logamp_bench.spice``). One more AC run at 1 kHz drives only the
+input's common mode at zero input. The post step,
+``build/venv/bin/python -m tiles.logamp.post ac --kit sky130``, prints two figures.
+
+* bw_mhz is the lowest −3 dB frequency of the differential output over the levels, each
+  against its own value at 1 kHz. A level whose output does not fall 3 dB by 2 GHz fails the
+  bench.
+* phase_mismatch_deg is the largest spread, at f_phase, among the paths that carry at least
+  10 % of the summing pairs' small-signal current at 1 kHz, over the levels. A path's phase is
+  taken from the input to its output nets (p1p/p1n to p4p/p4n), against its own phase at
+  1 kHz.
+
+A limited path reads a phase that means nothing, and a path that carries under 1 % cannot
+spoil the sum, so only carrying paths are compared. The share is read from nets that stay
+labelled after extraction. The tail of a summing pair follows its gates' common mode by
+the follower gain g_m/(g_m + g_mb), which the common-mode run gives for each pair, and it
+follows their difference by half of that times the pair's imbalance (g_1 − g_2)/(g_1 + g_2).
+The pair's differential transconductance falls as 1 minus the imbalance squared, so each
+pair's current is taken as its tail current times (1 − imbalance²) times its differential
+input, and the shares are these over their sum. The path's common mode is taken out first,
+because a path whose own stage is switched moves one pin only.
+
+``benches/noise.sp`` prints vn_nv_rthz, the input-referred noise density at 10 MHz at zero
+input. ``benches/tran.sp`` steps the input from vin_min to vin_max at 20 ns and back at 60 ns
+with 50 ps edges, and prints rise_ns and fall_ns, each 10 to 90 % of the step's own swing
+between the settled values before and after it. The input's DC value is vin_min, the level
+from which the transient starts.
+
+Second calculations
+~~~~~~~~~~~~~~~~~~~
+
+``python3 -m pytest -q -s tests/test_logamp_ac.py`` at bdb2093 runs the AC and step benches
+at tt and an operating point, and compares each figure once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 14 14 12
+
+   * - figure
+     - second calculation
+     - bench
+     - second
+     - bound
+   * - bandwidth at vin_max
+     - output pole R_O with cload and the summing drains, with path 1's two stage poles
+       (217, 497 and 257 MHz)
+     - 194.0 MHz
+     - 157.3 MHz
+     - 25 %
+   * - path 4's phase at zero input
+     - −atan(f/f_a4) − atan(f/f_p4) from R_D and the node capacitance in the operating point
+       (66.0 and 75.3 fF)
+     - −29.5°
+     - −26.0°
+     - 25 %
+   * - rise time
+     - 0.35/bandwidth at vin_max
+     - 1.38 ns
+     - 1.80 ns
+     - 0.67 to 1.5 times
+   * - fall time
+     - 0.35/bandwidth at vin_min
+     - 2.47 ns
+     - 2.19 ns
+     - 0.67 to 1.5 times
+   * - neutraliser
+     - its overlaps (cgso + cgdo) against the summing device's cgdo
+     - 5.17 fF
+     - 5.17 fF
+     - 30 %
+   * - shares at every level
+     - zero-volt sources in the summing drains of a netlist copy
+     - see below
+     - see below
+     - 0.05
+
+The share rule was held against the drain currents at every level at tt. The largest
+difference was 0.037 (path 2 at 325 mV), and the phase spread taken with the drain currents'
+shares equals the bench's within 1°. At 11.8 mV the rule reads path 2 at 0.097 where the drain
+currents give 0.101, so path 2 is left out there, and its phase lies within 0.1° of path 3's.
+
+Phases and shares at tt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/logamp_sky130.toml`` at bdb2093 (the post step's table in the
+run's ``post.log``). Phases are at 100 MHz against 1 kHz, and shares at 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 9 9 9 9 8 8 8 8 9
+
+   * - level (mV)
+     - bw (MHz)
+     - path 1
+     - path 2
+     - path 3
+     - path 4
+     - share 1
+     - share 2
+     - share 3
+     - share 4
+     - spread
+   * - 0
+     - 159.0
+     - −26.6
+     - −28.4
+     - −28.6
+     - −29.5
+     - 0.014
+     - 0.047
+     - 0.182
+     - 0.757
+     - 0.87
+   * - 5.00
+     - 159.8
+     - −26.7
+     - −28.5
+     - −28.6
+     - −29.3
+     - 0.016
+     - 0.053
+     - 0.205
+     - 0.726
+     - 0.63
+   * - 7.69
+     - 161.2
+     - −26.9
+     - −28.5
+     - −28.6
+     - −28.9
+     - 0.019
+     - 0.064
+     - 0.245
+     - 0.673
+     - 0.30
+   * - 11.8
+     - 165.0
+     - −27.2
+     - −28.6
+     - −28.6
+     - −28.2
+     - 0.029
+     - 0.097
+     - 0.361
+     - 0.513
+     - 0.45
+   * - 24.3
+     - 174.5
+     - −27.4
+     - −28.7
+     - −28.4
+     - −25.0
+     - 0.064
+     - 0.216
+     - 0.672
+     - 0.048
+     - 0.23
+   * - 50.0
+     - 180.3
+     - −27.6
+     - −28.7
+     - −27.6
+     - −19.3
+     - 0.117
+     - 0.380
+     - 0.495
+     - 0.008
+     - 1.10
+   * - 103
+     - 181.1
+     - −27.6
+     - −28.5
+     - −25.3
+     - 17.5
+     - 0.252
+     - 0.668
+     - 0.057
+     - 0.023
+     - 0.85
+   * - 211
+     - 178.9
+     - −27.7
+     - −27.8
+     - −17.1
+     - 0.6
+     - 0.500
+     - 0.462
+     - 0.019
+     - 0.018
+     - 0.02
+   * - 325
+     - 184.6
+     - −27.8
+     - −26.8
+     - 12.2
+     - −25.1
+     - 0.841
+     - 0.136
+     - 0.023
+     - 0.000
+     - 0.94
+   * - 500
+     - 194.0
+     - −27.8
+     - −26.8
+     - 20.8
+     - −54.5
+     - 0.953
+     - 0.024
+     - 0.023
+     - 0.000
+     - 0.00
+
+Paths 3 and 4 read phases far from the others once they limit, from 50 mV up on path 4 and
+from 211 mV up on path 3. Their shares there are under 6 %, so the rule leaves them out.
+
+Neutraliser size
+~~~~~~~~~~~~~~~~
+
+The neutraliser is tuned to an overlap, and the kit's mismatch moves only V_T, so no mismatch
+sample shows an overlap error. As a sensitivity case the AC bench ran with 2 and with 4
+neutraliser fingers in place of 3 (a third narrower and a third wider) at tt and ss_hot_low,
+from a scratch sizing at bdb2093.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - neutraliser fingers
+     - bandwidth tt (MHz)
+     - spread tt (°)
+     - bandwidth ss_hot_low (MHz)
+     - spread ss_hot_low (°)
+   * - 2
+     - 154.9
+     - 2.12
+     - 131.0
+     - 3.37
+   * - 3 (design)
+     - 159.0
+     - 1.10
+     - 132.9
+     - 2.81
+   * - 4
+     - 162.2
+     - 2.71
+     - 134.9
+     - 4.30
+
 Figures on the schematic
 ------------------------
 
-From ``signoff run signoff/logamp_sky130.toml`` at 4fd7cbd, on the schematic, with the
-bandgap stand-in.
+From ``signoff run signoff/logamp_sky130.toml`` at bdb2093, on the schematic, with the
+bandgap stand-in. The conformity, slope and supply figures are the same as at 4fd7cbd to the
+printed digits, because the neutralisers and the matching capacitors carry no DC current.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +669,51 @@ bandgap stand-in.
      - 10.67
      - 1.721
 
+.. list-table:: AC, noise and step figures (noise, rise and fall are stretch rows)
+   :header-rows: 1
+   :widths: 18 14 14 14 14 14
+
+   * - corner
+     - bandwidth (MHz)
+     - phase spread (°)
+     - noise (nV/√Hz)
+     - rise (ns)
+     - fall (ns)
+   * - tt 1.8 V 27 °C
+     - 159.0
+     - 1.10
+     - 10.7
+     - 1.38
+     - 2.47
+   * - ss 1.62 V 125 °C
+     - 132.9
+     - 2.81
+     - 13.4
+     - 1.59
+     - 2.95
+   * - ff 1.98 V −40 °C
+     - 187.3
+     - 1.40
+     - 8.77
+     - 1.18
+     - 2.07
+   * - ss 1.62 V −40 °C
+     - 141.8
+     - 2.57
+     - 9.78
+     - 1.57
+     - 2.72
+   * - ff 1.62 V 125 °C
+     - 174.6
+     - 2.45
+     - 12.3
+     - 1.23
+     - 2.26
+
+The worst bandwidth is at zero input on every corner, and 132.9 MHz at ss_hot_low leaves
+1.33 times the row. The phase spread stays under the 10° budget at every corner, and under
+3° everywhere. The noise stretch row of 9 nV/√Hz is met only at ff_cold_high.
+
 The slope row also runs every corner at −40, 27 and 125 °C. Its fifteen ratios lie between
 0.995 (ss, −40 °C) and 1.042 (ff 1.98 V, 125 °C). The 40 mismatch samples of the yield row at
 tt and 1.62 V all meet the conformity row, with conformity from 0.24 to 1.67 dB (standard deviation 0.33 dB).
@@ -358,7 +722,16 @@ Misses and weaknesses
 ---------------------
 
 * The rows hold on the schematic only. Every binding row stays on signoff/pending until the
-  layout is extracted, and bandwidth and phase mismatch wait for the AC bench.
+  layout is extracted. The neutraliser is tuned to about 1 fF of overlap, and a wire of 1 fF
+  between a path node and an output moves path 1's phase by about 14°, so the phase row must
+  be shown again on the extracted layout.
+* The input-referred noise at 10 MHz is 8.8 to 13.4 nV/√Hz against the 9 nV/√Hz stretch row.
+  Four first stages see the input, each with its own load noise, and the gain ahead of the
+  summing stage is set by the range, not by noise.
+* The share rule takes each summing pair's transconductance at zero imbalance as its tail
+  current times a common g_m/I_D, which holds in weak inversion. The summing pairs run at
+  g_m/I_D near 16, and pair 1's larger tail is then weighted up to 1.15 times too much. At tt
+  the rule stays within 0.04 of the drain currents.
 * The range sits about 2.3 dB under its 50 mV centre (see Sizing), so 3 dB of margin is left
   above 500 mV.
 * The mismatch yield row reads 1.0, but its worst sample is at 1.67 dB of the 2 dB limit.
@@ -367,9 +740,9 @@ Misses and weaknesses
 * The two sides of a degenerated stage are separate cells, so that pair has no common
   centroid. A pair cell with split sources and a dummy gate between the halves would give
   one.
-* Nodes between stages are matched by driving the same devices. No capacitor is added, and the
-  Miller load differs between the second stages, whose gains run from 0.51 to 3.66. The phase
-  mismatch is unknown until the AC bench.
+* The matching capacitors are fixed counts of fingers, chosen at the five corners on the
+  schematic. The tails of the degenerated stages carry no designed capacitance yet (third
+  review, case T3), so the extracted tails' wiring will move paths 1 and 2.
 * The start-up's weak PMOS (0.42/20 µm) lies in a model bin whose CLM parameter is negative at
   ss −40 °C. ngspice's model check stops on it, and the kit's ngspice start-up file, which
   signoff and the operating-point study both load, skips that check.
