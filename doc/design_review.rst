@@ -6,7 +6,8 @@ amplifier with a constant-g_m core for its gain-stage tails and a current-mode
 bandgap for its summing tails. Its plan ("Log amplifier on two open PDKs:
 architecture") was reviewed once before any design work, and the findings of
 that review ("Design review of the architecture") were fixed in the plan. A
-second reading later raised four more cases.
+second reading later raised four more cases, and a third reading of the
+layout and bandgap sections and of the phase of the paths raised eight.
 
 This note keeps both lists with the bench or run that must show each fix. The
 primitive library is built on both kits, and the reference's law is in code
@@ -62,8 +63,10 @@ Findings of the first review
      - AC bench at zero input printing each path's phase and each inner
        node's pole, on the schematic at ss_hot_low and extracted at every
        corner.
-     - open: comes with the amplifier benches. S1 gives paths 1 and 2
-       separate first stages, so the matching must be shown again with them.
+     - open until extraction. On the SKY130 schematic the AC bench gives a
+       worst spread among carrying paths of 2.81° (ss_hot_low) at bdb2093,
+       with neutralised summing pairs and matching capacitors on a1, a2, a3
+       and p1. The rows T6 to T8 below carry the detail.
    * - R3
      - Two planted faults sit on the 2 dB line
      - high
@@ -321,3 +324,103 @@ pessimistic for such devices, since the same sum gives 0.25 + 0.475 = 0.73 V.
 The 10/1 µm tail still delivers only 91 % of its reference at 0.255 V, because
 its drain sits far below the diode's 0.447 V. The tail's length or a matched
 reference V_DS is left to the sizing.
+
+Cases from the third review
+---------------------------
+
+The third reading worked each case with short ngspice decks on the installed
+kits. The plan carries each fix. T1 to T5 name parts that are not built yet,
+so their rows stay open and name the part that closes them. T6 to T8 came from
+a second AC simulation of the SKY130 schematic, and the AC bench
+(``benches/ac.sp``, "Log amplifier", AC, noise and step benches) now covers
+them on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 26 16
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - run that covers it
+     - status
+   * - T1
+     - The bandgap's start-up lets go while the diodes are still off.
+     - high
+     - The start-up stays on until the single diode's current shows that
+       the diodes conduct.
+     - The start-up bench at +3σ offset with the 1 ms ramp at slow cold and
+       the 1 µs ramp at every corner, and the fault removed_startup.
+     - open: comes with the bandgap on SKY130
+   * - T2
+     - The offset through the R2 taps and the resistor corner pull the
+       settled current under 90 %.
+     - medium
+     - The start-up row compares with V_BG over a resistor of the
+       reference's connection at the same corner, taps at about 0.6 of V_BE.
+     - The start-up and line benches at the resistor corners on SG13G2.
+     - open: comes with the bandgap on SG13G2
+   * - T3
+     - The tail capacitance of a degenerated stage sets the phase of paths 1
+       and 2.
+     - high
+     - One bias mirror cell a column on nb, and a designed tail capacitance
+       on each degenerated stage, matched by the extracted tail.
+     - The AC bench's phase of every path on the schematic and after
+       extraction, and the extracted tail capacitance against the design.
+     - open: comes with the SKY130 layout. The schematic has no tail
+       capacitor yet.
+   * - T4
+     - The kit's ``.lib ss`` and ``.lib ff`` load typical passives, so an
+       own deck that loads only them never runs the resistor extremes.
+     - low
+     - The sizing and every own deck compose the MOS corner with the res and
+       cap corner's files.
+     - A sizing test that reads the corner files an evaluation loads. The
+       AC matching counts were chosen with the operating study's corner
+       header, which composes them.
+     - open: comes with the sizing
+   * - T5
+     - Two area budgets, and two input devices counted where eight are
+       drawn.
+     - low
+     - One budget from the floorplan, about 30,000 µm², measured on the top
+       cell's bounding box.
+     - The area stretch row on the extracted layout.
+     - open: comes with the SKY130 layout
+   * - T6
+     - The output swing returns through the summing devices' gate-drain
+       capacitance onto the path nodes, and path 1's node read −107° against
+       −37, −25 and −29° at tt.
+     - high
+     - A neutraliser beside each summing device, drawn in the pair's cell,
+       and NMOS gate capacitors on the lighter inner nodes.
+     - ``signoff run signoff/logamp_sky130.toml`` at bdb2093 (ac bench,
+       every locked corner, schematic): path 1 reads −26.6° at zero input at
+       tt against −28.4 to −29.5° on the others, worst bandwidth 132.9 MHz
+       (ss_hot_low), conformity unchanged at 0.60 dB.
+     - closed on the SKY130 schematic, open after extraction
+   * - T7
+     - A zero-input phase misses the hand-over range, and limited paths read
+       phases that mean nothing.
+     - high
+     - The row is the largest spread among paths that carry at least 10 %
+       of the summing current, over zero, vin_min, every breakpoint, the
+       midpoints between them and vin_max.
+     - The same run: 1.10 to 2.81° over the five corners.
+       ``tests/test_logamp_ac.py`` compares the share rule with a netlist
+       copy with zero-volt sources in the summing drains at tt (largest
+       difference 0.037), and ``tests/test_measure.py`` and
+       ``tests/test_post.py`` hold the share, spread and worst-of code.
+     - closed on the SKY130 schematic, open after extraction
+   * - T8
+     - The neutralisation is tuned to about 1 fF.
+     - high
+     - The neutraliser is drawn inside the summing pair's cell, and its
+       size is set from the extracted cell.
+     - ``tests/test_logamp_ac.py``: the neutraliser's overlaps are 5.17 fF
+       against 5.17 fF of summing C_gd at tt. A sensitivity run with 2 and 4
+       neutraliser fingers in place of 3 read 2.12 and 2.71° at tt and 3.37
+       and 4.30° at ss_hot_low ("Log amplifier", Neutraliser size).
+     - open: the size must be set again from the extracted cell

@@ -403,7 +403,7 @@ from which the transient starts.
 Second calculations
 ~~~~~~~~~~~~~~~~~~~
 
-``python3 -m pytest -q -s tests/test_logamp_ac.py`` at bdb2093 runs the AC and step benches
+``python3 -m pytest -q -s tests/test_logamp_ac.py`` at 8530e7d runs the AC and step benches
 at tt and an operating point, and compares each figure once.
 
 .. list-table::
