@@ -8,7 +8,9 @@ ratioed current mirror, a unit-resistor array and a closed guard ring.
 The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
 the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
 "Primitive library" in doc/). The amplifier exists as a schematic on SKY130, held to its
-conformity, slope and supply-current rows by its core bench (see "Log amplifier" in doc/).
+conformity, slope and supply-current rows by its core bench and to its bandwidth and phase
+rows by its AC bench, with noise and step benches for the stretch rows (see "Log amplifier"
+in doc/).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -55,12 +57,12 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
 | tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
-| tiles/logamp/post.py | the core bench's post step: start-up check and figures |
+| tiles/logamp/post.py | the core and AC benches' post steps: start-up check, worst bandwidth, carrying paths' phase spread |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
-| tiles/measure.py | best-fit line, conformity and slope figures from a bench's data file, for the benches' post steps |
+| tiles/measure.py | best-fit line, conformity and slope, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
 | sizing/ | the amplifier's sizes per kit |
-| benches/ | the amplifier's ngspice benches |
+| benches/ | the amplifier's ngspice benches: core, ac, noise, tran |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
