@@ -202,3 +202,159 @@ def test_command_exit_status(tmp_path):
     done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode == 0
     assert "conformity_ok = 1" in done.stdout.splitlines()
+
+
+# BANDWIDTH
+POLE = 150e6
+FREQUENCY = np.r_[1e3 * 10 ** (np.arange(64) / 10), 2e9]    # ac dec 10 1k 2G
+
+
+def one_pole(pole=POLE):
+    return 1 / (1 + 1j * FREQUENCY / pole)
+
+
+def pole_reaching(gain_db):
+    """Pole at which a one-pole response stands at gain_db at the sweep's last point."""
+    return FREQUENCY[-1] / math.sqrt(10 ** (-gain_db / 10) - 1)
+
+
+def test_bandwidth_of_one_pole():
+    assert measure.bandwidth(FREQUENCY, one_pole()) == pytest.approx(POLE, rel=0.02)
+
+
+def test_response_that_never_falls_3_db_fails():
+    with pytest.raises(measure.MeasureError, match="never falls 3 dB"):
+        measure.bandwidth(FREQUENCY, one_pole(1e12))
+
+
+def test_bandwidth_just_inside_the_sweep():
+    pole = pole_reaching(-3.02)
+    assert 20 * np.log10(abs(one_pole(pole)[-1])) == pytest.approx(-3.02)
+    bandwidth = measure.bandwidth(FREQUENCY, one_pole(pole))
+    assert FREQUENCY[-2] < bandwidth < FREQUENCY[-1]
+    assert bandwidth == pytest.approx(pole, rel=0.02)
+
+
+def test_bandwidth_just_past_the_sweep_fails():
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.bandwidth(FREQUENCY, one_pole(pole_reaching(-2.99)))
+
+
+def zero_first(response):
+    response = response.copy()
+    response[0] = 0
+    return response
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (FREQUENCY, zero_first(one_pole())),
+    (FREQUENCY[:1], one_pole()[:1]),
+    (FREQUENCY[::-1], one_pole()),
+    (np.r_[FREQUENCY[:10], FREQUENCY[9:]], np.r_[one_pole()[:10], one_pole()[9:]]),
+], ids=["zero first point", "one point", "falling frequency", "repeated frequency"])
+def test_unusable_response_fails(frequency, response):
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(frequency, response)
+
+
+# PHASE
+@pytest.mark.parametrize("at", [100e6, POLE])
+def test_phase_of_one_pole(at):
+    assert measure.phase_at(FREQUENCY, one_pole(), at) == pytest.approx(-math.degrees(math.atan(at / POLE)),
+                                                                       abs=0.2)
+
+
+def test_phase_is_taken_against_the_first_point():
+    inverted = -one_pole()
+    assert np.degrees(np.angle(inverted[0])) == pytest.approx(180, abs=1e-3)
+    assert measure.phase_at(FREQUENCY, inverted, 100e6) == pytest.approx(
+        measure.phase_at(FREQUENCY, one_pole(), 100e6), abs=1e-9)
+
+
+def test_phase_past_180_degrees_is_unwrapped():
+    # three equal poles pass -180 degrees near 260 MHz
+    three = one_pole() ** 3
+    for at in (1e9, FREQUENCY[-1]):
+        assert measure.phase_at(FREQUENCY, three, at) == pytest.approx(-3 * math.degrees(math.atan(at / POLE)),
+                                                                      abs=0.2)
+    assert measure.phase_at(FREQUENCY, three, 1e9) < -180
+
+
+@pytest.mark.parametrize("at", [500.0, 3e9])
+def test_phase_outside_the_sweep_fails(at):
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.phase_at(FREQUENCY, one_pole(), at)
+
+
+# SHARES OF THE SUMMING PAIRS
+FOLLOWER = 0.85
+
+
+def test_balanced_pairs_share_by_weight_and_signal():
+    carried = measure.shares([-0.5, 2.0], [0, 0], [0, 0], [FOLLOWER] * 2, [17, 13])
+    assert carried == pytest.approx([8.5 / 34.5, 26 / 34.5])
+
+
+@pytest.mark.parametrize("weights", [(17, 13), (13, 17)])
+def test_weights_set_the_shares_of_equal_signals(weights):
+    carried = measure.shares([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER] * 2, weights)
+    assert carried == pytest.approx(np.array(weights) / 30)
+
+
+def test_imbalance_of_exactly_one_carries_nothing():
+    # the tail over its follower gain is half the differential input, so the imbalance is 1
+    carried = measure.shares([1.0, 1.0], [0, 0], [0.25, 0], [0.5, 0.5], [13, 13])
+    assert list(carried) == [0, 1]
+
+
+def test_imbalance_just_under_one_carries_a_little():
+    imbalance = 0.99
+    tail = FOLLOWER * imbalance / 2
+    carried = measure.shares([1.0, 1.0], [0, 0], [tail, 0], [FOLLOWER] * 2, [13, 13])
+    small = 1 - imbalance ** 2
+    assert carried == pytest.approx([small / (1 + small), 1 / (1 + small)])
+    assert 0 < carried[0] < 0.02
+
+
+def test_switched_pair_carries_nothing():
+    # the whole signal on one gate: the common mode is half of it and the tail follows that gate
+    differential = 0.8
+    carried = measure.shares([differential, 1.0], [differential / 2, 0], [FOLLOWER * differential, 0],
+                             [FOLLOWER] * 2, [17, 13])
+    assert carried == pytest.approx([0, 1], abs=1e-12)
+
+
+@pytest.mark.parametrize("differential, common, tail, follower, weights", [
+    ([1.0, 1.0], [0], [0, 0], [FOLLOWER] * 2, [17, 13]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER], [17, 13]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER] * 2, [17]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER, 0], [17, 13]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER, -FOLLOWER], [17, 13]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER] * 2, [17, 0]),
+    ([1.0, 1.0], [0, 0], [0, 0], [FOLLOWER] * 2, [-17, 13]),
+    ([0.0, 0.0], [0, 0], [0, 0], [FOLLOWER] * 2, [17, 13]),
+    ([1.0, 1.0], [0, 0], [0.25, 0.25], [0.5, 0.5], [17, 13]),
+], ids=["short common", "short follower", "short weights", "zero follower", "negative follower",
+        "zero weight", "negative weight", "no signal", "every pair switched"])
+def test_unusable_shares_fail(differential, common, tail, follower, weights):
+    with pytest.raises(measure.MeasureError):
+        measure.shares(differential, common, tail, follower, weights)
+
+
+# PHASE SPREAD
+def test_spread_in_either_order():
+    assert measure.spread([-10.0, -30.0], [0.5, 0.5]) == pytest.approx(20)
+    assert measure.spread([-30.0, -10.0], [0.5, 0.5]) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("share, expected", [(0.0999, 10.0), (0.1001, 70.0)])
+def test_path_counts_from_ten_percent(share, expected):
+    assert measure.CARRYING == 0.10
+    assert measure.spread([-80.0, -10.0, -20.0], [share, 0.45, 1 - 0.45 - share]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("phases, carried", [([-10.0, -20.0], [0.05, 0.05]), ([], []), ([-10.0, -20.0], [1.0])],
+                         ids=["none carrying", "empty", "unequal"])
+def test_unusable_spread_fails(phases, carried):
+    with pytest.raises(measure.MeasureError):
+        measure.spread(phases, carried)

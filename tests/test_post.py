@@ -1,4 +1,9 @@
 import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -113,3 +118,114 @@ def test_no_folder_and_no_signoff_dir_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["core", "--kit", "sky130"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# AC BENCH
+AC_CASES = pathlib.Path(__file__).parent / "cases" / "ac"
+F_PHASE = 100e6
+
+
+def degrees(pole):
+    return math.degrees(math.atan(F_PHASE / pole))
+
+
+# the worse level: a 120 MHz output pole, and paths 3 and 4 carrying with poles at 300 and 900 MHz
+WORST_BANDWIDTH_MHZ = 120
+WORST_SPREAD_DEG = degrees(300e6) - degrees(900e6)
+
+
+@pytest.fixture
+def ac_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_F_PHASE", str(F_PHASE))
+
+
+def run_ac(folder):
+    return post.main(["ac", "--kit", "sky130", "--folder", str(folder)])
+
+
+def failed(capsys):
+    """No figure printed, and the error line last."""
+    out = capsys.readouterr()
+    return out.out == "" and out.err.splitlines()[-1].startswith("post: ")
+
+
+def test_levels_and_followers_of_a_case():
+    """Case written by tests/cases/ac/generate.py."""
+    levels = post.ac_levels(AC_CASES / "worse_first")
+    assert [level[0] for level in levels] == [0.0, 5e-3]
+    assert post.followers(AC_CASES / "worse_first") == pytest.approx([0.848, 0.849, 0.850, 0.851])
+
+
+@pytest.mark.parametrize("case", ["worse_first", "worse_last", "split"])
+def test_worst_level_is_picked_in_either_order(case):
+    """Cases written by tests/cases/ac/generate.py. The split case holds the lower bandwidth at
+    level 0 and the larger spread at level 1."""
+    figures = post.ac(AC_CASES / case, Sizing.load("sky130"), F_PHASE)
+    assert figures["bw_mhz"] == pytest.approx(WORST_BANDWIDTH_MHZ, rel=0.02)
+    assert figures["phase_mismatch_deg"] == pytest.approx(WORST_SPREAD_DEG, abs=0.05)
+
+
+def test_command_line_prints_both_ac_figures(ac_corner, capsys):
+    """Case written by tests/cases/ac/generate.py."""
+    assert run_ac(AC_CASES / "worse_first") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"bw_mhz", "phase_mismatch_deg"}
+    assert float(printed["bw_mhz"]) == pytest.approx(WORST_BANDWIDTH_MHZ, rel=0.02)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flat", "never falls 3 dB"),
+    ("missing_level", "ac_1.dat: no data file"),
+    ("garbled_row", "ac_1.dat:21: unreadable row"),
+    ("missing_column", "no column t4_re"),
+    ("no_cm", "cm.dat: no data file"),
+    ("count_text", "positive count"),
+    ("count_zero", "positive count"),
+])
+def test_unusable_ac_case_fails(ac_corner, capsys, case, message):
+    """Cases written by tests/cases/ac/generate.py. In the flat case level 1 never falls 3 dB."""
+    assert run_ac(AC_CASES / case) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.splitlines()[-1].startswith("post: ") and message in out.err
+
+
+@pytest.mark.parametrize("count", [
+    "", "-1", "1 2",
+    "2.5",
+    "inf",
+])
+def test_unusable_level_count_fails(tmp_path, ac_corner, capsys, count):
+    """Copies the case written by tests/cases/ac/generate.py with another count."""
+    folder = shutil.copytree(AC_CASES / "worse_first", tmp_path / "case")
+    (folder / "ac_levels.dat").write_text(count + "\n")
+    assert run_ac(folder) == 1
+    assert failed(capsys)
+
+
+def test_path_without_signal_is_left_out():
+    """Case written by tests/cases/ac/generate.py: the better level, with no signal on path 1.
+    Paths 2 to 4 carry, with poles at 400, 500 and 600 MHz."""
+    figures = post.ac(AC_CASES / "silent_path", Sizing.load("sky130"), F_PHASE)
+    assert figures["phase_mismatch_deg"] == pytest.approx(degrees(400e6) - degrees(600e6), abs=0.05)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_F_PHASE": "3e9"}, {"SIGNOFF_F_PHASE": "fast"}])
+def test_phase_frequency_missing_or_outside_the_sweep_fails(monkeypatch, capsys, environment):
+    monkeypatch.delenv("SIGNOFF_F_PHASE", raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert run_ac(AC_CASES / "worse_first") == 1
+    assert failed(capsys)
+
+
+def test_ac_command_exit_status():
+    """Cases written by tests/cases/ac/generate.py."""
+    command = [sys.executable, "-m", "tiles.logamp.post", "ac", "--kit", "sky130", "--folder"]
+    environment = {**os.environ, "SIGNOFF_F_PHASE": str(F_PHASE)}
+    done = subprocess.run(command + [str(AC_CASES / "worse_first")], capture_output=True, text=True,
+                          env=environment)
+    assert done.returncode == 0 and "phase_mismatch_deg = " in done.stdout
+    done = subprocess.run(command + [str(AC_CASES / "flat")], capture_output=True, text=True, env=environment)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "post: " in done.stderr

@@ -82,12 +82,9 @@ def read_count(path):
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no level count")
     words = path.read_text().split()
-    try:
-        count = int(float(words[0])) if len(words) == 1 else 0
-    except ValueError:
-        count = 0
+    count = int(words[0]) if len(words) == 1 and words[0].isdigit() else 0
     if count < 1:
-        raise measure.MeasureError(f"{path}: expected one positive count of levels")
+        raise measure.MeasureError(f"{path}: expected one positive count of levels as a whole number")
     return count
 
 
@@ -125,6 +122,16 @@ def followers(folder):
     return gains
 
 
+def path_phase(frequency, response, at, share):
+    """A path's phase, or nan for a path that carries nothing and has no phase at all."""
+    try:
+        return measure.phase_at(frequency, response, at)
+    except measure.MeasureError:
+        if share >= measure.CARRYING:
+            raise
+        return math.nan
+
+
 def ac(folder, sizing, at):
     """Worst bandwidth over the levels, and the largest phase spread at `at` among the paths
     that carry at each level."""
@@ -136,8 +143,8 @@ def ac(folder, sizing, at):
           file=sys.stderr)
     for level, frequency, output, responses, commons, tails in ac_levels(folder):
         bandwidth = measure.bandwidth(frequency, output) / 1e6
-        phases = [measure.phase_at(frequency, response, at) for response in responses]
         carried = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
+        phases = [path_phase(frequency, response, at, share) for response, share in zip(responses, carried)]
         spread = measure.spread(phases, carried)
         figures["bw_mhz"] = min(figures["bw_mhz"], bandwidth)
         figures["phase_mismatch_deg"] = max(figures["phase_mismatch_deg"], spread)
