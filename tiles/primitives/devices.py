@@ -22,8 +22,8 @@ def multiplier(kit, count):
     return f"m={count} mult={count}" if kit.mismatch_mult else f"m={count}"
 
 
-def row_pitch(kit, length):
-    """Terminal width and finger pitch for a gate length, both in nm."""
+def terminal_width(kit, length):
+    """Width in nm of a source or drain terminal beside a gate of `length` nm."""
     cont = nm(kit, "cont_size")
     head = max(length, cont + 2 * nm(kit, "poly_enclose_cont"))
     strip = strip_width(kit)
@@ -34,8 +34,7 @@ def row_pitch(kit, length):
         nm(kit, "diff_extend_poly"),
     )
     step = 2 * kit.nm(kit.grid)   # even, so that every terminal's centre is on the grid
-    terminal = -(-terminal // step) * step
-    return terminal, terminal + length
+    return -(-terminal // step) * step
 
 
 def strip_width(kit):
@@ -46,9 +45,12 @@ def strip_width(kit):
     )
 
 
-def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
+def mos_row(canvas, device, width, lengths, gates, strip_ends, bars=2):
     """Fingers with shared diffusion, gate contacts on `bars` bars above, source and drain
     straps on met1 running down to the y that strip_ends gives for each terminal.
+
+    lengths: gate length of each finger. Every terminal takes the width that the shortest
+    finger needs, so it holds the rules beside any finger of the row.
 
     Contacts land on the kit's landing layer (li, or met1 where the kit has no local
     interconnect); the bars are drawn on it and the gate rails on met1 meet them.
@@ -58,8 +60,11 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     """
     kit = canvas.kit
     row = MosRow()
-    terminal, pitch = row_pitch(kit, length)
+    terminal = max(terminal_width(kit, length) for length in set(lengths))
     fingers = len(gates)
+    lefts = [terminal]
+    for length in lengths[:-1]:
+        lefts.append(lefts[-1] + length + terminal)
     land = landing(kit)
     local = has_local(kit)
     cont, cont_space = nm(kit, "cont_size"), nm(kit, "cont_space")
@@ -69,7 +74,7 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     cut_end = nm(kit, f"met1_enclose_{cut}_end")
 
     # DIFFUSION AND IMPLANT
-    right = fingers * pitch + terminal
+    right = lefts[-1] + lengths[-1] + terminal
     row.diff = canvas.box("diff", 0, 0, right, width)
     # the implant also reaches past the gates' ends, beyond the diffusion's top and bottom
     implant = nm(kit, "implant_enclose_diff")
@@ -81,7 +86,7 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
         canvas.box("nwell", -well, -well, right + well, width + well)
 
     # SOURCE AND DRAIN CONTACTS
-    row.terminal_x = [index * pitch + terminal // 2 for index in range(fingers + 1)]
+    row.terminal_x = [left - terminal // 2 for left in lefts] + [right - terminal // 2]
     end = nm(kit, "diff_enclose_cont_end")
     cont_y = cut_row(kit, end, width - end, cont, cont_space)
     land_bottom = cont_y[0] - land_end
@@ -131,8 +136,7 @@ def mos_row(canvas, device, width, length, gates, strip_ends, bars=2):
     # contact and the poly head go on the grid point left of it.
     head = cont + 2 * nm(kit, "poly_enclose_cont")
     head_end = nm(kit, "poly_enclose_cont_end")
-    for index, bar in enumerate(gates):
-        left = index * pitch + terminal
+    for index, (bar, left, length) in enumerate(zip(gates, lefts, lengths)):
         x = snap_down(kit, left + length / 2)
         row.finger_x.append(x)
         contact = dummy_y if bar == DUMMY else row.bar_y[bar]

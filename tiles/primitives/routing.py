@@ -81,7 +81,8 @@ def check_rows(kit, where, cell):
 def bused_rows(canvas, device, width, length, rows, order, bus_width, joins, gate_nets):
     """Rows of fingers over met2 buses, gate rails joined in side columns.
 
-    rows: per row (gates, nets, bar_nets), as mos_row takes them, with the gate net of each bar.
+    rows: per row (gates, nets, bar_nets), as mos_row takes them, with the gate net of each bar,
+    and in a row with shorter fingers a fourth item, the fingers drawn at the kit's minimum length.
     The second row is mirrored below the buses. order: the buses from the top; a net listed
     twice has one bus for each row and is joined at the side (joins), a net listed once is
     shared by both rows. Side columns go left and right in turn, joins first, then gate nets.
@@ -109,10 +110,12 @@ def bused_rows(canvas, device, width, length, rows, order, bus_width, joins, gat
         return bus_centre[bus_index(net, row)]
 
     # ROWS
-    bars = max(len(bar_nets) for _, _, bar_nets in rows)
+    bars = max(len(row[2]) for row in rows)
     rails = {}
     drawn = []
-    for row_index, (gates, nets, bar_nets) in enumerate(rows):
+    for row_index, (gates, nets, bar_nets, *short) in enumerate(rows):
+        short = short[0] if short else ()
+        lengths = [nm(kit, "mos_length_min") if index in short else length for index in range(len(gates))]
         if row_index == 0:
             canvas.trans = kdb.Trans()
             to_local = lambda y: y
@@ -120,7 +123,7 @@ def bused_rows(canvas, device, width, length, rows, order, bus_width, joins, gat
             canvas.trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, lower_row))
             to_local = lambda y: lower_row - y
         ends = [min(to_local(y) for y in centred(kit, bus_of(net, row_index), via)) - via_end for net in nets]
-        row = mos_row(canvas, device, width, length, gates, ends, bars)
+        row = mos_row(canvas, device, width, lengths, gates, ends, bars)
         drawn.append(row)
 
         # gate rails on met1 over the bars, through cuts where the bars are local interconnect
