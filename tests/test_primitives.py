@@ -173,11 +173,11 @@ def test_pattern_is_common_centroid(pair):
     for row in range(pair.rows):
         gates, nets, near = pair.row_pattern(row)
         assert len(nets) == len(gates) + 1
-        letters = [gate for gate in gates if gate != DUMMY]
+        letters = [gate for gate in gates if gate in (0, 1)]
         assert letters.count(0) == letters.count(1) == pair.fingers // pair.rows
         far = "B" if near == "A" else "A"
         for index, gate in enumerate(gates):
-            if gate != DUMMY:
+            if gate in (0, 1):
                 centroid[{0: near, 1: far}[gate] == "A"].append(index)
 
         # every source terminal between fingers carries one finger of each device

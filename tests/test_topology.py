@@ -120,8 +120,9 @@ def size_in_um(kit, value):
 def topology_differences(first, second, sizes=None):
     """Ways two netlists, each (kit, text), differ beyond their kits' model names and size unit.
 
-    sizes gives each side's (w, l) in um where the two are drawn at different sizes; by
-    default the two must carry the same sizes. Raises NetlistError on a netlist it cannot read.
+    sizes gives each side's (w, l) in um where the two are drawn at different sizes, or a
+    function that gives them for an instance's name; by default the two must carry the same
+    sizes. Raises NetlistError on a netlist it cannot read.
     """
     (first_kit, first_text), (second_kit, second_text) = first, second
     first_ports, first_instances = parse_subckt(first_text)
@@ -184,13 +185,22 @@ def topology_differences(first, second, sizes=None):
                     found.append(f"{name}: {key}={parameters.get(key)} is not a size in {kit.name}'s unit "
                                  f"'{kit.size_unit}'")
             measured.append(values)
-        expected = sizes or (measured[0], measured[0])
+        expected = (sizes(name) if callable(sizes) else sizes) or (measured[0], measured[0])
         for kit, got, wanted in zip((first_kit, second_kit), measured, expected):
             if None in got or None in wanted:
                 continue
             if not all(math.isclose(a, b, abs_tol=1e-9) for a, b in zip(got, wanted)):
                 found.append(f"{name}: w, l {got} on {kit.name}, expected {tuple(wanted)}")
     return found
+
+
+def pair_sizes(first, second):
+    """Each side's (w, l) by instance: the neutralisers take the kit's minimum length."""
+    def sizes(name):
+        if name in ("XNA", "XNB"):
+            return (first.width, SKY130.mos_length_min), (second.width, SG13G2.mos_length_min)
+        return (first.width, first.length), (second.width, second.length)
+    return sizes
 
 
 def on_both(pair):
@@ -241,7 +251,7 @@ def test_sweep_pairs_share_a_topology(first, second):
     assert dataclasses.replace(first, width=second.width, length=second.length) == second
     differences = topology_differences((SKY130, diffpair_netlist(SKY130, first)),
                                        (SG13G2, diffpair_netlist(SG13G2, second)),
-                                       sizes=((first.width, first.length), (second.width, second.length)))
+                                       sizes=pair_sizes(first, second))
     assert differences == []
 
 

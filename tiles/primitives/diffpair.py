@@ -8,6 +8,8 @@ PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 ROW_PATTERNS = ("ABBA", "BAAB")
 DRAINS = {"A": "d1", "B": "d2"}
 GATES = {"A": "g1", "B": "g2"}
+NEUTRALISERS = {"A": "nA", "B": "nB"}   # finger marks, by the device whose gate they take
+ACROSS = {"d1": "B", "d2": "A"}          # device whose neutralisers stand on each drain
 
 
 @dataclass(frozen=True)
@@ -51,6 +53,11 @@ class DiffPair(BusedCell):
         halves, the second the first with A and B swapped, parted by a dummy on each side of an
         s terminal: each drain then takes the same end and inner terminals, and both have
         dummies beside them.
+
+        Neutralisers stand at both ends of each half, or of each row in two rows, between
+        terminals of the drain that ends it: the odd one at the left end. The second half or
+        row is the first with A and B swapped, so each drain takes the same neutralisers at
+        its ends as the other.
         """
         ends = self.dummies
         if self.rows == 2:
@@ -66,23 +73,32 @@ class DiffPair(BusedCell):
         nets = ["s"] * ends + nets + ["s"] + more_nets + ["s"] * ends
         return gates, nets, "A"
 
-    @staticmethod
-    def half(letters, near):
-        """Gate bars and terminal nets of fingers that start and end on a drain."""
+    def half(self, letters, near):
+        """Gate bars and terminal nets of fingers that start and end on a drain, with the
+        neutralisers beyond both ends."""
         gates = [0 if letter == near else 1 for letter in letters]
         nets = [DRAINS[letters[0]]]
         for index, letter in enumerate(letters):
             following = letters[index + 1] if index + 1 < len(letters) else None
             nets.append(DRAINS[letter] if following in (letter, None) else "s")
+
+        left, right = (self.neutralisers + 1) // 2, self.neutralisers // 2
+        first, last = nets[0], nets[-1]
+        gates = [NEUTRALISERS[ACROSS[first]]] * left + gates + [NEUTRALISERS[ACROSS[last]]] * right
+        nets = [first] * left + nets + [last] * right
         return gates, nets
 
     def bus_plan(self):
-        """Rows, bus order, joins and gate nets, as bused_rows takes them."""
+        """Rows, bus order, joins and gate nets, as bused_rows takes them. A neutraliser is a
+        short finger on its own device's gate bar."""
         rows = []
         for row in range(self.rows):
             gates, nets, near = self.row_pattern(row)
             far = "B" if near == "A" else "A"
-            rows.append((gates, nets, {0: GATES[near], 1: GATES[far]}))
+            bars = {NEUTRALISERS[near]: 0, NEUTRALISERS[far]: 1}
+            short = {index for index, gate in enumerate(gates) if gate in bars}
+            gates = [bars.get(gate, gate) for gate in gates]
+            rows.append((gates, nets, {0: GATES[near], 1: GATES[far]}, short))
         order = ["d1", "d2", "s"] if self.rows == 1 else ["d1", "d2", "s", "d2", "d1"]
         return rows, order, ("d1", "d2"), ("g1", "g2")
 

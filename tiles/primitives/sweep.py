@@ -2,8 +2,8 @@ from tiles.primitives.diffpair import DiffPair
 from tiles.primitives.mirror import Mirror
 from tiles.primitives.resarray import ResArray
 
-# DIFF PAIRS: width, length, fingers, rows, then dummies and bus width where not the default;
-# None for the kit's smallest width or length
+# DIFF PAIRS: width, length, fingers, rows, then dummies, bus width and neutralisers where not the
+# default; None for the kit's smallest width or length
 PAIR_SIZES = (
     (None, None, 2, 1),             # kit minimum
     (2.0, 0.5, 4, 1),               # typical
@@ -13,6 +13,9 @@ PAIR_SIZES = (
     (1.0, 0.5, 4, 2, 0),            # no dummies: the drain joins' vias sit beside the end drains' vias
     (3.6, 0.15, 2, 1),              # short and wide in one row, where the ABBA row read 110 uV
     (5.0, 0.15, 2, 1),
+    (3.5, 0.5, 6, 1, 1, 0.5, 3),     # the amplifier's summing pair, neutralised
+    (2.0, 0.5, 8, 2, 1, 0.5, 2),
+    (None, None, 2, 1, 1, 0.5, 1),
 )
 
 # MIRRORS: width, length, ratios (reference first), rows, then dummies and bus width where not the
