@@ -64,3 +64,10 @@ def test_a_draw_past_the_tap_distance_is_drawn_again():
 def test_unknown_kit_writes_nothing(tmp_path):
     assert draws.main(["--kit", "nokit", "--out", str(tmp_path / "out")]) == 2
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("kit", LOADED, ids=KITS)
+def test_draws_take_every_neutraliser_count(kit):
+    rng = random.Random(7)
+    counts = {draws.draw_pair(rng, kit).neutralisers for _ in range(100)}
+    assert counts == set(range(draws.NEUTRALISERS_MAX + 1))

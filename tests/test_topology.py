@@ -269,6 +269,15 @@ def test_shared_pair_gives_one_topology(pair):
     assert topology_differences(*on_both(pair)) == []
 
 
+def test_neutralised_pair_differs_only_in_the_neutralisers_length():
+    pair = DiffPair("nmos", 2.0, 0.5, 4, neutralisers=2)
+    first, second = on_both(pair)
+    sizes = pair_sizes(pair, pair)
+    assert topology_differences(first, second, sizes) == []
+    long = first[1].replace("l=0.15 ", "l=0.5 ")
+    assert "XNA: w, l (2.0, 0.5) on sky130, expected (2.0, 0.15)" in topology_differences((SKY130, long), second, sizes)
+
+
 def test_only_model_and_unit_differ_in_the_text():
     first, second = on_both(DiffPair("pmos", 2.0, 0.5, 4))
     assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4" in first[1]

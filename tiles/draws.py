@@ -19,6 +19,7 @@ PAIR_WIDTH_MAX = 5.0
 PAIR_LENGTH_MAX = 2.0
 PAIR_GROUPS_MAX = 3          # ABBA groups per row
 BUS_WIDTH_MAX = 1.0
+NEUTRALISERS_MAX = 3         # per device, in about half the pairs
 RING_INNER_MAX = 20.0
 RING_WIDTH_MAX = 4.0
 MIRROR_OUTPUTS_MAX = 4
@@ -46,6 +47,7 @@ def draw_pair(rng, kit):
         rows=rows,
         dummies=rng.randint(1 if rows == 1 else 0, 4),
         bus_width=on_grid(rng, kit, bus_width_min(kit), BUS_WIDTH_MAX),
+        neutralisers=rng.randint(1, NEUTRALISERS_MAX) if rng.random() < 0.5 else 0,
     )
 
 
