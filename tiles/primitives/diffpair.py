@@ -54,10 +54,11 @@ class DiffPair(BusedCell):
         s terminal: each drain then takes the same end and inner terminals, and both have
         dummies beside them.
 
-        Neutralisers stand at both ends of each half, or of each row in two rows, between
-        terminals of the drain that ends it: the odd one at the left end. The second half or
-        row is the first with A and B swapped, so each drain takes the same neutralisers at
-        its ends as the other.
+        A neutraliser is marked nA or nB, after the device whose gate it takes. Neutralisers
+        stand at both ends of each half, or of each row in two rows, between terminals of the
+        drain that ends it, and of an odd count the extra one goes to the left end. The second
+        half or row is the first with A and B swapped, so each drain takes the same
+        neutralisers at its ends as the other.
         """
         ends = self.dummies
         if self.rows == 2:
