@@ -99,6 +99,10 @@ finger each where the inner drains serve two.
      - width of the met2 buses (um)
      - at least 0.32 (a via1 with the m2.5 end enclosure on both sides), default 0.5
      - at least 0.29 (a Via1 with the V1.c1 enclosure of Metal2 on both sides), default 0.5
+   * - neutralisers
+     - neutralising fingers of each device (see Neutralised pair)
+     - a whole number from 0, default 0
+     - the same
 
 SG13G2's Activ may be 0.15 um wide (Act.a), but the pair puts a Cont inside every finger, and
 that needs 0.30 um (Cnt.a with Cnt.c on both sides). We draw no widened diffusion at the
@@ -108,7 +112,168 @@ A parameter outside these limits is refused with a message that names it, and th
 writes no file (``tests/test_primitives.py``). So is a cell too large for its ring to keep
 every device within the kit's latch-up tap distance (see Accepted sizes and the grid). A cell's name carries the device, width,
 length, fingers and rows, and the dummies and bus width where they differ from the defaults
-(``diffpair_p_w3p635_l0p155_f2_r1_d3``).
+(``diffpair_p_w3p635_l0p155_f2_r1_d3``). The count of neutralisers comes last
+(``diffpair_n_w3p5_l0p5_f6_r1_n3``).
+
+Neutralised pair
+~~~~~~~~~~~~~~~~
+
+A neutralised pair carries k extra fingers for each device, drawn at the kit's minimum length
+(0.15 um on SKY130, 0.13 um on SG13G2) and at the pair's finger width. A neutraliser of A has
+its gate on g1 and both of its diffusions on d2, and a neutraliser of B has its gate on g2 and
+both diffusions on d1. They are off devices. Their gate overlap couples each input onto the
+opposite drain and cancels the gate-drain (Miller) capacitance of the pair device on the same
+input. Each neutraliser finger overlaps the drain on both sides, so k equal to half the
+pair's fingers matches the drain-side overlap of one device to first order. The summing pair
+of the amplifier (3.5 / 0.5 um, 6 fingers) takes 3. The netlist holds them as two instances:
+
+.. code-block:: none
+
+   XNA d2 g1 d2 b <model> w=W l=<kit minimum> m=k
+   XNB d1 g2 d1 b <model> w=W l=<kit minimum> m=k
+
+The neutralisers are placed in the pair's own rows and ring, and need no wiring of their own.
+Every run of pair fingers (each half in one row, each row in two rows) ends on a drain at both
+ends, and the neutralisers stand beyond these end drains, between terminals of the same drain,
+with their gates on the bar of their own gate net. Neighbouring neutralisers share their
+terminals. Each run holds half of k at each end, and of an odd k the extra finger goes to the
+left end. The dummies stay at the ends of the row and beside the parting, and now stand beside
+the outer neutraliser terminals. The summing pair's row is (D a dummy, NA and NB neutralisers):
+
+.. code-block:: none
+
+   s D d1 NB d1 NB d1 A s B d2 B s A d1 A s B d2 NA d2 D s D d2 NA d2 NA d2 B s A d1 A s B d2 B s A d1 NB d1 D s
+
+The second half, or the second row, is the first with A and B swapped, neutralisers included,
+so each drain takes the same terminals with the same neighbours as the other. Beside every
+terminal of d1 stand as many pair fingers, neutralisers and dummies as beside one of d2. A row
+mirrored about its middle could not do this for an odd k, because both ends of a one-row pair
+of 2, 6 or 10 fingers are d1. The pair fingers keep their common centroid.
+
+Every terminal of a neutralised row takes the width that the shortest gate needs (the
+spacing of the poly heads and of the met1 strips), and the fingers are placed by their
+cumulative pitch. On SKY130 a row at L 0.5 um goes from 0.28 um to 0.33 um terminals, and on
+SG13G2 the Cont to gate spacing (Cnt.f) keeps 0.38 um at both lengths. Each neutraliser finger
+lengthens the cell by its pitch (0.48 um on SKY130, 0.51 um on SG13G2), on SKY130 with the
+wider terminals on top, and the height stays as it was. The ring's hole and the latch-up check
+are taken from the same rows.
+
+``tests/test_neutralisers.py`` reads the drawn rows back from each cell's GDS by connectivity
+from the labels, on 56 neutralised pairs a kit (``tests/cases/neutralised.py``). In every row
+the terminal nets, gate nets and gate lengths must be those of the pattern. Every neutraliser
+must stand between two terminals of the other device's drain, k on each gate, and the two
+drains must see the same neighbours. The second half or row must be the first swapped. The
+test also checks the grid, the closed ring, the netlist lines, the name, and the refusal of a
+count that is negative or not a whole number.
+
+The sweep holds three neutralised pairs of each device. The figures below come from
+``make all`` and ``signoff run signoff/primitives_sky130.toml`` and
+``signoff/primitives_sg13g2.toml`` at commit 888d409. DRC was clean in the KLayout deck on
+both kits and in Magic's full rules on SKY130, LVS matched the 6 devices and 6 ports of every
+one (XA, XB, XD1, XD2, XNA and XNB), and each extracted. The other pairs read as in the
+sections on each kit's sweep below, and both runs ended in SIGNOFF OPEN with only the lone
+rings open.
+
+.. list-table:: Neutralised pairs, extracted with wire resistance (area in um², wiring in fF, pair.offset_uv in uV)
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - area
+     - wiring
+     - tt
+     - ss hot
+     - ff cold
+   * - SKY130
+     - diffpair_n_w3p5_l0p5_f6_r1_n3
+     - 181.1
+     - 30.4
+     - 0.00004
+     - 0.0001
+     - 0.00002
+   * - SKY130
+     - diffpair_n_w2_l0p5_f8_r2_n2
+     - 157.9
+     - 32.9
+     - 0.028
+     - 0.029
+     - 0.027
+   * - SKY130
+     - diffpair_n_w0p42_l0p15_f2_r1_n1
+     - 50.8
+     - 8.7
+     - 0.0005
+     - 0.0005
+     - 0.0004
+   * - SKY130
+     - diffpair_p_w3p5_l0p5_f6_r1_n3
+     - 184.3
+     - 57.9
+     - 0.0002
+     - 0.0002
+     - 0.0003
+   * - SKY130
+     - diffpair_p_w2_l0p5_f8_r2_n2
+     - 160.6
+     - 56.5
+     - 0.011
+     - 0.012
+     - 0.011
+   * - SKY130
+     - diffpair_p_w0p42_l0p15_f2_r1_n1
+     - 52.4
+     - 17.0
+     - 0.0005
+     - 0.0004
+     - 0.0006
+   * - SG13G2
+     - diffpair_n_w3p5_l0p5_f6_r1_n3
+     - 203.0
+     - 27.0
+     - 0.077
+     - 0.097
+     - 0.062
+   * - SG13G2
+     - diffpair_n_w2_l0p5_f8_r2_n2
+     - 190.3
+     - 31.2
+     - 0.217
+     - 0.272
+     - 0.176
+   * - SG13G2
+     - diffpair_n_w0p3_l0p13_f2_r1_n1
+     - 57.7
+     - 8.0
+     - 0.014
+     - 0.016
+     - 0.013
+   * - SG13G2
+     - diffpair_p_w3p5_l0p5_f6_r1_n3
+     - 206.7
+     - 29.1
+     - 0.0052
+     - 0.0053
+     - 0.0052
+   * - SG13G2
+     - diffpair_p_w2_l0p5_f8_r2_n2
+     - 193.6
+     - 33.1
+     - 0.014
+     - 0.014
+     - 0.014
+   * - SG13G2
+     - diffpair_p_w0p3_l0p13_f2_r1_n1
+     - 59.6
+     - 9.0
+     - 0.0057
+     - 0.0056
+     - 0.0059
+
+The corners are those of the primitives' specifications: tt at the nominal supply and 27 °C,
+ss at the low supply and 125 °C, ff at the high supply and -40 °C. The worst figure is 0.27 uV
+(the two-row nmos pair on SG13G2 at ss), against the limit of 100 uV. The same pairs drawn
+without neutralisers cover 147.1, 139.8 and 44.9 um² (nmos, SKY130) and 173.3, 176.0 and
+51.1 um² (nmos, SG13G2). The cancellation itself is not measured by any bench of the library.
 
 Current mirror
 --------------
@@ -598,6 +763,10 @@ run always ends in SIGNOFF FAIL. The drc line and the pairs' LVS items are what 
      - bus_width
      - the kit's narrowest (0.32, 0.29)
      - 1
+   * - diffpair
+     - neutralisers
+     - 0, in about half the pairs
+     - 3
    * - guardring
      - inner_width, inner_height
      - the kit's narrowest hole for the ring's width
@@ -743,6 +912,12 @@ arrays began to choose their tracks, ``make draws DRAW_SEED=1`` on both kits at 
 drew 160 cells a kit (40 of each primitive). DRC was clean on 160 of 160 on each kit, LVS
 matched the 120 cells that hold devices (the 40 lone rings fail it, as the pending list says),
 and the closed-ring check passed 160 of 160. Seeds 2 and 3 were not run again.
+
+A pair draw now takes 1 to 3 neutralisers about half the time. The extra draw changes the
+random sequence, and the cells after the first pair are not those of the runs above. ``make draws
+DRAW_SEED=1`` on both kits at commit 4f8604c drew 23 neutralised pairs of 40 on SKY130 and 21 of
+40 on SG13G2. DRC was clean on 160 of 160 cells on each kit, LVS matched the 120 cells that hold
+devices (every pair, mirror and array), and the closed-ring check passed 160 of 160.
 
 The grid spreads of the mirror and the array (192 mirrors on each kit, 90 arrays on SKY130 and
 72 on SG13G2) went once through ``signoff run --only drc,lvs`` from scratch configurations that
