@@ -49,7 +49,7 @@ def mos_row(canvas, device, width, lengths, gates, strip_ends, bars=2):
     """Fingers with shared diffusion, gate contacts on `bars` bars above, source and drain
     straps on met1 running down to the y that strip_ends gives for each terminal.
 
-    lengths: gate length of each finger. Every terminal takes the width that the shortest
+    lengths: gate length of each finger in nm. Every terminal takes the width that the shortest
     finger needs, so it holds the rules beside any finger of the row.
 
     Contacts land on the kit's landing layer (li, or met1 where the kit has no local
