@@ -420,7 +420,8 @@ them on the schematic.
      - The neutraliser is drawn inside the summing pair's cell, and its
        size is set from the extracted cell.
      - ``tests/test_logamp_ac.py``: the neutraliser's overlaps are 5.17 fF
-       against 5.17 fF of summing C_gd at tt. A sensitivity run with 2 and 4
-       neutraliser fingers in place of 3 read 2.12 and 2.71° at tt and 3.37
-       and 4.30° at ss_hot_low ("Log amplifier", Neutraliser size).
+       against 5.17 fF of summing C_gd at tt. The neutraliser's width 20 %
+       under and over the design read spreads of 1.31 to 3.74° and a worst
+       bandwidth of 131.7 MHz over the five corners ("Log amplifier",
+       Neutraliser size).
      - open: the size must be set again from the extracted cell

@@ -32,6 +32,13 @@ def sg13g2_setup(kit, folder):
 SETUPS = {"sky130": sky130_setup, "sg13g2": sg13g2_setup}
 
 
+def corner_deck(deck, parameters, temp=27):
+    """The bench with the corner parameters that signoff would give it."""
+    title, body = deck.split("\n", 1)
+    values = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    return f"{title}\n.param {values}\n.temp {temp:g}\n{body}"
+
+
 def run_deck(kit, out, cells, deck, folder):
     """A bench on the schematic netlists at tt and the kit's nominal supply, outside signoff.
     Returns ngspice's output."""

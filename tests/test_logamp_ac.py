@@ -7,7 +7,7 @@ from contextlib import redirect_stderr
 
 import numpy as np
 import pytest
-from simulate import run_deck
+from simulate import corner_deck, run_deck
 
 from tiles import measure
 from tiles.kits import load
@@ -18,13 +18,6 @@ KIT = load("sky130")
 PARAMETERS = {"cload": 0.5e-12, "vin_min": 5e-3, "vin_max": 0.5, "f_phase": 100e6, "conformity_max_db": 2.0}
 CELLS = ["logamp", "logamp_bench"]
 MODEL = "msky130_fd_pr__nfet_01v8"
-
-
-def corner_deck(deck):
-    """The bench with the corner parameters that signoff would give it, at 27 C."""
-    title, body = deck.split("\n", 1)
-    values = " ".join(f"{name}={value:g}" for name, value in PARAMETERS.items())
-    return f"{title}\n.param {values}\n.temp 27\n{body}"
 
 
 def with_drain_sources(netlist):
@@ -59,7 +52,7 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def ac_run(built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ac_tt")
-    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/ac.sp").read_text()), folder)
+    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/ac.sp").read_text(), PARAMETERS), folder)
     assert "Error" not in text, text[-2000:]
     return folder, ac_figures(folder)
 
@@ -135,7 +128,7 @@ def test_path4_phase_is_its_two_stage_poles(ac_run, operating):
     frequency = PARAMETERS["f_phase"]
     phase = -sum(math.degrees(math.atan(2 * math.pi * frequency * load_ohms * capacitance))
                  for capacitance in (inner, outer))
-    print(f"path 4: a4 {inner * 1e15:.1f} fF, p4 {outer * 1e15:.1f} fF, {phase:.1f} deg by hand, "
+    print(f"path 4: a4 {inner * 1e15:.1f} fF, p4 {outer * 1e15:.1f} fF, {phase:.1f} deg from the poles, "
           f"{zero[5]:.1f} deg in the bench")
     assert zero[5] == pytest.approx(phase, rel=0.25)
 
@@ -167,11 +160,11 @@ def test_bandwidth_at_vin_max_is_the_output_and_path1_poles(ac_run, operating):
                          operating["cp1"]["cgg"] + operating["neutraliser"]["cgg"])
     poles = [1 / (2 * math.pi * output_ohms * output)]
     poles += [1 / (2 * math.pi * load_ohms * capacitance) for capacitance in (inner, outer)]
-    by_hand = 1 / math.sqrt(sum(1 / pole ** 2 for pole in poles)) / 1e6
+    estimate = 1 / math.sqrt(sum(1 / pole ** 2 for pole in poles)) / 1e6
     print(f"second stage of path 1: gain {gain:.2f}, source follows the gate by {source:.2f}")
-    print(f"poles {', '.join(f'{pole / 1e6:.0f}' for pole in poles)} MHz, bandwidth {by_hand:.1f} MHz by hand, "
+    print(f"poles {', '.join(f'{pole / 1e6:.0f}' for pole in poles)} MHz, bandwidth {estimate:.1f} MHz from the poles, "
           f"{top[1]:.1f} MHz in the bench")
-    assert top[1] == pytest.approx(by_hand, rel=0.25)
+    assert top[1] == pytest.approx(estimate, rel=0.25)
 
 
 # STEP AGAINST BANDWIDTH
@@ -181,7 +174,7 @@ def test_rise_and_fall_against_the_bandwidth_they_settle_to(ac_run, built, tmp_p
     rows = level_rows(table)
     at_top, at_bottom = rows[-1][1], rows[1][1]
     assert rows[1][0] == pytest.approx(PARAMETERS["vin_min"] * 1e3)
-    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/tran.sp").read_text()), tmp_path)
+    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/tran.sp").read_text(), PARAMETERS), tmp_path)
     rise = float(re.search(r"^rise_ns = (\S+)$", text, re.M).group(1))
     fall = float(re.search(r"^fall_ns = (\S+)$", text, re.M).group(1))
     print(f"rise {rise:.2f} ns against {350 / at_top:.2f} ns, fall {fall:.2f} ns against {350 / at_bottom:.2f} ns")
@@ -203,7 +196,7 @@ def test_shares_follow_the_summing_drain_currents(built, ac_run, tmp_path):
         f"  let i{path}_re = real(i(v.xdut.vsd{path}a) - i(v.xdut.vsd{path}b))" for path in range(1, 5))
         + '\n  set columns = "$columns i1_re i2_re i3_re i4_re"\n  set number = ', 1)
     run = tmp_path / "run"
-    run_deck(KIT, planted, CELLS, corner_deck(deck), run)
+    run_deck(KIT, planted, CELLS, corner_deck(deck, PARAMETERS), run)
 
     levels = post.ac_levels(run)
     gains = post.followers(run)

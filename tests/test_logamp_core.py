@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 import pytest
-from simulate import run_deck
+from simulate import corner_deck, run_deck
 
 from tiles import measure
 from tiles.kits import load
@@ -18,13 +18,6 @@ PARAMETERS = {"vin_min": 5e-3, "vin_max": 0.5, "conformity_max_db": 2.0}
 CELLS = ["logamp", "logamp_bench"]
 
 
-def corner_deck(deck):
-    """The bench with the corner parameters that signoff would give it, at 27 C."""
-    title, body = deck.split("\n", 1)
-    values = " ".join(f"{name}={value:g}" for name, value in PARAMETERS.items())
-    return f"{title}\n.param {values}\n.temp 27\n{body}"
-
-
 def without_startup(netlist):
     """Deliberate test bug: the amplifier with its start-up device pair deleted, so that the
     constant-gm core can rest at zero current."""
@@ -34,7 +27,7 @@ def without_startup(netlist):
 
 
 def run_core(out, folder):
-    text = run_deck(KIT, out, CELLS, corner_deck(BENCH.read_text()), folder)
+    text = run_deck(KIT, out, CELLS, corner_deck(BENCH.read_text(), PARAMETERS), folder)
     environment = {f"SIGNOFF_{name.upper()}": str(value) for name, value in PARAMETERS.items()}
     old = {name: os.environ.get(name) for name in environment}
     os.environ.update(environment)
