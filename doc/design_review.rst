@@ -423,5 +423,8 @@ them on the schematic.
        against 5.17 fF of summing C_gd at tt. The neutraliser's width 20 %
        under and over the design read spreads of 1.31 to 3.74° and a worst
        bandwidth of 131.7 MHz over the five corners ("Log amplifier",
-       Neutraliser size).
+       Neutraliser size). ``make -C doc/studies/neutraliser`` on the
+       extracted summing pair cell leaves 0.36 fF of 5.98 fF uncancelled,
+       and 1 fF from every path node to the far output still reads at most
+       2.93°.
      - open: the size must be set again from the extracted cell

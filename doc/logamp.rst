@@ -659,6 +659,36 @@ Every case stays inside the 10° budget. The neutraliser moves the spread by abo
 20 % of overlap, so the extracted wiring between a path node and an output, not the device,
 is the larger risk.
 
+``make -C doc/studies/neutraliser`` holds the summing pair cell at its zero-input point (gates
+at 1.36 V, drains at 1.34 V, 100 µA tail) and reads the charge that each drain puts on g1 at
+100 MHz, on the schematic and on the cell's layout as ``signoff extract`` gives it. Run at
+0584c04:
+
+.. list-table:: Coupling onto g1 of the summing pair (fF)
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - view
+     - from d1 (own drain)
+     - from d2 (neutraliser)
+     - difference
+   * - schematic
+     - 5.08
+     - 5.19
+     - −0.11
+   * - extracted cell
+     - 5.98
+     - 5.62
+     - 0.36
+
+The cell's wiring adds 0.90 fF to the own drain and 0.43 fF to the far one, so the extracted
+neutraliser leaves 0.36 fF of the 5.98 fF uncancelled. A scratch copy of the rendered netlist
+with that much, and with 1 fF, added from every path node to the far output read a worst
+spread of 2.55 and 2.93° and a worst bandwidth of 131.7 and 129.7 MHz over the five corners.
+Path 1's own phase at zero input moves from −26.6° to −30.3° and −38.3° at tt, but path 1
+carries 1.4 % there. ``tests/test_studies.py`` runs the schematic view and a pair without
+neutralisers, whose far drain gives no coupling.
+
 Figures on the schematic
 ------------------------
 

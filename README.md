@@ -66,4 +66,4 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
-| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, run under build/studies |
+| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, and the summing pair's gate coupling, `make -C doc/studies/neutraliser`, run under build/studies |
