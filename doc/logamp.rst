@@ -662,7 +662,7 @@ is the larger risk.
 ``make -C doc/studies/neutraliser`` holds the summing pair cell at its zero-input point (gates
 at 1.36 V, drains at 1.34 V, 100 µA tail) and reads the charge that each drain puts on g1 at
 100 MHz, on the schematic and on the cell's layout as ``signoff extract`` gives it. Run at
-0584c04:
+ceac78b:
 
 .. list-table:: Coupling onto g1 of the summing pair (fF)
    :header-rows: 1
