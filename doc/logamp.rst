@@ -682,8 +682,8 @@ ceac78b:
      - 0.36
 
 The cell's wiring adds 0.90 fF to the own drain and 0.43 fF to the far one, so the extracted
-neutraliser leaves 0.36 fF of the 5.98 fF uncancelled. A scratch copy of the rendered netlist
-with that much, and with 1 fF, added from every path node to the far output read a worst
+neutraliser leaves 0.36 fF of the 5.98 fF uncancelled. A scratch copy of the netlist rendered
+at ceac78b with that much, and with 1 fF, added from every path node to the far output read a worst
 spread of 2.55 and 2.93° and a worst bandwidth of 131.7 and 129.7 MHz over the five corners.
 Path 1's own phase at zero input moves from −26.6° to −30.3° and −38.3° at tt, but path 1
 carries 1.4 % there. ``tests/test_studies.py`` runs the schematic view and a pair without
