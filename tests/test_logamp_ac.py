@@ -43,10 +43,8 @@ def ac_figures(folder):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("logamp_ac") / "sky130"
-    circuit.write(KIT, out, out.parent / "neutral")
-    return out
+def built(logamp_sky130):
+    return logamp_sky130
 
 
 @pytest.fixture(scope="module")
