@@ -917,7 +917,9 @@ A pair draw now takes 1 to 3 neutralisers about half the time. The extra draw ch
 random sequence, and the cells after the first pair are not those of the runs above. ``make draws
 DRAW_SEED=1`` on both kits at commit 4f8604c drew 23 neutralised pairs of 40 on SKY130 and 21 of
 40 on SG13G2. DRC was clean on 160 of 160 cells on each kit, LVS matched the 120 cells that hold
-devices (every pair, mirror and array), and the closed-ring check passed 160 of 160.
+devices (every pair, mirror and array), and the closed-ring check passed 160 of 160. Seed 2 at
+commit 7eba5ac gave the same counts on both kits, with 18 neutralised pairs of 40 on each, every one
+of them clean and matched. Seed 3 was not run with neutralisers.
 
 The grid spreads of the mirror and the array (192 mirrors on each kit, 90 arrays on SKY130 and
 72 on SG13G2) went once through ``signoff run --only drc,lvs`` from scratch configurations that
