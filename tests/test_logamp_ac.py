@@ -1,6 +1,5 @@
 import io
 import math
-import os
 import pathlib
 import re
 from contextlib import redirect_stderr
@@ -43,20 +42,16 @@ def ac_figures(folder):
 
 
 @pytest.fixture(scope="module")
-def built(logamp_sky130):
-    return logamp_sky130
-
-
-@pytest.fixture(scope="module")
-def ac_run(built, tmp_path_factory):
+def ac_run(logamp_sky130, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ac_tt")
-    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/ac.sp").read_text(), PARAMETERS), folder)
+    deck = corner_deck(pathlib.Path("benches/ac.sp").read_text(), PARAMETERS)
+    text = run_deck(KIT, logamp_sky130, CELLS, deck, folder)
     assert "Error" not in text, text[-2000:]
     return folder, ac_figures(folder)
 
 
 @pytest.fixture(scope="module")
-def operating(built, tmp_path_factory):
+def operating(logamp_sky130, tmp_path_factory):
     """Operating-point values of the devices that set the poles, at zero input."""
     devices = {
         "s1p4": "xs1p4.xb", "s1p4_dummy": "xs1p4.xd2", "s2p4": "xs2p4.xa", "s2p4_drain": "xs2p4.xb",
@@ -71,7 +66,7 @@ def operating(built, tmp_path_factory):
     for key, path in devices.items():
         lines += [f"echo device {key} {name} $&@m.xdut.{path}.{MODEL}[{name}]" for name in names]
     lines += [".endc", ".end"]
-    text = run_deck(KIT, built, CELLS, "\n".join(lines), tmp_path_factory.mktemp("op_tt"))
+    text = run_deck(KIT, logamp_sky130, CELLS, "\n".join(lines), tmp_path_factory.mktemp("op_tt"))
     values = {}
     for key, name, value in re.findall(r"^device (\S+) (\S+) (\S+)$", text, re.M):
         values.setdefault(key, {})[name] = float(value)
@@ -166,13 +161,14 @@ def test_bandwidth_at_vin_max_is_the_output_and_path1_poles(ac_run, operating):
 
 
 # STEP AGAINST BANDWIDTH
-def test_rise_and_fall_against_the_bandwidth_they_settle_to(ac_run, built, tmp_path):
+def test_rise_and_fall_against_the_bandwidth_they_settle_to(ac_run, logamp_sky130, tmp_path):
     """A single pole's 10 to 90 % time is 0.35/bandwidth, taken at the level each step ends on."""
     _, (_, table) = ac_run
     rows = level_rows(table)
     at_top, at_bottom = rows[-1][1], rows[1][1]
     assert rows[1][0] == pytest.approx(PARAMETERS["vin_min"] * 1e3)
-    text = run_deck(KIT, built, CELLS, corner_deck(pathlib.Path("benches/tran.sp").read_text(), PARAMETERS), tmp_path)
+    deck = corner_deck(pathlib.Path("benches/tran.sp").read_text(), PARAMETERS)
+    text = run_deck(KIT, logamp_sky130, CELLS, deck, tmp_path)
     rise = float(re.search(r"^rise_ns = (\S+)$", text, re.M).group(1))
     fall = float(re.search(r"^fall_ns = (\S+)$", text, re.M).group(1))
     print(f"rise {rise:.2f} ns against {350 / at_top:.2f} ns, fall {fall:.2f} ns against {350 / at_bottom:.2f} ns")
@@ -181,15 +177,16 @@ def test_rise_and_fall_against_the_bandwidth_they_settle_to(ac_run, built, tmp_p
 
 
 # SHARE RULE AGAINST THE DRAIN CURRENTS
-def test_shares_follow_the_summing_drain_currents(built, ac_run, tmp_path):
+def test_shares_follow_the_summing_drain_currents(logamp_sky130, ac_run, tmp_path):
     """A second simulation with zero-volt sources in the summing drains: the shares that the
     bench reads from the tails lie within 0.05 of the drain currents' shares, and the spread
     that either gives differs by under 1 degree."""
     folder, (figures, table) = ac_run
     planted = tmp_path / "sky130"
     (planted / "spice").mkdir(parents=True)
-    (planted / "spice" / "logamp.spice").write_text(with_drain_sources((built / "spice" / "logamp.spice").read_text()))
-    (planted / "spice" / "logamp_bench.spice").write_text((built / "spice" / "logamp_bench.spice").read_text())
+    netlists = logamp_sky130 / "spice"
+    (planted / "spice" / "logamp.spice").write_text(with_drain_sources((netlists / "logamp.spice").read_text()))
+    (planted / "spice" / "logamp_bench.spice").write_text((netlists / "logamp_bench.spice").read_text())
     deck = pathlib.Path("benches/ac.sp").read_text().replace("  set number = ", "\n".join(
         f"  let i{path}_re = real(i(v.xdut.vsd{path}a) - i(v.xdut.vsd{path}b))" for path in range(1, 5))
         + '\n  set columns = "$columns i1_re i2_re i3_re i4_re"\n  set number = ', 1)

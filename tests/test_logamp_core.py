@@ -43,14 +43,9 @@ def run_core(out, folder):
 
 
 @pytest.fixture(scope="module")
-def built(logamp_sky130):
-    return logamp_sky130
-
-
-@pytest.fixture(scope="module")
-def clean_run(built, tmp_path_factory):
+def clean_run(logamp_sky130, tmp_path_factory):
     folder = tmp_path_factory.mktemp("core_tt")
-    text, figures = run_core(built, folder)
+    text, figures = run_core(logamp_sky130, folder)
     return folder, text, figures
 
 
@@ -92,7 +87,7 @@ def test_transfer_has_both_polarities_at_forty_points(clean_run):
     assert np.all(np.sign(vout[np.abs(vin) > 0]) == np.sign(vin[np.abs(vin) > 0]))
 
 
-def test_every_output_rises_with_a_positive_input(built, tmp_path):
+def test_every_output_rises_with_a_positive_input(logamp_sky130, tmp_path):
     nets = [f"{stage}{path}" for stage in "ap" for path in range(1, 5)]
     prints = " ".join(f"v(xdut.{net}p)-v(xdut.{net}n)" for net in nets)
     deck = "\n".join([
@@ -101,18 +96,19 @@ def test_every_output_rises_with_a_positive_input(built, tmp_path):
         "Vp vinp 0 {logamp_vicm + 0.025}",
         "Vn vinn 0 {logamp_vicm - 0.025}",
         ".control", "op", f"print {prints} v(voutp)-v(voutn)", ".endc", ".end"])
-    text = run_deck(KIT, built, CELLS, deck, tmp_path)
+    text = run_deck(KIT, logamp_sky130, CELLS, deck, tmp_path)
     values = [float(value) for value in re.findall(r"^\S+ = (\S+)$", text, re.M)]
     assert len(values) == len(nets) + 1, text[-2000:]
     assert all(value > 0 for value in values), dict(zip(nets + ["out"], values))
 
 
-def test_a_core_without_startup_fails_conformity(built, tmp_path):
-    netlist = built / "spice" / "logamp.spice"
+def test_a_core_without_startup_fails_conformity(logamp_sky130, tmp_path):
+    netlist = logamp_sky130 / "spice" / "logamp.spice"
     planted = tmp_path / "planted" / "sky130"
     (planted / "spice").mkdir(parents=True)
     (planted / "spice" / "logamp.spice").write_text(without_startup(netlist.read_text()))
-    (planted / "spice" / "logamp_bench.spice").write_text((built / "spice" / "logamp_bench.spice").read_text())
+    bench = logamp_sky130 / "spice" / "logamp_bench.spice"
+    (planted / "spice" / "logamp_bench.spice").write_text(bench.read_text())
     _, figures = run_core(planted, tmp_path / "run")
     ramp = post.read_ramp(tmp_path / "run" / "ramp.dat")
     print(f"without start-up: {ramp}, conformity_db {figures['conformity_db']:g}")
