@@ -68,9 +68,23 @@ def test_every_stage_has_its_tail():
     assert len(tails) == len(set(tails)) == 17
 
 
-def test_another_kit_has_no_corner_header_yet():
-    with pytest.raises(operating.StudyError, match="no corner header"):
+def test_sg13g2_header_takes_the_corner_sections():
+    lines = operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "wcs")
+    assert [line.split()[-1] for line in lines if line.startswith(".lib")] == ["mos_ss", "res_wcs"]
+    assert lines[-2:] == [".temp -40", ".param vdd=1.08"]
+
+
+def test_a_section_that_the_kit_lacks_fails():
+    # SKY130's name for a resistor corner is no section of SG13G2's cornerRES
+    with pytest.raises(operating.StudyError, match="no section res_high"):
         operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
+
+
+def test_every_study_corner_names_a_section_of_its_kit():
+    for name, table in operating.CORNERS.items():
+        kit = load(name)
+        for process, vdd, temp, res in table.values():
+            assert operating.corner_header(kit, process, vdd, temp, res)
 
 
 def test_a_value_that_is_not_a_number_fails():
@@ -99,12 +113,14 @@ def test_a_missing_or_unreadable_gain_fails():
         operating.gains(gain_lines({(1, 3): "nan"}))
 
 
-def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tail_device_sits_on_its_stage_at_tt(kit_name, tmp_path):
     """The drain voltage that the study reads for each stage's tail device, at zero input,
     against the stage's tail net from a separate operating point."""
-    netlists = tmp_path / "sky130"
-    circuit.write(KIT, netlists, tmp_path / "neutral")
-    operating.run(KIT, "tt", tmp_path / "study", netlists / "spice")
+    kit = load(kit_name)
+    netlists = tmp_path / kit_name
+    circuit.write(kit, netlists, tmp_path / "neutral")
+    operating.run(kit, "tt", tmp_path / "study", netlists / "spice")
     text = (tmp_path / "study" / "run.log").read_text()
     read = {stage: float(vds) for stage, vds in
             re.findall(r"^level 0 (\S+) tail (\S+) \S+$", text, re.M)}
@@ -112,7 +128,7 @@ def test_tail_device_sits_on_its_stage_at_tt(tmp_path):
     nets = {"s1p4": "ts1p4", "s2p3": "ts2p3a", "sum1": "tail1"}
     op = "\n".join(["tails", *DUT, "Vp vinp 0 {logamp_vicm}", "Vn vinn 0 {logamp_vicm}", ".control", "op",
                     *(f"print v(xdut.{net})" for net in nets.values()), ".endc", ".end"])
-    values = re.findall(r"^v\(xdut\.(\S+)\) = (\S+)$", run_deck(KIT, netlists, ["logamp", "logamp_bench"], op,
+    values = re.findall(r"^v\(xdut\.(\S+)\) = (\S+)$", run_deck(kit, netlists, ["logamp", "logamp_bench"], op,
                                                                  tmp_path / "op"), re.M)
     volts = {net: float(value) for net, value in values}
     for stage, net in nets.items():

@@ -35,6 +35,8 @@ MODELS = {
     "pmos": "sg13_lv_pmos",
 }
 SIZE_UNIT = "u"
+DEVICE_LETTER = "n"              # the PSP device (OSDI) inside each model's subcircuit, @n.x1.nsg13_lv_nmos
+SATURATION_VOLTAGE = "vdss"      # its operating-point name for V_DS,sat
 MISMATCH_MULT = False            # the models divide the mismatch draw by sqrt(m*l*w)
 
 # CONSTRUCTION

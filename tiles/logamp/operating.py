@@ -10,12 +10,24 @@ import sys
 from tiles.kits import KitError, load
 from tiles.logamp import circuit
 
-# Corners of the headroom study: process, supply, temperature and the passives' corner
+# Corners of the headroom study on each kit: process, supply, temperature and the passives' corner.
+# SKY130's ship at its minimum supply 1.62 V; SG13G2's at its minimum 1.08 V, at the slow and fast
+# process at both temperature ends, with the resistor corner that the locked table pairs with each.
 CORNERS = {
-    "ss_cold_low": ("ss", 1.62, -40, "high"),
-    "ff_hot_low": ("ff", 1.62, 125, "low"),
-    "tt": ("tt", 1.8, 27, "typical"),
+    "sky130": {
+        "ss_cold_low": ("ss", 1.62, -40, "high"),
+        "ff_hot_low": ("ff", 1.62, 125, "low"),
+        "tt": ("tt", 1.8, 27, "typical"),
+    },
+    "sg13g2": {
+        "ss_hot_low": ("ss", 1.08, 125, "wcs"),
+        "ss_cold_low": ("ss", 1.08, -40, "wcs"),
+        "ff_cold_low": ("ff", 1.08, -40, "bcs"),
+        "ff_hot_low": ("ff", 1.08, 125, "bcs"),
+        "tt": ("tt", 1.2, 27, "typ"),
+    },
 }
+DEFAULT_CORNERS = {"sky130": ("ss_cold_low", "ff_hot_low"), "sg13g2": ("ss_hot_low", "ff_cold_low")}
 LEVELS = (0.0, 0.5, -0.5)        # V, differential input
 GAIN_STEP = 1e-3                 # V
 SKY130_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_{res_short}.spice",
@@ -40,7 +52,9 @@ class StudyError(Exception):
 
 
 def corner_header(kit, process, vdd, temp, res):
-    """Model lines of one SKY130 corner, with only that corner's sections."""
+    """Model lines of one corner, with only that corner's sections."""
+    if kit.name == "sg13g2":
+        return sg13g2_header(kit, process, vdd, temp, res)
     if kit.name != "sky130":
         raise StudyError(f"no corner header for kit {kit.name} yet")
     root = kit_root(kit) / "combined"
@@ -55,12 +69,36 @@ def corner_header(kit, process, vdd, temp, res):
     return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
 
 
+def sg13g2_header(kit, process, vdd, temp, res):
+    """The MOS corner's section of cornerMOSlv and the resistor corner's section of cornerRES, as
+    signoff composes an SG13G2 corner."""
+    models = kit_root(kit) / "ngspice/models"
+    lines = []
+    for library, section in (("cornerMOSlv.lib", f"mos_{process}"), ("cornerRES.lib", f"res_{res}")):
+        path = models / library
+        if not path.is_file():
+            raise StudyError(f"no model file {path}")
+        if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(), re.M | re.I):
+            raise StudyError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+
+# The kit's ngspice start-up file: SKY130's sets the compatibility mode, SG13G2's loads the
+# compiled PSP and resistor models from $PDK_ROOT/$PDK
+SPINIT = {"sky130": "ngspice/spinit", "sg13g2": "ngspice/.spiceinit"}
+
+
+def environment(kit):
+    return dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.pdk, PDK_ROOT=str(kit_root(kit).parent.parent))
+
+
 def kit_root(kit):
     return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech"
 
 
 def spinit_path(kit):
-    spinit = kit_root(kit) / "ngspice/spinit"
+    spinit = kit_root(kit) / SPINIT[kit.name]
     if not spinit.is_file():
         raise StudyError(f"no {spinit}")
     return spinit
@@ -69,6 +107,7 @@ def spinit_path(kit):
 def devices(kit, instances):
     """(stage, role, device path) of every gain, summing and tail device."""
     model = kit.models["nmos"]
+    prefix = kit.device_letter
     tails = {}
     for instance in instances:
         if instance.kind == "mirror" and instance.name in ("bias", "tails"):
@@ -83,13 +122,13 @@ def devices(kit, instances):
         stage = instance.name.rstrip("ab") if instance.name.startswith("s") and instance.name[1].isdigit() \
             else instance.name
         for half in ("xa", "xb"):
-            found.append((stage, "input", f"m.xdut.x{instance.name}.{half}.m{model}"))
-        found.append((stage, "tail", f"m.xdut.{tails[instance.nets[4]]}.m{model}"))
+            found.append((stage, "input", f"{prefix}.xdut.x{instance.name}.{half}.{prefix}{model}"))
+        found.append((stage, "tail", f"{prefix}.xdut.{tails[instance.nets[4]]}.{prefix}{model}"))
     return found
 
 
 def deck(kit, corner, netlists):
-    process, vdd, temp, res = CORNERS[corner]
+    process, vdd, temp, res = CORNERS[kit.name][corner]
     probes = devices(kit, circuit.logamp(circuit.Sizing.load(kit.name)))
     lines = [f"operating point at {corner}", *corner_header(kit, process, vdd, temp, res),
              *(f".include {path}" for path in netlists),
@@ -102,7 +141,7 @@ def deck(kit, corner, netlists):
     for level in LEVELS:
         lines += [f"alter Vd dc = {level:g}", "op"]
         for stage, role, path in probes:
-            lines.append(f"echo level {level:g} {stage} {role} $&@{path}[vds] $&@{path}[vdsat]")
+            lines.append(f"echo level {level:g} {stage} {role} $&@{path}[vds] $&@{path}[{kit.saturation_voltage}]")
 
     # small-signal gain of each stage from a +-1 mV step about zero input
     lines.append(f"dc Vd {-GAIN_STEP:g} {GAIN_STEP:g} {GAIN_STEP:g}")
@@ -153,7 +192,7 @@ def run(kit, corner, folder, spice=None):
     text, probes = deck(kit, corner, netlists)
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            env=environment(kit))
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error", output, re.M):
@@ -180,14 +219,17 @@ def gains(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.operating")
     parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--corner", action="append",
+                        choices=sorted({name for table in CORNERS.values() for name in table}))
     parser.add_argument("--out", default="build/studies/operating")
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
-        for corner in args.corner or ["ss_cold_low", "ff_hot_low"]:
-            found, stage_gains = run(kit, corner, pathlib.Path(args.out) / corner)
-            process, vdd, temp, res = CORNERS[corner]
+        for corner in args.corner or DEFAULT_CORNERS[kit.name]:
+            if corner not in CORNERS[kit.name]:
+                raise StudyError(f"no corner {corner} on {kit.name}: {', '.join(CORNERS[kit.name])}")
+            found, stage_gains = run(kit, corner, pathlib.Path(args.out) / kit.name / corner)
+            process, vdd, temp, res = CORNERS[kit.name][corner]
             print(f"{corner} ({process}, {vdd:g} V, {temp:g} C, res {res}): least V_DS - V_DSAT over inputs "
                   f"{', '.join(f'{level:g}' for level in LEVELS)} V, in mV")
             print("| stage | input devices at zero input | input devices, any input | tail, any input |")
