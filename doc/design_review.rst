@@ -11,10 +11,11 @@ layout and bandgap sections and of the phase of the paths raised eight.
 
 This note keeps both lists with the bench or run that must show each fix. The
 primitive library is built on both kits, and the reference's law is in code
-with a numpy model study. The amplifier and its constant-g_m core exist as a
-SKY130 schematic with a core bench ("Log amplifier"). Its layout, SG13G2, the
-bandgap and the sizing study do not exist yet, so most rows are open and name
-the part whose benches will close them.
+with a numpy model study. The amplifier and its constant-g_m core exist as one
+schematic rendered on SKY130 and on SG13G2, each run through its core, AC,
+noise and step benches at every locked corner of its kit ("Log amplifier").
+Its layout, the bandgap and the sizing study do not exist yet, so most rows
+are open and name the part whose benches will close them.
 
 Findings of the first review
 ----------------------------
@@ -46,10 +47,14 @@ Findings of the first review
        gives 2.15 dB at 125 °C with fixed tails, and 0.72 to 0.74 dB
        with every breakpoint moving together by -1.65 to +1.84 dB with
        constant g_m.
-     - open on SG13G2. On the SKY130 schematic, ``signoff run
+     - closed on both schematics. On SKY130, ``signoff run
        signoff/logamp_sky130.toml`` at 4fd7cbd gives slope ratios of 0.995
        to 1.042 over the five corners at -40, 27 and 125 °C, and conformity
-       of at most 0.60 dB.
+       of at most 0.60 dB. On SG13G2, ``signoff run
+       signoff/logamp_sg13g2.toml`` at 4d50f81 gives slope ratios of 0.954
+       to 1.040 over the 17 corners at the three temperatures, and
+       conformity of at most 1.40 dB; path 4's gain still falls 24 % from
+       tt to ss 125 °C there.
    * - R2
      - Large input devices spoil phase matching
      - high
@@ -92,9 +97,9 @@ Findings of the first review
        binding start-up row. A schematic that misses a row is listed as
        ROW/schematic under the row.
      - ``signoff run`` of logamp_sky130 and logamp_sg13g2 in CI.
-     - open: logamp_sky130 runs in CI with the core bench, and the bandgap's
-       rows stand on the pending list until it is built. logamp_sg13g2 comes
-       with the SG13G2 amplifier.
+     - open: logamp_sky130 and logamp_sg13g2 run in CI with the core, AC,
+       noise and step benches, and the bandgap's rows stand on the pending
+       list until it is built.
    * - R5
      - Load mismatch missing from the offset budget
      - medium
@@ -118,11 +123,15 @@ Findings of the first review
        SKY130 and 0.9 V on SG13G2. I_L·R_O keeps a 15 % headroom margin.
      - Core bench at ss_cold_low with symmetric drive, printing each tail
        node at full scale.
-     - open on SG13G2, where S4 shows that 0.9 V is too high. On SKY130
-       vicm is 1.2 V, and ``python3 -m tiles.logamp.operating`` at 4fd7cbd
-       keeps every tail saturated at ±500 mV at 1.62 V (least 133 mV at ss
-       -40 °C and 91 mV at ff 125 °C, both on path 1's first stage). The core
-       bench's conformity at ss_cold_low is 0.58 dB.
+     - closed on SKY130, where vicm is 1.2 V and ``python3 -m
+       tiles.logamp.operating`` at 4fd7cbd keeps every tail saturated at
+       ±500 mV at 1.62 V (least 133 mV at ss -40 °C and 91 mV at ff 125 °C,
+       both on path 1's first stage). The core bench's conformity at
+       ss_cold_low is 0.58 dB. Open on SG13G2: at vicm 0.65 V the study
+       at 4d50f81 leaves path 1's first-stage tails 3 and 6 mV inside
+       triode at full scale at ss 1.08 V, and no vicm keeps that stage
+       saturated at both ss and ff 125 °C; conformity is met at every
+       corner (at most 1.40 dB).
    * - R7
      - Sizing too slow, yield objective flat
      - medium
@@ -154,7 +163,10 @@ Findings of the first review
        list, which needs the next release's layouts.
      - ``signoff run signoff/logamp_sg13g2.toml --release`` fails, and the
        pending list gives the reason.
-     - open: comes with the SG13G2 amplifier configuration
+     - holds: at 4d50f81 ``--release`` ends in SIGNOFF FAIL, with drc, lvs,
+       pex and lef unable to run on a block with no layout and the spec rows
+       that signoff/pending holds open. Open until the next release's
+       layouts.
    * - R10
      - A primitive configuration without a binding row cannot run
      - high
@@ -241,8 +253,9 @@ built with them.
        at V_GS 0.435 V (sum 0.585 V). A 50/1 µm input device has V_GS
        0.325 V and its tail node at 0.255 V (sum 0.475 V) with 45.6 µA.
      - holds, feasible with offset-sized input devices
-     - open: the rule goes into the amplifier. vicm on SG13G2 is at most
-       0.83 V.
+     - closed: vicm on SG13G2 is 0.65 V, under 0.83 V, with 24-finger
+       3.5/1 µm input devices (84 µm²); "Log amplifier" (On SG13G2) gives
+       the headroom of every stage at 1.08 V at four corners.
 
 S1
 ~~

@@ -9,9 +9,11 @@ and drives one pair of the summing and limiting stage. The four summing pairs sh
 of load resistors R_O, whose nodes are the outputs. Each summing pair limits at its tail
 current, so the output rises by one step I_L·R_O each time the input grows by A = 4.2295.
 
-This note covers the schematic on SKY130. The circuit is described once, kit-neutrally, in
-``tiles/logamp/circuit.py``, and ``sizing/sky130.toml`` holds the SKY130 sizes. The layout and
-SG13G2 come later, and their rows stand on signoff/pending.
+This note covers the schematic on SKY130 and on SG13G2. The circuit is described once,
+kit-neutrally, in ``tiles/logamp/circuit.py``; ``sizing/sky130.toml`` and ``sizing/sg13g2.toml``
+hold each kit's sizes. The sections up to "Misses and weaknesses" describe SKY130, and "On
+SG13G2" gives the SG13G2 sizing and figures. The layout comes later, and its rows stand on
+signoff/pending.
 
 Circuit
 -------
@@ -57,16 +59,18 @@ resistor a unit of one resistor array type (res_high_po, 1.41 µm wide, 10.08 µ
      - function
    * - vinp, vinn
      - input
-     - differential input at vicm = 1.2 V, 5 mV to 500 mV
+     - differential input, 5 mV to 500 mV, at vicm = 1.2 V (SKY130) or 0.65 V (SG13G2)
    * - voutp, voutn
      - output
-     - differential output, about 10.4 mV per dB, rising with vinp
+     - differential output rising with vinp, about 10.4 mV per dB (SKY130) or 3.6 mV per dB
+       (SG13G2)
    * - ibias
      - input
-     - reference current into a diode-connected NMOS, V_BG / (8 units) = 30.8 µA
+     - reference current into a diode-connected NMOS: V_BG / (8 units) = 30.8 µA (SKY130),
+       V_BG / (12 units) = 30.8 µA (SG13G2)
    * - vdd, vss
      - supply
-     - 1.62 V to 1.98 V
+     - 1.62 V to 1.98 V (SKY130), 1.08 V to 1.32 V (SG13G2)
 
 The path outputs are the nets ``p1p``/``p1n`` to ``p4p``/``p4n``, the first-stage outputs
 ``a1p``/``a1n`` to ``a4p``/``a4n``, and the summing tails ``tail1`` to ``tail4``. The core's
@@ -79,7 +83,19 @@ and ``build/sky130/spice/logamp.spice``, the rendered block with the primitive c
 the block that is not a kit device: a source, a controlled or behavioural source, an ideal
 resistor, capacitor or inductor, or a call to a subcircuit that is neither defined nor a kit
 device. ``tests/test_logamp.py`` runs it on the rendered block and on copies with a planted
-ideal element.
+ideal element, and ``tests/test_renderings.py`` runs it on the SG13G2 rendering.
+
+Both kits render the same netlist. ``python3 -m tiles.checks.renderings
+build/sky130/spice/logamp.spice build/sg13g2/spice/logamp.spice --top logamp`` reads the two
+renderings and fails unless they hold the same ports, the same instances, each a cell of the
+same primitive family and device flavour (diffpair_n, mirror_p, resarray) with the same ports,
+and the same nets on every port. Model names and sizes live inside the cells and in their
+names, so they may differ. ``tests/test_renderings.py`` holds the two renderings to it, checks
+that both sizing files write one neutral netlist, and plants a moved connection (Xsum3's gate
+from p3p to p2p), a dropped instance, a mirror of the other flavour, swapped ports and garbled
+renderings in copies, each of which must fail. Every sizing file must therefore give each
+matching capacitor at least one pair of fingers and degenerate the same stages (a count of 0
+makes a plain stage, which is another cell); only the numbers differ.
 
 Sizing
 ------
@@ -786,6 +802,497 @@ The slope row also runs every corner at −40, 27 and 125 °C. Its fifteen ratio
 0.995 (ss, −40 °C) and 1.042 (ff 1.98 V, 125 °C). The 40 mismatch samples of the yield row at
 tt and 1.62 V all meet the conformity row, with conformity from 0.24 to 1.67 dB (standard deviation 0.33 dB).
 
+On SG13G2
+---------
+
+The same neutral netlist is rendered with sg13_lv_nmos, sg13_lv_pmos and rppd from
+``sizing/sg13g2.toml`` into ``build/sg13g2/spice/logamp.spice``, and
+``signoff/logamp_sg13g2.toml`` runs the same four benches on it at every one of the 17 locked
+corners: the five cornerMOSlv sections against the three cornerRES sections, and ss/wcs at
+1.08 V −40 °C and ff/bcs at 1.08 V 125 °C. The benches are unchanged; what differs per kit is
+the sizing, the rendered bench values (``build/sg13g2/spice/logamp_bench.spice``) and the post
+step's ``--kit sg13g2``. SG13G2 has no layout in the first release, so every figure below is
+on the schematic.
+
+Sizing on SG13G2
+~~~~~~~~~~~~~~~~
+
+Values marked as simulated come from ``python3 -m tiles.logamp.operating --kit sg13g2 --corner
+tt --corner ss_hot_low --corner ss_cold_low --corner ff_cold_low --corner ff_hot_low`` at
+4d50f81, or from an operating point of the same netlist at tt.
+
+.. list-table:: SG13G2 sizing against SKY130's
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - quantity
+     - SG13G2
+     - SKY130
+     - why it differs
+   * - resistor unit
+     - rppd 1.5 × 10.1 µm, 1797 Ω
+     - res_high_po 1.41 × 10.08 µm, 2.6 kΩ
+     - similar area (15.2 against 14.2 µm²)
+   * - R_O, I_L·R_O, slope
+     - 4 units in parallel, 449 Ω, 44.9 mV, 3.59 mV/dB
+     - 2 in parallel, 1.3 kΩ, 130 mV, 10.38 mV/dB
+     - summing devices stay saturated at full scale
+   * - input common mode
+     - 0.65 V
+     - 1.2 V
+     - headroom at 1.08 V, below
+   * - first-stage devices
+     - 24 fingers of 3.5/1 µm
+     - 8 fingers of 3.5/1 µm
+     - weak inversion for g_m/I_D of 20
+   * - second-stage devices
+     - 12 fingers of 3.5/0.5 µm
+     - 4 fingers of 3.5/0.5 µm
+     - likewise
+   * - summing devices
+     - 8 fingers of 3.5/0.5 µm, 4 neutraliser fingers
+     - 6 and 3
+     - lower V_lim, so less gain ahead
+   * - degeneration, units (paths 1 to 3)
+     - first 12, 4; second 7, 2, 3
+     - first 9, 4; second 6, 2, 3
+     - path ratios
+   * - summing tails
+     - 4 : 16 : 12 : 12 : 12 of 2/4 µm
+     - 4 : 17 : 13 : 13 : 13 of 2.15/1 µm
+     - the outputs' rise over the diode
+   * - bias and core
+     - 7/1 µm units, core on 3 units
+     - 3.5/1 µm units, core on 2 units
+     - 12.5 µA in the core
+   * - matching capacitors
+     - fingers of 0.5/0.5 µm: a1 12, a2 2, a3 12, p1 12
+     - fingers of 1/1 µm: 6, 4, 4, 6
+     - node loads differ
+
+**Range and output.** The range is the same law centred on 50 mV, with breakpoints at 11.82,
+50.0, 211.5 and 894.4 mV. The unit is 6.733 squares of 260 Ω with two heads of 35 Ω·µm over
+1.5 µm, 1797 Ω at res_typ and 27 °C. R_O is four units in parallel, 449 Ω, so I_L·R_O =
+44.9 mV and the designed slope is 44.9 mV/12.53 dB = 3.59 mV/dB, half of the plan's starting
+value of 0.09 V. At 0.09 V (two units in parallel) the output falls 0.39 V at full scale, and a
+summing device whose path has switched, with its gate near vdd, then has V_GD above its V_T of
+about 0.3 V and enters triode. Its drain conductance lets the output move its tail, and a
+scratch probe of that sizing at tt read path 2's share at 500 mV as 0.27 where zero-volt
+drain sources gave 0.025. At 44.9 mV the least margin of any summing device over the input
+range is 1 mV (sum4 at ff 1.08 V 125 °C) and 81 mV or more at the other three corners.
+
+**Summing tails.** ibias is V_BG/R_ref = 0.664 V/(12 × 1797 Ω) = 30.8 µA. The tails sit near
+0.59 V at tt and ibias's diode at 0.36 V, and the 2/4 µm device's drain-induced barrier
+lowering raises each output 5.3 % over its diode (a simulation of two kit devices in
+``tests/test_logamp_sg13g2.py``). The ratios are therefore 12/4 and 16/4 in place of 13/4 and
+17/4: I_L = 30.8 µA × 3 × 1.053 = 97.3 µA and pair 1 gets 129.7 µA against I_L·A/(A−1) =
+131 µA. With 13 : 17 : 4 a probe read I_L = 106 µA at tt and slope ratios up to 1.12.
+
+**Gain stages.** The core's resistor is three units, 5.39 kΩ, and its diode a unit of two 7/1 µm
+fingers; the core carries 12.67 µA at tt (simulated, 68.3 mV on rb) against 12.5 µA designed.
+Each stage is 8 units. The mirror's outputs sit above its diode (0.28 V): the first-stage tails
+at about 0.35 V deliver 1.055 times the diode's current, the second-stage tails at about 0.62 V
+1.23 times (the same two-device simulation), so the first stages draw about 106 µA and the
+second about 123 µA. The load drop is then V_D = 55.3 µA × 3.594 kΩ = 0.199 V on a first stage
+(0.197 V simulated) and 0.234 V on a second (0.232 V), against the plan's 0.2 V.
+
+* First-stage devices: 55.3 µA over 84 squares, g_m/I_D = 20.4 (simulated), so the plain
+  stage's equation gives a = 20.4 × 0.197 = 4.0 against 3.57 simulated.
+* Second-stage devices: 65.0 µA over 84 squares, g_m/I_D = 18.7, a = 4.34 against 3.45.
+  The gap on both is the devices' own output conductance in parallel with R_D.
+* Summing devices: 49.4 µA each at g_m/I_D = 17.96, so V_lim = 0.111 V and path k needs
+  a_k = V_lim/knee_k: 9.39, 2.22, 0.525 and 0.124.
+
+.. list-table:: Path gains at zero input (simulated) and the knees they give
+   :header-rows: 1
+   :widths: 8 16 12 16 12 10 10 10 10 10 10
+
+   * - path
+     - first stage R_S
+     - gain
+     - second stage R_S
+     - gain
+     - tt
+     - ss 125 °C
+     - ss −40 °C
+     - ff −40 °C
+     - ff 125 °C
+     - knee at tt
+   * - 1
+     - 12 units, 21.6 kΩ
+     - 0.372
+     - 7 units, 12.6 kΩ
+     - 0.507
+     - 0.188
+     - 0.182
+     - 0.187
+     - 0.184
+     - 0.190
+     - 590 mV
+   * - 2
+     - 4 units, 7.19 kΩ
+     - 0.782
+     - 2 units, 3.59 kΩ
+     - 1.194
+     - 0.934
+     - 0.846
+     - 0.942
+     - 0.947
+     - 0.898
+     - 119 mV
+   * - 3
+     - plain
+     - 3.574
+     - 3 units, 5.39 kΩ
+     - 0.919
+     - 3.283
+     - 2.752
+     - 3.295
+     - 3.439
+     - 3.152
+     - 33.8 mV
+   * - 4
+     - plain
+     - 3.574
+     - plain
+     - 3.447
+     - 12.32
+     - 9.40
+     - 12.44
+     - 13.10
+     - 11.41
+     - 9.0 mV
+
+The stage columns are at tt 1.2 V 27 °C, and the corner columns at 1.08 V with the resistor
+corner of the locked table (wcs with ss, bcs with ff). The steps between neighbouring paths are
+3.75, 3.51 and 4.97 against 4.23. The constant-g_m core holds path 1 within 4 %, but path 4
+falls 24 % from tt to the slow hot corner, because the core's devices and the input devices
+run at different inversion levels and their g_m/I_D part with temperature. The range then sits
+higher at 125 °C, and the low end sets the worst conformity there (below).
+
+Common mode and headroom at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vicm is 0.65 V, under vdd_min − vin_max/2 = 0.83 V (second review, case S4). Two bounds set
+it. At the slow cold corner the low pin of a degenerated first stage falls 0.25 V at full
+scale while that side still conducts, so its tail needs vicm − 0.25 V − V_GS ≥ V_DS,sat with
+V_GS near 0.35 V. At the fast hot corner V_GS is near 0.17 V and the load drop grows with
+absolute temperature, so path 1's high-side input device needs vdd − V_D − (its drop) − vicm −
+0.25 V + V_GS ≥ V_DS,sat. Both cannot hold at 1.08 V with these devices: a probe at 0.75 V left
+path 1's first stage at −184 mV at ff 125 °C, and at 0.65 V its tail sits at the edge at ss.
+
+.. list-table:: Least V_DS − V_DS,sat at 1.08 V in mV: input devices at zero input / input devices over ±500 mV / tail over ±500 mV
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - stage
+     - ss 125 °C wcs
+     - ss −40 °C wcs
+     - ff −40 °C bcs
+     - ff 125 °C bcs
+   * - s1p1
+     - 320 / 27 / −6
+     - 569 / 271 / −3
+     - 477 / 178 / 56
+     - 190 / −98 / 26
+   * - s2p1
+     - 182 / 63 / 236
+     - 317 / 199 / 341
+     - 237 / 118 / 394
+     - 110 / −10 / 220
+   * - s1p2
+     - 320 / −50 / 34
+     - 569 / 218 / 123
+     - 477 / 111 / 153
+     - 190 / −156 / 53
+   * - s2p2
+     - 182 / −119 / 213
+     - 317 / 65 / 349
+     - 237 / −47 / 395
+     - 110 / −162 / 191
+   * - s1p3
+     - 320 / −132 / 180
+     - 569 / 191 / 186
+     - 477 / 81 / 250
+     - 190 / −264 / 216
+   * - s2p3
+     - 182 / −172 / 135
+     - 317 / 80 / 306
+     - 237 / −33 / 348
+     - 110 / −275 / 79
+   * - s1p4
+     - 320 / −132 / 180
+     - 569 / 191 / 186
+     - 477 / 81 / 250
+     - 190 / −264 / 216
+   * - s2p4
+     - 182 / −229 / 298
+     - 317 / 41 / 407
+     - 237 / −70 / 460
+     - 110 / −365 / 232
+   * - sum1
+     - 374 / 272 / 230
+     - 428 / 315 / 321
+     - 357 / 242 / 375
+     - 348 / 245 / 238
+   * - sum2
+     - 362 / 153 / 247
+     - 421 / 218 / 332
+     - 350 / 131 / 388
+     - 336 / 139 / 257
+   * - sum3
+     - 362 / 137 / 247
+     - 421 / 229 / 332
+     - 350 / 142 / 388
+     - 336 / 101 / 257
+   * - sum4
+     - 362 / 81 / 247
+     - 421 / 208 / 332
+     - 350 / 120 / 388
+     - 336 / 1 / 257
+
+Every input device has margin at zero input. The tails of path 1's first stage sit 6 and 3 mV
+inside triode at full scale at the slow corners, where the low pin of that degenerated stage
+pulls its source down. At ff 125 °C path 1's first-stage input device is 98 mV inside triode at
+full scale; its gain is set mostly by its 21.6 kΩ degeneration, so the path compresses only a
+little. The other negative entries belong to stages that are switched at full scale and to
+paths that are limited there.
+
+Matching capacitors on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the smallest capacitors (2 fingers of 0.3/0.13 µm on every node) a scratch probe at tt
+read path phases at zero input of −49, −52, −42 and −48° and a spread of 10.5° at 24 mV. The
+SG13G2 fingers are 0.5/0.5 µm: 12 on a1, a3 and p1 and the 2 that each instance needs on a2,
+chosen from AC bench runs at all 17 corners. Path 2 was the slowest path without them, so it
+takes only the two fingers.
+
+Supply current on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The designed current counts each mirror output with its rise over its diode: 32 first-stage
+tail units and 32 second-stage units of 12.5 µA at 1.055 and 1.23 times, the core's two branches,
+the summing mirror of 30.8 µA × (16 + 3 × 12)/4 × 1.053 and the stand-in's own branch of
+30.8 µA, 1.391 mA in all. ``tests/test_logamp_sg13g2.py`` holds the core bench's largest
+supply current at tt, 1.522 mA, within 10 % of it (9.4 % over), and the measured slope at tt,
+3.656 mV/dB, within 5 % of the designed 3.587 mV/dB with the same sign (run at 4d50f81).
+
+Figures of SG13G2 on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/logamp_sg13g2.toml`` at 4d50f81, on the schematic, with the
+bandgap stand-in. The slope column is at the corner's own temperature; the slope row also runs
+every corner at −40, 27 and 125 °C, and its 51 ratios lie between 0.954 (sf/wcs, −40 °C) and
+1.040.
+
+.. list-table:: SG13G2 core and AC figures (binding rows)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - conformity (dB)
+     - slope ratio
+     - supply (mA)
+     - bandwidth (MHz)
+     - phase spread (°)
+     - other polarity (dB)
+   * - tt 1.2 V 27 °C
+     - 0.827
+     - 1.019
+     - 1.522
+     - 133.7
+     - 6.64
+     - 0.828
+   * - tt bcs
+     - 0.907
+     - 1.020
+     - 1.686
+     - 147.2
+     - 6.49
+     - 0.907
+   * - tt wcs
+     - 0.748
+     - 1.019
+     - 1.388
+     - 122.9
+     - 6.71
+     - 0.749
+   * - ss 1.08 V 125 °C typ
+     - 1.192
+     - 1.039
+     - 1.666
+     - 139.8
+     - 8.02
+     - 1.191
+   * - ss bcs
+     - 1.396
+     - 1.038
+     - 1.847
+     - 154.5
+     - 7.66
+     - 1.395
+   * - ss wcs
+     - 1.018
+     - 1.039
+     - 1.518
+     - 128.9
+     - 8.32
+     - 1.018
+   * - ff 1.32 V −40 °C typ
+     - 0.587
+     - 0.985
+     - 1.595
+     - 123.1
+     - 6.03
+     - 0.587
+   * - ff bcs
+     - 0.644
+     - 0.992
+     - 1.680
+     - 136.3
+     - 6.06
+     - 0.644
+   * - ff wcs
+     - 0.506
+     - 0.980
+     - 1.531
+     - 111.2
+     - 6.05
+     - 0.505
+   * - sf 1.2 V 27 °C typ
+     - 0.844
+     - 1.016
+     - 1.498
+     - 134.5
+     - 6.28
+     - 0.845
+   * - sf bcs
+     - 0.919
+     - 1.017
+     - 1.660
+     - 148.1
+     - 6.17
+     - 0.920
+   * - sf wcs
+     - 0.768
+     - 1.015
+     - 1.365
+     - 123.7
+     - 6.32
+     - 0.769
+   * - fs 1.2 V 27 °C typ
+     - 0.808
+     - 1.022
+     - 1.542
+     - 132.8
+     - 7.01
+     - 0.808
+   * - fs bcs
+     - 0.891
+     - 1.023
+     - 1.708
+     - 145.9
+     - 6.84
+     - 0.891
+   * - fs wcs
+     - 0.730
+     - 1.022
+     - 1.407
+     - 121.8
+     - 7.10
+     - 0.731
+   * - ss wcs 1.08 V −40 °C
+     - 0.710
+     - 0.965
+     - 1.108
+     - 121.6
+     - 5.69
+     - 0.711
+   * - ff bcs 1.08 V 125 °C
+     - 1.066
+     - 1.022
+     - 2.161
+     - 148.8
+     - 12.41
+     - 1.066
+
+.. list-table:: SG13G2 stretch figures (noise, rise, fall)
+   :header-rows: 1
+   :widths: 22 16 16 16
+
+   * - corner
+     - noise (nV/√Hz)
+     - rise (ns)
+     - fall (ns)
+   * - tt
+     - 5.16
+     - 0.87
+     - 3.59
+   * - tt bcs / wcs
+     - 5.02 / 5.30
+     - 0.78 / 0.95
+     - 3.24 / 3.93
+   * - ss typ / bcs / wcs
+     - 6.80 / 6.62 / 6.97
+     - 0.93 / 0.85 / 1.00
+     - 3.53 / 3.19 / 3.87
+   * - ff typ / bcs / wcs
+     - 3.79 / 3.81 / 3.77
+     - 0.87 / 0.81 / 0.92
+     - 3.51 / 3.19 / 3.85
+   * - sf typ / bcs / wcs
+     - 5.24 / 5.09 / 5.38
+     - 0.85 / 0.77 / 0.93
+     - 3.50 / 3.16 / 3.84
+   * - fs typ / bcs / wcs
+     - 5.08 / 4.94 / 5.22
+     - 0.89 / 0.80 / 0.97
+     - 3.68 / 3.33 / 4.03
+   * - ss wcs 1.08 V −40 °C
+     - 4.72
+     - 0.97
+     - 3.29
+   * - ff bcs 1.08 V 125 °C
+     - 5.76
+     - 1.08
+     - 3.42
+
+Every binding row is met on the schematic at every corner. The 40 mismatch samples of the
+yield row at tt and 1.08 V all meet the conformity row, with conformity from 0.57 to 1.45 dB
+(standard deviation 0.20 dB); the yield and its faults are the next issue's. Beside SKY130's
+five corners: the worst conformity is 1.40 dB against 0.60 dB, the least bandwidth 111.2 MHz
+against 132.9 MHz, the worst phase spread 12.4° against 2.8°, and the largest supply current
+2.16 mA against 1.72 mA. Noise is 3.8 to 7.0 nV/√Hz, inside the 9 nV/√Hz stretch row, where
+SKY130 misses it, because SG13G2's first stages run at higher g_m/I_D. The fall time misses
+its 3.5 ns stretch row at 10 of 17 corners (3.16 to 4.03 ns).
+
+What limits the design at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Input common mode. No vicm keeps every device of path 1's first stage saturated at full
+  scale at both the slow cold and the fast hot corner; 0.65 V leaves the tail at the edge at
+  ss and the input device in triode at ff 125 °C.
+* Path gain at 125 °C. Path 4 falls to 9.4 at ss 125 °C from 12.3 at tt, the range moves up
+  by about 2.3 dB, and the low end sets the worst conformity, 1.40 dB at ss/bcs 1.08 V 125 °C
+  (a residual of +1.4 dB at 5 mV).
+* Output swing. I_L·R_O is held to 44.9 mV so that the summing devices stay saturated, which
+  costs slope (3.59 mV/dB) and raises the output-referred share of later noise.
+* Bandwidth at ff −40 °C with wcs resistors, 111.2 MHz: the higher resistors and the larger
+  first and second stages that the gain at 1.08 V asks for.
+* Phase at ff/bcs 1.08 V 125 °C: 12.4°, at 325 mV, where path 2 is close to limiting and its
+  second stage runs in triode, over the 10° budget and inside the 20° row.
+
+The share rule against drain currents on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m pytest -q -s tests/test_logamp_ac_sg13g2.py`` at 4d50f81 runs the AC bench at tt on
+a copy with zero-volt sources in the summing drains. At every level the rule and the drain
+currents pick the same carrying paths, and the spread that the drain currents' shares give
+equals the bench's, 6.64°. The shares themselves miss the 0.05 bound that SKY130 holds: the
+rule reads path 1 at 0.891 at 500 mV where the drains give 0.976, and switched pairs 0.04 to
+0.05 high, because the conducting device's drain conductance lets the output move its tail.
+The test stays in as a listed miss.
+
 Misses and weaknesses
 ---------------------
 
@@ -816,3 +1323,27 @@ Misses and weaknesses
   signoff and the operating-point study both load, skips that check.
 * The supply figure counts the stand-in as two copies of ibias. The bandgap's own current is
   unknown until it is designed.
+
+On SG13G2:
+
+* The rows hold on the schematic only, and SG13G2 has no layout in the first release, so every
+  logamp_sg13g2 row stays on signoff/pending.
+* The worst conformity is 1.40 dB at ss/bcs 1.08 V 125 °C, 0.6 dB from the row, set by the
+  gain that path 4 loses at 125 °C (9.4 against 12.3 at tt). The constant-g_m core does not
+  hold the first and second stages' g_m/I_D, which run at another inversion level than its
+  devices.
+* At 1.08 V no input common mode keeps path 1's first stage saturated at full scale at both
+  ends of temperature (see "Common mode and headroom at 1.08 V"): at 0.65 V its tails sit 3 to
+  6 mV inside triode at ss and its input device 98 mV inside at ff 125 °C.
+* The phase spread reaches 12.4° at ff/bcs 1.08 V 125 °C, over the 10° budget and inside the
+  20° row.
+* The share rule reads switched summing pairs up to 0.09 high against the drain currents, so
+  ``tests/test_logamp_ac_sg13g2.py`` lists its share bound of 0.05 as a miss. The carrying
+  paths and the spread agree at tt.
+* The mirrors' outputs sit above their diodes, and drain-induced barrier lowering raises the
+  gain-stage tails 5.5 % (first stages) and 23 % (second stages) over the core's current, which
+  the designed supply current takes from a two-device calculation. The supply test at tt sits
+  at 9.4 % of its 10 % bound.
+* Pair 1's tail is 16/12 = 1.333 times the others against A/(A−1) = 1.3096, 1.8 % high.
+* I_L·R_O is 44.9 mV, half the plan's starting value, so the slope is 3.59 mV/dB.
+* The fall time misses its 3.5 ns stretch row at 10 of 17 corners (up to 4.03 ns at fs/wcs).

@@ -7,10 +7,11 @@ ratioed current mirror, a unit-resistor array and a closed guard ring.
 
 The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
 the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
-"Primitive library" in doc/). The amplifier exists as a schematic on SKY130, held to its
-conformity, slope and supply-current rows by its core bench and to its bandwidth and phase
-rows by its AC bench, with noise and step benches for the stretch rows (see "Log amplifier"
-in doc/).
+"Primitive library" in doc/). The amplifier exists as one kit-neutral schematic rendered on
+SKY130 at 1.8 V and on SG13G2 at 1.2 V, each with its own sizing file, held to its conformity,
+slope and supply-current rows by its core bench and to its bandwidth and phase rows by its AC
+bench, with noise and step benches for the stretch rows, at every locked corner of its kit
+(see "Log amplifier" in doc/).
 The open items are listed in signoff/pending.
 
 ## Set-up and the two commands
@@ -50,6 +51,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/checks/rings.py | the closed-ring check |
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
 | tiles/checks/elements.py | the check that a rendered block holds kit devices only |
+| tiles/checks/renderings.py | `python3 -m tiles.checks.renderings A B --top logamp`: two kits' renderings of one block hold the same nets, instances, primitives and connections |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
 | tiles/reach.py | `python3 -m tiles.reach --kit sky130`: the largest two-row pair and mirror that the checks take against the latch-up tap distance |
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
