@@ -2,6 +2,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+from contextlib import contextmanager
 
 import pytest
 
@@ -51,3 +52,20 @@ def run_deck(kit, out, cells, deck, folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1", **environment))
     return result.stdout + result.stderr
+
+
+@contextmanager
+def signoff_parameters(parameters):
+    """The corner parameters in the environment as signoff gives them to a post step
+    (SIGNOFF_<NAME>), restored afterwards."""
+    environment = {f"SIGNOFF_{name.upper()}": str(value) for name, value in parameters.items()}
+    old = {name: os.environ.get(name) for name in environment}
+    os.environ.update(environment)
+    try:
+        yield
+    finally:
+        for name, value in old.items():
+            if value is None:
+                os.environ.pop(name)
+            else:
+                os.environ[name] = value

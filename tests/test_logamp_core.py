@@ -1,11 +1,10 @@
 import math
-import os
 import pathlib
 import re
 
 import numpy as np
 import pytest
-from simulate import corner_deck, run_deck
+from simulate import corner_deck, run_deck, signoff_parameters
 
 from tiles import measure
 from tiles.kits import load
@@ -28,17 +27,8 @@ def without_startup(netlist):
 
 def run_core(out, folder):
     text = run_deck(KIT, out, CELLS, corner_deck(BENCH.read_text(), PARAMETERS), folder)
-    environment = {f"SIGNOFF_{name.upper()}": str(value) for name, value in PARAMETERS.items()}
-    old = {name: os.environ.get(name) for name in environment}
-    os.environ.update(environment)
-    try:
+    with signoff_parameters(PARAMETERS):
         figures = post.core(folder, circuit.Sizing.load(KIT.name))
-    finally:
-        for name, value in old.items():
-            if value is None:
-                os.environ.pop(name)
-            else:
-                os.environ[name] = value
     return text, figures
 
 

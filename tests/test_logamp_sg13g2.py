@@ -1,13 +1,12 @@
 """The amplifier on SG13G2 at tt, outside signoff: its supply current against the designed
 currents, and its slope against the designed slope."""
 import math
-import os
 import pathlib
 import re
 
 import numpy as np
 import pytest
-from simulate import corner_deck, run_deck
+from simulate import corner_deck, run_deck, signoff_parameters
 
 from tiles import measure
 from tiles.kits import load
@@ -33,17 +32,8 @@ def sizing():
 def clean_run(logamp_sg13g2, tmp_path_factory):
     folder = tmp_path_factory.mktemp("core_tt_sg13g2")
     text = run_deck(KIT, logamp_sg13g2, CELLS, corner_deck(BENCH.read_text(), PARAMETERS), folder)
-    environment = {f"SIGNOFF_{name.upper()}": str(value) for name, value in PARAMETERS.items()}
-    old = {name: os.environ.get(name) for name in environment}
-    os.environ.update(environment)
-    try:
+    with signoff_parameters(PARAMETERS):
         figures = post.core(folder, circuit.Sizing.load(KIT.name))
-    finally:
-        for name, value in old.items():
-            if value is None:
-                os.environ.pop(name)
-            else:
-                os.environ[name] = value
     return folder, text, figures
 
 
