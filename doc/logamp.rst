@@ -893,7 +893,7 @@ fingers; the core carries 12.67 µA at tt (simulated, 68.3 mV on rb) against 12.
 Each stage is 8 units. The mirror's outputs sit above its diode (0.28 V): the first-stage tails
 at about 0.35 V deliver 1.055 times the diode's current, the second-stage tails at about 0.62 V
 1.23 times (the same two-device simulation), so the first stages draw about 106 µA and the
-second about 123 µA. The load drop is then V_D = 55.3 µA × 3.594 kΩ = 0.199 V on a first stage
+second about 123 µA (110.6 and 130 µA simulated, with the core's 12.67 µA). The load drop is then V_D = 55.3 µA × 3.594 kΩ = 0.199 V on a first stage
 (0.197 V simulated) and 0.234 V on a second (0.232 V), against the plan's 0.2 V.
 
 * First-stage devices: 55.3 µA over 84 squares, g_m/I_D = 20.4 (simulated), so the plain
@@ -978,8 +978,9 @@ it. At the slow cold corner the low pin of a degenerated first stage falls 0.25 
 scale while that side still conducts, so its tail needs vicm − 0.25 V − V_GS ≥ V_DS,sat with
 V_GS near 0.35 V. At the fast hot corner V_GS is near 0.17 V and the load drop grows with
 absolute temperature, so path 1's high-side input device needs vdd − V_D − (its drop) − vicm −
-0.25 V + V_GS ≥ V_DS,sat. Both cannot hold at 1.08 V with these devices: a probe at 0.75 V left
-path 1's first stage at −184 mV at ff 125 °C, and at 0.65 V its tail sits at the edge at ss.
+0.25 V + V_GS ≥ V_DS,sat. Both cannot hold at 1.08 V with these devices: a probe of an earlier sizing at 0.75 V
+left path 1's first-stage input device 184 mV inside triode at ff 125 °C, and at 0.65 V its
+tail sits at the edge at ss.
 
 .. list-table:: Least V_DS − V_DS,sat at 1.08 V in mV: input devices at zero input / input devices over ±500 mV / tail over ±500 mV
    :header-rows: 1
@@ -1061,8 +1062,9 @@ paths that are limited there.
 Matching capacitors on SG13G2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the smallest capacitors (2 fingers of 0.3/0.13 µm on every node) a scratch probe at tt
-read path phases at zero input of −49, −52, −42 and −48° and a spread of 10.5° at 24 mV. The
+With the smallest capacitors (2 fingers of 0.3/0.13 µm on every node) a scratch probe of an
+earlier sizing read path phases at zero input of −49, −52, −42 and −48° at tt, paths 1 and 3
+ahead of paths 2 and 4. The
 SG13G2 fingers are 0.5/0.5 µm: 12 on a1, a3 and p1 and the 2 that each instance needs on a2,
 chosen from AC bench runs at all 17 corners. Path 2 was the slowest path without them, so it
 takes only the two fingers.
@@ -1262,8 +1264,8 @@ yield row at tt and 1.08 V all meet the conformity row, with conformity from 0.5
 (standard deviation 0.20 dB); the yield and its faults are the next issue's. Beside SKY130's
 five corners: the worst conformity is 1.40 dB against 0.60 dB, the least bandwidth 111.2 MHz
 against 132.9 MHz, the worst phase spread 12.4° against 2.8°, and the largest supply current
-2.16 mA against 1.72 mA. Noise is 3.8 to 7.0 nV/√Hz, inside the 9 nV/√Hz stretch row, where
-SKY130 misses it, because SG13G2's first stages run at higher g_m/I_D. The fall time misses
+2.16 mA against 1.72 mA. Noise is 3.8 to 7.0 nV/√Hz, inside the 9 nV/√Hz stretch row, which
+SKY130 misses; SG13G2's first stages run at g_m/I_D of 20.4 against 14.6. The fall time misses
 its 3.5 ns stretch row at 10 of 17 corners (3.16 to 4.03 ns).
 
 What limits the design at 1.08 V
