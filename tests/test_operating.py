@@ -80,6 +80,11 @@ def test_a_section_that_the_kit_lacks_fails():
         operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
 
 
+def test_a_corner_of_the_other_kit_fails(capsys):
+    assert operating.main(["--kit", "sky130", "--corner", "ss_hot_low"]) == 1
+    assert "no corner ss_hot_low on sky130" in capsys.readouterr().err
+
+
 def test_every_study_corner_names_a_section_of_its_kit():
     for name, table in operating.CORNERS.items():
         kit = load(name)

@@ -11,8 +11,9 @@ from tiles.kits import KitError, load
 from tiles.logamp import circuit
 
 # Corners of the headroom study on each kit: process, supply, temperature and the passives' corner.
-# SKY130's ship at its minimum supply 1.62 V; SG13G2's at its minimum 1.08 V, at the slow and fast
-# process at both temperature ends, with the resistor corner that the locked table pairs with each.
+# Besides tt, SKY130's sit at its minimum supply of 1.62 V, and SG13G2's at its minimum of 1.08 V
+# with the slow and fast process at both ends of temperature and the resistor corner that the
+# locked table pairs with each process.
 CORNERS = {
     "sky130": {
         "ss_cold_low": ("ss", 1.62, -40, "high"),
