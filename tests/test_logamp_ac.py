@@ -19,6 +19,36 @@ CELLS = ["logamp", "logamp_bench"]
 MODEL = "msky130_fd_pr__nfet_01v8"
 
 
+def drain_levels(kit, netlists, root, parameters):
+    """A copy of the amplifier with zero-volt sources in the summing drains, run through the AC
+    bench: (level, shares that the rule reads, drain currents' shares, path phases at f_phase)
+    at every level."""
+    planted = root / kit.name
+    (planted / "spice").mkdir(parents=True)
+    (planted / "spice" / "logamp.spice").write_text(with_drain_sources((netlists / "logamp.spice").read_text()))
+    (planted / "spice" / "logamp_bench.spice").write_text((netlists / "logamp_bench.spice").read_text())
+    deck = pathlib.Path("benches/ac.sp").read_text().replace("  set number = ", "\n".join(
+        f"  let i{path}_re = real(i(v.xdut.vsd{path}a) - i(v.xdut.vsd{path}b))" for path in range(1, 5))
+        + '\n  set columns = "$columns i1_re i2_re i3_re i4_re"\n  set number = ', 1)
+    run = root / "run"
+    text = run_deck(kit, planted, CELLS, corner_deck(deck, parameters), run)
+    assert "Error" not in text, text[-2000:]
+
+    sizing = circuit.Sizing.load(kit.name)
+    weights = [sizing.number("tails.wide")] + [sizing.number("tails.narrow")] * 3
+    gains = post.followers(run)
+    found = []
+    for index, (level, frequency, output, responses, commons, tails) in enumerate(post.ac_levels(run)):
+        read = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
+        currents = np.abs([column[0] for column in measure.read_table(
+            run / f"ac_{index}.dat", [f"i{path}_re" for path in range(1, 5)])])
+        true = currents / currents.sum()
+        phases = [measure.phase_at(frequency, response, parameters["f_phase"]) for response in responses]
+        print(f"{level * 1e3:8.2f} mV read {np.round(read, 3)} drains {np.round(true, 3)}")
+        found.append((level, read, true, phases))
+    return found
+
+
 def with_drain_sources(netlist):
     """The amplifier with a zero-volt source in each summing drain, and the source currents."""
     lines = []
@@ -181,29 +211,9 @@ def test_shares_follow_the_summing_drain_currents(logamp_sky130, ac_run, tmp_pat
     """A second simulation with zero-volt sources in the summing drains: the shares that the
     bench reads from the tails lie within 0.05 of the drain currents' shares, and the spread
     that either gives differs by under 1 degree."""
-    folder, (figures, table) = ac_run
-    planted = tmp_path / "sky130"
-    (planted / "spice").mkdir(parents=True)
-    netlists = logamp_sky130 / "spice"
-    (planted / "spice" / "logamp.spice").write_text(with_drain_sources((netlists / "logamp.spice").read_text()))
-    (planted / "spice" / "logamp_bench.spice").write_text((netlists / "logamp_bench.spice").read_text())
-    deck = pathlib.Path("benches/ac.sp").read_text().replace("  set number = ", "\n".join(
-        f"  let i{path}_re = real(i(v.xdut.vsd{path}a) - i(v.xdut.vsd{path}b))" for path in range(1, 5))
-        + '\n  set columns = "$columns i1_re i2_re i3_re i4_re"\n  set number = ', 1)
-    run = tmp_path / "run"
-    run_deck(KIT, planted, CELLS, corner_deck(deck, PARAMETERS), run)
-
-    levels = post.ac_levels(run)
-    gains = post.followers(run)
-    weights = [17, 13, 13, 13]
+    _, (figures, _) = ac_run
     worst = 0.0
-    for index, (level, frequency, output, responses, commons, tails) in enumerate(levels):
-        read = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
-        currents = np.abs([column[0] for column in measure.read_table(
-            run / f"ac_{index}.dat", [f"i{path}_re" for path in range(1, 5)])])
-        true = currents / currents.sum()
-        print(f"{level * 1e3:8.2f} mV read {np.round(read, 3)} drains {np.round(true, 3)}")
-        assert np.abs(read - true).max() < 0.05
-        phases = [measure.phase_at(frequency, response, PARAMETERS["f_phase"]) for response in responses]
+    for level, read, true, phases in drain_levels(KIT, logamp_sky130 / "spice", tmp_path, PARAMETERS):
+        assert np.abs(read - true).max() < 0.05, level
         worst = max(worst, measure.spread(phases, true))
     assert figures["phase_mismatch_deg"] == pytest.approx(worst, abs=1.0)

@@ -7,7 +7,7 @@ from contextlib import redirect_stderr
 import numpy as np
 import pytest
 from simulate import corner_deck, run_deck
-from test_logamp_ac import with_drain_sources
+from test_logamp_ac import drain_levels
 
 from tiles import measure
 from tiles.kits import load
@@ -40,31 +40,7 @@ def clean(logamp_sg13g2, sizing, tmp_path_factory):
 @pytest.fixture(scope="module")
 def drains(logamp_sg13g2, tmp_path_factory):
     """(level, bench shares, drain shares, phases) at every level of a copy with drain sources."""
-    root = tmp_path_factory.mktemp("ac_drains_sg13g2")
-    planted = root / "sg13g2"
-    (planted / "spice").mkdir(parents=True)
-    netlists = logamp_sg13g2 / "spice"
-    (planted / "spice" / "logamp.spice").write_text(with_drain_sources((netlists / "logamp.spice").read_text()))
-    (planted / "spice" / "logamp_bench.spice").write_text((netlists / "logamp_bench.spice").read_text())
-    deck = ac_deck().replace("  set number = ", "\n".join(
-        f"  let i{path}_re = real(i(v.xdut.vsd{path}a) - i(v.xdut.vsd{path}b))" for path in range(1, 5))
-        + '\n  set columns = "$columns i1_re i2_re i3_re i4_re"\n  set number = ', 1)
-    run = root / "run"
-    text = run_deck(KIT, planted, CELLS, deck, run)
-    assert "Error" not in text, text[-2000:]
-
-    sizing = circuit.Sizing.load(KIT.name)
-    weights = [sizing.number("tails.wide")] + [sizing.number("tails.narrow")] * 3
-    gains = post.followers(run)
-    found = []
-    for index, (level, frequency, output, responses, commons, tails) in enumerate(post.ac_levels(run)):
-        read = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
-        currents = np.abs([column[0] for column in measure.read_table(
-            run / f"ac_{index}.dat", [f"i{path}_re" for path in range(1, 5)])])
-        phases = [measure.phase_at(frequency, response, PARAMETERS["f_phase"]) for response in responses]
-        found.append((level, read, currents / currents.sum(), phases))
-        print(f"{level * 1e3:8.2f} mV read {np.round(read, 3)} drains {np.round(currents / currents.sum(), 3)}")
-    return found
+    return drain_levels(KIT, logamp_sg13g2 / "spice", tmp_path_factory.mktemp("ac_drains_sg13g2"), PARAMETERS)
 
 
 def test_spread_follows_the_drain_currents(clean, drains):
