@@ -142,7 +142,7 @@ def test_path4_phase_is_its_two_stage_poles(ac_run, operating):
     zero = level_rows(table)[0]
     assert zero[0] == 0 and zero[9] > 0.5
     sizing = circuit.Sizing.load(KIT.name)
-    load_ohms = sizing.resistance("resistors.load")
+    load_ohms = sizing.resistance("paths.load", 3)
     stage_gain = operating["s2p4"]["gm"] * load_ohms
     inner = stage_output(operating, "s1p4", "s1p4_dummy", "s2p4", stage_gain)
     # the summing gate's overlap is neutralised, so it counts once to each output
@@ -162,7 +162,7 @@ def test_bandwidth_at_vin_max_is_the_output_and_path1_poles(ac_run, operating):
     top = level_rows(table)[-1]
     assert top[0] == pytest.approx(PARAMETERS["vin_max"] * 1e3) and top[6] > 0.9
     sizing = circuit.Sizing.load(KIT.name)
-    load_ohms = sizing.resistance("resistors.load")
+    load_ohms = sizing.resistance("paths.load", 0)
     output_ohms = sizing.output_load()
 
     # output: every summing drain, dummy and neutraliser on voutp, and the load

@@ -138,3 +138,29 @@ def test_tail_device_sits_on_its_stage_at_tt(kit_name, tmp_path):
     volts = {net: float(value) for net, value in values}
     for stage, net in nets.items():
         assert read[stage] == pytest.approx(volts[net], abs=0.01), (stage, net)
+
+
+# g_m/I_D OF THE INPUT DEVICES
+def test_input_devices_are_averaged_per_stage():
+    text = "device s1p4 1.6e-3 1e-4\ndevice s1p4 1.4e-3 1e-4\n"
+    assert operating.transconductances(text, PROBES) == {"s1p4": pytest.approx(15.0)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("device s1p4 1.6e-3 1e-4\n", "1 of 2"),
+    ("device s1p4 1.6e-3 1e-4\ndevice s1p4 1.6e-3 1e-4\ndevice s1p4 1.6e-3 1e-4\n", "3 of 2"),
+    ("device s1p4 1.6e-3 1e-4\ndevice s1p4 nan 1e-4\n", "unreadable"),
+    ("device s1p4 1.6e-3 1e-4\ndevice s1p4 1.6e-3 0\n", "unreadable"),
+    ("device s1p4 1.6e-3 1e-4\ndevice s1p4 1.6e-3 -1e-4\n", "unreadable"),
+])
+def test_a_missing_or_garbled_input_device_line_fails(text, message):
+    with pytest.raises(operating.StudyError, match=message):
+        operating.transconductances(text, PROBES)
+
+
+def test_the_mismatch_header_turns_the_kits_draws_on():
+    sky130 = operating.corner_header(load("sky130"), "tt", 1.62, 27, "typical", mismatch=True)
+    assert ".param MC_MM_SWITCH=1" in sky130
+    assert ".param MC_MM_SWITCH=0" in operating.corner_header(load("sky130"), "tt", 1.62, 27, "typical")
+    sg13g2 = " ".join(operating.corner_header(load("sg13g2"), "tt", 1.08, 27, "typ", mismatch=True))
+    assert "mos_tt_mismatch" in sg13g2 and "res_typ_mismatch" in sg13g2

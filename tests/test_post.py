@@ -35,6 +35,15 @@ def write_law(folder):
     rows = [(-v, -o) for v, o in zip(vin[::-1], vout[::-1])] + list(zip(vin, vout))
     text = "v-sweep vin vout\n" + "".join(f"{i} {v:.9e} {o:.9e}\n" for i, (v, o) in enumerate(rows))
     (folder / "core.dat").write_text(text)
+    write_zero(folder, 1.5e-3)
+
+
+def write_zero(folder, offset, gain=40.0, text=None):
+    """The offset sweep: 0.1 mV steps over +-50 mV of a linear output gain*(vin + offset)."""
+    vin = np.linspace(-0.05, 0.05, 1001)
+    vout = gain * (vin + offset)
+    text = text or "v-sweep vin vout\n" + "".join(f"{i} {v:.9e} {o:.9e}\n" for i, (v, o) in enumerate(zip(vin, vout)))
+    (folder / "zero.dat").write_text(text)
 
 
 def test_designed_core_voltage_from_the_sizing():
@@ -71,6 +80,7 @@ def test_figures_of_a_started_core(tmp_path, corner):
     assert figures["slope_ratio"] == pytest.approx(1.0, abs=0.01)
     assert figures["conformity_db"] < 2.0 and figures["conformity_ok"] == 1
     assert figures["conformity_neg_db"] == pytest.approx(figures["conformity_db"], rel=1e-6)
+    assert figures["vos_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_a_dead_core_prints_a_failing_conformity(tmp_path, corner, capsys):
@@ -78,6 +88,7 @@ def test_a_dead_core_prints_a_failing_conformity(tmp_path, corner, capsys):
     write_ramp(tmp_path, 1e-7, 1e-7, 0.065)
     figures = post.core(tmp_path, Sizing.load("sky130"))
     assert figures["conformity_db"] == post.DEAD_CORE_DB and figures["conformity_ok"] == 0
+    assert "vos_mv" not in figures
     assert "did not reach" not in capsys.readouterr().out
 
 
@@ -96,6 +107,68 @@ def test_missing_files_fail(tmp_path, corner, capsys):
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
     assert "no data file" in capsys.readouterr().err
+    write_law(tmp_path)
+    (tmp_path / "zero.dat").unlink()
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
+    assert "zero.dat: no data file" in capsys.readouterr().err
+
+
+# OFFSET AT ZERO INPUT
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3, 0.0, 49.9e-3, -49.9e-3])
+def test_offset_is_minus_the_zero_crossing(tmp_path, corner, offset):
+    write_law(tmp_path)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    write_zero(tmp_path, offset)
+    assert post.core(tmp_path, Sizing.load("sky130"))["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [50.1e-3, -50.1e-3])
+def test_an_offset_just_past_the_sweep_fails(tmp_path, corner, capsys, offset):
+    write_law(tmp_path)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    write_zero(tmp_path, offset)
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
+    assert "crosses zero 0 times" in capsys.readouterr().err
+
+
+def test_a_falling_output_fails(tmp_path, corner, capsys):
+    write_law(tmp_path)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    write_zero(tmp_path, 1e-3, gain=-40.0)
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
+    assert "falls through zero" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vout, message", [
+    ([-1.0, 1.0, -1.0, 1.0], "3 times"),
+    ([-1.0, 0.0, 0.0, 1.0], "2 times"),
+    ([1.0, 0.0, -1.0, -2.0], "falls through zero"),
+    ([1.0, 2.0, 3.0, 4.0], "0 times"),
+])
+def test_an_output_that_is_not_one_rising_crossing_fails(vout, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.zero_crossing([-2e-3, -1e-3, 0.0, 1e-3], vout)
+
+
+def test_a_crossing_on_a_point_and_between_points():
+    assert measure.zero_crossing([-1e-3, 0.0, 1e-3, 2e-3], [-1.0, 0.0, 1.0, 2.0]) == 0.0
+    assert measure.zero_crossing([-1e-3, 0.0, 1e-3], [-3.0, 1.0, 5.0]) == pytest.approx(-0.25e-3)
+    assert measure.offset_mv([-1e-3, 0.0, 1e-3], [-3.0, 1.0, 5.0]) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("vin", [[0.0], [1e-3, 0.0, 2e-3], [0.0, 0.0, 1e-3]])
+def test_an_offset_sweep_that_does_not_rise_fails(vin):
+    with pytest.raises(measure.MeasureError, match="rising input"):
+        measure.zero_crossing(vin, np.linspace(-1, 1, len(vin)))
+
+
+@pytest.mark.parametrize("text", ["", "v-sweep vin\n0 0.0\n", "v-sweep vin vout\n0 0.0 x\n",
+                                  "v-sweep vin vout\n0 -1e-3 -1\n1 1e-3 nan\n"])
+def test_a_garbled_offset_sweep_fails(tmp_path, corner, text):
+    write_law(tmp_path)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    write_zero(tmp_path, 0.0, text=text or " ")
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
 
 
 def test_a_kit_without_sizing_fails(tmp_path, corner, capsys):
@@ -110,7 +183,8 @@ def test_command_line_prints_every_figure(tmp_path, corner, capsys):
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"slope_ratio", "slope_mv_db", "conformity_db", "conformity_ok", "conformity_neg_db"}
+    assert set(printed) == {"slope_ratio", "slope_mv_db", "conformity_db", "conformity_ok", "conformity_neg_db",
+                            "vos_mv"}
     assert all(math.isfinite(float(value)) for value in printed.values())
 
 

@@ -96,6 +96,38 @@ def core(vin, vout, low, high, designed_slope, conformity_max):
     return figures
 
 
+
+# OFFSET
+def zero_crossing(vin, vout):
+    """The input at which a rising output crosses zero, interpolated linearly. The sweep must
+    rise, and the output must cross zero exactly once, from below."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if len(vin) < 2 or len(vin) != len(vout) or np.any(np.diff(vin) <= 0):
+        raise MeasureError("an offset sweep needs at least two points of rising input and one output each")
+    sign = np.sign(vout)
+    zeros = np.flatnonzero(sign == 0)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    crossings = len(zeros) + len(changes)
+    if crossings != 1:
+        raise MeasureError(f"the output crosses zero {crossings} times from {vin[0]:g} to {vin[-1]:g} V, not once")
+    if len(zeros):
+        index = zeros[0]
+        before, after = vout[max(index - 1, 0)], vout[min(index + 1, len(vout) - 1)]
+        if before > 0 or after < 0:
+            raise MeasureError(f"the output falls through zero at {vin[index]:g} V, so it does not rise with the input")
+        return float(vin[index])
+    low = changes[0]
+    if vout[low] > 0:
+        raise MeasureError(f"the output falls through zero near {vin[low]:g} V, so it does not rise with the input")
+    share = -vout[low] / (vout[low + 1] - vout[low])
+    return float(vin[low] + share * (vin[low + 1] - vin[low]))
+
+
+def offset_mv(vin, vout):
+    """Input-referred offset in mV: minus the input at which the output crosses zero, so that it
+    is positive when the output at zero input is positive, as if vinp were higher."""
+    return -1e3 * zero_crossing(vin, vout)
+
 # SMALL-SIGNAL RESPONSE
 # A path carries at a level when it holds at least this share of the summing pairs' current
 CARRYING = 0.10

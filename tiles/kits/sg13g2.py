@@ -37,6 +37,7 @@ MODELS = {
 SIZE_UNIT = "u"
 DEVICE_LETTER = "n"              # the PSP device (OSDI) inside each model's subcircuit, @n.x1.nsg13_lv_nmos
 SATURATION_VOLTAGE = "vdss"      # its operating-point name for V_DS,sat
+DRAIN_CURRENT = "ids"            # and for its drain current
 MISMATCH_MULT = False            # the models divide the mismatch draw by sqrt(m*l*w)
 
 # CONSTRUCTION

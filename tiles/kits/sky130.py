@@ -38,6 +38,7 @@ MODELS = {
 SIZE_UNIT = ""                   # the models take sizes in um
 DEVICE_LETTER = "m"              # the BSIM4 device inside each model's subcircuit, @m.x1.msky130_fd_pr__nfet_01v8
 SATURATION_VOLTAGE = "vdsat"     # its operating-point name for V_DS,sat
+DRAIN_CURRENT = "id"             # and for its drain current
 # The models divide a device's mismatch draw by sqrt(l*w*mult), and m leaves mult at 1, so a
 # netlist that sets m=N must set mult=N too, or N fingers scatter as one.
 MISMATCH_MULT = True

@@ -69,9 +69,9 @@ class Sizing:
     def summing_tail(self):
         return self.number("range.il")
 
-    def resistance(self, key):
+    def resistance(self, key, index=None):
         """Nominal ohms of a resistor given as a connection of units, from the unit's nominal value."""
-        found = self(key).value
+        found = self(key, index).value
         try:
             share = ResArray(1.0, 1.0, (found,)).value(0)
         except ValueError:
@@ -192,7 +192,7 @@ def stage(sizing, path, number, inputs, outputs):
 
     positive, negative = inputs
     high, low = outputs            # high follows the positive input
-    load = sizing("resistors.load")
+    load = sizing("paths.load", path - 1)
     tail = sizing("bias.stage")
     if units == 0:
         instances = [pair(sizing, tag, role, low, high, positive, negative, f"t{tag}")]

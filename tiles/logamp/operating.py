@@ -13,12 +13,13 @@ from tiles.logamp import circuit
 # Corners of the headroom study on each kit: process, supply, temperature and the passives' corner.
 # Besides tt, SKY130's sit at its minimum supply of 1.62 V, and SG13G2's at its minimum of 1.08 V
 # with the slow and fast process at both ends of temperature and the resistor corner that the
-# locked table pairs with each process.
+# locked table pairs with each process. tt_low is the mc_yield row's point, tt at minimum supply.
 CORNERS = {
     "sky130": {
         "ss_cold_low": ("ss", 1.62, -40, "high"),
         "ff_hot_low": ("ff", 1.62, 125, "low"),
         "tt": ("tt", 1.8, 27, "typical"),
+        "tt_low": ("tt", 1.62, 27, "typical"),
     },
     "sg13g2": {
         "ss_hot_low": ("ss", 1.08, 125, "wcs"),
@@ -26,6 +27,7 @@ CORNERS = {
         "ff_cold_low": ("ff", 1.08, -40, "bcs"),
         "ff_hot_low": ("ff", 1.08, 125, "bcs"),
         "tt": ("tt", 1.2, 27, "typ"),
+        "tt_low": ("tt", 1.08, 27, "typ"),
     },
 }
 DEFAULT_CORNERS = {"sky130": ("ss_cold_low", "ff_hot_low"), "sg13g2": ("ss_hot_low", "ff_cold_low")}
@@ -52,14 +54,16 @@ class StudyError(Exception):
     pass
 
 
-def corner_header(kit, process, vdd, temp, res):
-    """Model lines of one corner, with only that corner's sections."""
+def corner_header(kit, process, vdd, temp, res, mismatch=False):
+    """Model lines of one corner, with only that corner's sections. With mismatch, the kit's
+    mismatch draws are on, and the deck must set its seed."""
     if kit.name == "sg13g2":
-        return sg13g2_header(kit, process, vdd, temp, res)
+        return sg13g2_header(kit, process, vdd, temp, res, mismatch)
     if kit.name != "sky130":
         raise StudyError(f"no corner header for kit {kit.name} yet")
     root = kit_root(kit) / "combined"
-    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    switches = [f"MC_MM_SWITCH={int(mismatch)}", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+                "mismatch_factor=1"]
     lines = [f".param {switch}" for switch in switches]
     res_short = {"typical": "nom"}.get(res, res)
     for pattern in SKY130_FILES:
@@ -70,12 +74,13 @@ def corner_header(kit, process, vdd, temp, res):
     return lines + [f".temp {temp:g}", f".param vdd={vdd:g}"]
 
 
-def sg13g2_header(kit, process, vdd, temp, res):
+def sg13g2_header(kit, process, vdd, temp, res, mismatch=False):
     """The MOS corner's section of cornerMOSlv and the resistor corner's section of cornerRES, as
-    signoff composes an SG13G2 corner."""
+    signoff composes an SG13G2 corner; with mismatch, their _mismatch sections."""
     models = kit_root(kit) / "ngspice/models"
     lines = []
-    for library, section in (("cornerMOSlv.lib", f"mos_{process}"), ("cornerRES.lib", f"res_{res}")):
+    suffix = "_mismatch" if mismatch else ""
+    for library, section in (("cornerMOSlv.lib", f"mos_{process}{suffix}"), ("cornerRES.lib", f"res_{res}{suffix}")):
         path = models / library
         if not path.is_file():
             raise StudyError(f"no model file {path}")
@@ -143,6 +148,8 @@ def deck(kit, corner, netlists):
         lines += [f"alter Vd dc = {level:g}", "op"]
         for stage, role, path in probes:
             lines.append(f"echo level {level:g} {stage} {role} $&@{path}[vds] $&@{path}[{kit.saturation_voltage}]")
+            if level == 0 and role == "input":
+                lines.append(f"echo device {stage} $&@{path}[gm] $&@{path}[{kit.drain_current}]")
 
     # small-signal gain of each stage from a +-1 mV step about zero input
     lines.append(f"dc Vd {-GAIN_STEP:g} {GAIN_STEP:g} {GAIN_STEP:g}")
@@ -180,7 +187,8 @@ def margins(text, probes):
 
 
 def run(kit, corner, folder, spice=None):
-    """Margins and stage gains at one corner; the run's output stays in folder/run.log.
+    """Margins, stage gains and the input devices' g_m/I_D at one corner; the run's output stays
+    in folder/run.log.
     spice: the folder of the amplifier's netlists, build/<kit>/spice by default."""
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's ngspice start-up file sets its compatibility mode, as signoff's runs have it
@@ -198,7 +206,25 @@ def run(kit, corner, folder, spice=None):
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error", output, re.M):
         raise StudyError(f"ngspice failed at {corner}, see {folder / 'run.log'}")
-    return margins(output, probes), gains(output)
+    return margins(output, probes), gains(output), transconductances(output, probes)
+
+
+def transconductances(text, probes):
+    """{stage: g_m/I_D of its input devices at zero input, averaged over the two}."""
+    rows = re.findall(r"^device (\S+) (\S+) (\S+)$", text, re.M)
+    expected = sum(role == "input" for _, role, _ in probes)
+    if len(rows) != expected:
+        raise StudyError(f"ngspice printed {len(rows)} of {expected} input-device lines")
+    found = {}
+    for stage, gm, current in rows:
+        try:
+            ratio = float(gm) / float(current)
+        except (ValueError, ZeroDivisionError):
+            ratio = math.nan
+        if not math.isfinite(ratio) or ratio <= 0:
+            raise StudyError(f"unreadable input-device line for {stage}: {gm} {current}")
+        found.setdefault(stage, []).append(ratio)
+    return {stage: sum(ratios) / len(ratios) for stage, ratios in found.items()}
 
 
 def gains(text):
@@ -229,7 +255,7 @@ def main(argv=None):
         for corner in args.corner or DEFAULT_CORNERS[kit.name]:
             if corner not in CORNERS[kit.name]:
                 raise StudyError(f"no corner {corner} on {kit.name}: {', '.join(CORNERS[kit.name])}")
-            found, stage_gains = run(kit, corner, pathlib.Path(args.out) / kit.name / corner)
+            found, stage_gains, _ = run(kit, corner, pathlib.Path(args.out) / kit.name / corner)
             process, vdd, temp, res = CORNERS[kit.name][corner]
             print(f"{corner} ({process}, {vdd:g} V, {temp:g} C, res {res}): least V_DS - V_DSAT over inputs "
                   f"{', '.join(f'{level:g}' for level in LEVELS)} V, in mV")

@@ -66,9 +66,14 @@ def core(folder, sizing):
     try:
         check_start(ramp, core_volts(sizing))
     except StartError as error:
-        print(f"post: {error}; conformity is printed as {DEAD_CORE_DB:g} dB", file=sys.stderr)
+        # a core that did not start has no offset to speak of, so vos_mv is left out and its
+        # row fails for want of the figure
+        print(f"post: {error}; conformity is printed as {DEAD_CORE_DB:g} dB and vos_mv is not printed",
+              file=sys.stderr)
         figures["conformity_db"] = DEAD_CORE_DB
         figures["conformity_ok"] = 0
+        return figures
+    figures["vos_mv"] = measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout")))
     return figures
 
 

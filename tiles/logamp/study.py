@@ -29,6 +29,9 @@ SIMULATED_GM_ID = {-40.0: 19.1, 27.0: 16.5, 125.0: 13.4}   # 62/1.6 um nfet_01v8
 SKEW_FINGERS = (5, 4)
 INPUT_GM_ID = (10.0, 15.0, 20.0, 25.0)
 VINN_WIDENING = 0.10
+# the planted conformity faults as path-gain scales: halved_top_load halves both stages' loads
+# on path 4, reversed_path_sign negates path 3
+FAULT_SCALES = {"halved_top_load": (1, 1, 1, 0.25), "reversed_path_sign": (1, 1, -1, 1)}
 PATH4_OFFSETS = (-10e-3, -8e-3, -6e-3, -5e-3, -4e-3, -2e-3, 2e-3, 4e-3, 5e-3, 6e-3, 8e-3, 10e-3)
 
 
@@ -171,9 +174,9 @@ def faults():
     print("deterministic faults, square law and tanh, centre 50 mV")
     cases = [
         ("clean", None, False),
-        ("halved_top_load", [1, 1, 1, 0.25], True),
+        ("halved_top_load", FAULT_SCALES["halved_top_load"], True),
         ("one path-4 load halved", [1, 1, 1, 0.5], False),
-        ("reversed_path_sign", [1, 1, -1, 1], True),
+        ("reversed_path_sign", FAULT_SCALES["reversed_path_sign"], True),
     ]
     rows = []
     for name, scales, planted in cases:
