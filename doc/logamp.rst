@@ -372,6 +372,14 @@ startup`` deletes the start-up pair from a copy of the netlist and runs the benc
 core resistor then holds 0.2 µV after the ramp against 66 mV at the operating point, and the
 bench prints the failing conformity.
 
+Last, the bench sweeps a small input about zero, from −50 to +50 mV in 41 steps spaced as
+0.05·x + 0.95·x³. The steps are 0.13 mV next to zero, 0.49 mV at 1 mV and 3.9 mV at 20 mV.
+The post step prints vos_mv, the output offset at zero input referred to the input. It is
+minus the input at which the output crosses zero, interpolated linearly between the two
+points around the crossing. It is positive when the output at zero input is positive, as if
+vinp were higher. The post step fails if the output does not cross zero exactly once, rising,
+within the sweep. A core that did not start prints no vos_mv.
+
 ``ibias`` comes from a stand-in for the bandgap, which has no circuit yet. The stand-in is an
 ideal source of the designed V_BG across the reference resistor, a series array of the load's
 unit rendered into ``build/sky130/spice/logamp_bench.spice``, and two current-controlled
@@ -800,7 +808,8 @@ The worst bandwidth is at zero input on every corner, and 132.9 MHz at ss_hot_lo
 
 The slope row also runs every corner at −40, 27 and 125 °C. Its fifteen ratios lie between
 0.995 (ss, −40 °C) and 1.042 (ff 1.98 V, 125 °C). The 40 mismatch samples of the yield row at
-tt and 1.62 V all meet the conformity row, with conformity from 0.24 to 1.67 dB (standard deviation 0.33 dB).
+tt and 1.62 V all meet the conformity row; "Offset, mismatch yield and faults" gives their
+figures from a later run.
 
 On SG13G2
 ---------
@@ -1295,6 +1304,295 @@ rule reads path 1 at 0.891 at 500 mV where the drains give 0.976, and switched p
 0.05 high, because the conducting device's drain conductance lets the output move its tail.
 The test stays in as a listed miss.
 
+Offset, mismatch yield and faults
+---------------------------------
+
+This section covers both kits. The figures come from ``signoff run`` of
+``signoff/logamp_sky130.toml`` and ``signoff/logamp_sg13g2.toml`` on the tree of commit
+33a7e38, on the schematic, with the bandgap stand-in. The budget tables come from
+``python3 -m tiles.logamp.offset --kit sky130`` and ``--kit sg13g2`` on the same tree.
+
+Yield and offset at minimum supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mc_yield row runs the core bench at tt and minimum supply, 1.62 V on SKY130 and 1.08 V
+on SG13G2, with the kit's mismatch draws on and seeds 1 to 40. Each configuration also holds
+a stretch row, offset_sigma, over the same 40 runs: the standard deviation of vos_mv, at most
+1 mV. The 1 mV is the architecture's target for path 4 (Offsets and mismatch yield), not a
+row of the specification, so the row gates nothing.
+
+.. list-table:: The mc_yield row's 40 samples
+   :header-rows: 1
+   :widths: 16 14 18 14 14 14
+
+   * - kit
+     - samples within 2 dB
+     - conformity (dB)
+     - σ of conformity (dB)
+     - mean vos_mv (mV)
+     - σ of vos_mv (mV)
+   * - SKY130, 1.62 V
+     - 40 of 40
+     - 0.40 to 1.67
+     - 0.30
+     - −0.25
+     - 1.216 (stretch row missed)
+   * - SG13G2, 1.08 V
+     - 40 of 40
+     - 0.57 to 1.45
+     - 0.20
+     - −0.02
+     - 0.593
+
+The offsets range from −2.14 to +2.78 mV on SKY130 and from −1.02 to +1.49 mV on SG13G2.
+With no mismatch, vos_mv reads under 3 nV at every corner and temperature of both kits, because
+the circuit is symmetrical.
+
+The mismatch is on in these runs. ``tests/test_offset.py`` runs the core bench with its offset
+sweep alone, without the supply ramp and the transfer sweep, at seeds 1 to 40 with the kit's
+mismatch sections and start-up file, as signoff composes its samples. The cut sections draw no
+random number: seed 1 through the whole bench gives the same vos_mv as the short deck. The
+test's standard deviations were 1.216 mV and 0.593 mV, those of the signoff runs. The test
+fails when two samples give the same offset.
+
+A second calculation holds vos_mv itself. With no mismatch and vinp raised by 2 mV, the bench
+must read 2 mV more than without, within 0.02 mV. A sign error or a factor of 2 would show.
+The sweep's linear interpolation costs nothing measurable: an earlier run with 81 steps in the
+offset sweep, twice as dense, gave σ of 1.215961 mV on SKY130 against 1.215967 mV with 41.
+
+Offset budget
+~~~~~~~~~~~~~
+
+``tiles/logamp/offset.py`` adds the contributors of path 4's offset, each referred to the
+amplifier's input. It reads the mismatch coefficients from the kit's model files, and the
+stage gains and each input device's g_m/I_D from the headroom study's deck at tt and minimum
+supply. A pair adds √2 times one device's V_GS spread, which is its threshold draw
+A_VT/√(W·L·m), and on SG13G2 also its current-factor draw times I_D/g_m. A stage's two loads
+add their ratio spread times I_D/g_m. The second stage is divided by the first stage's gain,
+and the summing pair by both stages' gain.
+
+.. list-table:: Coefficients read from the kits
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - term
+     - SKY130
+     - SG13G2
+   * - threshold
+     - A_VT = 3.356 mV·µm (sw_mm_vth0 of nfet_01v8), times the model's shape factor in w
+       and l, 1.109 at 3.5/1 µm and 1.195 at 3.5/0.5 µm
+     - A_VT = 3.9 mV·µm (sg13g2_lv_nmos_delvto_mm)
+   * - current factor
+     - none drawn
+     - factuo 0.5 %·µm over √(W·L·m), and the absolute width and length draws of 4 and 2 nm,
+       which do not scale with m
+   * - load unit
+     - sheet 2.06 %·µm (res_high_po) over √(W·L)
+     - sheet 1.5 %·µm (smm_rsh of rppd) over √(W·L)
+
+.. list-table:: Path-4 offset budget at tt and minimum supply, σ in mV
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - line
+     - SKY130 own
+     - ÷
+     - SKY130 at input
+     - SG13G2 own
+     - ÷
+     - SG13G2 at input
+   * - first-stage pair
+     - 0.995
+     - 1
+     - 0.995
+     - 0.623
+     - 1
+     - 0.623
+   * - first-stage loads
+     - 0.371
+     - 1
+     - 0.371
+     - 0.186
+     - 1
+     - 0.186
+   * - second-stage pair
+     - 2.144
+     - 3.57
+     - 0.600
+     - 1.244
+     - 3.39
+     - 0.367
+   * - second-stage loads
+     - 0.378
+     - 3.57
+     - 0.106
+     - 0.200
+     - 3.39
+     - 0.059
+   * - summing pair
+     - 1.750
+     - 12.64
+     - 0.139
+     - 1.513
+     - 11.05
+     - 0.137
+   * - budget, root sum of squares
+     -
+     -
+     - 1.232
+     -
+     -
+     - 0.762
+   * - measured, 40 samples
+     -
+     -
+     - 1.216
+     -
+     -
+     - 0.593
+   * - measured over budget
+     -
+     -
+     - 0.99
+     -
+     -
+     - 0.78
+
+The input devices' g_m/I_D at that point are 14.7 (first stage), 14.5 (second) and 16.2
+(summing pair 4) on SKY130, and 20.7, 19.3 and 18.1 on SG13G2. ``tests/test_offset.py`` holds
+the measured σ within a factor of 1.5 of the budget on both kits.
+
+The budget counts path 4 alone. At zero input the paths reach the output through their
+gains, 0.18, 0.81, 3.11 and 12.64 on SKY130 (0.18, 0.90, 3.06 and 11.05 on SG13G2), so path 4
+carries 0.755 (0.727) of the offset it sees. Paths 1 to 3 carry the rest of their own offsets.
+If every path had path 4's σ, the amplifier's σ would be 0.78 (0.76) of the budget: 0.96 mV
+on SKY130 and 0.58 mV on SG13G2. SG13G2's measured 0.593 mV agrees with that. SKY130's
+1.216 mV lies 27 % above it, which is 2.4 times the sampling error of a σ from 40 samples
+(11 %). The budget leaves out SKY130's resistor heads, and ``make characterise`` read a
+1.41 × 10 µm pair of two-unit resistors at a σ of 0.63 %, where the sheet term alone gives
+0.55 %.
+
+SKY130 misses the 1 mV target. Its first-stage pair alone gives 0.995 mV, because each
+device is 8 fingers of 3.5/1 µm, 28 µm², under the 50 to 100 µm² that the architecture asks
+for. The second stage, 7 µm² a device behind a gain of 3.57, adds 0.60 mV. The yield row still
+holds every sample, with the worst at 1.67 dB. The sizing study will trade these areas against
+the input capacitance and the phase match.
+
+Faults
+~~~~~~
+
+Each configuration plants three faults from ``tests/faults/``. Each patch says in its first
+lines that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds
+the netlists with ``tiles.build``, and runs the one row that must fail.
+
+.. list-table:: The faults on the schematic
+   :header-rows: 1
+   :widths: 18 26 18 38
+
+   * - fault
+     - change
+     - row
+     - how it is planted
+   * - halved_top_load
+     - both loads of both path-4 stages halved, two units in series to one
+     - conformity
+     - in both sizings. A resistor array takes at most one resistor of an odd count of
+       units, so the patch also draws each one-unit load in an array of its own
+   * - reversed_path_sign
+     - path 3's outputs swapped into the gates of summing pair 3
+     - conformity
+     - in the circuit code
+   * - skewed_input_width
+     - the vinp device of path 4's input pair widened by the fewest whole fingers that make
+       it at least 20 % wider: 2 of 8 on SKY130 (25 %), 5 of 24 on SG13G2 (20.8 %)
+     - mc_yield
+     - in the pair cell's netlist and the circuit code. The amplifier has no layout yet, so
+       the skew's layout view is still open on the pending list
+
+The architecture's plan adds one finger. That is 20 % only for a device of at most five
+fingers, and the input devices have 8 and 24, so the patch adds as many as 20 % needs.
+
+.. list-table:: Faults caught by signoff
+   :header-rows: 1
+   :widths: 16 20 34 30
+
+   * - kit
+     - fault
+     - figure over the corners
+     - margin past the limit
+   * - SKY130
+     - halved_top_load
+     - conformity 1.75 to 3.09 dB, 3 of 5 corners over 2 dB (tt 2.00 dB)
+     - 1.09 dB at ff_hot_low
+   * - SKY130
+     - reversed_path_sign
+     - conformity 12.05 to 14.36 dB, 5 of 5 corners over
+     - 10.05 dB at the least, ss_cold_low
+   * - SKY130
+     - skewed_input_width
+     - mc_yield 0 of 40 (conformity 3.19 to 4.04 dB)
+     - 0.9 of yield; the best sample is 1.19 dB past the conformity row
+   * - SG13G2
+     - halved_top_load
+     - conformity 1.85 to 3.85 dB, 5 of 17 corners over 2 dB (tt 1.88 dB)
+     - 1.85 dB at ss_bcs
+   * - SG13G2
+     - reversed_path_sign
+     - conformity 9.57 to 11.32 dB, 17 of 17 corners over
+     - 7.57 dB at the least, ss_wcs_cold_low
+   * - SG13G2
+     - skewed_input_width
+     - mc_yield 0 of 40 (conformity 2.59 to 3.20 dB)
+     - 0.9 of yield; the best sample is 0.59 dB past the conformity row
+
+All six are caught. halved_top_load fails mostly at 125 °C, where path 4's gain is already
+low: on SKY130 at ss and ff 1.62 V 125 °C and at tt (2.00 dB, just over), on SG13G2 at the
+three ss corners and ff/bcs at 1.08 V 125 °C, and at ff/bcs 1.32 V −40 °C (2.03 dB). At tt it
+escapes on SG13G2 with 1.88 dB. The fault sits close to the line at most corners, as finding
+R3 feared for the one-load version.
+
+The skewed input's offset has a closed form. A device that is wider by ΔW/W takes the
+same current as its partner at a V_GS lower by ln(1 + ΔW/W)/(g_m/I_D), and path 4 carries
+0.755 (SKY130) or 0.727 (SG13G2) of it to the output. That gives ln(1.25)/14.72 × 0.755 =
+11.4 mV on SKY130 and ln(1.208)/20.67 × 0.727 = 6.7 mV on SG13G2. The fault's 40 samples read
+a mean vos_mv of 10.90 and 6.46 mV.
+
+Second calculation of the conformity faults
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_faults.py`` runs the core bench at tt on each kit with each conformity fault
+patched in, and the numpy model of the law ("Logarithmic law", Faults) with the same fault:
+path 4's gain scaled by 1/4, or path 3's by −1, square-law pairs. They must agree within
+0.5 dB or 25 % of the model, whichever is larger. None of the four cases does, so all four
+are listed misses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - fault
+     - model (dB)
+     - SKY130 bench (dB)
+     - SG13G2 bench (dB)
+     - allowed difference
+   * - halved_top_load
+     - 2.92
+     - 2.01
+     - 1.88
+     - 0.73 dB; off by 0.91 and 1.04 dB
+   * - reversed_path_sign
+     - 18.37
+     - 13.44
+     - 10.76
+     - 4.59 dB; off by 4.92 and 7.60 dB
+
+The model reads higher in every case, while the clean circuit at tt reads 0.56 dB (SKY130)
+and 0.83 dB (SG13G2) against the model's 0.74 dB. The model's stages are ideal linear gains at
+the law's ratios, and its pairs follow the square law over the whole of their tail; in the
+circuit the gain stages compress as well, and the path gains are the sizing's, not the law's.
+No cause was run down in this issue. The model still ranks the faults as the circuit does:
+reversed_path_sign far past the row, and halved_top_load near it.
+
 Misses and weaknesses
 ---------------------
 
@@ -1314,6 +1612,13 @@ Misses and weaknesses
 * The mismatch yield row reads 1.0, but its worst sample is at 1.67 dB of the 2 dB limit.
   Forty samples cannot show the true yield of 99 % that the plan aims at, and the sizing study
   must.
+* The offset's σ is 1.216 mV at tt and 1.62 V, over the architecture's 1 mV target, so the
+  offset_sigma stretch row is missed. The first-stage devices are 28 µm², under the plan's 50
+  to 100 µm².
+* halved_top_load reads 2.00 dB at tt and is caught only at 3 of the 5 corners.
+* The numpy model reads both conformity faults higher than the bench at tt, by more than the
+  second calculation allows (listed misses in ``tests/test_faults.py``).
+* skewed_input_width changes the pair's netlist only; its layout view comes with the layout.
 * The two sides of a degenerated stage are separate cells, so that pair has no common
   centroid. A pair cell with split sources and a dummy gate between the halves would give
   one.
@@ -1349,3 +1654,6 @@ On SG13G2:
 * Pair 1's tail is 16/12 = 1.333 times the others against A/(A−1) = 1.3096, 1.8 % high.
 * I_L·R_O is 44.9 mV, half the plan's starting value, so the slope is 3.59 mV/dB.
 * The fall time misses its 3.5 ns stretch row at 10 of 17 corners (up to 4.03 ns at fs/wcs).
+* halved_top_load escapes at tt with 1.88 dB and is caught at 5 of 17 corners: the three ss
+  corners at 1.08 V 125 °C, ff/bcs at 1.08 V 125 °C, and ff/bcs at 1.32 V −40 °C (2.03 dB).
+* The model's second calculation of both conformity faults misses, as on SKY130.
