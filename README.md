@@ -59,13 +59,14 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
 | tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
-| tiles/logamp/post.py | the core and AC benches' post steps: start-up check, worst bandwidth, carrying paths' phase spread |
+| tiles/logamp/post.py | the core and AC benches' post steps: start-up check, offset at zero input, worst bandwidth, carrying paths' phase spread |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
+| tiles/logamp/offset.py | `python3 -m tiles.logamp.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
 | tiles/measure.py | best-fit line, conformity and slope, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
 | sizing/ | the amplifier's sizes per kit |
 | benches/ | the amplifier's ngspice benches: core, ac, noise, tran |
 | signoff/ | configurations, the locked specification, the pending list |
-| tests/ | pytest; tests/cases holds the project's own test inputs |
+| tests/ | pytest; tests/cases holds the project's own test inputs, tests/faults the planted faults that signoff applies |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
 | doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, and the summing pair's gate coupling, `make -C doc/studies/neutraliser`, run under build/studies |
