@@ -14,13 +14,10 @@ Xref vr 0 0 logamp_standin
 Fout vdd ibias Vsense 1
 Fown vdd 0 Vsense 1
 
-* INPUT: u = +-1..+-41 steps log-spaced from vin_min to vin_max, 0 is zero input; z adds the
-* offset sweep's input over +-50 mV, w = -20..20 steps of x = w/20 spaced as 0.05*x + 0.95*x^3,
-* dense about zero and never under 0.12 mV, which the solver's 1 uV voltage tolerance resolves
-.param zero_span = 50m
+* INPUT: u = +-1..+-41 steps log-spaced from vin_min to vin_max, 0 is zero input; z adds an
+* input for the offset search
 Vu u 0 0
-Vw w 0 0
-Bz z 0 v = {zero_span} * (0.05 * v(w) / 20 + 0.95 * (v(w) / 20) * (v(w) / 20) * (v(w) / 20))
+Vz z 0 0
 Bd vd 0 v = (v(u) > 0.5 ? 1 : (v(u) < -0.5 ? -1 : 0)) * {vin_min} * exp({vin_step} * (abs(v(u)) - 1)) + v(z)
 Vcm cm 0 {logamp_vicm}
 Ep vinp cm vd 0 0.5
@@ -52,11 +49,29 @@ meas dc idd_ma max idd
 
 * OFFSET AT ZERO INPUT
 * the post step prints vos_mv, the input-referred offset: minus the input at which the output
-* crosses zero, with u at zero; the steps are 0.49 mV at 1 mV from zero, 1.13 mV at 3 mV and
-* 3.9 mV at 20 mV
-dc Vw -20 20 1
-let vin = v(vd)
-let vout = v(voutp) - v(voutn)
-wrdata zero.dat vin vout
+* crosses zero, with u at zero. Newton steps from zero input on the operating point and its
+* small-signal gain (tf) stop once a step is under 0.1 uV, or after 20; each row of zero.dat
+* is one step's input, output and gain
+set zin = 0
+set count = 0
+set step = 1
+echo "step vin vout gain" > zero.dat
+while abs($step) > 1e-7 and $count < 20
+  alter Vz dc = $zin
+  op
+  let vo = v(voutp) - v(voutn)
+  let vi = v(vd)
+  set vo = $&vo
+  set vi = $&vi
+  tf v(voutp, voutn) Vz
+  let gain = transfer_function
+  echo "$count $vi $vo $&gain" >> zero.dat
+  let newstep = $vo / gain
+  let next = $zin - $vo / gain
+  set step = $&newstep
+  set zin = $&next
+  let counted = $count + 1
+  set count = $&counted
+end
 .endc
 .end

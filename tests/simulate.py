@@ -50,7 +50,8 @@ def run_deck(kit, out, cells, deck, folder):
     head += [f".include {out / 'spice' / name}.spice" for name in cells]
     (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1", **environment))
+                            timeout=300,
+                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", **environment))
     return result.stdout + result.stderr
 
 

@@ -24,7 +24,7 @@ def swept(tmp_path_factory):
     (folder / "law.param").write_text(f".param a={law.a!r} il={law.il!r} gm={law.gm!r} "
                                       f"vmin={law.v_min()!r} rsum={RSUM!r}\n")
     result = subprocess.run(["ngspice", "-b", FIXTURE.name], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     log = result.stdout + result.stderr
     assert result.returncode == 0 and "error" not in log.lower(), log
     vin, vout = measure.read_table(folder / "law.dat", ("vin", "vout"))

@@ -72,7 +72,7 @@ def run(kit, text, folder):
 
 
 def zero_offset(folder):
-    return measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout")))
+    return measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout", "gain")))
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -90,7 +90,7 @@ def samples(request, tmp_path_factory):
         run(kit, deck(kit, body, netlists, vdd, parameters, seed), folder)
         return zero_offset(folder)
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         offsets = list(pool.map(sample, SEEDS))
     lines, total = offset.estimate(kit, root / "budget", netlists / "spice")
     return kit, netlists, vdd, parameters, np.array(offsets), lines, total

@@ -38,11 +38,17 @@ def write_law(folder):
     write_zero(folder, 1.5e-3)
 
 
-def write_zero(folder, offset, gain=40.0, text=None):
-    """The offset sweep: 0.1 mV steps over +-50 mV of a linear output gain*(vin + offset)."""
-    vin = np.linspace(-0.05, 0.05, 1001)
-    vout = gain * (vin + offset)
-    text = text or "v-sweep vin vout\n" + "".join(f"{i} {v:.9e} {o:.9e}\n" for i, (v, o) in enumerate(zip(vin, vout)))
+def write_zero(folder, offset, gain=40.0, steps=3, text=None):
+    """An offset search on a linear output gain*(vin + offset): Newton steps from zero input,
+    the last landing on the crossing."""
+    rows = []
+    vin = 0.0
+    for step in range(steps):
+        vout = gain * (vin + offset) if step < steps - 1 else 0.0
+        vin_row = vin if step < steps - 1 else -offset
+        rows.append(f"{step} {vin_row:.9e} {vout:.9e} {gain:.9e}")
+        vin = -offset
+    text = text or "step vin vout gain\n" + "\n".join(rows) + "\n"
     (folder / "zero.dat").write_text(text)
 
 
@@ -114,7 +120,7 @@ def test_missing_files_fail(tmp_path, corner, capsys):
 
 
 # OFFSET AT ZERO INPUT
-@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3, 0.0, 49.9e-3, -49.9e-3])
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3, 0.0, 49.9e-3])
 def test_offset_is_minus_the_zero_crossing(tmp_path, corner, offset):
     write_law(tmp_path)
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
@@ -122,49 +128,50 @@ def test_offset_is_minus_the_zero_crossing(tmp_path, corner, offset):
     assert post.core(tmp_path, Sizing.load("sky130"))["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
 
 
-@pytest.mark.parametrize("offset", [50.1e-3, -50.1e-3])
-def test_an_offset_just_past_the_sweep_fails(tmp_path, corner, capsys, offset):
+def test_the_last_step_corrects_by_its_output_over_its_gain():
+    # crossing at vin - vout/gain = 1e-3 - 2e-6/20 = 0.9999 mV
+    assert measure.zero_crossing([0.0, 1e-3], [-0.02, 2e-6], [20.0, 20.0]) == pytest.approx(0.9999e-3)
+    assert measure.offset_mv([0.0, 1e-3], [-0.02, 2e-6], [20.0, 20.0]) == pytest.approx(-0.9999)
+
+
+@pytest.mark.parametrize("vout, fails", [(2.0e-6 * 1.01, True), (2.0e-6 * 0.99, False),
+                                         (-2.0e-6 * 1.01, True), (-2.0e-6 * 0.99, False)])
+def test_a_last_step_just_past_the_tolerance_fails(vout, fails):
+    """The search must end with a step of at most 0.1 uV: 2 uV over a gain of 20."""
+    if fails:
+        with pytest.raises(measure.MeasureError, match="stopped after 2 steps"):
+            measure.zero_crossing([0.0, 1e-3], [-0.02, vout], [20.0, 20.0])
+    else:
+        measure.zero_crossing([0.0, 1e-3], [-0.02, vout], [20.0, 20.0])
+
+
+def test_an_unfinished_search_fails_the_post(tmp_path, corner, capsys):
     write_law(tmp_path)
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
-    write_zero(tmp_path, offset)
+    write_zero(tmp_path, 0.0, text="step vin vout gain\n0 0 1e-3 20\n")
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
-    assert "crosses zero 0 times" in capsys.readouterr().err
+    assert "stopped after 1 steps" in capsys.readouterr().err
 
 
-def test_a_falling_output_fails(tmp_path, corner, capsys):
+@pytest.mark.parametrize("gain", [-40.0, 0.0])
+def test_an_output_that_does_not_rise_fails(tmp_path, corner, capsys, gain):
     write_law(tmp_path)
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
-    write_zero(tmp_path, 1e-3, gain=-40.0)
+    write_zero(tmp_path, 1e-3, gain=gain, steps=1, text=f"step vin vout gain\n0 0 0 {gain}\n")
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
-    assert "falls through zero" in capsys.readouterr().err
+    assert "does not rise" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("vout, message", [
-    ([-1.0, 1.0, -1.0, 1.0], "3 times"),
-    ([-1.0, 0.0, 0.0, 1.0], "2 times"),
-    ([1.0, 0.0, -1.0, -2.0], "falls through zero"),
-    ([1.0, 2.0, 3.0, 4.0], "0 times"),
-])
-def test_an_output_that_is_not_one_rising_crossing_fails(vout, message):
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.zero_crossing([-2e-3, -1e-3, 0.0, 1e-3], vout)
+def test_an_empty_or_uneven_search_fails():
+    with pytest.raises(measure.MeasureError, match="at least one step"):
+        measure.zero_crossing([], [], [])
+    with pytest.raises(measure.MeasureError, match="at least one step"):
+        measure.zero_crossing([0.0, 1e-3], [0.0], [20.0, 20.0])
 
 
-def test_a_crossing_on_a_point_and_between_points():
-    assert measure.zero_crossing([-1e-3, 0.0, 1e-3, 2e-3], [-1.0, 0.0, 1.0, 2.0]) == 0.0
-    assert measure.zero_crossing([-1e-3, 0.0, 1e-3], [-3.0, 1.0, 5.0]) == pytest.approx(-0.25e-3)
-    assert measure.offset_mv([-1e-3, 0.0, 1e-3], [-3.0, 1.0, 5.0]) == pytest.approx(0.25)
-
-
-@pytest.mark.parametrize("vin", [[0.0], [1e-3, 0.0, 2e-3], [0.0, 0.0, 1e-3]])
-def test_an_offset_sweep_that_does_not_rise_fails(vin):
-    with pytest.raises(measure.MeasureError, match="rising input"):
-        measure.zero_crossing(vin, np.linspace(-1, 1, len(vin)))
-
-
-@pytest.mark.parametrize("text", ["", "v-sweep vin\n0 0.0\n", "v-sweep vin vout\n0 0.0 x\n",
-                                  "v-sweep vin vout\n0 -1e-3 -1\n1 1e-3 nan\n"])
-def test_a_garbled_offset_sweep_fails(tmp_path, corner, text):
+@pytest.mark.parametrize("text", ["", "step vin vout\n0 0.0 0.0\n", "step vin vout gain\n0 0.0 x 20\n",
+                                  "step vin vout gain\n0 0.0 0.0 nan\n", "step vin vout gain\n"])
+def test_a_garbled_offset_search_fails(tmp_path, corner, text):
     write_law(tmp_path)
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
     write_zero(tmp_path, 0.0, text=text or " ")

@@ -261,7 +261,7 @@ def run_sample(kit, benches, models, seed, folder):
         shutil.copy(path, folder)
     (folder / "run.sp").write_text(deck(kit, benches, models, seed))
     log = folder / "ngspice.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1", **models.environment)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", **models.environment)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=RUN_TIMEOUT, env=environment)

@@ -98,35 +98,32 @@ def core(vin, vout, low, high, designed_slope, conformity_max):
 
 
 # OFFSET
-def zero_crossing(vin, vout):
-    """The input at which a rising output crosses zero, interpolated linearly. The sweep must
-    rise, and the output must cross zero exactly once, from below."""
-    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
-    if len(vin) < 2 or len(vin) != len(vout) or np.any(np.diff(vin) <= 0):
-        raise MeasureError("an offset sweep needs at least two points of rising input and one output each")
-    sign = np.sign(vout)
-    zeros = np.flatnonzero(sign == 0)
-    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
-    crossings = len(zeros) + len(changes)
-    if crossings != 1:
-        raise MeasureError(f"the output crosses zero {crossings} times from {vin[0]:g} to {vin[-1]:g} V, not once")
-    if len(zeros):
-        index = zeros[0]
-        before, after = vout[max(index - 1, 0)], vout[min(index + 1, len(vout) - 1)]
-        if before > 0 or after < 0:
-            raise MeasureError(f"the output falls through zero at {vin[index]:g} V, so it does not rise with the input")
-        return float(vin[index])
-    low = changes[0]
-    if vout[low] > 0:
-        raise MeasureError(f"the output falls through zero near {vin[low]:g} V, so it does not rise with the input")
-    share = -vout[low] / (vout[low + 1] - vout[low])
-    return float(vin[low] + share * (vin[low + 1] - vin[low]))
+# A search for the zero crossing has converged when its last step is at most this, in V
+CROSSING_STEP = 1e-7
 
 
-def offset_mv(vin, vout):
-    """Input-referred offset in mV: minus the input at which the output crosses zero, so that it
-    is positive when the output at zero input is positive, as if vinp were higher."""
-    return -1e3 * zero_crossing(vin, vout)
+def zero_crossing(vin, vout, gain):
+    """The input at which the output crosses zero, from the last of a search's Newton steps:
+    its input less its output over its small-signal gain. The gain must be positive, so that
+    the output rises with the input, and the last step at most CROSSING_STEP."""
+    vin, vout, gain = (np.atleast_1d(np.asarray(column, dtype=float)) for column in (vin, vout, gain))
+    if not len(vin) or not len(vin) == len(vout) == len(gain):
+        raise MeasureError("an offset search needs at least one step with an input, an output and a gain each")
+    if gain[-1] <= 0:
+        raise MeasureError(f"the gain at the search's last step is {gain[-1]:g}, so the output does not rise "
+                           f"with the input")
+    step = vout[-1] / gain[-1]
+    if abs(step) > CROSSING_STEP:
+        raise MeasureError(f"the offset search stopped after {len(vin)} steps with a step of {step:g} V, "
+                           f"over {CROSSING_STEP:g} V")
+    return float(vin[-1] - step)
+
+
+def offset_mv(vin, vout, gain):
+    """Input-referred offset in mV: minus the input at which the output crosses zero, so that
+    it is positive when the output at zero input is positive, as if vinp were higher."""
+    return -1e3 * zero_crossing(vin, vout, gain)
+
 
 # SMALL-SIGNAL RESPONSE
 # A path carries at a level when it holds at least this share of the summing pairs' current

@@ -96,7 +96,10 @@ SPINIT = {"sky130": "ngspice/spinit", "sg13g2": "ngspice/.spiceinit"}
 
 
 def environment(kit):
-    return dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.pdk, PDK_ROOT=str(kit_root(kit).parent.parent))
+    # ngspice's own OpenMP threads sleep while they wait, rather than spin on cores that other
+    # runs need
+    return dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK=kit.pdk,
+                PDK_ROOT=str(kit_root(kit).parent.parent))
 
 
 def kit_root(kit):

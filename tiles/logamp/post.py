@@ -73,7 +73,7 @@ def core(folder, sizing):
         figures["conformity_db"] = DEAD_CORE_DB
         figures["conformity_ok"] = 0
         return figures
-    figures["vos_mv"] = measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout")))
+    figures["vos_mv"] = measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout", "gain")))
     return figures
 
 
