@@ -87,7 +87,7 @@ Findings of the first review
        yield of 0 for skewed_input_width at every input g_m/I_D from 10 to
        25, and shows one halved load (1.61 dB) escaping. ``tests/test_faults.py``
        compares each conformity fault's bench figure at tt with the model.
-     - open: at 33a7e38 signoff catches all three schematic faults on both kits
+     - open: at c021ca7 signoff catches all three schematic faults on both kits
        ("Log amplifier", Faults). halved_top_load fails conformity at 3 of 5
        SKY130 corners (up to 3.09 dB) and 5 of 17 SG13G2 corners (up to
        3.85 dB), but reads 1.88 dB and escapes at SG13G2's tt. The bench and
@@ -121,7 +121,7 @@ Findings of the first review
        offset per contributor, in the sizing report. ``tests/test_offset.py``
        holds the core bench's σ of vos_mv over the mc_yield row's 40 samples
        within 1.5 times the path-4 budget of ``tiles/logamp/offset.py``.
-     - open: at 33a7e38 the budget has one line per contributor, and the
+     - open: at c021ca7 the budget has one line per contributor, and the
        measured σ is 1.216 mV on SKY130 (budget 1.232 mV) and 0.593 mV on
        SG13G2 (budget 0.762 mV) ("Log amplifier", Offset budget). SKY130
        misses the 1 mV target, and the sizing study is still to come.

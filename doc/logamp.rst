@@ -372,13 +372,15 @@ startup`` deletes the start-up pair from a copy of the netlist and runs the benc
 core resistor then holds 0.2 µV after the ramp against 66 mV at the operating point, and the
 bench prints the failing conformity.
 
-Last, the bench sweeps a small input about zero, from −50 to +50 mV in 41 steps spaced as
-0.05·x + 0.95·x³. The steps are 0.13 mV next to zero, 0.49 mV at 1 mV and 3.9 mV at 20 mV.
-The post step prints vos_mv, the output offset at zero input referred to the input. It is
-minus the input at which the output crosses zero, interpolated linearly between the two
-points around the crossing. It is positive when the output at zero input is positive, as if
-vinp were higher. The post step fails if the output does not cross zero exactly once, rising,
-within the sweep. A core that did not start prints no vos_mv.
+Last, the bench looks for the input at which the output crosses zero. From zero input it
+takes Newton steps: an operating point, the small-signal gain from ``tf``, and a step of the
+output over the gain, until a step is under 0.1 µV, or 20 steps. The post step prints vos_mv,
+the output offset at zero input referred to the input: minus the last step's input less its
+output over its gain. It is positive when the output at zero input is positive, as if vinp
+were higher. The post step fails if the last gain is not positive or the last step is over
+0.1 µV. A core that did not start prints no vos_mv. A clean sample takes three steps, and the
+skewed_input_width fault (below, about 11 mV) five. Each step costs two solutions, where a
+sweep across ±50 mV at the same accuracy took about 40.
 
 ``ibias`` comes from a stand-in for the bandgap, which has no circuit yet. The stand-in is an
 ideal source of the designed V_BG across the reference resistor, a series array of the load's
@@ -1309,7 +1311,7 @@ Offset, mismatch yield and faults
 
 This section covers both kits. The figures come from ``signoff run`` of
 ``signoff/logamp_sky130.toml`` and ``signoff/logamp_sg13g2.toml`` on the tree of commit
-33a7e38, on the schematic, with the bandgap stand-in. The budget tables come from
+c021ca7, on the schematic, with the bandgap stand-in. The budget tables come from
 ``python3 -m tiles.logamp.offset --kit sky130`` and ``--kit sg13g2`` on the same tree.
 
 Yield and offset at minimum supply
@@ -1345,7 +1347,7 @@ row of the specification, so the row gates nothing.
      - 0.593
 
 The offsets range from −2.14 to +2.78 mV on SKY130 and from −1.02 to +1.49 mV on SG13G2.
-With no mismatch, vos_mv reads under 3 nV at every corner and temperature of both kits, because
+With no mismatch, vos_mv reads under 1 pV at every corner and temperature of both kits, because
 the circuit is symmetrical.
 
 The mismatch is on in these runs. ``tests/test_offset.py`` runs the core bench with its offset
@@ -1357,8 +1359,11 @@ fails when two samples give the same offset.
 
 A second calculation holds vos_mv itself. With no mismatch and vinp raised by 2 mV, the bench
 must read 2 mV more than without, within 0.02 mV. A sign error or a factor of 2 would show.
-The sweep's linear interpolation costs nothing measurable: an earlier run with 81 steps in the
-offset sweep, twice as dense, gave σ of 1.215961 mV on SKY130 against 1.215967 mV with 41.
+The Newton search agrees with the sweeps that earlier runs of this issue used, which
+interpolated between points spaced as 0.05·x + 0.95·x³ over ±50 mV. With 81 and 41 points, σ
+on SKY130 read 1.215961 and 1.215967 mV, against 1.215983 mV from the search. In the
+skewed_input_width fault's first SKY130 sample the search read 11.7039 mV, and the 41-point
+sweep, 2.5 mV a step there, 11.7001 mV.
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -1555,7 +1560,7 @@ The skewed input's offset has a closed form. A device that is wider by ΔW/W tak
 same current as its partner at a V_GS lower by ln(1 + ΔW/W)/(g_m/I_D), and path 4 carries
 0.755 (SKY130) or 0.727 (SG13G2) of it to the output. That gives ln(1.25)/14.72 × 0.755 =
 11.4 mV on SKY130 and ln(1.208)/20.67 × 0.727 = 6.7 mV on SG13G2. The fault's 40 samples read
-a mean vos_mv of 10.90 and 6.46 mV.
+a mean vos_mv of 10.93 and 6.46 mV.
 
 Second calculation of the conformity faults
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
