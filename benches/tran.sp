@@ -22,7 +22,9 @@ Ep vinp cm vd 0 0.5
 En vinn cm vd 0 -0.5
 
 .control
-tran 10p 100n
+* steps of up to 50 ps; the 50 ps input edges are breakpoints of the source, and the default
+* 10 ps took four times as long for rise and fall times 0.3 % apart (SG13G2, tt)
+tran 10p 100n 0 50p
 let out = v(voutp) - v(voutn)
 
 * SETTLED LEVELS BEFORE EACH STEP AND AT THE END

@@ -424,7 +424,14 @@ because a path whose own stage is switched moves one pin only.
 input. ``benches/tran.sp`` steps the input from vin_min to vin_max at 20 ns and back at 60 ns
 with 50 ps edges, and prints rise_ns and fall_ns, each 10 to 90 % of the step's own swing
 between the settled values before and after it. The input's DC value is vin_min, the level
-from which the transient starts.
+from which the transient starts. Its steps are limited to 50 ps, the input edges' length; the
+ngspice default of 10 ps, the print step, took four times as long. Signoff runs of both
+configurations at 00aef6b and on a tree that differed from it in this limit (and in a limit on
+the core bench's ramp run, since dropped: at 0.4 µs, and at 0.1 µs, the ramp run stopped with
+a time step too small at ff/wcs on SG13G2) moved the extremes over the corners by at most
+0.3 %. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
+3.162–4.030 ns; on SKY130 rise from 1.176–1.595 to 1.175–1.594 ns and fall from 2.071–2.954 to
+2.068–2.952 ns. The figure tables in this note come from runs before the change.
 
 Second calculations
 ~~~~~~~~~~~~~~~~~~~
@@ -1351,7 +1358,7 @@ With no mismatch, vos_mv reads under 1 pV at every corner and temperature of bot
 the circuit is symmetrical.
 
 The mismatch is on in these runs. ``tests/test_offset.py`` runs the core bench with its offset
-sweep alone, without the supply ramp and the transfer sweep, at seeds 1 to 40 with the kit's
+search alone, without the supply ramp and the transfer sweep, at seeds 1 to 40 with the kit's
 mismatch sections and start-up file, as signoff composes its samples. The cut sections draw no
 random number: seed 1 through the whole bench gives the same vos_mv as the short deck. The
 test's standard deviations were 1.216 mV and 0.593 mV, those of the signoff runs. The test

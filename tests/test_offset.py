@@ -36,7 +36,7 @@ def locked(kit):
 
 
 def offset_only(text):
-    """The core bench with its offset sweep alone: the supply ramp and the transfer sweep take
+    """The core bench with its offset search alone: the supply ramp and the transfer sweep take
     most of its time and draw no random number, so they are cut."""
     start, end = (text.find(marker) for marker in SKIPPED)
     assert 0 <= start < end, "the core bench's ramp and offset sections are not where this test expects"
