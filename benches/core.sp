@@ -28,10 +28,8 @@ set wr_vecnames
 set wr_singlescale
 
 * SUPPLY RAMP FROM ZERO
-* the post step fails conformity unless the core's resistor ends the ramp at its operating point.
-* Points every 40 ns, which is also the largest step: 20 ns took 40 % longer on SG13G2 at tt, and
-* 100 ns stopped with a time step too small at ff/wcs
-tran 40n 20u
+* the post step fails conformity unless the core's resistor ends the ramp at its operating point
+tran 20n 20u
 meas tran ramp_end find v(xdut.rb) at=20u
 meas tran ramp_low min v(xdut.rb) from=10u to=20u
 set ramp_end = $&ramp_end

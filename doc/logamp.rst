@@ -426,11 +426,10 @@ with 50 ps edges, and prints rise_ns and fall_ns, each 10 to 90 % of the step's 
 between the settled values before and after it. The input's DC value is vin_min, the level
 from which the transient starts. Its steps are limited to 50 ps, the input edges' length; the
 ngspice default of 10 ps, the print step, took four times as long. Signoff runs of both
-configurations at 00aef6b and on a tree that differed from it in this limit, and in a 0.4 µs
-limit on the core bench's ramp run, moved the step bench's extremes over the corners by at most
-0.3 %. That ramp limit was dropped: at 0.4 µs, and at 0.1 µs, the ramp run stopped with a time
-step too small at ff/wcs on SG13G2. The core bench now takes the ramp run's points every
-40 ns, which also bounds its step, where 20 ns took 40 % longer at tt on SG13G2. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
+configurations at 00aef6b and on a tree that differed from it in this limit (and in a limit on
+the core bench's ramp run, since dropped: at 0.4 µs, and at 0.1 µs, the ramp run stopped with
+a time step too small at ff/wcs on SG13G2) moved the extremes over the corners by at most
+0.3 %. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
 3.162–4.030 ns; on SKY130 rise from 1.176–1.595 to 1.175–1.594 ns and fall from 2.071–2.954 to
 2.068–2.952 ns. The figure tables in this note come from runs before the change.
 
