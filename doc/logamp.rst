@@ -429,7 +429,9 @@ ngspice default of 10 ps, the print step, took four times as long. Signoff runs 
 configurations at 00aef6b and on a tree that differed from it in this limit (and in a limit on
 the core bench's ramp run, since dropped: at 0.4 µs, and at 0.1 µs, the ramp run stopped with
 a time step too small at ff/wcs on SG13G2) moved the extremes over the corners by at most
-0.3 %. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
+0.3 %. Points every 40 ns in the ramp run, which also bound its step, ran clean at five SG13G2
+corners tried alone but stopped the same way at ss/bcs −40 °C in a CI run of 7bb339f, so the
+ramp run keeps its 20 ns. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
 3.162–4.030 ns; on SKY130 rise from 1.176–1.595 to 1.175–1.594 ns and fall from 2.071–2.954 to
 2.068–2.952 ns. The figure tables in this note come from runs before the change.
 
