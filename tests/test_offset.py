@@ -4,8 +4,6 @@ and arithmetic."""
 import math
 import os
 import pathlib
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -60,17 +58,6 @@ def deck(kit, body, netlists, vdd, parameters, seed=None, planted_mv=0.0):
     return "\n".join(lines) + "\n" + rest
 
 
-def run(kit, text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(operating.spinit_path(kit), folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                            env=operating.environment(kit))
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "\nError" not in output, output[-3000:]
-    return output
-
-
 def zero_offset(folder):
     return measure.offset_mv(*measure.read_table(folder / "zero.dat", ("vin", "vout", "gain")))
 
@@ -87,7 +74,7 @@ def samples(request, tmp_path_factory):
 
     def sample(seed):
         folder = root / f"sample_{seed}"
-        run(kit, deck(kit, body, netlists, vdd, parameters, seed), folder)
+        operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters, seed), folder)
         return zero_offset(folder)
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
@@ -115,7 +102,7 @@ def test_the_short_deck_draws_as_the_whole_bench(samples, tmp_path):
     """Seed 1 through the whole core bench gives the short deck's offset: the cut sections draw
     nothing, so the 40 short runs stand for the bench's own samples."""
     kit, netlists, vdd, parameters, offsets, _, _ = samples
-    run(kit, deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
+    operating.ngspice(kit, deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
     with signoff_parameters(parameters):
         figures = post.core(tmp_path, circuit.Sizing.load(kit.name))
     assert figures["vos_mv"] == pytest.approx(offsets[0], abs=1e-4)
@@ -126,8 +113,8 @@ def test_a_planted_input_offset_reads_back(samples, tmp_path):
     or a factor of 2 would show."""
     kit, netlists, vdd, parameters, *_ = samples
     body = offset_only(BENCH.read_text())
-    run(kit, deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
-    run(kit, deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV), tmp_path / "planted")
+    operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
+    operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV), tmp_path / "planted")
     clean, planted = zero_offset(tmp_path / "clean"), zero_offset(tmp_path / "planted")
     assert abs(clean) < 0.01
     assert planted - clean == pytest.approx(PLANTED_MV, abs=0.02)

@@ -193,23 +193,29 @@ def run(kit, corner, folder, spice=None):
     """Margins, stage gains and the input devices' g_m/I_D at one corner; the run's output stays
     in folder/run.log.
     spice: the folder of the amplifier's netlists, build/<kit>/spice by default."""
-    folder.mkdir(parents=True, exist_ok=True)
-    # the kit's ngspice start-up file sets its compatibility mode, as signoff's runs have it
-    shutil.copy(spinit_path(kit), folder / ".spiceinit")
     spice = pathlib.Path(spice or f"build/{kit.name}/spice")
     netlists = [(spice / f"{name}.spice").resolve() for name in ("logamp", "logamp_bench")]
     for path in netlists:
         if not path.is_file():
             raise StudyError(f"no {path}: run make first")
     text, probes = deck(kit, corner, netlists)
+    output = ngspice(kit, text, folder)
+    return margins(output, probes), gains(output), transconductances(output, probes)
+
+
+def ngspice(kit, text, folder):
+    """One deck in its run folder with the kit's start-up file, as signoff's runs have it.
+    Returns ngspice's output, also left in folder/run.log; a failed run raises StudyError."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spinit_path(kit), folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                             env=environment(kit))
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error", output, re.M):
-        raise StudyError(f"ngspice failed at {corner}, see {folder / 'run.log'}")
-    return margins(output, probes), gains(output), transconductances(output, probes)
+        raise StudyError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
+    return output
 
 
 def transconductances(text, probes):
