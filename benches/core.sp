@@ -3,6 +3,14 @@ core: DC transfer of the log amplifier in both polarities, after a supply ramp f
 * current is drawn from vdd twice (its own branch and the copy into ibias)
 
 .param vin_step = {ln(vin_max / vin_min) / 40}
+.param ramp_time = 20u
+.param fall_time = 0.5u
+.param lead_time = 1u
+.param level_time = 80n
+.param edge_time = 5n
+.param stair_start = {ramp_time + lead_time}
+.csparam ramp_end_time = {ramp_time}
+.csparam stop_time = {stair_start + 83 * level_time}
 
 Xdut vinp vinn voutp voutn ibias vdd 0 logamp
 Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -14,9 +22,17 @@ Xref vr 0 0 logamp_standin
 Fout vdd ibias Vsense 1
 Fown vdd 0 Vsense 1
 
-* INPUT: u = +-1..+-41 steps log-spaced from vin_min to vin_max, 0 is zero input; z adds an
-* input for the offset search
-Vu u 0 0
+* INPUT
+* u selects the input: +-1..+-41 are log-spaced from vin_min to vin_max, 0 is zero input, and z
+* adds an input for the offset search. u holds 0 through the supply ramp and at every operating
+* point, falls to -41 over fall_time and holds there to the end of lead_time, then climbs one
+* level every level_time to +41.
+Bu u 0 v = time < ramp_time ? 0 : (time < stair_start ? -41 * min(1, (time - ramp_time) / fall_time) :
++ max(-41, floor((time - stair_start) / level_time) - 42
++ + min(1, (time - stair_start - level_time * floor((time - stair_start) / level_time)) / edge_time)))
+* a B source sets no time points of its own, so Vmark's corners put one at the start and the
+* middle of every level
+Vmark mark 0 pwl(0 0 {level_time / 2} 1 {level_time} 0) td={stair_start} r=0
 Vz z 0 0
 Bd vd 0 v = (v(u) > 0.5 ? 1 : (v(u) < -0.5 ? -1 : 0)) * {vin_min} * exp({vin_step} * (abs(v(u)) - 1)) + v(z)
 Vcm cm 0 {logamp_vicm}
@@ -27,25 +43,27 @@ En vinn cm vd 0 -0.5
 set wr_vecnames
 set wr_singlescale
 
-* SUPPLY RAMP FROM ZERO
-* the post step fails conformity unless the core's resistor ends the ramp at its operating point
-tran 20n 20u
-meas tran ramp_end find v(xdut.rb) at=20u
-meas tran ramp_low min v(xdut.rb) from=10u to=20u
+* SUPPLY RAMP FROM ZERO, THEN THE TRANSFER
+* Under the kit's compatibility mode a dc sweep solves every point from scratch, so the transfer
+* is a staircase in the same transient, each level starting from the last one's solution. The
+* post step reads each level at its end, fails a level that still moves, and fails conformity
+* unless the core's resistor ends the ramp at its operating point. Gear integration, because the
+* trapezoidal rule rings on the supply ramp and stops the run at some SG13G2 crossings.
+option method=gear
+tran 20n $&stop_time 0 100n
+meas tran ramp_end find v(xdut.rb) at=$&ramp_end_time
+meas tran ramp_low min v(xdut.rb) from={$&ramp_end_time / 2} to=$&ramp_end_time
 set ramp_end = $&ramp_end
 set ramp_low = $&ramp_low
+let vin = v(vd)
+let vout = v(voutp) - v(voutn)
+let idd = -i(Vsup) * 1e3
+let level = v(u)
+wrdata stair.dat level vin vout idd
 op
 let ramp_op = v(xdut.rb)
 echo "ramp_end ramp_low ramp_op" > ramp.dat
 echo "$ramp_end $ramp_low $&ramp_op" >> ramp.dat
-
-* TRANSFER AND SUPPLY CURRENT
-dc Vu -41 41 1
-let vin = v(vd)
-let vout = v(voutp) - v(voutn)
-wrdata core.dat vin vout
-let idd = -i(Vsup) * 1e3
-meas dc idd_ma max idd
 
 * OFFSET AT ZERO INPUT
 * the post step prints vos_mv, the input-referred offset: minus the input at which the output

@@ -12,7 +12,7 @@ from simulate import corner_deck, run_deck
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, study
+from tiles.logamp import circuit, post, study
 from tiles.logamp.theory import Law
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -100,7 +100,7 @@ def test_conformity_fault_agrees_with_the_model(kit_name, fault, tmp_path):
     sizing = circuit.Sizing.load(kit.name)
     text = run_deck(kit, out, ["logamp", "logamp_bench"], corner_deck(BENCH.read_text(), PARAMETERS),
                     tmp_path / "run")
-    vin, vout = measure.read_table(tmp_path / "run" / "core.dat", ("vin", "vout"))
+    vin, vout, _ = post.transfer(tmp_path / "run", sizing)
     bench = measure.core(vin, vout, PARAMETERS["vin_min"], PARAMETERS["vin_max"], sizing.designed_slope(),
                          PARAMETERS["conformity_max_db"])["conformity_db"]
     law = Law.centred(sizing.number("range.centre"), sizing.summing_tail())

@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 from simulate import corner_deck, run_deck, signoff_parameters
 
-from tiles import measure
 from tiles.kits import load
 from tiles.logamp import circuit, post
 from tiles.logamp.operating import DUT
@@ -40,8 +39,8 @@ def clean_run(logamp_sky130, tmp_path_factory):
 
 
 def test_supply_current_at_tt_is_the_designed_sum(clean_run):
-    _, text, _ = clean_run
-    idd = float(re.search(r"^idd_ma\s*=\s*(\S+)", text, re.M).group(1))
+    _, _, figures = clean_run
+    idd = figures["idd_ma"]
 
     # designed currents: eight gain stages of 8 core units, the core's two branches, the
     # summing mirror from ibias = V_BG/R_ref, and the stand-in's own branch
@@ -58,7 +57,7 @@ def test_supply_current_at_tt_is_the_designed_sum(clean_run):
 def test_slope_at_tt_is_the_designed_slope(clean_run):
     folder, _, figures = clean_run
     designed = 100e-6 * 1300 / (20 * math.log10(320 ** 0.25))
-    vin, vout = measure.read_table(folder / "core.dat", ("vin", "vout"))
+    vin, vout, _ = post.transfer(folder, circuit.Sizing.load(KIT.name))
     keep = (vin >= 5e-3 * 0.999) & (vin <= 0.5 * 1.001)
     slope = np.polyfit(20 * np.log10(vin[keep]), vout[keep], 1)[0]
     assert slope / designed == pytest.approx(1.0, abs=0.05)
@@ -68,7 +67,7 @@ def test_slope_at_tt_is_the_designed_slope(clean_run):
 
 def test_transfer_has_both_polarities_at_forty_points(clean_run):
     folder, _, _ = clean_run
-    vin, vout = measure.read_table(folder / "core.dat", ("vin", "vout"))
+    vin, vout, _ = post.transfer(folder, circuit.Sizing.load(KIT.name))
     for sign in (1, -1):
         points = vin[(sign * vin >= 5e-3 * 0.999) & (sign * vin <= 0.5 * 1.001)]
         assert len(points) >= 40

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 from simulate import corner_deck, run_deck, signoff_parameters
 
-from tiles import measure
 from tiles.kits import load
 from tiles.logamp import circuit, post
 
@@ -55,8 +54,8 @@ def mirror_rise(sizing, role, current, drains, folder):
 
 
 def test_supply_current_at_tt_is_the_designed_sum(clean_run, sizing, tmp_path):
-    _, text, _ = clean_run
-    idd = float(re.search(r"^idd_ma\s*=\s*(\S+)", text, re.M).group(1))
+    _, _, figures = clean_run
+    idd = figures["idd_ma"]
 
     # designed currents: eight gain stages of bias.stage units each, the core's two branches,
     # the summing mirror from ibias = V_BG/R_ref, and the stand-in's own branch; each mirror
@@ -85,7 +84,7 @@ def test_slope_at_tt_is_the_designed_slope(clean_run, sizing):
     designed = sizing.summing_tail() * sizing.output_load() / (20 * math.log10(320 ** 0.25))
     # 100 uA into four 1797 ohm units in parallel over 20*log10(4.2295) dB
     assert designed == pytest.approx(100e-6 * 1797 / 4 / 12.5257, rel=1e-3)
-    vin, vout = measure.read_table(folder / "core.dat", ("vin", "vout"))
+    vin, vout, _ = post.transfer(folder, sizing)
     keep = (vin >= 5e-3 * 0.999) & (vin <= 0.5 * 1.001)
     slope = np.polyfit(20 * np.log10(vin[keep]), vout[keep], 1)[0]
     print(f"slope {slope * 1e3:.3f} mV/dB against {designed * 1e3:.3f} mV/dB designed")

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 import pytest
+import stairs
 
 from tiles import measure
 from tiles.logamp.theory import Law
@@ -202,6 +203,80 @@ def test_command_exit_status(tmp_path):
     done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode == 0
     assert "conformity_ok = 1" in done.stdout.splitlines()
+
+
+# STAIRCASE
+SETTLED = 1e-4                 # volts
+
+
+def staircase(moves=None):
+    """Columns of a staircase over the sweep in both polarities, on the line of SLOPE."""
+    vin, vout, idd = stairs.transfer(*line_with(np.zeros(POINTS)))
+    return [np.array(column) for column in zip(*stairs.rows(vin, vout, idd, moves))], vin, vout
+
+
+def test_staircase_reads_each_level_at_its_end():
+    (time, level, vin, vout, _), given_in, given_out = staircase()
+    ends = measure.staircase(time, level, vout, SETTLED)
+    assert np.array_equal(level[ends], np.arange(-POINTS, POINTS + 1))
+    assert np.array_equal(vin[ends], given_in) and np.array_equal(vout[ends], given_out)
+    assert np.all(time[ends] > 20e-6)
+
+
+@pytest.mark.parametrize("move, fails", [(1.01, True), (0.99, False), (-1.01, True), (-0.99, False)])
+@pytest.mark.parametrize("index", [0, POINTS, 2 * POINTS])
+def test_a_level_just_past_the_settling_bound_fails(move, fails, index):
+    moves = np.zeros(2 * POINTS + 1)
+    moves[index] = move * SETTLED
+    time, level, _, vout, _ = staircase(moves)[0]
+    if fails:
+        with pytest.raises(measure.MeasureError, match=f"level {index - POINTS} has not settled"):
+            measure.staircase(time, level, vout, SETTLED)
+    else:
+        measure.staircase(time, level, vout, SETTLED)
+
+
+def test_a_missing_level_fails():
+    time, level, _, vout, _ = staircase()[0]
+    keep = level != 7
+    with pytest.raises(measure.MeasureError, match="never holds level 7"):
+        measure.staircase(time[keep], level[keep], vout[keep], SETTLED)
+
+
+def test_a_level_without_a_time_point_at_its_middle_fails():
+    time, level, _, vout, _ = staircase()[0]
+    middle = stairs.START + (POINTS - 3) * stairs.LEVEL + stairs.LEVEL / 2
+    keep = np.abs(time - middle) > 1e-12
+    assert np.sum(~keep) == 1
+    with pytest.raises(measure.MeasureError, match="no time point of level -3 at its middle"):
+        measure.staircase(time[keep], level[keep], vout[keep], SETTLED)
+
+
+def test_a_longer_level_fails():
+    time, level, _, vout, _ = staircase()[0]
+    later = time > stairs.START + POINTS * stairs.LEVEL
+    time[later] += 0.01 * stairs.LEVEL
+    with pytest.raises(measure.MeasureError, match="not equally"):
+        measure.staircase(time, level, vout, SETTLED)
+
+
+def test_a_falling_staircase_fails():
+    time, level, _, vout, _ = staircase()[0]
+    with pytest.raises(measure.MeasureError, match="rising order"):
+        measure.staircase(time, -level, vout, SETTLED)
+
+
+@pytest.mark.parametrize("scale", [1.001, 0.5 / POINTS])
+def test_a_top_level_that_is_not_a_whole_number_of_at_least_one_fails(scale):
+    time, level, _, vout, _ = staircase()[0]
+    with pytest.raises(measure.MeasureError, match="highest level"):
+        measure.staircase(time, level * scale, vout, SETTLED)
+
+
+@pytest.mark.parametrize("columns", [([], [], []), ([0.0, 1.0], [0.0, 1.0], [0.0])])
+def test_unusable_staircase_fails(columns):
+    with pytest.raises(measure.MeasureError, match="one time, level and output a row"):
+        measure.staircase(*columns, SETTLED)
 
 
 # BANDWIDTH

@@ -4,12 +4,11 @@ and arithmetic."""
 import math
 import os
 import pathlib
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
-from simulate import signoff_parameters
+from simulate import bench_deck, locked_tt, signoff_parameters
 
 from tiles import measure
 from tiles.kits import load
@@ -23,39 +22,12 @@ PLANTED_MV = 2.0
 
 
 # DECKS
-def locked(kit):
-    """The mc_yield row's supply and the tt corner's bench parameters, from the locked limits."""
-    limits = tomllib.loads(pathlib.Path(f"signoff/logamp_{kit.name}.limits.toml").read_text())
-    rows = [row for row in limits["spec"] if row["name"] == "mc_yield"]
-    corners = [corner for corner in limits["corner"] if corner["name"] == "tt"]
-    assert len(rows) == 1 and len(corners) == 1
-    assert rows[0]["samples"] == len(SEEDS)
-    return rows[0]["at"]["vdd"], corners[0]["params"]
-
-
 def offset_only(text):
     """The core bench with its offset search alone: the supply ramp and the transfer sweep take
     most of its time and draw no random number, so they are cut."""
     start, end = (text.find(marker) for marker in SKIPPED)
     assert 0 <= start < end, "the core bench's ramp and offset sections are not where this test expects"
     return text[:start] + text[end:]
-
-
-def deck(kit, body, netlists, vdd, parameters, seed=None, planted_mv=0.0):
-    """The bench at tt and vdd with the kit's mismatch draws on for a seed, or off for None. A
-    planted offset raises vinp by planted_mv."""
-    title, rest = body.split("\n", 1)
-    process, _, temp, res = operating.CORNERS[kit.name]["tt"]
-    header = operating.corner_header(kit, process, vdd, temp, res, mismatch=seed is not None)
-    values = " ".join(f"{name}={value:g}" for name, value in parameters.items() if name not in ("vdd",))
-    lines = [title, *header, f".param {values}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".include {netlists / 'spice' / name}.spice" for name in ("logamp", "logamp_bench")]
-    if planted_mv:
-        assert "Ep vinp cm vd 0 0.5" in rest
-        rest = rest.replace("Ep vinp cm vd 0 0.5", f"Ep vinp planted vd 0 0.5\nVplanted planted cm {planted_mv}m")
-    return "\n".join(lines) + "\n" + rest
 
 
 def zero_offset(folder):
@@ -69,12 +41,14 @@ def samples(request, tmp_path_factory):
     root = tmp_path_factory.mktemp(f"offset_{kit.name}")
     netlists = root / "netlists"
     circuit.write(kit, netlists, root / "neutral")
-    vdd, parameters = locked(kit)
+    locked = locked_tt(kit)
+    assert locked.samples == len(SEEDS)
+    vdd, parameters = locked.yield_vdd, locked.parameters
     body = offset_only(BENCH.read_text())
 
     def sample(seed):
         folder = root / f"sample_{seed}"
-        operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters, seed), folder)
+        operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, seed), folder)
         return zero_offset(folder)
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
@@ -102,7 +76,7 @@ def test_the_short_deck_draws_as_the_whole_bench(samples, tmp_path):
     """Seed 1 through the whole core bench gives the short deck's offset: the cut sections draw
     nothing, so the 40 short runs stand for the bench's own samples."""
     kit, netlists, vdd, parameters, offsets, _, _ = samples
-    operating.ngspice(kit, deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
+    operating.ngspice(kit, bench_deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
     with signoff_parameters(parameters):
         figures = post.core(tmp_path, circuit.Sizing.load(kit.name))
     assert figures["vos_mv"] == pytest.approx(offsets[0], abs=1e-4)
@@ -113,8 +87,9 @@ def test_a_planted_input_offset_reads_back(samples, tmp_path):
     or a factor of 2 would show."""
     kit, netlists, vdd, parameters, *_ = samples
     body = offset_only(BENCH.read_text())
-    operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
-    operating.ngspice(kit, deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV), tmp_path / "planted")
+    operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
+    operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV),
+                      tmp_path / "planted")
     clean, planted = zero_offset(tmp_path / "clean"), zero_offset(tmp_path / "planted")
     assert abs(clean) < 0.01
     assert planted - clean == pytest.approx(PLANTED_MV, abs=0.02)

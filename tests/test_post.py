@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 import pytest
+import stairs
 
 from tiles import measure
 from tiles.logamp import post
@@ -27,14 +28,13 @@ def write_ramp(folder, end, low, operating, header="ramp_end ramp_low ramp_op"):
     (folder / "ramp.dat").write_text(f"{header}\n{end} {low} {operating}\n")
 
 
-def write_law(folder):
-    """Both polarities of the law's hard-limiter output into 1.3 kOhm, 41 points a side."""
+def write_law(folder, idd=None, spikes=None, moves=None):
+    """Both polarities of the law's hard-limiter output into 1.3 kOhm, 41 levels a side and
+    zero, as the core bench's staircase."""
     law = Law.centred(0.05, 100e-6)
     vin = 0.005 * 100 ** (np.arange(41) / 40)
     vout = (law.limited_output(vin) - law.limited_output(1e-9)) * 1300
-    rows = [(-v, -o) for v, o in zip(vin[::-1], vout[::-1])] + list(zip(vin, vout))
-    text = "v-sweep vin vout\n" + "".join(f"{i} {v:.9e} {o:.9e}\n" for i, (v, o) in enumerate(rows))
-    (folder / "core.dat").write_text(text)
+    stairs.write(folder / "stair.dat", stairs.rows(*stairs.transfer(vin, vout, idd), moves, spikes))
     write_zero(folder, 1.5e-3)
 
 
@@ -89,6 +89,45 @@ def test_figures_of_a_started_core(tmp_path, corner):
     assert figures["vos_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
+# SUPPLY CURRENT AND SETTLING
+@pytest.mark.parametrize("largest", [0, 40, 41, 82])
+def test_supply_current_is_the_largest_at_a_level_end(tmp_path, corner, largest):
+    idd = np.full(83, 1.30)
+    idd[largest] = 1.40
+    idd[(largest + 20) % 83] = 1.35
+    write_law(tmp_path, idd=idd)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    assert post.core(tmp_path, Sizing.load("sky130"))["idd_ma"] == pytest.approx(1.40, abs=1e-9)
+
+
+@pytest.mark.parametrize("header", ["time vin vout idd", "time level vin vout", "time level vin vout idd extra"])
+def test_a_staircase_file_without_its_columns_fails(tmp_path, corner, capsys, header):
+    write_law(tmp_path)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    path = tmp_path / "stair.dat"
+    path.write_text(f" {header}\n" + path.read_text().split("\n", 1)[1])
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
+    assert "stair.dat" in capsys.readouterr().err
+
+
+def test_supply_current_on_an_edge_is_left_out(tmp_path, corner):
+    spikes = np.zeros(83)
+    spikes[30] = 0.5
+    write_law(tmp_path, spikes=spikes)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    assert post.core(tmp_path, Sizing.load("sky130"))["idd_ma"] == pytest.approx(1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("share, fails", [(1.01, True), (0.99, False)])
+def test_a_level_still_moving_past_the_settling_bound_fails(tmp_path, corner, capsys, share, fails):
+    moves = np.zeros(83)
+    moves[60] = share * post.SETTLED_DB * Sizing.load("sky130").designed_slope()
+    write_law(tmp_path, moves=moves)
+    write_ramp(tmp_path, 0.065, 0.065, 0.065)
+    assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == int(fails)
+    assert ("level 19 has not settled" in capsys.readouterr().err) == fails
+
+
 def test_a_dead_core_prints_a_failing_conformity(tmp_path, corner, capsys):
     write_law(tmp_path)
     write_ramp(tmp_path, 1e-7, 1e-7, 0.065)
@@ -112,7 +151,7 @@ def test_missing_files_fail(tmp_path, corner, capsys):
     assert "no ramp file" in capsys.readouterr().err
     write_ramp(tmp_path, 0.065, 0.065, 0.065)
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
-    assert "no data file" in capsys.readouterr().err
+    assert "stair.dat: no data file" in capsys.readouterr().err
     write_law(tmp_path)
     (tmp_path / "zero.dat").unlink()
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 1
@@ -191,7 +230,7 @@ def test_command_line_prints_every_figure(tmp_path, corner, capsys):
     assert post.main(["core", "--kit", "sky130", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"slope_ratio", "slope_mv_db", "conformity_db", "conformity_ok", "conformity_neg_db",
-                            "vos_mv"}
+                            "idd_ma", "vos_mv"}
     assert all(math.isfinite(float(value)) for value in printed.values())
 
 

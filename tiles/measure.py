@@ -96,6 +96,53 @@ def core(vin, vout, low, high, designed_slope, conformity_max):
     return figures
 
 
+# STAIRCASE
+# A time point lies on a level's middle when it is this close, as a share of the level's length
+ON_TIME = 1e-6
+# Level values are whole numbers to within this
+WHOLE = 1e-9
+
+
+def staircase(time, level, vout, settled):
+    """Rows at the end of each level of a staircase transient, from -top to +top.
+
+    level holds a whole number on each level's flat part and climbs by one from each level to
+    the next, every level being equally long. A level ends at its last row, and the output there
+    must lie within `settled` volts of its value at the level's middle, where a time point must
+    fall."""
+    time, level, vout = (np.asarray(column, dtype=float) for column in (time, level, vout))
+    if not len(time) == len(level) == len(vout) or not len(time):
+        raise MeasureError("a staircase needs one time, level and output a row")
+    top = round(float(np.abs(level).max()))
+    if top < 1 or abs(np.abs(level).max() - top) > WHOLE:
+        raise MeasureError(f"the staircase's highest level is {np.abs(level).max():g}, not a whole number of "
+                           f"at least 1")
+
+    ends = []
+    for step in range(-top, top + 1):
+        rows = np.flatnonzero(np.abs(level - step) <= WHOLE)
+        if not len(rows):
+            raise MeasureError(f"the staircase never holds level {step}")
+        ends.append(rows[-1])
+    ends = np.array(ends)
+
+    lengths = np.diff(time[ends])
+    length = float(np.median(lengths))
+    if length <= 0 or np.any(np.abs(lengths - length) > ON_TIME * length):
+        raise MeasureError(f"the staircase's levels end {lengths.min():g} to {lengths.max():g} s apart, not "
+                           f"equally and in rising order")
+
+    for step, end in zip(range(-top, top + 1), ends):
+        middle = np.flatnonzero(np.abs(time - (time[end] - length / 2)) <= ON_TIME * length)
+        if not len(middle) or abs(level[middle[-1]] - step) > WHOLE:
+            raise MeasureError(f"no time point of level {step} at its middle, {time[end] - length / 2:g} s")
+        moved = vout[end] - vout[middle[-1]]
+        if abs(moved) > settled:
+            raise MeasureError(f"level {step} has not settled: its output moved {moved * 1e6:.1f} uV over its "
+                               f"second half, over {settled * 1e6:.1f} uV")
+    return ends
+
+
 
 # OFFSET
 # A search for the zero crossing has converged when its last step is at most this, in V

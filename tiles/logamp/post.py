@@ -15,6 +15,9 @@ RAMP_TOLERANCE = 0.01
 CORE_FLOOR = 0.5
 # conformity printed when the core did not start, far over any limit
 DEAD_CORE_DB = 99.0
+# largest move of the output over the second half of a transfer level, in dB of input at the
+# designed slope
+SETTLED_DB = 0.05
 
 
 class StartError(Exception):
@@ -55,14 +58,22 @@ def check_start(ramp, designed):
                              f"not the operating point's {operating:.4g} V within {RAMP_TOLERANCE:.0%}")
 
 
+def transfer(folder, sizing):
+    """Input, output and supply current in mA at the end of each level of the transfer staircase."""
+    time, level, vin, vout, idd = measure.read_table(folder / "stair.dat", ("time", "level", "vin", "vout", "idd"))
+    ends = measure.staircase(time, level, vout, SETTLED_DB * sizing.designed_slope())
+    return vin[ends], vout[ends], idd[ends]
+
+
 def core(folder, sizing):
     """Figures of the core bench, with a failing conformity when the core did not start."""
     ramp = read_ramp(folder / "ramp.dat")
-    vin, vout = measure.read_table(folder / "core.dat", ("vin", "vout"))
+    vin, vout, idd = transfer(folder, sizing)
     low = measure.parameter(None, "vin_min")
     high = measure.parameter(None, "vin_max")
     limit = measure.parameter(None, "conformity_max_db")
     figures = measure.core(vin, vout, low, high, sizing.designed_slope(), limit)
+    figures["idd_ma"] = float(idd.max())
     try:
         check_start(ramp, core_volts(sizing))
     except StartError as error:

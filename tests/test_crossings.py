@@ -1,0 +1,71 @@
+import itertools
+import shutil
+import tomllib
+
+import pytest
+
+from tiles.logamp import crossings
+
+SUPPLIES = {"sky130": (1.62, 1.98), "sg13g2": (1.08, 1.32)}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_every_process_against_both_supplies_temperatures_and_every_passive(kit):
+    found = crossings.corners(kit)
+    assert len(found) == 60 and len({corner["name"] for corner in found}) == 60
+    passive = "res" if kit == "sg13g2" else "cap"
+    combinations = {(corner["process"], corner.get(passive, "typical"), corner["temp"], corner["vdd"])
+                    for corner in found}
+    expected = set(itertools.product(crossings.PROCESSES, crossings.PASSIVES[kit], (-40, 125), SUPPLIES[kit]))
+    if kit == "sky130":
+        expected = {(process, "typical" if res == "typical" else res, temp, vdd)
+                    for process, res, temp, vdd in expected}
+    assert combinations == expected
+
+
+def test_sky130_passives_move_together_and_typical_names_none():
+    for corner in crossings.corners("sky130"):
+        assert corner.get("res") == corner.get("cap")
+        assert ("res" in corner) == (not corner["name"].split("_")[1] == "typical")
+
+
+def test_sg13g2_hbt_follows_the_process_as_in_the_locked_table():
+    hbt = {corner["process"]: corner["hbt"] for corner in crossings.corners("sg13g2")}
+    assert hbt == {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_configuration_reads_back_with_the_locked_parameters(kit):
+    text = crossings.configuration(kit)
+    read = tomllib.loads(text)
+    assert read["include"] == f"signoff/logamp_{kit}.toml"
+    assert read["corner"] == crossings.corners(kit)
+    assert all(corner["params"] == crossings.locked_parameters(kit) for corner in read["corner"])
+
+
+def test_a_kit_without_crossings_fails():
+    with pytest.raises(crossings.CrossingError, match="no crossings for kit nokit"):
+        crossings.corners("nokit")
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="no locked limits"):
+        crossings.corners("sky130", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    path = tmp_path / "signoff" / "logamp_sky130.limits.toml"
+    path.write_text("[[corner]\n")
+    with pytest.raises(crossings.CrossingError, match="logamp_sky130.limits.toml"):
+        crossings.corners("sky130", tmp_path)
+    shutil.copy("signoff/logamp_sky130.limits.toml", path)
+    path.write_text(path.read_text().replace('name = "tt"', 'name = "typical"'))
+    with pytest.raises(crossings.CrossingError, match="no single tt corner"):
+        crossings.corners("sky130", tmp_path)
+    path.write_text(path.read_text().replace('name = "typical"', 'name = "tt"').replace(", vdd_max = 1.98}", "}", 1))
+    with pytest.raises(crossings.CrossingError, match="no number vdd_max"):
+        crossings.corners("sky130", tmp_path)
+
+
+def test_command_writes_the_configuration(tmp_path):
+    assert crossings.main(["--kit", "sg13g2", "--out", str(tmp_path)]) == 0
+    assert tomllib.loads((tmp_path / "logamp_sg13g2.toml").read_text())["corner"] == crossings.corners("sg13g2")
+    assert crossings.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1

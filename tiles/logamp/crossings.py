@@ -1,0 +1,94 @@
+import argparse
+import itertools
+import pathlib
+import sys
+import tomllib
+
+# The crossings of the specification's ranges that the locked corners leave out: every process
+# section against both supply extremes, both temperature extremes and every passive corner that
+# the kit composes. SKY130's typical passives are the corner without res and cap keys; SG13G2's
+# hbt follows the process as in the locked table, and the amplifier holds no HBT.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = {"cold": -40, "hot": 125}
+PASSIVES = {"sky130": ("typical", "low", "high"), "sg13g2": ("typ", "bcs", "wcs")}
+SG13G2_HBT = {"ss": "wcs", "ff": "bcs"}
+
+
+class CrossingError(Exception):
+    pass
+
+
+def locked_parameters(kit_name, root="."):
+    """The bench parameters of the locked tt corner."""
+    path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.limits.toml"
+    if not path.is_file():
+        raise CrossingError(f"no locked limits {path}")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingError(f"{path}: {error}") from None
+    found = [corner for corner in limits.get("corner", []) if corner.get("name") == "tt"]
+    if len(found) != 1 or not isinstance(found[0].get("params"), dict):
+        raise CrossingError(f"{path}: no single tt corner with bench parameters")
+    params = found[0]["params"]
+    for name in ("vdd_min", "vdd_max"):
+        if not isinstance(params.get(name), (int, float)):
+            raise CrossingError(f"{path}: the tt corner has no number {name}")
+    return params
+
+
+def corners(kit_name, root="."):
+    if kit_name not in PASSIVES:
+        raise CrossingError(f"no crossings for kit {kit_name}: {', '.join(PASSIVES)}")
+    params = locked_parameters(kit_name, root)
+    supplies = {"low": params["vdd_min"], "high": params["vdd_max"]}
+    found = []
+    for process, passive, (heat, temp), (supply, vdd) in itertools.product(
+            PROCESSES, PASSIVES[kit_name], TEMPERATURES.items(), supplies.items()):
+        corner = {"name": f"{process}_{passive}_{heat}_{supply}", "process": process, "vdd": vdd, "temp": temp}
+        if kit_name == "sky130" and passive != "typical":
+            corner.update(res=passive, cap=passive)
+        if kit_name == "sg13g2":
+            corner.update(res=passive, hbt=SG13G2_HBT.get(process, "typ"))
+        corner["params"] = params
+        found.append(corner)
+    return found
+
+
+def value(item):
+    if isinstance(item, str):
+        return f'"{item}"'
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    return f"{item:g}"
+
+
+def configuration(kit_name, root="."):
+    """The project's configuration of the amplifier with every crossing as a corner of its own."""
+    lines = [f"# written by tiles.logamp.crossings for {kit_name}",
+             f'include = "signoff/logamp_{kit_name}.toml"']
+    for corner in corners(kit_name, root):
+        lines += ["", "[[corner]]", *(f"{key} = {value(entry)}" for key, entry in corner.items())]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.crossings")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", default="build/crossings")
+    args = parser.parse_args(argv)
+    try:
+        text = configuration(args.kit)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"logamp_{args.kit}.toml"
+    path.write_text(text)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

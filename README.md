@@ -59,10 +59,11 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
 | tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
-| tiles/logamp/post.py | the core and AC benches' post steps: start-up check, offset at zero input, worst bandwidth, carrying paths' phase spread |
+| tiles/logamp/post.py | the core and AC benches' post steps: start-up check, the transfer read from the core bench's staircase, offset at zero input, worst bandwidth, carrying paths' phase spread |
+| tiles/logamp/crossings.py | `python3 -m tiles.logamp.crossings --kit sky130` writes build/crossings/logamp_<kit>.toml, the amplifier's configuration with every crossing of the specification's ranges as a corner, for `signoff sim build/crossings/logamp_sky130.toml core --schematic --samples 0` |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
 | tiles/logamp/offset.py | `python3 -m tiles.logamp.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
-| tiles/measure.py | best-fit line, conformity and slope, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
+| tiles/measure.py | best-fit line, conformity and slope, the level ends of a staircase transient, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
 | sizing/ | the amplifier's sizes per kit |
 | benches/ | the amplifier's ngspice benches: core, ac, noise, tran |
