@@ -86,9 +86,8 @@ def flat_count(netlist, top, models):
 def staircase(request, tmp_path_factory):
     """(kit, netlists, iterations a level, transfer at the level ends, its figures) at tt."""
     kit = load(request.param)
+    netlists = request.getfixturevalue(f"logamp_{kit.name}")
     root = tmp_path_factory.mktemp(f"staircase_{kit.name}")
-    netlists = root / "netlists"
-    circuit.write(kit, netlists, root / "neutral")
     output, seconds = run(kit, netlists, counted(BENCH.read_text()), root / "stair")
     transfer = post.transfer(root / "stair", circuit.Sizing.load(kit.name))
     print(f"{kit.name}: {staircase_iterations(output):.1f} iterations a level, {seconds:.1f} s")
@@ -118,8 +117,8 @@ def test_levels_agree_with_a_dc_sweep(staircase, tmp_path):
 
 def test_a_copy_with_every_finger_a_device_costs_as_few_iterations(staircase, tmp_path):
     """The extracted netlist will hold every finger as its own device; a copy of the schematic
-    written that way stands in for it until the layout exists. Its run time is printed, and the
-    architecture's budget for it is 40 s on one core on SKY130, the kit laid out first."""
+    written that way stands in for it until the layout exists. Its run time is printed: the
+    extracted core bench may take 40 s a run on one core on SKY130, the kit laid out first."""
     kit, netlists, _, _, found = staircase
     schematic = flat_count((netlists / "spice" / "logamp.spice").read_text(), "logamp",
                            (kit.models["nmos"], kit.models["pmos"]))
