@@ -7,9 +7,11 @@ bandgap for its summing tails. Its plan ("Log amplifier on two open PDKs:
 architecture") was reviewed once before any design work, and the findings of
 that review ("Design review of the architecture") were fixed in the plan. A
 second reading later raised four more cases, and a third reading of the
-layout and bandgap sections and of the phase of the paths raised eight.
+layout and bandgap sections and of the phase of the paths raised eight. Two
+readings on the crossings of the specification's ranges and on the CI budget
+raised eight more.
 
-This note keeps both lists with the bench or run that must show each fix. The
+This note keeps these lists with the bench or run that must show each fix. The
 primitive library is built on both kits, and the reference's law is in code
 with a numpy model study. The amplifier and its constant-g_m core exist as one
 schematic rendered on SKY130 and on SG13G2, each run through its core, AC,
@@ -453,3 +455,99 @@ them on the schematic.
        and 1 fF from every path node to the far output still reads at most
        2.93°.
      - open: the size must be set again from the extracted cell
+
+Cases on the crossings and the CI budget
+----------------------------------------
+
+Two later readings ran the landed schematic amplifier at crossings of the
+specification's ranges that the locked corners leave out, timed CI on two
+cores, and then worked the changed plan with the project's decks. The plan
+carries each fix. The crossings study, the sizing and the layout do not exist
+yet, so most rows name the part that closes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 26 16
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - run that covers it
+     - status
+   * - U1
+     - A bench stops at a legal corner: the core bench's supply ramp ends
+       with a time step too small at an SG13G2 crossing.
+     - high
+     - Every bench runs at every crossing, mended in the deck without
+       changing what it measures.
+     - The crossings study on both kits, every run giving every figure.
+     - closed for the core bench on both schematics, open for the other
+       benches. ``signoff sim`` of the configurations that
+       ``tiles.logamp.crossings`` writes gave every core figure at all 60
+       crossings of each kit at be2b626. The previous deck stopped at ss/typ
+       1.32 V −40 °C on SG13G2, and the new deck does too without its Gear
+       integration ("Log amplifier", Transfer staircase).
+   * - U2
+     - The phase spread is over the 10° budget on SG13G2 before extraction.
+     - high
+     - The sizing's phase constraint is the 10° budget at the locked corners
+       and the worst crossings.
+     - The crossings study's phase column and the sizing report's table.
+     - open: comes with the crossings study and the sizing
+   * - U3
+     - CI took 45 minutes on two cores with the schematic benches alone.
+     - medium
+     - A 45-minute target and a 90-minute ceiling on two cores, each issue
+       that adds simulations giving its two-core time, and cheaper
+       simulations before any cut.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone in each such issue.
+     - open, as a rule for every issue that adds simulations. With the core
+       bench's transfer as a staircase, ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone of be2b626 with an empty HOME took 20 min 6 s.
+   * - V1
+     - Separate crossings configurations can neither pass nor stand open.
+     - high
+     - The binding crossings are extra corners in the project's own
+       logamp_<kit>.toml.
+     - The crossings issue's CI run.
+     - open: comes with the crossings study
+   * - V2
+     - Extraction alone would take CI past 120 minutes: under SKY130's
+       compatibility mode the dc sweep solves every point from scratch.
+     - high
+     - Each transfer point starts from the last solution by another route,
+       at most 50 iterations a point, and 40 s a run on one core for the
+       extracted core bench, measured on a per-finger copy first.
+     - ``tests/test_staircase.py``: iterations a level on both kits at tt on
+       the schematic and on a per-finger copy, and the levels against a dc
+       sweep of the same netlist.
+     - closed on the schematic and the per-finger copy, open after
+       extraction. The transfer now runs as a staircase in the supply-ramp
+       transient: 30.7 iterations a level on SKY130 at tt against 254 a
+       point in the dc sweep, and 32.6 a level and 13.0 s a run on the
+       per-finger copy of 710 MOS devices (``python3 -m pytest -q -s
+       tests/test_staircase.py`` at d07abca, "Log amplifier", Transfer
+       staircase).
+   * - V3
+     - The sizing's conformity objective missed SG13G2's worst corner.
+     - high
+     - The objective takes every locked corner at minimum supply and the
+       worst conformity crossing.
+     - The sizing report's table at every locked corner.
+     - open: comes with the sizing
+   * - V4
+     - A 1 ms start-up ramp cannot meet a window counted from time zero.
+     - medium
+     - Every start-up window is counted from the end of the ramp.
+     - The start-up bench with the 1 ms ramp at the slow cold corner, and
+       removed_startup failing there.
+     - open: comes with the bandgap
+   * - V5
+     - A staleness test on the sizing file alone misses deck mends, code
+       changes and extraction.
+     - medium
+     - The crossings study hashes every input that sets its figures and runs
+       on the extracted netlist once it exists.
+     - The staleness test with a planted change to each input.
+     - open: comes with the crossings study

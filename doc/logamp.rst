@@ -356,11 +356,15 @@ tt figure within 10 % of this sum.
 Core bench
 ----------
 
-``benches/core.sp`` first ramps the supply from zero in 1 µs and runs 20 µs of transient,
-then solves the DC operating point, then sweeps the differential input at vicm over 41
-log-spaced points from vin_min to vin_max in each polarity, and zero. Its post step,
-``build/venv/bin/python -m tiles.logamp.post core --kit sky130``, computes the figures with
-``tiles/measure.py`` against the designed slope from the sizing.
+``benches/core.sp`` runs one transient. It ramps the supply from zero in 1 µs and holds it
+to 20 µs, takes the differential input at vicm to −vin_max over the next 0.5 µs and holds it
+for 0.5 µs, then climbs a staircase of 83 levels of 80 ns each: 41 log-spaced levels from
+−vin_max to −vin_min, zero, and 41 from vin_min to vin_max. It then solves the DC operating
+point and searches for the offset at zero input. Its post step,
+``build/venv/bin/python -m tiles.logamp.post core --kit sky130``, reads the transfer and the
+supply current at the end of each level and computes the figures with ``tiles/measure.py``
+against the designed slope from the sizing. idd_ma is the largest supply current at a level's
+end, so the charging currents on the edges are left out.
 
 The core must start (second review, case S2). The bench records the voltage on the core's
 resistor at the end of the ramp run, its lowest value over the run's second half, and at the
@@ -387,6 +391,135 @@ ideal source of the designed V_BG across the reference resistor, a series array 
 unit rendered into ``build/sky130/spice/logamp_bench.spice``, and two current-controlled
 sources that copy its current into ``ibias`` and once more out of vdd for the reference's own
 branch. The figures below are all taken with the stand-in.
+
+Transfer staircase
+~~~~~~~~~~~~~~~~~~
+
+Under SKY130's compatibility mode (``ngbehavior=hsa``, which the kit's ngspice start-up file and
+signoff's runs both set) a dc sweep solves every point from scratch with gmin stepping. At tt
+the bench's earlier 83-point dc sweep took 21,092 Newton iterations, 7.3 s of a 9.0 s run
+(``rusage`` in signoff's run deck of 15f2dce), and on a copy with every finger a device of its
+own the bench took 165 s (design review, case V2). A transient starts each time point from the
+last one's solution, so the transfer is now read from a staircase in the supply-ramp
+transient.
+
+* Each level starts with a 5 ns edge and is read at its last time point. A B source sets no
+  time points, so a repeating PWL source (Vmark) puts a corner at the start and the middle of
+  every level.
+* A level is 80 ns. The input disturbs the bias: in a scratch SKY130 run at tt the shared
+  tail-mirror gate ``nb`` rose 0.28 mV while the input fell to −vin_max and took about a
+  microsecond to return, so a level read too early lags the DC transfer. In scratch runs on
+  SG13G2 at tt, levels of 40, 60 and 80 ns read the transfer up to 147, 78 and 45 µV from a dc
+  sweep. The longer level costs few iterations, because the time step grows once a level has
+  settled.
+* The post step fails the bench when a level's output moved by more than 0.05 dB at the
+  designed slope over its second half (0.52 mV on SKY130, 0.18 mV on SG13G2). For a settling
+  of one exponential that is more than half done at the level's middle, the error left at its
+  end is smaller than that move.
+* The transient uses Gear integration and a largest step of 100 ns. With the trapezoidal rule
+  the supply ramp stops with a time step too small on node ``a1n`` at SG13G2's ss/typ
+  1.32 V −40 °C crossing (design review, case U1), and the same crossing at 125 °C rang a
+  level past the settling bound.
+* idd_ma is taken at the level ends, where the supply current is the DC current.
+
+.. list-table:: The staircase at tt (``python3 -m pytest -q -s tests/test_staircase.py`` at d07abca)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - Newton iterations a level, schematic
+     - 30.7 (the dc sweep: 254 a point)
+     - 33.7
+   * - MOS devices, schematic and per-finger copy
+     - 126 and 710
+     - 126 and 946
+   * - iterations a level, per-finger copy
+     - 32.6
+     - 27.2
+   * - run time of the bench on the per-finger copy, one core
+     - 13.0 s
+     - 40.3 s
+   * - largest level difference from a dc sweep of the same netlist
+     - 13.0 µV (0.001 dB)
+     - 48.7 µV (0.014 dB)
+   * - conformity, staircase against dc sweep (dB)
+     - 0.5589 against 0.5591
+     - 0.8239 against 0.8273
+   * - other polarity (dB)
+     - 0.5581 against 0.5591
+     - 0.8305 against 0.8277
+   * - slope ratio
+     - 1.01744 against 1.01741
+     - 1.01968 against 1.01940
+   * - supply current (mA)
+     - 1.3361 against 1.3358
+     - 1.5235 against 1.5215
+
+``tests/test_staircase.py`` holds the iterations to at most 50 a level on both copies, and the
+staircase to the dc sweep within 0.15 mV at every level, 0.01 dB of conformity in each
+polarity, 0.002 of slope ratio and 0.2 % of supply current. The per-finger copy must give the
+schematic's figures within 0.001 dB, 0.001 and 0.1 %, which holds the copy itself. A run of the
+bench on SKY130's per-finger copy stays inside the extracted bench's budget of 40 s on one core.
+SG13G2's copy takes 40.3 s, because its PSP models cost more a device, and it has no layout
+before the next release.
+
+Over every locked corner at the three temperatures, ``signoff run`` of both configurations at
+be2b626 moved the figures by at most these amounts from the dc sweep of the previous deck, which
+was run from 15f2dce through ``signoff sim`` on a scratch configuration. The worst corner of
+every row is the same, so the rows' figures on signoff/pending stand.
+
+.. list-table:: The staircase against the dc sweep over the corners
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - figure
+     - SKY130, 5 corners, 20 runs
+     - SG13G2, 17 corners, 68 runs
+   * - conformity
+     - −0.0005 dB (ss_cold_low)
+     - −0.0077 dB (ss/wcs 1.08 V at 27 °C)
+   * - other polarity
+     - −0.0013 dB (ss_cold_low)
+     - −0.0104 dB (the same)
+   * - slope ratio
+     - +0.00004
+     - +0.00036
+   * - supply current
+     - +0.04 %
+     - +0.20 %
+
+Every crossing runs. ``python3 -m tiles.logamp.crossings --kit sky130`` (and ``--kit sg13g2``)
+writes ``build/crossings/logamp_<kit>.toml``, the project's configuration with the 60 crossings
+of its kit as corners: the five process sections against both supply extremes, −40 and 125 °C
+and the passives' three corners. ``signoff sim build/crossings/logamp_<kit>.toml core
+--schematic --samples 0`` at be2b626 ran the core bench at every corner and at the slope row's
+three temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings are locked
+corners of the same name. Every run gave every figure.
+
+.. list-table:: The core bench over every crossing and locked corner (the same run)
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - conformity (dB)
+     - 0.40 to 0.745 (ss, low passives, 1.62 V, 125 °C)
+     - 0.50 to 1.396 (ss/bcs, 1.08 V, 125 °C, locked)
+   * - slope ratio
+     - 0.990 to 1.046
+     - 0.954 to 1.051
+   * - supply current (mA)
+     - 1.01 to 1.844 (ss, low passives, 1.98 V, 125 °C)
+     - 1.11 to 2.403 (ff/bcs, 1.32 V, 125 °C)
+   * - largest move of a level over its second half
+     - 0.246 mV, 0.024 dB (level 0, ff, high passives, 1.98 V, −40 °C)
+     - 0.089 mV, 0.025 dB (level 41, fs/wcs, 1.08 V, −40 °C)
+
+SKY130's worst conformity lies at a crossing, 0.15 dB over the worst locked corner. The
+crossings study will carry such corners into CI.
 
 AC, noise and step benches
 --------------------------
@@ -431,7 +564,8 @@ the core bench's ramp run, since dropped: at 0.4 µs, and at 0.1 µs, the ramp r
 a time step too small at ff/wcs on SG13G2) moved the extremes over the corners by at most
 0.3 %. Points every 40 ns in the ramp run, which also bound its step, ran clean at five SG13G2
 corners tried alone but stopped the same way at ss/bcs −40 °C in a CI run of 7bb339f, so the
-ramp run keeps its 20 ns. On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
+ramp run kept its 20 ns under the trapezoidal rule. It now runs under Gear integration with a
+largest step of 100 ns ("Transfer staircase"). On SG13G2 rise went from 0.770–1.084 to 0.767–1.082 ns and fall from 3.164–4.032 to
 3.162–4.030 ns; on SKY130 rise from 1.176–1.595 to 1.175–1.594 ns and fall from 2.071–2.954 to
 2.068–2.952 ns. The figure tables in this note come from runs before the change.
 
@@ -1642,6 +1776,16 @@ Misses and weaknesses
 * The start-up's weak PMOS (0.42/20 µm) lies in a model bin whose CLM parameter is negative at
   ss −40 °C. ngspice's model check stops on it, and the kit's ngspice start-up file, which
   signoff and the operating-point study both load, skips that check.
+* The core bench reads its transfer from a staircase, which lags the DC transfer through the
+  bias: on SG13G2 conformity moved by up to 0.008 dB (0.010 dB in the other polarity) and the
+  supply current by up to 0.2 % over the locked corners. The post step holds each level's move
+  over its second half to 0.05 dB, and the largest seen over every corner and crossing is
+  0.025 dB.
+* The AC bench still solves an operating point at each of its ten levels, and under SKY130's
+  compatibility mode every one of them goes through gmin stepping. Its cost on a per-finger
+  copy has not been measured.
+* SG13G2's per-finger copy takes 40.3 s a core-bench run, at the 40 s that SKY130's extracted
+  bench may take. SG13G2 is laid out in the next release.
 * The supply figure counts the stand-in as two copies of ibias. The bandgap's own current is
   unknown until it is designed.
 
