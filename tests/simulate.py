@@ -3,13 +3,12 @@ import pathlib
 import re
 import shutil
 import subprocess
-import tomllib
 from contextlib import contextmanager
 from typing import NamedTuple
 
 import pytest
 
-from tiles.logamp import operating
+from tiles.logamp import crossings, operating
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -87,7 +86,7 @@ class Locked(NamedTuple):
 
 def locked_tt(kit):
     """The tt corner and the mc_yield row, from the locked limits."""
-    limits = tomllib.loads(pathlib.Path(f"signoff/logamp_{kit.name}.limits.toml").read_text())
+    limits = crossings.locked_limits(kit.name)
     rows = [row for row in limits["spec"] if row["name"] == "mc_yield"]
     corners = [corner for corner in limits["corner"] if corner["name"] == "tt"]
     assert len(rows) == 1 and len(corners) == 1

@@ -143,7 +143,6 @@ def staircase(time, level, vout, settled):
     return ends
 
 
-
 # OFFSET
 # A search for the zero crossing has converged when its last step is at most this, in V
 CROSSING_STEP = 1e-7

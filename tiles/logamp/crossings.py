@@ -18,15 +18,21 @@ class CrossingError(Exception):
     pass
 
 
-def locked_parameters(kit_name, root="."):
-    """The bench parameters of the locked tt corner."""
+def locked_limits(kit_name, root="."):
+    """The amplifier's locked limits on a kit, as read from signoff/."""
     path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.limits.toml"
     if not path.is_file():
         raise CrossingError(f"no locked limits {path}")
     try:
-        limits = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}") from None
+
+
+def locked_parameters(kit_name, root="."):
+    """The bench parameters of the locked tt corner."""
+    path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.limits.toml"
+    limits = locked_limits(kit_name, root)
     found = [corner for corner in limits.get("corner", []) if corner.get("name") == "tt"]
     if len(found) != 1 or not isinstance(found[0].get("params"), dict):
         raise CrossingError(f"{path}: no single tt corner with bench parameters")
