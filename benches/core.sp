@@ -60,6 +60,7 @@ let vout = v(voutp) - v(voutn)
 let idd = -i(Vsup) * 1e3
 let level = v(u)
 wrdata stair.dat level vin vout idd
+* the operating point at zero input is also the offset search's first step
 op
 let ramp_op = v(xdut.rb)
 echo "ramp_end ramp_low ramp_op" > ramp.dat
@@ -76,7 +77,9 @@ set step = 1
 echo "step vin vout gain" > zero.dat
 while abs($step) > 1e-7 and $count < 20
   alter Vz dc = $zin
-  op
+  if $count > 0
+    op
+  end
   let vo = v(voutp) - v(voutn)
   let vi = v(vd)
   set vo = $&vo

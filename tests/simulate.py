@@ -1,10 +1,8 @@
 import os
 import pathlib
-import re
 import shutil
 import subprocess
 from contextlib import contextmanager
-from typing import NamedTuple
 
 import pytest
 
@@ -77,50 +75,13 @@ def signoff_parameters(parameters):
 
 
 # DECKS AT THE LOCKED TT CORNER
-class Locked(NamedTuple):
-    vdd: float              # the tt corner's supply
-    parameters: dict        # its bench parameters
-    yield_vdd: float        # the mc_yield row's supply
-    samples: int            # and its sample count
-
-
 def locked_tt(kit):
-    """The tt corner and the mc_yield row, from the locked limits."""
-    limits = crossings.locked_limits(kit.name)
-    rows = [row for row in limits["spec"] if row["name"] == "mc_yield"]
-    corners = [corner for corner in limits["corner"] if corner["name"] == "tt"]
-    assert len(rows) == 1 and len(corners) == 1
-    return Locked(corners[0]["vdd"], corners[0]["params"], rows[0]["at"]["vdd"], rows[0]["samples"])
+    return crossings.locked_tt(kit.name)
 
 
 def bench_deck(kit, body, netlists, vdd, parameters, seed=None, planted_mv=0.0, cells=("logamp", "logamp_bench")):
-    """A bench at tt and vdd with the kit's mismatch draws on for a seed, or off for None, as
-    signoff composes its runs; run it with operating.ngspice for the kit's start-up file. A
-    planted offset raises vinp by planted_mv."""
-    title, rest = body.split("\n", 1)
-    process, _, temp, res = operating.CORNERS[kit.name]["tt"]
-    header = operating.corner_header(kit, process, vdd, temp, res, mismatch=seed is not None)
-    values = " ".join(f"{name}={value:g}" for name, value in parameters.items() if name not in ("vdd",))
-    lines = [title, *header, f".param {values}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".include {netlists / 'spice' / name}.spice" for name in cells]
+    """operating.bench_deck, and a planted offset raises vinp by planted_mv."""
     if planted_mv:
-        assert "Ep vinp cm vd 0 0.5" in rest
-        rest = rest.replace("Ep vinp cm vd 0 0.5", f"Ep vinp planted vd 0 0.5\nVplanted planted cm {planted_mv}m")
-    return "\n".join(lines) + "\n" + rest
-
-
-def per_finger(netlist):
-    """A netlist with every device of m fingers written as m devices of one finger, as an
-    extracted netlist holds them."""
-    lines = []
-    for line in netlist.splitlines():
-        match = re.search(r" m=(\d+)( mult=\d+)?", line)
-        if line.startswith("X") and match and int(match.group(1)) > 1:
-            name, rest = line.split(" ", 1)
-            single = rest.replace(match.group(0), " m=1" + (" mult=1" if match.group(2) else ""))
-            lines += [f"{name}_{finger} {single}" for finger in range(int(match.group(1)))]
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+        assert "Ep vinp cm vd 0 0.5" in body
+        body = body.replace("Ep vinp cm vd 0 0.5", f"Ep vinp planted vd 0 0.5\nVplanted planted cm {planted_mv}m")
+    return operating.bench_deck(kit, body, netlists, vdd, parameters, seed, cells)

@@ -1,4 +1,5 @@
 import itertools
+import pathlib
 import shutil
 import tomllib
 
@@ -69,3 +70,27 @@ def test_command_writes_the_configuration(tmp_path):
     assert crossings.main(["--kit", "sg13g2", "--out", str(tmp_path)]) == 0
     assert tomllib.loads((tmp_path / "logamp_sg13g2.toml").read_text())["corner"] == crossings.corners("sg13g2")
     assert crossings.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_locked_tt_reads_the_corner_and_the_yield_row(kit):
+    locked = crossings.locked_tt(kit)
+    assert locked.vdd == pytest.approx(SUPPLIES[kit][0] / 0.9)
+    assert locked.yield_vdd == SUPPLIES[kit][0]
+    assert locked.samples == 40
+    assert locked.parameters == crossings.locked_parameters(kit)
+
+
+def test_locked_tt_without_its_corner_or_yield_row_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    path = tmp_path / "signoff" / "logamp_sky130.limits.toml"
+    text = pathlib.Path("signoff/logamp_sky130.limits.toml").read_text()
+    path.write_text(text.replace('name = "mc_yield"', 'name = "yield"'))
+    with pytest.raises(crossings.CrossingError, match="0 mc_yield rows"):
+        crossings.locked_tt("sky130", tmp_path)
+    path.write_text(text.replace('name = "tt"', 'name = "typical"'))
+    with pytest.raises(crossings.CrossingError, match="0 tt corners"):
+        crossings.locked_tt("sky130", tmp_path)
+    path.write_text(text.replace("samples = 40", "count = 40", 1))
+    with pytest.raises(crossings.CrossingError, match="no 'samples'"):
+        crossings.locked_tt("sky130", tmp_path)

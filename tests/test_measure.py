@@ -433,3 +433,37 @@ def test_path_counts_from_ten_percent(share, expected):
 def test_unusable_spread_fails(phases, carried):
     with pytest.raises(measure.MeasureError):
         measure.spread(phases, carried)
+
+
+# NEWTON ITERATIONS
+def rusage(*counts):
+    return "".join(f"Note: run\nTransient iterations = {count}\n" for count in counts)
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)])
+def test_staircase_iterations_at_and_just_past_the_limit(extra, fails):
+    output = rusage(0, 875, 875 + 875 + 50 * 83 + extra)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="over 50"):
+            measure.staircase_iterations(output, 83, 50)
+    else:
+        assert measure.staircase_iterations(output, 83, 50) == pytest.approx(50.0)
+
+
+def test_staircase_iterations_count_only_the_staircase():
+    assert measure.staircase_iterations(rusage(10, 110, 410), 10, 50) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("output", [
+    "Transient iterations = 12x4\n" + rusage(0, 100, 300),
+    rusage(0, 100) + "Transient iterations =\n",
+    rusage(0, 100) + "Transient iterations = -300\n",
+    rusage(0, 100),
+    rusage(0, 100, 300, 500),
+    rusage(100, 50, 300),
+    rusage(0, 100, 200),
+    "",
+])
+def test_garbled_or_missing_rusage_fails(output):
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_iterations(output, 83, 50)

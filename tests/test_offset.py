@@ -23,11 +23,12 @@ PLANTED_MV = 2.0
 
 # DECKS
 def offset_only(text):
-    """The core bench with its offset search alone: the supply ramp and the transfer sweep take
-    most of its time and draw no random number, so they are cut."""
+    """The core bench with its offset search alone, on the operating point that it starts from:
+    the supply ramp and the transfer sweep take most of its time and draw no random number, so
+    they are cut."""
     start, end = (text.find(marker) for marker in SKIPPED)
     assert 0 <= start < end, "the core bench's ramp and offset sections are not where this test expects"
-    return text[:start] + text[end:]
+    return text[:start] + "op\n\n" + text[end:]
 
 
 def zero_offset(folder):

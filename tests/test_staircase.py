@@ -1,14 +1,15 @@
+import math
 import pathlib
 import re
 import time
 
 import numpy as np
 import pytest
-from simulate import bench_deck, locked_tt, per_finger
+from simulate import bench_deck, locked_tt
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, operating, post
+from tiles.logamp import circuit, fingers, operating, post
 
 BENCH = pathlib.Path("benches/core.sp")
 LEVELS = 83
@@ -25,26 +26,24 @@ OFFSET_SECTION = "* OFFSET AT ZERO INPUT"
 
 def counted(text):
     """The bench with a transient up to the staircase's start ahead of its own, and the
-    iteration counts after each."""
+    iteration counts before, between and after them."""
     assert text.count(TRANSIENT) == 1, "the core bench's transient is not the one this test expects"
     lead = ".csparam lead_end = {stair_start}\n"
-    text = text.replace(".control\n", lead + ".control\n", 1)
+    text = text.replace(".control\n", lead + ".control\nrusage traniter\n", 1)
     return text.replace(TRANSIENT, f"tran 20n $&lead_end 0 100n\nrusage traniter\n{TRANSIENT}\nrusage traniter")
 
 
-def staircase_iterations(output):
-    counts = [int(count) for count in re.findall(r"^Transient iterations\s*=\s*(\d+)", output, re.M)]
-    assert len(counts) == 2, output[-2000:]
-    return (counts[1] - counts[0]) / LEVELS
+def iterations(output, limit=ITERATIONS_A_LEVEL):
+    return measure.staircase_iterations(output, LEVELS, limit)
 
 
 def swept(text):
     """The bench with its staircase replaced by a dc sweep of u, the way it read its transfer
-    before the staircase; the offset search stays."""
+    before the staircase; the offset search stays, after the operating point that it starts on."""
     text = re.sub(r"^Bu u 0 .*?(?=^Vmark )", "Vu u 0 0\n", text, count=1, flags=re.M | re.S)
     start, end = text.index(RAMP_SECTION), text.index(OFFSET_SECTION)
     sweep = ["dc Vu -41 41 1", "let vin = v(vd)", "let vout = v(voutp) - v(voutn)", "let idd = -i(Vsup) * 1e3",
-             "wrdata sweep.dat vin vout idd", ""]
+             "wrdata sweep.dat vin vout idd", "op", ""]
     return text[:start] + "\n".join(sweep) + text[end:]
 
 
@@ -63,40 +62,21 @@ def figures(kit, vin, vout, idd):
     return found
 
 
-def flat_count(netlist, top, models):
-    """MOS devices under the top cell once every subcircuit is flattened."""
-    cells, name = {}, None
-    for line in netlist.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            name = words[1]
-            cells[name] = []
-        elif words[:1] == [".ends"]:
-            name = None
-        elif name and line.startswith("X"):
-            cells[name].append([word for word in words[1:] if "=" not in word][-1])
-
-    def count(cell):
-        return sum(1 if called in models else count(called)
-                   for called in cells[cell] if called in models or called in cells)
-    return count(top)
-
-
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
 def staircase(request, tmp_path_factory):
-    """(kit, netlists, iterations a level, transfer at the level ends, its figures) at tt."""
+    """(kit, netlists, ngspice's output, transfer at the level ends, its figures) at tt."""
     kit = load(request.param)
     netlists = request.getfixturevalue(f"logamp_{kit.name}")
     root = tmp_path_factory.mktemp(f"staircase_{kit.name}")
     output, seconds = run(kit, netlists, counted(BENCH.read_text()), root / "stair")
     transfer = post.transfer(root / "stair", circuit.Sizing.load(kit.name))
-    print(f"{kit.name}: {staircase_iterations(output):.1f} iterations a level, {seconds:.1f} s")
-    return kit, netlists, staircase_iterations(output), transfer, figures(kit, *transfer)
+    print(f"{kit.name}: {iterations(output, math.inf):.2f} iterations a level, {seconds:.1f} s")
+    return kit, netlists, output, transfer, figures(kit, *transfer)
 
 
 def test_transfer_costs_at_most_fifty_iterations_a_level(staircase):
-    kit, _, iterations, _, _ = staircase
-    assert 0 < iterations <= ITERATIONS_A_LEVEL, f"{kit.name}: {iterations:.1f} iterations a level"
+    _, _, output, _, _ = staircase
+    assert 0 < iterations(output) <= ITERATIONS_A_LEVEL
 
 
 def test_levels_agree_with_a_dc_sweep(staircase, tmp_path):
@@ -120,21 +100,16 @@ def test_a_copy_with_every_finger_a_device_costs_as_few_iterations(staircase, tm
     written that way stands in for it until the layout exists. Its run time is printed: the
     extracted core bench may take 40 s a run on one core on SKY130, the kit laid out first."""
     kit, netlists, _, _, found = staircase
-    schematic = flat_count((netlists / "spice" / "logamp.spice").read_text(), "logamp",
-                           (kit.models["nmos"], kit.models["pmos"]))
+    schematic = fingers.mos_count((netlists / "spice" / "logamp.spice").read_text(), kit)
     copy = tmp_path / "netlists"
-    (copy / "spice").mkdir(parents=True)
-    for name in ("logamp", "logamp_bench"):
-        text = (netlists / "spice" / f"{name}.spice").read_text()
-        (copy / "spice" / f"{name}.spice").write_text(per_finger(text) if name == "logamp" else text)
-    devices = flat_count((copy / "spice" / "logamp.spice").read_text(), "logamp",
-                         (kit.models["nmos"], kit.models["pmos"]))
+    fingers.write_copy(netlists, copy)
+    devices = fingers.mos_count((copy / "spice" / "logamp.spice").read_text(), kit)
     output, seconds = run(kit, copy, counted(BENCH.read_text()), tmp_path / "run")
-    iterations = staircase_iterations(output)
+    average = iterations(output)
     each = figures(kit, *post.transfer(tmp_path / "run", circuit.Sizing.load(kit.name)))
     print(f"{kit.name} per finger: {devices} MOS devices against {schematic} in the schematic, "
-          f"{iterations:.1f} iterations a level, {seconds:.1f} s, {each}")
-    assert 0 < iterations <= ITERATIONS_A_LEVEL
+          f"{average:.1f} iterations a level, {seconds:.1f} s, {each}")
+    assert 0 < average <= ITERATIONS_A_LEVEL
     for name in ("conformity_db", "conformity_neg_db", "slope_ratio"):
         assert each[name] == pytest.approx(found[name], abs=1e-3), name
     assert each["idd_ma"] == pytest.approx(found["idd_ma"], rel=1e-3)

@@ -143,6 +143,43 @@ def staircase(time, level, vout, settled):
     return ends
 
 
+# NEWTON ITERATIONS
+# ngspice counts transient iterations from the start of the run, over every transient
+ITERATIONS_LINE = "Transient iterations"
+
+
+def transient_iterations(output):
+    """Every transient iteration count that ngspice's rusage printed, in order."""
+    counts = []
+    for line in output.splitlines():
+        if not line.lstrip().startswith(ITERATIONS_LINE):
+            continue
+        words = line.split("=")
+        if len(words) != 2 or not words[1].strip().isdigit():
+            raise MeasureError(f"unreadable rusage line: {line.strip()!r}")
+        counts.append(int(words[1]))
+    return counts
+
+
+def staircase_iterations(output, levels, limit):
+    """Newton iterations a level of a staircase, from three counts: before the first analysis,
+    after a transient up to the staircase's start, and after the whole transient. The whole
+    transient repeats the first one's time points, so the staircase costs the difference
+    between the two transients. Fails above limit."""
+    counts = transient_iterations(output)
+    if len(counts) != 3:
+        raise MeasureError(f"{len(counts)} transient iteration counts, where the staircase needs 3")
+    before, lead, whole = counts
+    stairs = (whole - lead) - (lead - before)
+    if not before <= lead <= whole or stairs <= 0 or levels < 1:
+        raise MeasureError(f"transient iteration counts {before}, {lead}, {whole} leave the staircase "
+                           f"{stairs} iterations over {levels} levels")
+    average = stairs / levels
+    if average > limit:
+        raise MeasureError(f"the staircase took {average:.2f} iterations a level, over {limit:g}")
+    return average
+
+
 # OFFSET
 # A search for the zero crossing has converged when its last step is at most this, in V
 CROSSING_STEP = 1e-7

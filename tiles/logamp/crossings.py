@@ -3,6 +3,7 @@ import itertools
 import pathlib
 import sys
 import tomllib
+from typing import NamedTuple
 
 # The crossings of the specification's ranges that the locked corners leave out: every process
 # section against both supply extremes, both temperature extremes and every passive corner that
@@ -41,6 +42,26 @@ def locked_parameters(kit_name, root="."):
         if not isinstance(params.get(name), (int, float)):
             raise CrossingError(f"{path}: the tt corner has no number {name}")
     return params
+
+
+class Locked(NamedTuple):
+    vdd: float              # the tt corner's supply
+    parameters: dict        # its bench parameters
+    yield_vdd: float        # the mc_yield row's supply
+    samples: int            # and its sample count
+
+
+def locked_tt(kit_name, root="."):
+    """The tt corner and the mc_yield row, from the locked limits."""
+    limits = locked_limits(kit_name, root)
+    rows = [row for row in limits.get("spec", []) if row.get("name") == "mc_yield"]
+    found = [corner for corner in limits.get("corner", []) if corner.get("name") == "tt"]
+    if len(rows) != 1 or len(found) != 1:
+        raise CrossingError(f"the locked limits on {kit_name} hold {len(found)} tt corners and {len(rows)} mc_yield rows")
+    try:
+        return Locked(found[0]["vdd"], found[0]["params"], rows[0]["at"]["vdd"], rows[0]["samples"])
+    except (KeyError, TypeError) as error:
+        raise CrossingError(f"the locked limits on {kit_name}: no {error} in the tt corner or mc_yield row") from None
 
 
 def corners(kit_name, root="."):

@@ -218,6 +218,20 @@ def ngspice(kit, text, folder):
     return output
 
 
+def bench_deck(kit, body, netlists, vdd, parameters, seed=None, cells=("logamp", "logamp_bench")):
+    """A bench at tt and vdd with the kit's mismatch draws on for a seed, or off for None, as
+    signoff composes its runs; run it with ngspice() for the kit's start-up file."""
+    title, rest = body.split("\n", 1)
+    process, _, temp, res = CORNERS[kit.name]["tt"]
+    header = corner_header(kit, process, vdd, temp, res, mismatch=seed is not None)
+    values = " ".join(f"{name}={value:g}" for name, value in parameters.items() if name != "vdd")
+    lines = [title, *header, f".param {values}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {pathlib.Path(netlists).resolve() / 'spice' / name}.spice" for name in cells]
+    return "\n".join(lines) + "\n" + rest
+
+
 def transconductances(text, probes):
     """{stage: g_m/I_D of its input devices at zero input, averaged over the two}."""
     rows = re.findall(r"^device (\S+) (\S+) (\S+)$", text, re.M)
