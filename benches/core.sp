@@ -60,7 +60,10 @@ let vout = v(voutp) - v(voutn)
 let idd = -i(Vsup) * 1e3
 let level = v(u)
 wrdata stair.dat level vin vout idd
-* the operating point at zero input is also the offset search's first step
+* the operating point at zero input is also the offset search's first step. Where the first
+* Newton solve fails it uses source stepping, because dynamic gmin stepping took 1,409
+* iterations an operating point on SG13G2's per-finger copy against 158
+option gminsteps=0
 op
 let ramp_op = v(xdut.rb)
 echo "ramp_end ramp_low ramp_op" > ramp.dat
