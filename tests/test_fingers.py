@@ -67,12 +67,12 @@ def test_missing_rendered_netlist_fails(tmp_path):
 
 # OPERATING POINT
 def test_raw_file_reads_nodes_and_branches():
-    nodes, branches = fingers.read_raw(CASES / "op.raw")
+    nodes, branches = fingers.read_raw(CASES / "op.txt")
     assert nodes == {"v(vdd)": 1.8, "v(xdut.a1p)": 0.9, "v(xdut.x1.n1)": 0.5}
     assert branches == {"i(vsup)": -1.3e-3}
 
 
-@pytest.mark.parametrize("name", ["short.raw", "word.raw", "headless.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["short.txt", "word.txt", "headless.txt", "missing.txt"])
 def test_garbled_or_missing_raw_file_fails(name):
     with pytest.raises(fingers.FingerError):
         fingers.read_raw(CASES / name)
