@@ -485,7 +485,7 @@ yet, so most rows name the part that closes them.
      - closed for the core bench on both schematics, open for the other
        benches. ``signoff sim`` of the configurations that
        ``tiles.logamp.crossings`` writes gave every core figure at all 60
-       crossings of each kit at be2b626. The previous deck stopped at ss/typ
+       crossings of each kit at df89bf2. The previous deck stopped at ss/typ
        1.32 V −40 °C on SG13G2, and the new deck does too without its Gear
        integration ("Log amplifier", Transfer staircase).
    * - U2
@@ -521,14 +521,17 @@ yet, so most rows name the part that closes them.
        extracted core bench, measured on a per-finger copy first.
      - ``tests/test_staircase.py``: iterations a level on both kits at tt on
        the schematic and on a per-finger copy, and the levels against a dc
-       sweep of the same netlist.
+       sweep of the same netlist. ``make -C doc/studies/fingers``: the
+       per-finger copy's operating point and each bench's run time on one
+       core.
      - closed on the schematic and the per-finger copy, open after
        extraction. The transfer now runs as a staircase in the supply-ramp
-       transient: 30.7 iterations a level on SKY130 at tt against 254 a
-       point in the dc sweep, and 32.6 a level and 13.0 s a run on the
-       per-finger copy of 710 MOS devices (``python3 -m pytest -q -s
-       tests/test_staircase.py`` at d07abca, "Log amplifier", Transfer
-       staircase).
+       transient: 20.5 iterations a level on SKY130 at tt against 254 a
+       point in the dc sweep, and the core bench takes 14.3 s a run on
+       one core on the per-finger copy of 710 MOS devices ("Log amplifier",
+       Transfer staircase and Extracted stand-in). The counts of 30.7 and
+       33.7 a level given at d07abca took in the supply ramp's transient
+       too.
    * - V3
      - The sizing's conformity objective missed SG13G2's worst corner.
      - high

@@ -384,7 +384,8 @@ output over its gain. It is positive when the output at zero input is positive, 
 were higher. The post step fails if the last gain is not positive or the last step is over
 0.1 µV. A core that did not start prints no vos_mv. A clean sample takes three steps, and the
 skewed_input_width fault (below, about 11 mV) five. Each step costs two solutions, where a
-sweep across ±50 mV at the same accuracy took about 40.
+sweep across ±50 mV at the same accuracy took about 40. The first step takes the operating
+point that the start-up check has just read, so it costs the ``tf`` alone.
 
 ``ibias`` comes from a stand-in for the bandgap, which has no circuit yet. The stand-in is an
 ideal source of the designed V_BG across the reference resistor, a series array of the load's
@@ -398,10 +399,9 @@ Transfer staircase
 Under SKY130's compatibility mode (``ngbehavior=hsa``, which the kit's ngspice start-up file and
 signoff's runs both set) a dc sweep solves every point from scratch with gmin stepping. At tt
 the bench's earlier 83-point dc sweep took 21,092 Newton iterations, 7.3 s of a 9.0 s run
-(``rusage`` in signoff's run deck of 15f2dce), and on a copy with every finger a device of its
-own the bench took 165 s (design review, case V2). A transient starts each time point from the
-last one's solution, so the transfer is now read from a staircase in the supply-ramp
-transient.
+(``rusage`` in signoff's run deck of 15f2dce), and on a copy with every finger a device of its own the bench took 165 s (design review,
+case V2). A transient starts each time point from the last one's solution, so the transfer is
+now read from a staircase in the supply-ramp transient.
 
 * Each level starts with a 5 ns edge and is read at its last time point. A B source sets no
   time points, so a repeating PWL source (Vmark) puts a corner at the start and the middle of
@@ -422,7 +422,66 @@ transient.
   level past the settling bound.
 * idd_ma is taken at the level ends, where the supply current is the DC current.
 
-.. list-table:: The staircase at tt (``python3 -m pytest -q -s tests/test_staircase.py`` at d07abca)
+The table gives ngspice's ``rusage`` count after each analysis of the bench at tt, under the
+kit's start-up file as signoff runs it, for the deck of 15f2dce (trapezoidal ramp run to
+20 µs, then a dc sweep) and for df89bf2's. The staircase's own count is the whole transient's
+less a transient run to the staircase's start, which takes the same time points (compared
+point by point at tt on both kits). The run times are five pairs of runs, the two decks taken
+in turn on one core, and the new deck was faster in every pair. The first Newton solve of an operating point fails on both kits, on SKY130 under the
+compatibility mode and on SG13G2 because the ``rppd`` units' internal nodes leave the first
+matrix singular. ngspice then steps gmin by default, which took 1,409 iterations an operating
+point on SG13G2's per-finger copy, so the bench steps the sources instead (158 iterations
+there). On SKY130's schematic that costs 335 iterations against 251, in less time.
+
+.. list-table:: Newton iterations of the core bench at tt, before and after the staircase
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - analysis
+     - SKY130, 15f2dce
+     - SKY130, df89bf2
+     - SG13G2, 15f2dce
+     - SG13G2, df89bf2
+   * - supply ramp (transient to the staircase's start)
+     - 2,289
+     - 875
+     - 2,111
+     - 623
+   * - transfer, 83 points (dc sweep, then staircase)
+     - 21,092
+     - 1,704
+     - 629
+     - 2,177
+   * - operating point and offset search at tt
+     - 753
+     - 669
+     - 720
+     - 343
+   * - whole bench
+     - 24,134
+     - 3,248
+     - 3,460
+     - 3,143
+   * - transfer, iterations a point
+     - 254
+     - 20.5
+     - 7.6
+     - 26.2
+   * - run time on one core (five runs)
+     - 7.9 to 9.8 s
+     - 1.5 to 2.1 s
+     - 4.5 to 6.0 s
+     - 4.2 to 5.4 s
+
+On SG13G2, which has no compatibility mode, the staircase costs more iterations than the dc
+sweep did, because each level restarts the time step twice at Vmark's corners. A scratch run
+without the middle corner took 18.5 a level, but an output interpolated at the middle from the
+time points around it then read a level 529 µV from settled on SKY130, over the 519 µV bound,
+so the corner stays. The ramp's cheaper Gear run, source stepping and the offset search's
+first step, which no longer solves its operating point again, leave the whole SG13G2 bench
+317 iterations under the old one.
+
+.. list-table:: The staircase at tt (``python3 -m pytest -q -s tests/test_staircase.py`` at df89bf2)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -430,17 +489,14 @@ transient.
      - SKY130
      - SG13G2
    * - Newton iterations a level, schematic
-     - 30.7 (the dc sweep: 254 a point)
-     - 33.7
+     - 20.5
+     - 26.2
    * - MOS devices, schematic and per-finger copy
      - 126 and 710
      - 126 and 946
    * - iterations a level, per-finger copy
-     - 32.6
-     - 27.2
-   * - run time of the bench on the per-finger copy, one core
-     - 13.0 s
-     - 40.3 s
+     - 20.5
+     - 21.0
    * - largest level difference from a dc sweep of the same netlist
      - 13.0 µV (0.001 dB)
      - 48.7 µV (0.014 dB)
@@ -460,13 +516,71 @@ transient.
 ``tests/test_staircase.py`` holds the iterations to at most 50 a level on both copies, and the
 staircase to the dc sweep within 0.15 mV at every level, 0.01 dB of conformity in each
 polarity, 0.002 of slope ratio and 0.2 % of supply current. The per-finger copy must give the
-schematic's figures within 0.001 dB, 0.001 and 0.1 %, which holds the copy itself. A run of the
-bench on SKY130's per-finger copy stays inside the extracted bench's budget of 40 s on one core.
-SG13G2's copy takes 40.3 s, because its PSP models cost more a device, and it has no layout
-before the next release.
+schematic's figures within 0.001 dB, 0.001 and 0.1 %. The counting code in
+``tiles/measure.py`` fails on a count past its limit and on a garbled ``rusage`` line.
+
+Extracted stand-in
+~~~~~~~~~~~~~~~~~~
+
+The extracted netlist will hold every finger as its own device. Until the layout exists,
+``make -C doc/studies/fingers`` writes a copy of each kit's rendered amplifier with every
+device of m fingers split into m devices of one finger on the same nets, checks that its
+operating point at tt and zero input equals the schematic's within 1 µV at every node and
+10⁻⁶ of the supply current, and times one run of each bench on one core, the schematic and
+the copy one after the other. The study fails when the copy's core bench takes over 40 s,
+the per-run budget of the extracted core bench.
+
+.. list-table:: One run a bench at tt on one core (``make -C doc/studies/fingers`` at 65ce49d)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - bench
+     - SKY130 schematic
+     - SKY130 per finger
+     - SG13G2 schematic
+     - SG13G2 per finger
+   * - core (s)
+     - 2.1
+     - 14.3
+     - 5.6
+     - 26.2
+   * - AC (s)
+     - 2.1
+     - 14.7
+     - 4.3
+     - 30.9
+   * - noise (s)
+     - 0.7
+     - 3.1
+     - 0.7
+     - 4.5
+   * - step (s)
+     - 2.6
+     - 21.2
+     - 5.7
+     - 40.4
+   * - MOS devices
+     - 126
+     - 710
+     - 126
+     - 946
+
+The copies' operating points at tt equal the schematics' within 0.003 µV at every node, and
+their supply currents within 10⁻⁸. This machine is a shared virtual machine, and repeated runs
+of the same deck differ by up to 60 %. With the deck of 64fa379, which still stepped gmin, the
+SKY130 copy's core bench took 9.2 s on a quiet machine and SG13G2's 34.2 s, and 57.7 s while
+seven other cores were busy. Source stepping (Transfer staircase) cut each of the SG13G2
+copy's two operating points from 1,409 Newton iterations and 14.2 s to 158 and 1.9 s in a
+scratch run on one core.
+
+The core bench on SKY130's per-finger copy takes about a third of its budget, and SG13G2's,
+with its costlier PSP devices and a third more of them, about two thirds. SG13G2 is laid out
+in the next release. The AC bench still solves an operating point at each of its ten levels
+with ngspice's gmin stepping, and on the per-finger copies it costs as much as the core bench
+or more. The step bench is the dearest on both copies.
 
 Over every locked corner at the three temperatures, ``signoff run`` of both configurations at
-be2b626 moved the figures by at most these amounts from the dc sweep of the previous deck, which
+df89bf2 moved the figures by at most these amounts from the dc sweep of the previous deck, which
 was run from 15f2dce through ``signoff sim`` on a scratch configuration. The worst corner of
 every row is the same, so the rows' figures on signoff/pending stand.
 
@@ -494,7 +608,7 @@ Every crossing runs. ``python3 -m tiles.logamp.crossings --kit sky130`` (and ``-
 writes ``build/crossings/logamp_<kit>.toml``, the project's configuration with the 60 crossings
 of its kit as corners: the five process sections against both supply extremes, −40 and 125 °C
 and the passives' three corners. ``signoff sim build/crossings/logamp_<kit>.toml core
---schematic --samples 0`` at be2b626 ran the core bench at every corner and at the slope row's
+--schematic --samples 0`` at df89bf2 ran the core bench at every corner and at the slope row's
 three temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings are locked
 corners of the same name. Every run gave every figure.
 
@@ -1782,10 +1896,13 @@ Misses and weaknesses
   over its second half to 0.05 dB, and the largest seen over every corner and crossing is
   0.025 dB.
 * The AC bench still solves an operating point at each of its ten levels, and under SKY130's
-  compatibility mode every one of them goes through gmin stepping. Its cost on a per-finger
-  copy has not been measured.
-* SG13G2's per-finger copy takes 40.3 s a core-bench run, at the 40 s that SKY130's extracted
-  bench may take. SG13G2 is laid out in the next release.
+  compatibility mode every one of them goes through gmin stepping ("Extracted stand-in").
+* The staircase costs SG13G2 26.2 iterations a level against 7.6 a point in its old dc sweep.
+  The whole bench is cheaper than before only because the ramp and the offset search are.
+* SG13G2's per-finger copy takes 26.2 s a core-bench run at 65ce49d, and took 57.7 s before
+  source stepping on a loaded machine, against the 40 s that SKY130's extracted bench may take. SG13G2 is laid out in the next release.
+* The per-finger copy splits fingers only. It holds no wiring resistance or capacitance, so the
+  extracted netlist will cost more than the stand-in.
 * The supply figure counts the stand-in as two copies of ibias. The bandgap's own current is
   unknown until it is designed.
 

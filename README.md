@@ -62,12 +62,13 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/post.py | the core and AC benches' post steps: start-up check, the transfer read from the core bench's staircase, offset at zero input, worst bandwidth, carrying paths' phase spread |
 | tiles/logamp/crossings.py | `python3 -m tiles.logamp.crossings --kit sky130` writes build/crossings/logamp_<kit>.toml, the amplifier's configuration with every crossing of the specification's ranges as a corner, for `signoff sim build/crossings/logamp_sky130.toml core --schematic --samples 0` |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
+| tiles/logamp/fingers.py | `python3 -m tiles.logamp.fingers --kit sky130`: the extracted stand-in, a copy of the amplifier with every finger a device, its operating point against the schematic's and each bench's run time on one core |
 | tiles/logamp/offset.py | `python3 -m tiles.logamp.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
-| tiles/measure.py | best-fit line, conformity and slope, the level ends of a staircase transient, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
+| tiles/measure.py | best-fit line, conformity and slope, the level ends of a staircase transient and its Newton iterations a level, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
 | sizing/ | the amplifier's sizes per kit |
 | benches/ | the amplifier's ngspice benches: core, ac, noise, tran |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs, tests/faults the planted faults that signoff applies |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, design review |
-| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, and the summing pair's gate coupling, `make -C doc/studies/neutraliser`, run under build/studies |
+| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, the summing pair's gate coupling, `make -C doc/studies/neutraliser`, and the extracted stand-in's operating point and bench times, `make -C doc/studies/fingers`, run under build/studies |
