@@ -123,6 +123,13 @@ def test_node_missing_from_the_copy_fails_unless_inside_a_split_device():
         fingers.compare(point(), net_gone, {"x1"})
 
 
+def test_operating_points_without_a_shared_node_fail():
+    nodes, branches = point()
+    inner = ({name: value for name, value in nodes.items() if "x1" in name}, branches)
+    with pytest.raises(fingers.FingerError, match="no node"):
+        fingers.compare(inner, ({"v(other)": 1.0}, branches), {"x1"})
+
+
 def test_missing_supply_current_fails():
     nodes, _ = point()
     with pytest.raises(fingers.FingerError, match="supply"):

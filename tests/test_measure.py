@@ -454,6 +454,11 @@ def test_staircase_iterations_count_only_the_staircase():
     assert measure.staircase_iterations(rusage(10, 110, 410), 10, 50) == pytest.approx(20.0)
 
 
+def test_other_rusage_counts_are_not_taken_for_transient_iterations():
+    output = rusage(0, 100) + "Transient iterations for the last time point = 7\n" + rusage(300)
+    assert measure.staircase_iterations(output, 10, 50) == pytest.approx(10.0)
+
+
 @pytest.mark.parametrize("output", [
     "Transient iterations = 12x4\n" + rusage(0, 100, 300),
     rusage(0, 100) + "Transient iterations =\n",

@@ -152,20 +152,21 @@ def transient_iterations(output):
     """Every transient iteration count that ngspice's rusage printed, in order."""
     counts = []
     for line in output.splitlines():
-        if not line.lstrip().startswith(ITERATIONS_LINE):
+        key, _, value = line.partition("=")
+        if key.strip() != ITERATIONS_LINE:
             continue
-        words = line.split("=")
-        if len(words) != 2 or not words[1].strip().isdigit():
+        if not value.strip().isdigit():
             raise MeasureError(f"unreadable rusage line: {line.strip()!r}")
-        counts.append(int(words[1]))
+        counts.append(int(value))
     return counts
 
 
 def staircase_iterations(output, levels, limit):
     """Newton iterations a level of a staircase, from three counts: before the first analysis,
-    after a transient up to the staircase's start, and after the whole transient. The whole
-    transient repeats the first one's time points, so the staircase costs the difference
-    between the two transients. Fails above limit."""
+    after a transient up to the staircase's start, and after the whole transient. Up to the
+    staircase's start the whole transient takes the first one's time points (compared point by
+    point on both kits at tt), so the staircase costs the difference between the two
+    transients. Fails above limit."""
     counts = transient_iterations(output)
     if len(counts) != 3:
         raise MeasureError(f"{len(counts)} transient iteration counts, where the staircase needs 3")

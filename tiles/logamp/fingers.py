@@ -113,6 +113,8 @@ def compare(schematic, copy, split):
     if missing:
         raise FingerError(f"the copy has no node {', '.join(sorted(missing)[:5])}")
     shared = [name for name in nodes if name in copy_nodes]
+    if not shared:
+        raise FingerError("the two operating points share no node")
     worst = max(shared, key=lambda name: abs(copy_nodes[name] - nodes[name]))
     supply = next((name for name in branches if name.lower() == "i(vsup)"), None)
     if supply is None or supply not in copy_branches or branches[supply] == 0:
