@@ -6,7 +6,7 @@ from contextlib import contextmanager
 
 import pytest
 
-from tiles.logamp import crossings, operating
+from tiles.logamp import operating
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -75,10 +75,6 @@ def signoff_parameters(parameters):
 
 
 # DECKS AT THE LOCKED TT CORNER
-def locked_tt(kit):
-    return crossings.locked_tt(kit.name)
-
-
 def bench_deck(kit, body, netlists, vdd, parameters, seed=None, planted_mv=0.0, cells=("logamp", "logamp_bench")):
     """operating.bench_deck, and a planted offset raises vinp by planted_mv."""
     if planted_mv:

@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
-from simulate import bench_deck, locked_tt, signoff_parameters
+from simulate import bench_deck, signoff_parameters
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, offset, operating, post
+from tiles.logamp import circuit, crossings, offset, operating, post
 
 BENCH = pathlib.Path("benches/core.sp")
 SKIPPED = ("* SUPPLY RAMP FROM ZERO", "* OFFSET AT ZERO INPUT")
@@ -42,7 +42,7 @@ def samples(request, tmp_path_factory):
     root = tmp_path_factory.mktemp(f"offset_{kit.name}")
     netlists = root / "netlists"
     circuit.write(kit, netlists, root / "neutral")
-    locked = locked_tt(kit)
+    locked = crossings.locked_tt(kit.name)
     assert locked.samples == len(SEEDS)
     vdd, parameters = locked.yield_vdd, locked.parameters
     body = offset_only(BENCH.read_text())

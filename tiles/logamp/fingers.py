@@ -157,28 +157,22 @@ def over_budget(seconds):
     return seconds > BUDGET_S
 
 
-def timed(kit, netlists, bench, folder):
+def run_at_tt(kit, netlists, bench, folder):
+    """A bench on the netlists in netlists/spice at the locked tt corner, as signoff composes it.
+    Returns ngspice's output and the run's time in s."""
     locked = crossings.locked_tt(kit.name)
     text = operating.bench_deck(kit, bench, netlists, locked.vdd, locked.parameters)
     started = time.monotonic()
-    try:
-        operating.ngspice(kit, text, folder)
-    except operating.StudyError as error:
-        raise FingerError(str(error)) from None
-    return time.monotonic() - started
+    output = operating.ngspice(kit, text, folder)
+    return output, time.monotonic() - started
 
 
 def same_operating_point(kit, netlists, copy, split, out, benches=pathlib.Path("benches")):
     """The two views' operating points at tt and zero input; fails when they differ."""
-    locked = crossings.locked_tt(kit.name)
     bench = op_deck((benches / "ac.sp").read_text())
     points = []
     for view, folder in (("schematic", netlists), ("per_finger", copy)):
-        text = operating.bench_deck(kit, bench, folder, locked.vdd, locked.parameters)
-        try:
-            operating.ngspice(kit, text, out / view)
-        except operating.StudyError as error:
-            raise FingerError(str(error)) from None
+        run_at_tt(kit, folder, bench, out / view)
         points.append(read_raw(out / view / "op.raw"))
     found = compare(*points, split)
     check(*found)
@@ -203,8 +197,8 @@ def study(kit, out, benches=pathlib.Path("benches")):
     times = {}
     for bench in BENCHES:
         deck = (benches / f"{bench}.sp").read_text()
-        times[bench] = [timed(kit, netlists, deck, out / bench / "schematic"),
-                        timed(kit, copy, deck, out / bench / "per_finger")]
+        times[bench] = [run_at_tt(kit, folder, deck, out / bench / view)[1]
+                        for view, folder in (("schematic", netlists), ("per_finger", copy))]
         print(f"| {bench} | {times[bench][0]:.1f} | {times[bench][1]:.1f} |", flush=True)
     if over_budget(times["core"][1]):
         raise FingerError(f"the core bench took {times['core'][1]:.1f} s on the per-finger copy, over "
