@@ -47,9 +47,12 @@ set wr_singlescale
 * Under the kit's compatibility mode a dc sweep solves every point from scratch, so the transfer
 * is a staircase in the same transient, each level starting from the last one's solution. The
 * post step reads each level at its end, fails a level that still moves, and fails conformity
-* unless the core's resistor ends the ramp at its operating point. Gear integration, because the
-* trapezoidal rule rings on the supply ramp and stops the run at some SG13G2 crossings.
-option method=gear
+* unless the core's resistor ends the ramp at its operating point. First-order Gear (backward
+* Euler), because the trapezoidal rule rings on the supply ramp and stops the run at some SG13G2
+* crossings, and second-order Gear collapses its step on a first-stage node at about 0.5 V of
+* supply at cold crossings of nearby SG13G2 sizings. Every figure is read where the circuit has
+* settled, which the first-order rule reaches as well.
+option method=gear maxord=1
 tran 20n $&stop_time 0 100n
 meas tran ramp_end find v(xdut.rb) at=$&ramp_end_time
 meas tran ramp_low min v(xdut.rb) from={$&ramp_end_time / 2} to=$&ramp_end_time

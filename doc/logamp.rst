@@ -416,10 +416,18 @@ now read from a staircase in the supply-ramp transient.
   designed slope over its second half (0.52 mV on SKY130, 0.18 mV on SG13G2). For a settling
   of one exponential that is more than half done at the level's middle, the error left at its
   end is smaller than that move.
-* The transient uses Gear integration and a largest step of 100 ns. With the trapezoidal rule
-  the supply ramp stops with a time step too small on node ``a1n`` at SG13G2's ss/typ
-  1.32 V −40 °C crossing (design review, case U1), and the same crossing at 125 °C rang a
-  level past the settling bound.
+* The transient uses first-order Gear integration (backward Euler, ``maxord=1``) and a largest
+  step of 100 ns. With the trapezoidal rule the supply ramp stops with a time step too small on
+  node ``a1n`` at SG13G2's ss/typ 1.32 V −40 °C crossing (design review, case U1), and the same
+  crossing at 125 °C rang a level past the settling bound. Second-order Gear ran every crossing
+  of today's sizings, but on two SG13G2 sizings one step away (path 2's inner matching
+  capacitor removed; five neutraliser fingers in place of four) it collapsed its step to
+  1.25e-19 s on ``a1n`` at about 0.5 V of supply in the ramp, at sf/wcs 1.08 V −40 °C and
+  tt/bcs 1.32 V −40 °C, in the crossings study's runs. The first-order rule ran all 60
+  crossings of both sizings and of today's on both kits, and moved no figure of today's grid
+  by more than 0.0016 dB (conformity, other polarity, SG13G2 ss/wcs 1.32 V 125 °C), 0.0001 in
+  slope ratio or 0.0005 mA; the AC bench has no transient. Every figure is read where the
+  circuit has settled.
 * idd_ma is taken at the level ends, where the supply current is the DC current.
 
 The table gives ngspice's ``rusage`` count after each analysis of the bench at tt, under the
@@ -604,13 +612,14 @@ every row is the same, so the rows' figures on signoff/pending stand.
      - +0.04 %
      - +0.20 %
 
-Every crossing runs. ``python3 -m tiles.logamp.crossings --kit sky130`` (and ``--kit sg13g2``)
-writes ``build/crossings/logamp_<kit>.toml``, the project's configuration with the 60 crossings
-of its kit as corners: the five process sections against both supply extremes, −40 and 125 °C
-and the passives' three corners. ``signoff sim build/crossings/logamp_<kit>.toml core
---schematic --samples 0`` at df89bf2 ran the core bench at every corner and at the slope row's
-three temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings are locked
-corners of the same name. Every run gave every figure.
+Every crossing runs. At df89bf2 ``tiles.logamp.crossings`` wrote the project's configuration
+with the 60 crossings of its kit as added corners: the five process sections against both
+supply extremes, −40 and 125 °C and the passives' three corners. ``signoff sim`` of it (core
+bench, schematic, no samples) ran the core bench at every corner and at the slope row's three
+temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings are locked corners of
+the same name. Every run gave every figure. The crossings study now runs the core and AC
+benches at every crossing on a scratch configuration that includes nothing locked, and its
+results are in the note "Crossings of the specification's ranges".
 
 .. list-table:: The core bench over every crossing and locked corner (the same run)
    :header-rows: 1
@@ -632,8 +641,9 @@ corners of the same name. Every run gave every figure.
      - 0.246 mV, 0.024 dB (level 0, ff, high passives, 1.98 V, −40 °C)
      - 0.089 mV, 0.025 dB (level 41, fs/wcs, 1.08 V, −40 °C)
 
-SKY130's worst conformity lies at a crossing, 0.15 dB over the worst locked corner. The
-crossings study will carry such corners into CI.
+SKY130's worst conformity lies at a crossing, 0.15 dB over the worst locked corner. Each
+kit's worst crossing for each binding row is now a corner of its configuration in CI
+("Corners in CI" below).
 
 AC, noise and step benches
 --------------------------

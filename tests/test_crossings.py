@@ -36,12 +36,38 @@ def test_sg13g2_hbt_follows_the_process_as_in_the_locked_table():
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_configuration_reads_back_with_the_locked_parameters(kit):
-    text = crossings.configuration(kit)
-    read = tomllib.loads(text)
-    assert read["include"] == f"signoff/logamp_{kit}.toml"
+def test_configuration_includes_nothing_and_reads_back_with_the_locked_parameters(kit):
+    read = tomllib.loads(crossings.configuration(kit))
+    project = crossings.project(kit)
+    assert "include" not in read and read["name"] == f"crossings_{kit}"
+    assert read["kit"] == crossings.locked_limits(kit)["kit"] and read["kind"] == "analog"
     assert read["corner"] == crossings.corners(kit)
     assert all(corner["params"] == crossings.locked_parameters(kit) for corner in read["corner"])
+    assert read["library"] == project["library"] and read["spice"] == project["spice"]
+    assert read["bench"] == [bench for bench in project["bench"] if bench["name"] in ("core", "ac")]
+    assert "spec" not in read and "fault" not in read
+
+
+def test_configuration_of_chosen_crossings_with_other_bench_values():
+    read = tomllib.loads(crossings.configuration("sky130", name="cm", include=["/tmp/x.spice"],
+                                                 chosen=["ss_low_hot_low", "tt_typical_cold_high"]))
+    assert read["name"] == "cm" and read["spice"]["include"] == ["/tmp/x.spice"]
+    assert [corner["name"] for corner in read["corner"]] == ["tt_typical_cold_high", "ss_low_hot_low"]
+    with pytest.raises(crossings.CrossingError, match="no crossing named tt_nokit"):
+        crossings.configuration("sky130", chosen=["tt_nokit"])
+    with pytest.raises(crossings.CrossingError, match="at all"):
+        crossings.configuration("sky130", chosen=[])
+
+
+def test_a_project_configuration_without_its_benches_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy("signoff/logamp_sky130.limits.toml", tmp_path / "signoff")
+    with pytest.raises(crossings.CrossingError, match="no configuration"):
+        crossings.configuration("sky130", tmp_path)
+    text = pathlib.Path("signoff/logamp_sky130.toml").read_text()
+    (tmp_path / "signoff" / "logamp_sky130.toml").write_text(text.replace('name = "ac"', 'name = "ac_short"'))
+    with pytest.raises(crossings.CrossingError, match="one bench each of core, ac"):
+        crossings.configuration("sky130", tmp_path)
 
 
 def test_a_kit_without_crossings_fails():
@@ -68,7 +94,7 @@ def test_missing_or_garbled_limits_fail(tmp_path):
 
 def test_command_writes_the_configuration(tmp_path):
     assert crossings.main(["--kit", "sg13g2", "--out", str(tmp_path)]) == 0
-    assert tomllib.loads((tmp_path / "logamp_sg13g2.toml").read_text())["corner"] == crossings.corners("sg13g2")
+    assert tomllib.loads((tmp_path / "crossings_sg13g2.toml").read_text())["corner"] == crossings.corners("sg13g2")
     assert crossings.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
 
 

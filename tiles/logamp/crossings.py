@@ -82,19 +82,62 @@ def corners(kit_name, root="."):
     return found
 
 
+# the benches that the study runs at every crossing
+BENCHES = ("core", "ac")
+
+
 def value(item):
     if isinstance(item, str):
         return f'"{item}"'
+    if isinstance(item, bool):
+        return "true" if item else "false"
     if isinstance(item, dict):
         return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return f"{item:g}"
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    # repr keeps every digit, where a format would round
+    return repr(item)
 
 
-def configuration(kit_name, root="."):
-    """The project's configuration of the amplifier with every crossing as a corner of its own."""
-    lines = [f"# written by tiles.logamp.crossings for {kit_name}",
-             f'include = "signoff/logamp_{kit_name}.toml"']
-    for corner in corners(kit_name, root):
+def project(kit_name, root="."):
+    """The project's configuration of the amplifier on a kit."""
+    path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.toml"
+    if not path.is_file():
+        raise CrossingError(f"no configuration {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+
+def configuration(kit_name, root=".", name=None, include=None, chosen=None):
+    """A scratch configuration that includes nothing locked: the project's library, spice
+    include and core and AC benches, with the crossings (or the `chosen` names of them) as its
+    only corners and no row. `include` replaces the spice include list."""
+    limits = locked_limits(kit_name, root)
+    config = project(kit_name, root)
+    benches = [bench for bench in config.get("bench", []) if bench.get("name") in BENCHES]
+    if sorted(bench["name"] for bench in benches) != sorted(BENCHES):
+        raise CrossingError(f"signoff/logamp_{kit_name}.toml: expected one bench each of {', '.join(BENCHES)}")
+    if "library" not in config or "spice" not in config:
+        raise CrossingError(f"signoff/logamp_{kit_name}.toml: no [library] or [spice]")
+    spice = dict(config["spice"])
+    if include is not None:
+        spice["include"] = list(include)
+    found = corners(kit_name, root)
+    if chosen is not None:
+        names = {corner["name"] for corner in found}
+        unknown = [entry for entry in chosen if entry not in names]
+        if unknown or not chosen:
+            raise CrossingError(f"no crossing named {', '.join(unknown) or 'at all'} on {kit_name}")
+        found = [corner for corner in found if corner["name"] in chosen]
+    lines = [f"# scratch configuration written by tiles.logamp.crossings for {kit_name}; it includes nothing locked",
+             f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', f'name = "{name or "crossings_" + kit_name}"',
+             "", "[library]", *(f"{key} = {value(entry)}" for key, entry in config["library"].items())]
+    for bench in benches:
+        lines += ["", "[[bench]]", *(f"{key} = {value(entry)}" for key, entry in bench.items())]
+    lines += ["", "[spice]", *(f"{key} = {value(entry)}" for key, entry in spice.items())]
+    for corner in found:
         lines += ["", "[[corner]]", *(f"{key} = {value(entry)}" for key, entry in corner.items())]
     return "\n".join(lines) + "\n"
 
@@ -102,7 +145,7 @@ def configuration(kit_name, root="."):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.crossings")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--out", default="build/studies/crossings")
     args = parser.parse_args(argv)
     try:
         text = configuration(args.kit)
@@ -111,7 +154,7 @@ def main(argv=None):
         return 1
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / f"logamp_{args.kit}.toml"
+    path = out / f"crossings_{args.kit}.toml"
     path.write_text(text)
     print(f"wrote {path}")
     return 0

@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import sys
+from typing import NamedTuple
 
 from tiles import measure
 from tiles.logamp.circuit import Sizing, SizingError
@@ -148,24 +149,39 @@ def path_phase(frequency, response, at, share):
         return math.nan
 
 
-def ac(folder, sizing, at):
-    """Worst bandwidth over the levels, and the largest phase spread at `at` among the paths
-    that carry at each level."""
+class Level(NamedTuple):
+    level: float            # differential DC input, V
+    bandwidth: float        # MHz
+    phases: list            # each path's phase at f_phase against its own at 1 kHz, deg
+    shares: list            # each path's share of the summing pairs' current
+    spread: float           # largest spread among carrying paths, deg
+
+
+def ac_table(folder, sizing, at):
+    """Bandwidth, path phases, shares and spread at each level of the AC bench."""
     weights = [sizing.number("tails.wide")] + [sizing.number("tails.narrow")] * (PATHS - 1)
     gains = followers(folder)
-    figures = {"bw_mhz": math.inf, "phase_mismatch_deg": 0.0}
-    print(f"{'level mV':>9} {'bw MHz':>8} " + " ".join(f"{'ph' + str(path):>7}" for path in range(1, PATHS + 1))
-          + " " + " ".join(f"{'sh' + str(path):>6}" for path in range(1, PATHS + 1)) + f" {'spread':>7}",
-          file=sys.stderr)
+    table = []
     for level, frequency, output, responses, commons, tails in ac_levels(folder):
         bandwidth = measure.bandwidth(frequency, output) / 1e6
         carried = measure.shares([response[0].real for response in responses], commons, tails, gains, weights)
         phases = [path_phase(frequency, response, at, share) for response, share in zip(responses, carried)]
-        spread = measure.spread(phases, carried)
-        figures["bw_mhz"] = min(figures["bw_mhz"], bandwidth)
-        figures["phase_mismatch_deg"] = max(figures["phase_mismatch_deg"], spread)
-        print(f"{level * 1e3:9.3f} {bandwidth:8.1f} " + " ".join(f"{phase:7.1f}" for phase in phases) + " "
-              + " ".join(f"{share:6.3f}" for share in carried) + f" {spread:7.2f}", file=sys.stderr)
+        table.append(Level(level, bandwidth, phases, list(carried), measure.spread(phases, carried)))
+    return table
+
+
+def ac(folder, sizing, at):
+    """Worst bandwidth over the levels, and the largest phase spread at `at` among the paths
+    that carry at each level."""
+    figures = {"bw_mhz": math.inf, "phase_mismatch_deg": 0.0}
+    print(f"{'level mV':>9} {'bw MHz':>8} " + " ".join(f"{'ph' + str(path):>7}" for path in range(1, PATHS + 1))
+          + " " + " ".join(f"{'sh' + str(path):>6}" for path in range(1, PATHS + 1)) + f" {'spread':>7}",
+          file=sys.stderr)
+    for row in ac_table(folder, sizing, at):
+        figures["bw_mhz"] = min(figures["bw_mhz"], row.bandwidth)
+        figures["phase_mismatch_deg"] = max(figures["phase_mismatch_deg"], row.spread)
+        print(f"{row.level * 1e3:9.3f} {row.bandwidth:8.1f} " + " ".join(f"{phase:7.1f}" for phase in row.phases)
+              + " " + " ".join(f"{share:6.3f}" for share in row.shares) + f" {row.spread:7.2f}", file=sys.stderr)
     return figures
 
 
