@@ -262,7 +262,7 @@ def test_the_note_is_written_from_the_results():
 
 
 # THE CORNERS THAT BIND, IN CI
-CORNER_KEYS = ("process", "vdd", "temp", "res", "cap", "hbt", "params")
+CORNER_KEYS = study.CORNER_KEYS
 
 
 def same_corner(one, other):
@@ -281,3 +281,18 @@ def test_each_rows_worst_crossing_is_a_corner_in_ci(kit):
     for corner in added:
         assert corner["name"] in found and same_corner(corner, found[corner["name"]])
         assert corner["name"] in {worst["crossing"] for worst in results["worst"].values()}
+    assert tomllib.loads(study.binding_corners(kit, ROOT))["corner"] == added
+
+
+def test_a_worst_crossing_that_is_a_locked_corner_is_not_added_again(tmp_path):
+    copy_inputs("sg13g2", tmp_path)
+    path = tmp_path / "doc" / "studies" / "crossings" / "sg13g2.json"
+    results = json.loads(path.read_text())
+    for row in results["worst"]:
+        results["worst"][row]["crossing"] = "ff_bcs_hot_low"
+    path.write_text(json.dumps(results))
+    assert study.binding_corners("sg13g2", tmp_path) == ""
+    results["worst"]["slope"]["crossing"] = "tt_typ_cold_low"
+    path.write_text(json.dumps(results))
+    assert [corner["name"] for corner in tomllib.loads(study.binding_corners("sg13g2", tmp_path))["corner"]] \
+        == ["tt_typ_cold_low"]

@@ -75,12 +75,16 @@ def section(kit, results):
                        ["crossing", "spread (deg)", "level (mV)", "carrying paths: phase (share)"], rows,
                        (22, 12, 12, 54))
 
-    # common mode
+    # common mode, with each crossing's own figures between its two shifts
+    shifted = {(entry["crossing"], entry["shift_mv"]): entry for entry in results["common_mode"]}
     rows = []
-    for entry in results["common_mode"]:
-        figures = entry["figures"]
-        rows.append([f"``{entry['crossing']}``", f"{entry['shift_mv']:+.0f}", f"{entry['vicm_v']:.3f}",
-                     *(ROWS[row][2].format(figures[FIGURES[row]]) for row in ROWS)])
+    for name in results["least_margin"]:
+        for shift in sorted({entry["shift_mv"] for entry in results["common_mode"]} | {0.0}):
+            entry = shifted.get((name, shift))
+            figures = entry["figures"] if entry else by_name[name]["figures"]
+            vicm = entry["vicm_v"] if entry else results["common_mode"][0]["vicm_v"] - results["common_mode"][0]["shift_mv"] / 1e3
+            rows.append([f"``{name}``", f"{shift:+.0f}" if shift else "0", f"{vicm:.3f}",
+                         *(ROWS[row][2].format(figures[FIGURES[row]]) for row in ROWS)])
     lines += table(f"{title}: input common mode moved at the three crossings of least margin",
                    ["crossing", "shift (mV)", "vicm (V)", "conformity (dB)", "slope ratio", "bandwidth (MHz)",
                     "phase (deg)", "current (mA)"], rows)

@@ -364,13 +364,40 @@ def run(kit_name, out, jobs, root="."):
     }
 
 
+# THE CORNERS THAT BIND, IN CI
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap", "hbt", "params")
+
+
+def binding_corners(kit_name, root="."):
+    """Each row's worst crossing from the results, less those that a locked corner already is,
+    as [[corner]] entries for the project's configuration."""
+    results = read_results(kit_name, root)
+    locked = crossings.locked_limits(kit_name, root).get("corner", [])
+    found = {corner["name"]: corner for corner in crossings.corners(kit_name, root)}
+    lines, added = [], []
+    for row, bench, figure in ROWS:
+        corner = found[results["worst"][row]["crossing"]]
+        if corner["name"] in added or any(all(corner.get(key) == other.get(key) for key in CORNER_KEYS)
+                                          for other in locked):
+            continue
+        added.append(corner["name"])
+        lines += ["", f"# the worst crossing for {', '.join(other for other, entry in results['worst'].items() if entry['crossing'] == corner['name'])}",
+                  "[[corner]]", *(f"{key} = {crossings.value(entry)}" for key, entry in corner.items())]
+    return "\n".join(lines).lstrip("\n") + "\n" if lines else ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.crossings_study")
     parser.add_argument("--kit", required=True, choices=KITS)
     parser.add_argument("--out", default="build/studies/crossings")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
+    parser.add_argument("--corners", action="store_true",
+                        help="print the binding crossings from the results as [[corner]] entries, and run nothing")
     args = parser.parse_args(argv)
     try:
+        if args.corners:
+            print(binding_corners(args.kit), end="")
+            return 0
         results = run(args.kit, args.out, args.jobs)
         path = RESULTS / f"{args.kit}.json"
         path.write_text(json.dumps(results, indent=1) + "\n")
