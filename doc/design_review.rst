@@ -462,8 +462,8 @@ Cases on the crossings and the CI budget
 Two later readings ran the landed schematic amplifier at crossings of the
 specification's ranges that the locked corners leave out, timed CI on two
 cores, and then worked the changed plan with the project's decks. The plan
-carries each fix. The crossings study, the sizing and the layout do not exist
-yet, so most rows name the part that closes them.
+carries each fix. The sizing and the layout do not exist yet, so some rows
+name the part that closes them.
 
 .. list-table::
    :header-rows: 1
@@ -482,19 +482,26 @@ yet, so most rows name the part that closes them.
      - Every bench runs at every crossing, mended in the deck without
        changing what it measures.
      - The crossings study on both kits, every run giving every figure.
-     - closed for the core bench on both schematics, open for the other
-       benches. ``signoff sim`` of the configurations that
-       ``tiles.logamp.crossings`` writes gave every core figure at all 60
-       crossings of each kit at df89bf2. The previous deck stopped at ss/typ
-       1.32 V −40 °C on SG13G2, and the new deck does too without its Gear
-       integration ("Log amplifier", Transfer staircase).
+     - closed on both schematics. The crossings study (note "Crossings of
+       the specification's ranges", run at 2648e8d) ran the core and AC
+       benches at all 60 crossings of each kit, and every run gave every
+       figure. The deck of df89bf2 stopped at ss/typ 1.32 V −40 °C on
+       SG13G2 without its Gear integration, and second-order Gear stopped
+       at a cold crossing of each of two SG13G2 sizings one step from
+       today's, so the ramp runs under first-order Gear since d4fbb52
+       ("Log amplifier", Transfer staircase). The other benches have no
+       supply ramp.
    * - U2
      - The phase spread is over the 10° budget on SG13G2 before extraction.
      - high
      - The sizing's phase constraint is the 10° budget at the locked corners
        and the worst crossings.
      - The crossings study's phase column and the sizing report's table.
-     - open: comes with the crossings study and the sizing
+     - open: comes with the sizing. The study names three SG13G2
+       crossings over 10°, ff at 1.08 V and 125 °C with each passive
+       corner (14.7, 12.4 and 17.0°), where path 2 lags path 1 at 325 mV;
+       four small changes left the worst at 16.4 to 17.0° ("Log
+       amplifier", Corners in CI).
    * - U3
      - CI took 45 minutes on two cores with the schematic benches alone.
      - medium
@@ -512,7 +519,10 @@ yet, so most rows name the part that closes them.
      - The binding crossings are extra corners in the project's own
        logamp_<kit>.toml.
      - The crossings issue's CI run.
-     - open: comes with the crossings study
+     - closed: each kit's worst crossing for each binding row is a corner
+       of signoff/logamp_<kit>.toml where no locked corner is already that
+       crossing, five on SKY130 and three on SG13G2 ("Log amplifier",
+       Corners in CI).
    * - V2
      - Extraction alone would take CI past 120 minutes: under SKY130's
        compatibility mode the dc sweep solves every point from scratch.
@@ -554,4 +564,10 @@ yet, so most rows name the part that closes them.
      - The crossings study hashes every input that sets its figures and runs
        on the extracted netlist once it exists.
      - The staleness test with a planted change to each input.
-     - open: comes with the crossings study
+     - closed on the schematic, open for extraction:
+       ``tests/test_crossings_study.py`` fails when the sizing file, a
+       rendered netlist, the core or AC deck, the measurement or post code
+       or the locked limits differ from the hashes in the study's results,
+       with a planted change to each. The study stops while the SKY130
+       configuration names a layout, until the extracted netlist is among
+       its inputs.

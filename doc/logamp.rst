@@ -521,6 +521,11 @@ first step, which no longer solves its operating point again, leave the whole SG
      - 1.3361 against 1.3358
      - 1.5235 against 1.5215
 
+Under first-order Gear, the same test on the deck of d4fbb52 printed 21.2 and 31.9 iterations
+a level on the SKY130 and SG13G2 schematics, 21.2 and 20.4 on the per-finger copies (9.8 and
+18.3 s a run on four shared cores), levels at most 13.9 and 57.7 µV from the dc sweep, and
+conformity of 0.5588 and 0.8234 dB against the sweep's 0.5591 and 0.8273 dB.
+
 ``tests/test_staircase.py`` holds the iterations to at most 50 a level on both copies, and the
 staircase to the dc sweep within 0.15 mV at every level, 0.01 dB of conformity in each
 polarity, 0.002 of slope ratio and 0.2 % of supply current. The per-finger copy must give the
@@ -644,6 +649,118 @@ results are in the note "Crossings of the specification's ranges".
 SKY130's worst conformity lies at a crossing, 0.15 dB over the worst locked corner. Each
 kit's worst crossing for each binding row is now a corner of its configuration in CI
 ("Corners in CI" below).
+
+Corners in CI
+~~~~~~~~~~~~~
+
+The crossings study (``make -C doc/studies/crossings``, note "Crossings of the specification's
+ranges", run at 2648e8d) finds each kit's worst crossing for each binding row. Where no locked
+corner is already that crossing, it is a ``[[corner]]`` of the project's configuration,
+printed from the study's results by ``python3 -m tiles.logamp.crossings_study --kit <kit>
+--corners``, so every row and schematic fault is judged there on every landing. The locked
+limits files are unchanged. ``tests/test_crossings_study.py`` fails when the added corners
+and the study's worst crossings differ.
+
+.. list-table:: Each binding row's worst crossing (study at 2648e8d)
+   :header-rows: 1
+   :widths: 10 18 26 20 26
+
+   * - kit
+     - row
+     - crossing
+     - figure there
+     - in CI as
+   * - SKY130
+     - conformity
+     - ss, low passives, 1.62 V, 125 °C
+     - 0.745 dB
+     - added, ``ss_low_hot_low``
+   * - SKY130
+     - slope
+     - sf, low passives, 1.98 V, 125 °C
+     - 1.0463
+     - added, ``sf_low_hot_high``
+   * - SKY130
+     - bandwidth
+     - fs, high passives, 1.62 V, 125 °C
+     - 131.1 MHz
+     - added, ``fs_high_hot_low``
+   * - SKY130
+     - phase_mismatch
+     - sf, high passives, 1.62 V, 125 °C
+     - 3.56°
+     - added, ``sf_high_hot_low``
+   * - SKY130
+     - supply_current
+     - ss, low passives, 1.98 V, 125 °C
+     - 1.844 mA
+     - added, ``ss_low_hot_high``
+   * - SG13G2
+     - conformity
+     - ss/bcs, 1.08 V, 125 °C
+     - 1.396 dB
+     - the locked ``ss_bcs``
+   * - SG13G2
+     - slope
+     - ss/wcs, 1.32 V, 125 °C
+     - 1.0511
+     - added, ``ss_wcs_hot_high``
+   * - SG13G2
+     - bandwidth
+     - ff/wcs, 1.32 V, −40 °C
+     - 111.2 MHz
+     - the locked ``ff_wcs``
+   * - SG13G2
+     - phase_mismatch
+     - ff/wcs, 1.08 V, 125 °C
+     - 16.97°
+     - added, ``ff_wcs_hot_low``
+   * - SG13G2
+     - supply_current
+     - ff/bcs, 1.32 V, 125 °C
+     - 2.403 mA
+     - added, ``ff_bcs_hot_high``
+
+Phase over the budget on SG13G2. Three crossings spread the carrying paths by more than the
+10° that extraction needs, all ff at 1.08 V and 125 °C: typ 14.7°, bcs 12.4° (the locked
+``ff_bcs_hot_low``) and wcs 17.0°. In each the spread is at 325 mV, between path 1, which
+carries 72 to 75 % of the summing current, and path 2, which carries 15 to 18 % and lags it
+(−67.8° against −84.8° at wcs). At that level path 2's stages are compressed. Four small
+changes, each run on the whole SG13G2 grid with ``signoff sim`` on the deck of d4fbb52, left
+the worst spread where it was, so the sizing stays and the sizing issue holds the 10° budget
+at these crossings and every locked corner.
+
+.. list-table:: Small changes against the SG13G2 phase spread (60 crossings each)
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - change
+     - worst spread
+     - crossings over 10°
+     - largest move of another row's worst (share of its margin)
+   * - none
+     - 16.97°
+     - 3
+     - none
+   * - path 2's inner matching capacitor removed (2 fingers to none)
+     - 16.45°
+     - 3
+     - bandwidth +0.06 MHz (0.5 %)
+   * - neutralisers of five fingers in place of four
+     - 17.04°
+     - 3
+     - bandwidth +1.32 MHz (11.8 %)
+   * - an outer matching capacitor of 4 fingers on path 3
+     - 16.97°
+     - 3
+     - bandwidth −0.48 MHz (4.3 %)
+   * - outer matching capacitors of 4 fingers on paths 3 and 4
+     - 16.97°
+     - 3
+     - bandwidth −2.10 MHz (18.8 %)
+
+The capacitors on paths 3 and 4 do not move the 325 mV level at all, where those paths carry
+about 5 % each; removing path 2's inner capacitor takes 0.5° off its lag.
 
 AC, noise and step benches
 --------------------------

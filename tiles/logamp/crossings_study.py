@@ -286,6 +286,7 @@ def run(kit_name, out, jobs, root="."):
     corners = crossings.corners(kit_name, root)
     order = [corner["name"] for corner in corners]
     before = inputs(kit_name, root)
+    made = commit(root)
 
     # the grid
     config = out / f"crossings_{kit_name}.toml"
@@ -350,7 +351,7 @@ def run(kit_name, out, jobs, root="."):
         "generated_by": f"python3 -m tiles.logamp.crossings_study --kit {kit_name} "
                         f"(make -C doc/studies/crossings KIT={kit_name}); do not edit",
         "kit": kit_name,
-        "commit": commit(root),
+        "commit": made,
         "inputs": before,
         "limits": {row: list(bounds) for row, bounds in limits.items()},
         "crossings": [{**{key: corner[key] for key in ("name", "process", "vdd", "temp")},
