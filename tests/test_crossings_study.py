@@ -64,6 +64,26 @@ def test_an_empty_printout_fails_every_run():
     assert set(failures) == {("core", "a"), ("ac", "a")}
 
 
+SUMMARY = ("core ss_low_hot_low mismatch: ramp_end=0.085206..0.087533(sigma 0.00109), slope_ratio=0.99687..1.0817"
+           "(sigma 0.0414), conformity_db=0.92692..1.1491(sigma 0.0914), conformity_ok=1, "
+           "conformity_neg_db=0.57186..0.81542(sigma 0.115)\nNot a sign-off.\n")
+
+
+def test_the_summary_range_over_the_samples_is_read():
+    assert study.summary_range(SUMMARY, "core", "ss_low_hot_low", "conformity_db") == (0.92692, 1.1491)
+    assert study.summary_range(SUMMARY, "core", "ss_low_hot_low", "conformity_ok") == (1, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "found 0"), (SUMMARY + SUMMARY, "found 2"),
+    (SUMMARY.replace("conformity_db=", "conformity_dbx="), "has no conformity_db"),
+    (SUMMARY.replace("0.92692..1.1491", "0.92692..high"), "reads conformity_db"),
+    (SUMMARY.replace("0.92692..1.1491", "0.9..1.0..1.1"), "reads conformity_db")])
+def test_a_missing_or_garbled_summary_fails(text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.summary_range(text, "core", "ss_low_hot_low", "conformity_db")
+
+
 # MARGINS AND WORST CROSSINGS
 @pytest.mark.parametrize("row, inside, outside", [
     ("conformity", 1.999, 2.001), ("slope", 0.851, 0.849), ("slope", 1.149, 1.151),

@@ -151,6 +151,23 @@ def read_figures(path, names):
     return {name: found[name] for name in names}
 
 
+def summary_range(text, bench, name, figure):
+    """(least, greatest) of a figure over the samples, from signoff sim's summary line
+    'BENCH CORNER mismatch: figure=LOW..HIGH(sigma S), ...', or (v, v) where every sample
+    printed the same value."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {name} mismatch: ")]
+    if len(lines) != 1:
+        raise StudyError(f"expected one summary line of {bench} at {name} over its samples, found {len(lines)}")
+    found = re.search(rf"(?:^|, |: ){figure}=([^,(]+)", lines[0])
+    if not found:
+        raise StudyError(f"the summary of {bench} at {name} has no {figure}: {lines[0]}")
+    words = found.group(1).split("..")
+    numbers = [_number(word) for word in words]
+    if len(words) not in (1, 2) or None in numbers:
+        raise StudyError(f"the summary of {bench} at {name} reads {figure}={found.group(1)}")
+    return numbers[0], numbers[-1]
+
+
 # WORST CROSSINGS
 def worst_by_row(figures, limits, order):
     """Each row's crossing of least margin, the first in `order` among equals."""
@@ -335,13 +352,18 @@ def run(kit_name, out, jobs, root="."):
     # the mismatch yield
     locked = crossings.locked_tt(kit_name, root)
     chosen = yield_crossing(figures, corners, params["vdd_min"])
-    sim(out / f"crossings_{kit_name}.toml", ["core"], out / "yield", jobs, out / "yield.out",
-        corner=chosen, samples=locked.samples)
+    printout = sim(out / f"crossings_{kit_name}.toml", ["core"], out / "yield", jobs, out / "yield.out",
+                   corner=chosen, samples=locked.samples)
     samples = [read_figures(out / "yield" / "spec" / "core" / f"{chosen}_sample_{index}" / "post.log",
                             ("conformity_db", "conformity_ok"))
                for index in range(1, locked.samples + 1)]
     met = sum(1 for sample in samples if sample["conformity_ok"] == 1)
     worst_sample = max(sample["conformity_db"] for sample in samples)
+    # the samples' folders against signoff's own summary of the same runs
+    least, greatest = summary_range(printout, "core", chosen, "conformity_db")
+    if abs(greatest - worst_sample) > 1e-4 * max(1.0, abs(worst_sample)):
+        raise StudyError(f"the samples' folders read a worst conformity of {worst_sample:g} dB, signoff's summary "
+                         f"{greatest:g} dB")
     yield_row = {"crossing": chosen, "samples": locked.samples, "met": met, "share": met / locked.samples,
                  "worst_conformity_db": worst_sample}
 
