@@ -19,15 +19,19 @@ class CrossingError(Exception):
     pass
 
 
-def locked_limits(kit_name, root="."):
-    """The amplifier's locked limits on a kit, as read from signoff/."""
-    path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.limits.toml"
+def read_toml(path, what):
+    path = pathlib.Path(path)
     if not path.is_file():
-        raise CrossingError(f"no locked limits {path}")
+        raise CrossingError(f"no {what} {path}")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}") from None
+
+
+def locked_limits(kit_name, root="."):
+    """The amplifier's locked limits on a kit, as read from signoff/."""
+    return read_toml(pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.limits.toml", "locked limits")
 
 
 def locked_parameters(kit_name, root="."):
@@ -101,13 +105,7 @@ def value(item):
 
 def project(kit_name, root="."):
     """The project's configuration of the amplifier on a kit."""
-    path = pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.toml"
-    if not path.is_file():
-        raise CrossingError(f"no configuration {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path}: {error}") from None
+    return read_toml(pathlib.Path(root) / "signoff" / f"logamp_{kit_name}.toml", "configuration")
 
 
 def configuration(kit_name, root=".", name=None, include=None, chosen=None):
