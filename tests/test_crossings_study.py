@@ -1,11 +1,14 @@
 import json
+import os
 import pathlib
 import shutil
+import subprocess
 import tomllib
 
 import pytest
 
-from tiles.logamp import crossings, crossings_doc, post
+from tiles.kits import load
+from tiles.logamp import circuit, crossings, crossings_doc, post
 from tiles.logamp import crossings_study as study
 from tiles.logamp.circuit import Sizing
 
@@ -316,3 +319,55 @@ def test_a_worst_crossing_that_is_a_locked_corner_is_not_added_again(tmp_path):
     path.write_text(json.dumps(results))
     assert [corner["name"] for corner in tomllib.loads(study.binding_corners("sg13g2", tmp_path))["corner"]] \
         == ["tt_typ_cold_low"]
+
+
+# THE CORE BENCH WHERE SECOND-ORDER GEAR STOPPED
+# A sizing one step from SG13G2's (path 2's inner matching capacitor removed) stopped the core
+# bench's ramp at sf/wcs 1.08 V -40 C under second-order Gear, with a time step of 1.25e-19 s on
+# a1n. The bench runs there under first-order Gear; the deck with second-order Gear, written to
+# the test's folder, still stops, which shows that the case reaches the fault.
+CROSSING = "sf_wcs_cold_low"
+
+
+def core_at_crossing(tmp_path, deck):
+    table = tomllib.loads((ROOT / "sizing" / "sg13g2.toml").read_text())
+    assert table["matching"]["inner"][1] == 2
+    table["matching"]["inner"][1] = 0
+    netlists = tmp_path / "netlists"
+    circuit.write(load("sg13g2"), netlists, tmp_path / "neutral", circuit.Sizing(table, "a test case"))
+    text = crossings.configuration("sg13g2", ROOT, name="gear_case", chosen=[CROSSING],
+                                   include=[str(netlists / "spice" / "logamp_bench.spice")])
+    text = text.replace('schematic = "build/sg13g2/spice/{cell}.spice"',
+                        f'schematic = "{netlists}/spice/{{cell}}.spice"')
+    text = text.replace('deck = "benches/core.sp"', f'deck = "{deck}"')
+    config = tmp_path / "gear_case.toml"
+    config.write_text(text)
+    result = subprocess.run(["signoff", "sim", str(config), "core", "--samples", "0", "-j", "1",
+                             "--out", str(tmp_path / "runs")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return result.stdout + AC_LINE.format(name=CROSSING), result.returncode
+
+
+def test_the_core_bench_runs_where_second_order_gear_stopped(tmp_path):
+    printout, code = core_at_crossing(tmp_path, ROOT / "benches" / "core.sp")
+    assert set(study.checked(printout, [CROSSING], code, "log")[CROSSING]) == set(GOOD)
+
+
+def test_the_case_stops_the_deck_under_second_order_gear(tmp_path):
+    text = (ROOT / "benches" / "core.sp").read_text()
+    assert text.count("option method=gear maxord=1\n") == 1
+    deck = tmp_path / "core_second_order.sp"
+    deck.write_text(text.replace("option method=gear maxord=1\n", "option method=gear\n"))
+    printout, code = core_at_crossing(tmp_path, deck)
+    assert code != 0
+    with pytest.raises(study.StudyError, match="core at sf_wcs_cold_low: .*Timestep too small"):
+        study.checked(printout, [CROSSING], code, "log")
+
+
+def test_an_exit_code_that_the_printout_does_not_explain_fails():
+    text = printout(CORE_LINE.format(name="a"), AC_LINE.format(name="a"))
+    assert study.checked(text, ["a"], 0, "log")["a"]["bw_mhz"] == 176.6
+    with pytest.raises(study.StudyError, match="exited with 1; see log"):
+        study.checked(text, ["a"], 1, "log")
+    with pytest.raises(study.StudyError, match="1 runs gave no figures: ac at a: no line"):
+        study.checked(printout(CORE_LINE.format(name="a")), ["a"], 0, "log")

@@ -280,9 +280,19 @@ def sim(config, benches, out, jobs, log, corner=None, samples=0):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     pathlib.Path(log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"{' '.join(command)} exited with {result.returncode}; see {log}")
-    return result.stdout
+    return result.stdout, result.returncode
+
+
+def checked(printout, names, code, log):
+    """The figures of a sim's printout; fails on a run without its figures, then on an exit code
+    that the printout does not explain."""
+    figures, failures = read_printout(printout, names)
+    if failures:
+        listed = "; ".join(f"{bench} at {name}: {reason}" for (bench, name), reason in sorted(failures.items()))
+        raise StudyError(f"{len(failures)} runs gave no figures: {listed}")
+    if code != 0:
+        raise StudyError(f"signoff sim exited with {code}; see {log}")
+    return figures
 
 
 def commit(root="."):
@@ -308,11 +318,8 @@ def run(kit_name, out, jobs, root="."):
     # the grid
     config = out / f"crossings_{kit_name}.toml"
     config.write_text(crossings.configuration(kit_name, root))
-    printout = sim(config, FIGURES, out / "grid", jobs, out / "grid.out")
-    figures, failures = read_printout(printout, order)
-    if failures:
-        listed = "; ".join(f"{bench} at {name}: {reason}" for (bench, name), reason in sorted(failures.items()))
-        raise StudyError(f"{len(failures)} runs gave no figures: {listed}")
+    printout, code = sim(config, FIGURES, out / "grid", jobs, out / "grid.out")
+    figures = checked(printout, order, code, out / "grid.out")
 
     # phase over the budget
     over = []
@@ -339,10 +346,8 @@ def run(kit_name, out, jobs, root="."):
         config = out / f"cm_{label}.toml"
         config.write_text(crossings.configuration(kit_name, root, name=f"crossings_{kit_name}_cm_{label}",
                                                   include=[str(include.resolve())], chosen=worst))
-        printout = sim(config, FIGURES, out / f"cm_{label}" / "runs", jobs, out / f"cm_{label}.out")
-        shifted, failures = read_printout(printout, worst)
-        if failures:
-            raise StudyError(f"common mode {label}: runs gave no figures: {failures}")
+        printout, code = sim(config, FIGURES, out / f"cm_{label}" / "runs", jobs, out / f"cm_{label}.out")
+        shifted = checked(printout, worst, code, out / f"cm_{label}.out")
         for name in worst:
             for bench in FIGURES:
                 check_shifted(out / f"cm_{label}" / "runs" / "spec" / bench / name / "run.sp", include)
@@ -352,8 +357,10 @@ def run(kit_name, out, jobs, root="."):
     # the mismatch yield
     locked = crossings.locked_tt(kit_name, root)
     chosen = yield_crossing(figures, corners, params["vdd_min"])
-    printout = sim(out / f"crossings_{kit_name}.toml", ["core"], out / "yield", jobs, out / "yield.out",
-                   corner=chosen, samples=locked.samples)
+    printout, code = sim(out / f"crossings_{kit_name}.toml", ["core"], out / "yield", jobs, out / "yield.out",
+                         corner=chosen, samples=locked.samples)
+    if code != 0:
+        raise StudyError(f"signoff sim of the mismatch samples exited with {code}; see {out / 'yield.out'}")
     samples = [read_figures(out / "yield" / "spec" / "core" / f"{chosen}_sample_{index}" / "post.log",
                             ("conformity_db", "conformity_ok"))
                for index in range(1, locked.samples + 1)]
