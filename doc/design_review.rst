@@ -511,8 +511,10 @@ name the part that closes them.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone in each such issue.
      - open, as a rule for every issue that adds simulations. With the core
        bench's transfer as a staircase, ``taskset -c 0,1 bash .ci/run`` on a
-       clean clone of be2b626 with an empty HOME took 20 min 6 s, and of
-       ea76264, with the extracted stand-in's tests, 20 min 9 s.
+       clean clone of be2b626 with an empty HOME took 20 min 6 s, of
+       ea76264, with the extracted stand-in's tests, 20 min 9 s, and of
+       847b20c, with the eight corners that the crossings study adds,
+       25 min 33 s (logamp_sg13g2 about 12 min, logamp_sky130 about 4 min).
    * - V1
      - Separate crossings configurations can neither pass nor stand open.
      - high

@@ -659,7 +659,8 @@ corner is already that crossing, it is a ``[[corner]]`` of the project's configu
 printed from the study's results by ``python3 -m tiles.logamp.crossings_study --kit <kit>
 --corners``, so every row and schematic fault is judged there on every landing. The locked
 limits files are unchanged. ``tests/test_crossings_study.py`` fails when the added corners
-and the study's worst crossings differ.
+and the study's worst crossings differ. With them, ``taskset -c 0,1 bash .ci/run`` on a clean
+clone of 847b20c with an empty HOME took 25 min 33 s, against 20 min 9 s at ea76264.
 
 .. list-table:: Each binding row's worst crossing (study at 2648e8d)
    :header-rows: 1
