@@ -17,7 +17,8 @@ At the three crossings where the least margin over the binding rows, as a share 
 limit, is smallest, both benches run again with the input common mode 50 mV above and below
 the design's. At the crossing where conformity is worst at minimum supply, the core bench
 runs the 40 fixed-seed mismatch samples of the yield row. Each kit's worst crossing for each
-binding row is a corner of its project configuration in CI.
+binding row is a corner of its project configuration in CI, unless a locked corner is that
+crossing already.
 
 The results record the sha256 of every input that sets the figures; a test in ``make test``
 fails when one no longer matches, so a new sizing, a deck or measurement change re-runs the
