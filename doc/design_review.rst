@@ -485,12 +485,12 @@ name the part that closes them.
      - closed on both schematics. The crossings study (note "Crossings of
        the specification's ranges", run at 2648e8d) ran the core and AC
        benches at all 60 crossings of each kit, and every run gave every
-       figure. The deck of df89bf2 stopped at ss/typ 1.32 V −40 °C on
-       SG13G2 without its Gear integration, and second-order Gear stopped
-       at a cold crossing of each of two SG13G2 sizings one step from
-       today's, so the ramp runs under first-order Gear since d4fbb52
-       ("Log amplifier", Transfer staircase). The other benches have no
-       supply ramp.
+       figure. The trapezoidal deck before df89bf2 stopped at ss/typ
+       1.32 V −40 °C on SG13G2, and second-order Gear stopped at a cold
+       crossing of each of two SG13G2 sizings one step from today's, so
+       the ramp runs under first-order Gear since d4fbb52 ("Log
+       amplifier", Transfer staircase). The other benches have no supply
+       ramp.
    * - U2
      - The phase spread is over the 10° budget on SG13G2 before extraction.
      - high
