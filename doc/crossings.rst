@@ -1,8 +1,9 @@
 Crossings of the specification's ranges
 =======================================
 
-Written by ``python3 -m tiles.logamp.crossings_study`` (``make -C doc/studies/crossings KIT=<kit>``)
-from its results in ``doc/studies/crossings/<kit>.json``; do not edit.
+Written by ``python3 -m tiles.logamp.crossings_doc`` from the results in
+``doc/studies/crossings/<kit>.json`` that ``python3 -m tiles.logamp.crossings_study`` writes
+(both through ``make -C doc/studies/crossings KIT=<kit>``); do not edit.
 
 The locked corners sample part of the space over which the specification binds. The study
 runs the amplifier's core and AC benches at every crossing of it: the five process sections

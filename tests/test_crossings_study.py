@@ -285,13 +285,6 @@ def test_the_note_is_written_from_the_results():
 
 
 # THE CORNERS THAT BIND, IN CI
-CORNER_KEYS = study.CORNER_KEYS
-
-
-def same_corner(one, other):
-    return all(one.get(key) == other.get(key) for key in CORNER_KEYS)
-
-
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_each_rows_worst_crossing_is_a_corner_in_ci(kit):
     results = study.read_results(kit, ROOT)
@@ -300,9 +293,9 @@ def test_each_rows_worst_crossing_is_a_corner_in_ci(kit):
     found = {corner["name"]: corner for corner in crossings.corners(kit, ROOT)}
     for row, worst in results["worst"].items():
         crossing = found[worst["crossing"]]
-        assert any(same_corner(crossing, corner) for corner in [*locked, *added]), (row, worst["crossing"])
+        assert any(study.same_corner(crossing, corner) for corner in [*locked, *added]), (row, worst["crossing"])
     for corner in added:
-        assert corner["name"] in found and same_corner(corner, found[corner["name"]])
+        assert corner["name"] in found and study.same_corner(corner, found[corner["name"]])
         assert corner["name"] in {worst["crossing"] for worst in results["worst"].values()}
     assert tomllib.loads(study.binding_corners(kit, ROOT))["corner"] == added
 
@@ -371,3 +364,10 @@ def test_an_exit_code_that_the_printout_does_not_explain_fails():
         study.checked(text, ["a"], 1, "log")
     with pytest.raises(study.StudyError, match="1 runs gave no figures: ac at a: no line"):
         study.checked(printout(CORE_LINE.format(name="a")), ["a"], 0, "log")
+
+
+def test_a_corner_is_the_same_crossing_whatever_its_name():
+    crossing = crossings.corners("sg13g2", ROOT)[0]
+    assert study.same_corner(dict(crossing, name="another"), crossing)
+    assert not study.same_corner(dict(crossing, temp=27), crossing)
+    assert not study.same_corner(crossing, dict(crossing, vdd=crossing["vdd"] + 0.01))

@@ -1,19 +1,21 @@
-import json
 import pathlib
+import sys
+
+from tiles.logamp import crossings_study as study
 
 # doc/crossings.rst, written from each kit's results of the crossings study
 
+DOC = pathlib.Path("doc/crossings.rst")
 TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
-KITS = tuple(TITLES)
-RESULTS = pathlib.Path("doc/studies/crossings")
-# row: (label, unit, format)
-ROWS = {"conformity": ("conformity", "dB", "{:.3f}"),
-        "slope": ("slope ratio", "", "{:.4f}"),
-        "bandwidth": ("bandwidth", "MHz", "{:.1f}"),
-        "phase_mismatch": ("phase spread among carrying paths", "deg", "{:.2f}"),
-        "supply_current": ("supply current", "mA", "{:.3f}")}
-FIGURES = {"conformity": "conformity_db", "slope": "slope_ratio", "bandwidth": "bw_mhz",
-           "phase_mismatch": "phase_mismatch_deg", "supply_current": "idd_ma"}
+# row: (label, unit, format), in the study's order of rows
+LABELS = {"conformity": ("conformity", "dB", "{:.3f}"),
+          "slope": ("slope ratio", "", "{:.4f}"),
+          "bandwidth": ("bandwidth", "MHz", "{:.1f}"),
+          "phase_mismatch": ("phase spread among carrying paths", "deg", "{:.2f}"),
+          "supply_current": ("supply current", "mA", "{:.3f}")}
+ROWS = {row: LABELS[row] for row, _, _ in study.ROWS}
+FIGURES = {row: figure for row, _, figure in study.ROWS}
+BUDGET = f"{study.PHASE_BUDGET_DEG:g}°"
 
 
 def table(caption, header, rows, widths=None):
@@ -64,14 +66,14 @@ def section(kit, results):
     # phase over the budget
     over = results["phase_over_budget"]
     if not over:
-        lines += ["No crossing spreads the carrying paths' phases over the 10° budget.", ""]
+        lines += [f"No crossing spreads the carrying paths' phases over the {BUDGET} budget.", ""]
     else:
         rows = []
         for entry in over:
             paths = ", ".join(f"path {path['path']} {path['phase_deg']:.1f}° ({path['share']:.2f})"
                               for path in entry["paths"])
             rows.append([f"``{entry['crossing']}``", f"{entry['spread_deg']:.2f}", f"{entry['level_mv']:.1f}", paths])
-        lines += table(f"{title}: crossings over the 10° phase budget, at the level of largest spread",
+        lines += table(f"{title}: crossings over the {BUDGET} phase budget, at the level of largest spread",
                        ["crossing", "spread (deg)", "level (mV)", "carrying paths: phase (share)"], rows,
                        (22, 12, 12, 54))
 
@@ -109,15 +111,16 @@ def section(kit, results):
 
 def render(root="."):
     found = {}
-    for kit in KITS:
-        path = pathlib.Path(root) / RESULTS / f"{kit}.json"
-        found[kit] = json.loads(path.read_text()) if path.is_file() else None
+    for kit in study.KITS:
+        present = (pathlib.Path(root) / study.RESULTS / f"{kit}.json").is_file()
+        found[kit] = study.read_results(kit, root) if present else None
     lines = [
         "Crossings of the specification's ranges",
         "=======================================",
         "",
-        "Written by ``python3 -m tiles.logamp.crossings_study`` (``make -C doc/studies/crossings KIT=<kit>``)",
-        "from its results in ``doc/studies/crossings/<kit>.json``; do not edit.",
+        "Written by ``python3 -m tiles.logamp.crossings_doc`` from the results in",
+        "``doc/studies/crossings/<kit>.json`` that ``python3 -m tiles.logamp.crossings_study`` writes",
+        "(both through ``make -C doc/studies/crossings KIT=<kit>``); do not edit.",
         "",
         "The locked corners sample part of the space over which the specification binds. The study",
         "runs the amplifier's core and AC benches at every crossing of it: the five process sections",
@@ -142,6 +145,21 @@ def render(root="."):
         "configuration names a layout and the extracted netlist is not among its inputs.",
         "",
     ]
-    for kit in KITS:
+    for kit in study.KITS:
         lines += section(kit, found[kit])
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main():
+    try:
+        text = render()
+    except study.StudyError as error:
+        print(f"crossings note: {error}", file=sys.stderr)
+        return 1
+    DOC.write_text(text)
+    print(f"wrote {DOC}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,14 +9,15 @@ import subprocess
 import sys
 
 from tiles import measure
-from tiles.logamp import crossings, crossings_doc, post
+from tiles.logamp import crossings, post
 from tiles.logamp.circuit import Sizing, SizingError
 
 # The crossings study: the core and AC benches at every crossing of the specification's ranges
 # through signoff's own runner (signoff sim), on a scratch configuration that includes nothing
 # locked; the input common mode at +-50 mV at the three crossings of least margin; the mismatch
 # yield at the crossing where conformity is worst at minimum supply. It writes each kit's
-# results to doc/studies/crossings/<kit>.json and doc/crossings.rst from both.
+# results to doc/studies/crossings/<kit>.json, from which tiles.logamp.crossings_doc writes
+# doc/crossings.rst.
 
 # the binding rows that the study reads, each from one bench's figure
 ROWS = (("conformity", "core", "conformity_db"),
@@ -43,7 +44,6 @@ INPUTS = ("sizing/{kit}.toml",
           "tiles/logamp/post.py",
           "signoff/logamp_{kit}.limits.toml")
 RESULTS = pathlib.Path("doc/studies/crossings")
-DOC = pathlib.Path("doc/crossings.rst")
 KITS = ("sky130", "sg13g2")
 
 
@@ -398,6 +398,11 @@ def run(kit_name, out, jobs, root="."):
 CORNER_KEYS = ("process", "vdd", "temp", "res", "cap", "hbt", "params")
 
 
+def same_corner(one, other):
+    """Whether two corners are the same crossing of the ranges, whatever their names."""
+    return all(one.get(key) == other.get(key) for key in CORNER_KEYS)
+
+
 def binding_corners(kit_name, root="."):
     """Each row's worst crossing from the results, less those that a locked corner already is,
     as [[corner]] entries for the project's configuration."""
@@ -407,11 +412,11 @@ def binding_corners(kit_name, root="."):
     lines, added = [], []
     for row, bench, figure in ROWS:
         corner = found[results["worst"][row]["crossing"]]
-        if corner["name"] in added or any(all(corner.get(key) == other.get(key) for key in CORNER_KEYS)
-                                          for other in locked):
+        if corner["name"] in added or any(same_corner(corner, other) for other in locked):
             continue
         added.append(corner["name"])
-        lines += ["", f"# the worst crossing for {', '.join(other for other, entry in results['worst'].items() if entry['crossing'] == corner['name'])}",
+        rows = [other for other, entry in results["worst"].items() if entry["crossing"] == corner["name"]]
+        lines += ["", f"# the worst crossing for {', '.join(rows)}",
                   "[[corner]]", *(f"{key} = {crossings.value(entry)}" for key, entry in corner.items())]
     return "\n".join(lines).lstrip("\n") + "\n" if lines else ""
 
@@ -432,8 +437,6 @@ def main(argv=None):
         path = RESULTS / f"{args.kit}.json"
         path.write_text(json.dumps(results, indent=1) + "\n")
         print(f"wrote {path}")
-        DOC.write_text(crossings_doc.render())
-        print(f"wrote {DOC}")
     except (StudyError, crossings.CrossingError) as error:
         print(f"crossings study: {error}", file=sys.stderr)
         return 1

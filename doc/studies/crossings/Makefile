@@ -1,7 +1,7 @@
 # The crossings study: the core and AC benches at every crossing of the specification's ranges,
 # the common mode moved at the three crossings of least margin and the mismatch yield at the
-# worst conformity at minimum supply, through signoff sim. It writes <kit>.json here and
-# doc/crossings.rst. Run from anywhere after make all:
+# worst conformity at minimum supply, through signoff sim. It writes <kit>.json here, and then
+# doc/crossings.rst from every kit's results. Run from anywhere after make all:
 #   make -C doc/studies/crossings KIT=sky130
 # JOBS runs side by side, one thread a ngspice run.
 ROOT = $(abspath $(CURDIR)/../../..)
@@ -11,9 +11,13 @@ KITS = sky130 sg13g2
 KIT ?= $(KITS)
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-.PHONY: all $(KITS)
+.PHONY: all note $(KITS)
 
-all: $(KIT)
+all: note
+
+# the note from every kit's results, after the kits that this run studies
+note: $(KIT)
+	cd $(ROOT) && $(PYTHON) -m tiles.logamp.crossings_doc
 
 # one kit after the other, so that each kit's runs have the cores to themselves
 sg13g2: $(filter sky130,$(KIT))

@@ -61,7 +61,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
 | tiles/logamp/post.py | the core and AC benches' post steps: start-up check, the transfer read from the core bench's staircase, offset at zero input, worst bandwidth, carrying paths' phase spread |
 | tiles/logamp/crossings.py | the crossings of the specification's ranges, 60 a kit, and a scratch configuration with them as its only corners that includes nothing locked; `python3 -m tiles.logamp.crossings --kit sky130` writes it to build/studies/crossings for `signoff sim` |
-| tiles/logamp/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply; writes doc/studies/crossings/<kit>.json and doc/crossings.rst |
+| tiles/logamp/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply, into doc/studies/crossings/<kit>.json; `python3 -m tiles.logamp.crossings_doc` writes doc/crossings.rst from the results |
 | tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
 | tiles/logamp/fingers.py | `python3 -m tiles.logamp.fingers --kit sky130`: the extracted stand-in, a copy of the amplifier with every finger a device, its operating point against the schematic's and each bench's run time on one core |
 | tiles/logamp/offset.py | `python3 -m tiles.logamp.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
