@@ -1,9 +1,9 @@
 Crossings of the specification's ranges
 =======================================
 
-Written by ``python3 -m tiles.logamp.crossings_doc`` from the results in
-``doc/studies/crossings/<kit>.json`` that ``python3 -m tiles.logamp.crossings_study`` writes
-(both through ``make -C doc/studies/crossings KIT=<kit>``); do not edit.
+Written by ``python3 -m tiles.logamp.studies.crossings_doc`` from the results in
+``doc/studies/crossings/<kit>.json`` that ``python3 -m tiles.logamp.studies.crossings_study``
+writes (both through ``make -C doc/studies/crossings KIT=<kit>``); do not edit.
 
 The locked corners sample part of the space over which the specification binds. The study
 runs the amplifier's core and AC benches at every crossing of it: the five process sections
@@ -23,9 +23,9 @@ crossing already.
 
 The results record the sha256 of every input that sets the figures; a test in ``make test``
 fails when one no longer matches, so a new sizing, a deck or measurement change re-runs the
-study. The grid itself (tiles/logamp/crossings.py) is not among the hashed inputs. On SKY130
-the study moves to the extracted netlist when the layout lands: the study stops while the
-configuration names a layout and the extracted netlist is not among its inputs.
+study. The grid itself (tiles/logamp/studies/crossings.py) is not among the hashed inputs.
+On SKY130 the study moves to the extracted netlist when the layout lands: the study stops
+while the configuration names a layout and the extracted netlist is not among its inputs.
 
 SKY130
 ------

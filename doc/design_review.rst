@@ -122,7 +122,8 @@ Findings of the first review
      - Operating-point Monte Carlo of each stage with the input-referred
        offset per contributor, in the sizing report. ``tests/test_offset.py``
        holds the core bench's σ of vos_mv over the mc_yield row's 40 samples
-       within 1.5 times the path-4 budget of ``tiles/logamp/offset.py``.
+       within 1.5 times the path-4 budget of
+       ``tiles/logamp/studies/offset.py``.
      - open: at c021ca7 the budget has one line per contributor, and the
        measured σ is 1.216 mV on SKY130 (budget 1.232 mV) and 0.593 mV on
        SG13G2 (budget 0.762 mV) ("Log amplifier", Offset budget). SKY130
@@ -137,15 +138,15 @@ Findings of the first review
        SKY130 and 0.9 V on SG13G2. I_L·R_O keeps a 15 % headroom margin.
      - Core bench at ss_cold_low with symmetric drive, printing each tail
        node at full scale.
-     - closed on SKY130, where vicm is 1.2 V and ``python3 -m
-       tiles.logamp.operating`` at 4fd7cbd keeps every tail saturated at
-       ±500 mV at 1.62 V (least 133 mV at ss -40 °C and 91 mV at ff 125 °C,
-       both on path 1's first stage). The core bench's conformity at
-       ss_cold_low is 0.58 dB. Open on SG13G2: at vicm 0.65 V the study
-       at 4d50f81 leaves path 1's first-stage tails 3 and 6 mV inside
-       triode at full scale at ss 1.08 V, and no vicm keeps that stage
-       saturated at both ss and ff 125 °C; conformity is met at every
-       corner (at most 1.40 dB).
+     - closed on SKY130, where vicm is 1.2 V and the headroom study (now
+       ``python3 -m tiles.logamp.studies.operating``) at 4fd7cbd keeps
+       every tail saturated at ±500 mV at 1.62 V (least 133 mV at
+       ss -40 °C and 91 mV at ff 125 °C, both on path 1's first stage).
+       The core bench's conformity at ss_cold_low is 0.58 dB. Open on
+       SG13G2: at vicm 0.65 V the study at 4d50f81 leaves path 1's
+       first-stage tails 3 and 6 mV inside triode at full scale at
+       ss 1.08 V, and no vicm keeps that stage saturated at both ss and
+       ff 125 °C; conformity is met at every corner (at most 1.40 dB).
    * - R7
      - Sizing too slow, yield objective flat
      - medium

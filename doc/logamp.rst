@@ -101,8 +101,8 @@ Sizing
 ------
 
 The first sizing follows from the design equations ahead of the sizing study. Values marked
-as simulated come from ``python3 -m tiles.logamp.operating --corner tt --corner ss_cold_low
---corner ff_hot_low`` at 4fd7cbd.
+as simulated come from the headroom study (now ``python3 -m tiles.logamp.studies.operating``)
+with ``--corner tt --corner ss_cold_low --corner ff_hot_low`` at 4fd7cbd.
 
 Range and output
 ~~~~~~~~~~~~~~~~
@@ -617,14 +617,14 @@ every row is the same, so the rows' figures on signoff/pending stand.
      - +0.04 %
      - +0.20 %
 
-Every crossing runs. At df89bf2 ``tiles.logamp.crossings`` wrote the project's configuration
-with the 60 crossings of its kit as added corners: the five process sections against both
-supply extremes, −40 and 125 °C and the passives' three corners. ``signoff sim`` of it (core
-bench, schematic, no samples) ran the core bench at every corner and at the slope row's three
-temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings are locked corners of
-the same name. Every run gave every figure. The crossings study now runs the core and AC
-benches at every crossing on a scratch configuration that includes nothing locked, and its
-results are in the note "Crossings of the specification's ranges".
+Every crossing runs. At df89bf2 the crossings module (now ``tiles.logamp.studies.crossings``)
+wrote the project's configuration with the 60 crossings of its kit as added corners: the five
+process sections against both supply extremes, −40 and 125 °C and the passives' three corners.
+``signoff sim`` of it (core bench, schematic, no samples) ran the core bench at every corner and
+at the slope row's three temperatures, 260 runs on SKY130 and 300 on SG13G2, where two crossings
+are locked corners of the same name. Every run gave every figure. The crossings study now runs
+the core and AC benches at every crossing on a scratch configuration that includes nothing
+locked, and its results are in the note "Crossings of the specification's ranges".
 
 .. list-table:: The core bench over every crossing and locked corner (the same run)
    :header-rows: 1
@@ -656,8 +656,8 @@ Corners in CI
 The crossings study (``make -C doc/studies/crossings``, note "Crossings of the specification's
 ranges", run at 2648e8d) finds each kit's worst crossing for each binding row. Where no locked
 corner is already that crossing, it is a ``[[corner]]`` of the project's configuration,
-printed from the study's results by ``python3 -m tiles.logamp.crossings_study --kit <kit>
---corners``, so every row and schematic fault is judged there on every landing. The locked
+printed from the study's results by ``python3 -m tiles.logamp.studies.crossings_study --kit
+<kit> --corners``, so every row and schematic fault is judged there on every landing. The locked
 limits files are unchanged. ``tests/test_crossings_study.py`` fails when the added corners
 and the study's worst crossings differ. With them, ``taskset -c 0,1 bash .ci/run`` on a clean
 clone of 847b20c with an empty HOME took 25 min 33 s, against 20 min 9 s at ea76264.
@@ -1213,9 +1213,10 @@ on the schematic.
 Sizing on SG13G2
 ~~~~~~~~~~~~~~~~
 
-Values marked as simulated come from ``python3 -m tiles.logamp.operating --kit sg13g2 --corner
-tt --corner ss_hot_low --corner ss_cold_low --corner ff_cold_low --corner ff_hot_low`` at
-4d50f81, or from an operating point of the same netlist at tt.
+Values marked as simulated come from the headroom study (now ``python3 -m
+tiles.logamp.studies.operating``) with ``--kit sg13g2 --corner tt --corner ss_hot_low --corner
+ss_cold_low --corner ff_cold_low --corner ff_hot_low`` at 4d50f81, or from an operating point of
+the same netlist at tt.
 
 .. list-table:: SG13G2 sizing against SKY130's
    :header-rows: 1
@@ -1696,8 +1697,9 @@ Offset, mismatch yield and faults
 
 This section covers both kits. The figures come from ``signoff run`` of
 ``signoff/logamp_sky130.toml`` and ``signoff/logamp_sg13g2.toml`` on the tree of commit
-c021ca7, on the schematic, with the bandgap stand-in. The budget tables come from
-``python3 -m tiles.logamp.offset --kit sky130`` and ``--kit sg13g2`` on the same tree.
+c021ca7, on the schematic, with the bandgap stand-in. The budget tables come from the offset
+budget (now ``python3 -m tiles.logamp.studies.offset``) with ``--kit sky130`` and ``--kit
+sg13g2`` on the same tree.
 
 Yield and offset at minimum supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1753,8 +1755,8 @@ sweep, 2.5 mV a step there, 11.7001 mV.
 Offset budget
 ~~~~~~~~~~~~~
 
-``tiles/logamp/offset.py`` adds the contributors of path 4's offset, each referred to the
-amplifier's input. It reads the mismatch coefficients from the kit's model files, and the
+``tiles/logamp/studies/offset.py`` adds the contributors of path 4's offset, each referred to
+the amplifier's input. It reads the mismatch coefficients from the kit's model files, and the
 stage gains and each input device's g_m/I_D from the headroom study's deck at tt and minimum
 supply. A pair adds √2 times one device's V_GS spread, which is its threshold draw
 A_VT/√(W·L·m), and on SG13G2 also its current-factor draw times I_D/g_m. A stage's two loads

@@ -162,9 +162,9 @@ Model study
 The model study estimates how much of the 2 dB conformity row is used by the
 summing pairs' own curvature, by temperature and by the planted faults, before
 any circuit exists. It is a numpy model of the four-path structure above
-(``tiles/logamp/study.py``). It takes its gains, tails and breakpoints from
-``tiles.logamp.theory`` and its figures from ``tiles.measure``, so it reports
-conformity and slope as the core bench will.
+(``tiles/logamp/studies/study.py``). It takes its gains, tails and breakpoints
+from ``tiles.logamp.theory`` and its figures from ``tiles.measure``, so it
+reports conformity and slope as the core bench will.
 
 Model
 ~~~~~
@@ -200,8 +200,8 @@ Intrinsic ripple
 
 The design range spans 50 dB and is centred geometrically on 50 mV, or on
 70 mV if the sizing moves it. The margins are the room in dB between the
-design range and the specified 5 mV to 500 mV. These figures were printed by
-``python3 -m tiles.logamp.study ripple``.
+design range and the specified 5 mV to 500 mV. These figures are printed by
+``python3 -m tiles.logamp.studies.study ripple``.
 
 =========  =======  =======  ==========  ===========  ==========  ==========  ===========
 centre mV  V_min    top      margin low  margin high  curve       conformity  slope ratio
@@ -259,8 +259,8 @@ architecture" (19.1, 16.5 and 13.4 at −40, 27 and 125 °C) in place of T^-0.75
 A breakpoint's shift is its move in dB from 27 °C, positive towards larger
 inputs. V_min is equation (16) with the summed path gains, and a knee is the
 input at which a path's hard-limit equivalent reaches its tail. These figures
-were printed by
-``python3 -m tiles.logamp.study drift``.
+are printed by
+``python3 -m tiles.logamp.studies.study drift``.
 
 ============  ========  =====  ========  =====  ======  ======  ======  ======
 case          g_m/I_D   temp   g_m/I_D   V_min  knee 1  knee 2  knee 3  knee 4
@@ -352,8 +352,8 @@ its yield falls under 0.9, and a clean design must stay at or above it. The
 clean design is also run with the vinn device widened by 10 %, for comparison
 with finding R3. Its offset is negative, as if vinn were higher.
 
-These figures were printed by
-``python3 -m tiles.logamp.study faults``.
+These figures are printed by
+``python3 -m tiles.logamp.studies.study faults``.
 
 ======================  ==========  =======  ==============
 case                    square law  tanh     conformity row

@@ -6,7 +6,7 @@ from contextlib import contextmanager
 
 import pytest
 
-from tiles.logamp import operating
+from tiles.logamp import decks
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -76,8 +76,8 @@ def signoff_parameters(parameters):
 
 # DECKS AT THE LOCKED TT CORNER
 def bench_deck(kit, body, netlists, vdd, parameters, seed=None, planted_mv=0.0, cells=("logamp", "logamp_bench")):
-    """operating.bench_deck, and a planted offset raises vinp by planted_mv."""
+    """decks.bench_deck, and a planted offset raises vinp by planted_mv."""
     if planted_mv:
         assert "Ep vinp cm vd 0 0.5" in body
         body = body.replace("Ep vinp cm vd 0 0.5", f"Ep vinp planted vd 0 0.5\nVplanted planted cm {planted_mv}m")
-    return operating.bench_deck(kit, body, netlists, vdd, parameters, seed, cells)
+    return decks.bench_deck(kit, body, netlists, vdd, parameters, seed, cells)

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from tiles.logamp import crossings
+from tiles.logamp.studies import crossings
 
 SUPPLIES = {"sky130": (1.62, 1.98), "sg13g2": (1.08, 1.32)}
 

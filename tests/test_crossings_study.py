@@ -8,9 +8,10 @@ import tomllib
 import pytest
 
 from tiles.kits import load
-from tiles.logamp import circuit, crossings, crossings_doc, post
-from tiles.logamp import crossings_study as study
+from tiles.logamp import circuit, post
 from tiles.logamp.circuit import Sizing
+from tiles.logamp.studies import crossings, crossings_doc
+from tiles.logamp.studies import crossings_study as study
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 AC_CASES = ROOT / "tests" / "cases" / "ac"

@@ -12,7 +12,8 @@ from simulate import corner_deck, run_deck
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, post, study
+from tiles.logamp import circuit, post
+from tiles.logamp.studies import study
 from tiles.logamp.theory import Law
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from tiles.kits import load
-from tiles.logamp import fingers
+from tiles.logamp.studies import fingers
 
 CASES = pathlib.Path(__file__).parent / "cases" / "fingers"
 NETLIST = """.subckt pair d1 d2 g1 g2 s b

@@ -11,7 +11,7 @@ from simulate import corner_deck, run_deck
 from tiles import measure
 from tiles.kits import load
 from tiles.logamp import circuit, post
-from tiles.logamp.operating import DUT
+from tiles.logamp.decks import DUT
 
 KIT = load("sky130")
 PARAMETERS = {"cload": 0.5e-12, "vin_min": 5e-3, "vin_max": 0.5, "f_phase": 100e6, "conformity_max_db": 2.0}

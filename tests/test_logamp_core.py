@@ -8,7 +8,7 @@ from simulate import corner_deck, run_deck, signoff_parameters
 
 from tiles.kits import load
 from tiles.logamp import circuit, post
-from tiles.logamp.operating import DUT
+from tiles.logamp.decks import DUT
 
 KIT = load("sky130")
 BENCH = pathlib.Path("benches/core.sp")

@@ -12,7 +12,8 @@ from simulate import bench_deck, signoff_parameters
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, crossings, offset, operating, post
+from tiles.logamp import circuit, decks, post
+from tiles.logamp.studies import crossings, offset
 
 BENCH = pathlib.Path("benches/core.sp")
 SKIPPED = ("* SUPPLY RAMP FROM ZERO", "* OFFSET AT ZERO INPUT")
@@ -49,7 +50,7 @@ def samples(request, tmp_path_factory):
 
     def sample(seed):
         folder = root / f"sample_{seed}"
-        operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, seed), folder)
+        decks.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, seed), folder)
         return zero_offset(folder)
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
@@ -77,7 +78,7 @@ def test_the_short_deck_draws_as_the_whole_bench(samples, tmp_path):
     """Seed 1 through the whole core bench gives the short deck's offset: the cut sections draw
     nothing, so the 40 short runs stand for the bench's own samples."""
     kit, netlists, vdd, parameters, offsets, _, _ = samples
-    operating.ngspice(kit, bench_deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
+    decks.ngspice(kit, bench_deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
     with signoff_parameters(parameters):
         figures = post.core(tmp_path, circuit.Sizing.load(kit.name))
     assert figures["vos_mv"] == pytest.approx(offsets[0], abs=1e-4)
@@ -88,8 +89,8 @@ def test_a_planted_input_offset_reads_back(samples, tmp_path):
     or a factor of 2 would show."""
     kit, netlists, vdd, parameters, *_ = samples
     body = offset_only(BENCH.read_text())
-    operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
-    operating.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV),
+    decks.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters), tmp_path / "clean")
+    decks.ngspice(kit, bench_deck(kit, body, netlists, vdd, parameters, planted_mv=PLANTED_MV),
                       tmp_path / "planted")
     clean, planted = zero_offset(tmp_path / "clean"), zero_offset(tmp_path / "planted")
     assert abs(clean) < 0.01

@@ -4,9 +4,9 @@ import pytest
 from simulate import run_deck
 
 from tiles.kits import load
-from tiles.logamp import circuit
-from tiles.logamp import operating
-from tiles.logamp.operating import DUT
+from tiles.logamp import circuit, decks
+from tiles.logamp.decks import DUT
+from tiles.logamp.studies import operating
 
 KIT = load("sky130")
 PROBES = [("s1p4", "input", "a"), ("s1p4", "input", "b"), ("s1p4", "tail", "t")]
@@ -69,15 +69,15 @@ def test_every_stage_has_its_tail():
 
 
 def test_sg13g2_header_takes_the_corner_sections():
-    lines = operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "wcs")
+    lines = decks.corner_header(load("sg13g2"), "ss", 1.08, -40, "wcs")
     assert [line.split()[-1] for line in lines if line.startswith(".lib")] == ["mos_ss", "res_wcs"]
     assert lines[-2:] == [".temp -40", ".param vdd=1.08"]
 
 
 def test_a_section_that_the_kit_lacks_fails():
     # SKY130's name for a resistor corner is no section of SG13G2's cornerRES
-    with pytest.raises(operating.StudyError, match="no section res_high"):
-        operating.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
+    with pytest.raises(decks.StudyError, match="no section res_high"):
+        decks.corner_header(load("sg13g2"), "ss", 1.08, -40, "high")
 
 
 def test_a_corner_of_the_other_kit_fails(capsys):
@@ -89,7 +89,7 @@ def test_every_study_corner_names_a_section_of_its_kit():
     for name, table in operating.CORNERS.items():
         kit = load(name)
         for process, vdd, temp, res in table.values():
-            assert operating.corner_header(kit, process, vdd, temp, res)
+            assert decks.corner_header(kit, process, vdd, temp, res)
 
 
 def test_a_value_that_is_not_a_number_fails():
@@ -159,8 +159,8 @@ def test_a_missing_or_garbled_input_device_line_fails(text, message):
 
 
 def test_the_mismatch_header_turns_the_kits_draws_on():
-    sky130 = operating.corner_header(load("sky130"), "tt", 1.62, 27, "typical", mismatch=True)
+    sky130 = decks.corner_header(load("sky130"), "tt", 1.62, 27, "typical", mismatch=True)
     assert ".param MC_MM_SWITCH=1" in sky130
-    assert ".param MC_MM_SWITCH=0" in operating.corner_header(load("sky130"), "tt", 1.62, 27, "typical")
-    sg13g2 = " ".join(operating.corner_header(load("sg13g2"), "tt", 1.08, 27, "typ", mismatch=True))
+    assert ".param MC_MM_SWITCH=0" in decks.corner_header(load("sky130"), "tt", 1.62, 27, "typical")
+    sg13g2 = " ".join(decks.corner_header(load("sg13g2"), "tt", 1.08, 27, "typ", mismatch=True))
     assert "mos_tt_mismatch" in sg13g2 and "res_typ_mismatch" in sg13g2

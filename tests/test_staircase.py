@@ -7,7 +7,8 @@ import pytest
 
 from tiles import measure
 from tiles.kits import load
-from tiles.logamp import circuit, crossings, fingers, post
+from tiles.logamp import circuit, post
+from tiles.logamp.studies import crossings, fingers
 
 BENCH = pathlib.Path("benches/core.sp")
 LEVELS = 83

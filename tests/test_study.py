@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tiles.logamp import study
+from tiles.logamp.studies import study
 from tiles.logamp.theory import Law
 
 

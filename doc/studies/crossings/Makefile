@@ -17,11 +17,11 @@ all: note
 
 # the note from every kit's results, after the kits that this run studies
 note: $(KIT)
-	cd $(ROOT) && $(PYTHON) -m tiles.logamp.crossings_doc
+	cd $(ROOT) && $(PYTHON) -m tiles.logamp.studies.crossings_doc
 
 # one kit after the other, so that each kit's runs have the cores to themselves
 sg13g2: $(filter sky130,$(KIT))
 
 $(KITS):
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	cd $(ROOT) && OMP_NUM_THREADS=1 $(PYTHON) -m tiles.logamp.crossings_study --kit $@ --out $(OUT) --jobs $(JOBS)
+	cd $(ROOT) && OMP_NUM_THREADS=1 $(PYTHON) -m tiles.logamp.studies.crossings_study --kit $@ --out $(OUT) --jobs $(JOBS)

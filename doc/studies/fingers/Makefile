@@ -16,4 +16,4 @@ sg13g2: sky130
 
 $(KITS):
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	cd $(ROOT) && $(PYTHON) -m tiles.logamp.fingers --kit $@ --out $(RUN)
+	cd $(ROOT) && $(PYTHON) -m tiles.logamp.studies.fingers --kit $@ --out $(RUN)

@@ -129,7 +129,8 @@ def configuration(kit_name, root=".", name=None, include=None, chosen=None):
         if unknown or not chosen:
             raise CrossingError(f"no crossing named {', '.join(unknown) or 'at all'} on {kit_name}")
         found = [corner for corner in found if corner["name"] in chosen]
-    lines = [f"# scratch configuration written by tiles.logamp.crossings for {kit_name}; it includes nothing locked",
+    lines = [f"# scratch configuration written by tiles.logamp.studies.crossings for {kit_name}; "
+             "it includes nothing locked",
              f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', f'name = "{name or "crossings_" + kit_name}"',
              "", "[library]", *(f"{key} = {value(entry)}" for key, entry in config["library"].items())]
     for bench in benches:
@@ -141,7 +142,7 @@ def configuration(kit_name, root=".", name=None, include=None, chosen=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.crossings")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.studies.crossings")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default="build/studies/crossings")
     args = parser.parse_args(argv)

@@ -25,7 +25,8 @@ import sys
 from dataclasses import dataclass
 
 from tiles.kits import KitError, load
-from tiles.logamp import circuit, operating
+from tiles.logamp import circuit, decks
+from tiles.logamp.studies import operating
 from tiles.primitives.draw import ParameterError
 from tiles.primitives.resarray import ResArray
 
@@ -83,7 +84,7 @@ SHAPE = re.compile(r"^\+\s*delvto\s*=\s*\{swx_vth\*([0-9.*/+ ()wl]+)\}\s*$", re.
 
 
 def sky130_coefficients(kit):
-    root = operating.kit_root(kit) / "combined/continuous"
+    root = decks.kit_root(kit) / "combined/continuous"
     globals_path, fet_path = root / "models_global.spice", root / "models_fet.spice"
     global_text, fet_text = read(globals_path), read(fet_path)
     avt = number(global_text, "sw_mm_vth0_sky130_fd_pr__nfet_01v8", globals_path)
@@ -106,7 +107,7 @@ def sky130_coefficients(kit):
 
 
 def sg13g2_coefficients(kit):
-    models = operating.kit_root(kit) / "ngspice/models"
+    models = decks.kit_root(kit) / "ngspice/models"
     mos_path, res_path = models / "sg13g2_moslv_mismatch.lib", models / "resistors_mod_mismatch.lib"
     mos_text, res_text = read(mos_path), read(res_path)
     avt = number(mos_text, "sg13g2_lv_nmos_delvto_mm", mos_path)
@@ -191,14 +192,14 @@ def estimate(kit, folder, spice=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.offset")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.studies.offset")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--out", default="build/studies/offset")
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
         lines, total = estimate(kit, pathlib.Path(args.out) / kit.name)
-    except (KitError, BudgetError, operating.StudyError, circuit.SizingError) as error:
+    except (KitError, BudgetError, decks.StudyError, circuit.SizingError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     process, vdd, temp, _ = operating.CORNERS[kit.name][POINT]

@@ -7,7 +7,8 @@ import sys
 import time
 
 from tiles.kits import KitError, load
-from tiles.logamp import crossings, operating
+from tiles.logamp import decks
+from tiles.logamp.studies import crossings
 
 BENCHES = ("core", "ac", "noise", "tran")
 CELLS = ("logamp", "logamp_bench")
@@ -161,9 +162,9 @@ def run_at_tt(kit, netlists, bench, folder):
     """A bench on the netlists in netlists/spice at the locked tt corner, as signoff composes it.
     Returns ngspice's output and the run's time in s."""
     locked = crossings.locked_tt(kit.name)
-    text = operating.bench_deck(kit, bench, netlists, locked.vdd, locked.parameters)
+    text = decks.bench_deck(kit, bench, netlists, locked.vdd, locked.parameters)
     started = time.monotonic()
-    output = operating.ngspice(kit, text, folder)
+    output = decks.ngspice(kit, text, folder)
     return output, time.monotonic() - started
 
 
@@ -207,7 +208,7 @@ def study(kit, out, benches=pathlib.Path("benches")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.fingers")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.studies.fingers")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--out", default="build/studies/fingers")
     args = parser.parse_args(argv)
@@ -218,7 +219,7 @@ def main(argv=None):
         # every run on one core, the first that this process may use
         os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})
         study(kit, pathlib.Path(args.out) / kit.name)
-    except (KitError, FingerError, crossings.CrossingError, operating.StudyError) as error:
+    except (KitError, FingerError, crossings.CrossingError, decks.StudyError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1
     return 0

@@ -226,7 +226,7 @@ def faults():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.study")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.studies.study")
     parser.add_argument("study", choices=["ripple", "drift", "faults"])
     args = parser.parse_args(argv)
     {"ripple": ripple, "drift": drift, "faults": faults}[args.study]()

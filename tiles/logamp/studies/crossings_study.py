@@ -9,14 +9,15 @@ import subprocess
 import sys
 
 from tiles import measure
-from tiles.logamp import crossings, post
+from tiles.logamp import post
 from tiles.logamp.circuit import Sizing, SizingError
+from tiles.logamp.studies import crossings
 
 # The crossings study: the core and AC benches at every crossing of the specification's ranges
 # through signoff's own runner (signoff sim), on a scratch configuration that includes nothing
 # locked; the input common mode at +-50 mV at the three crossings of least margin; the mismatch
 # yield at the crossing where conformity is worst at minimum supply. It writes each kit's
-# results to doc/studies/crossings/<kit>.json, from which tiles.logamp.crossings_doc writes
+# results to doc/studies/crossings/<kit>.json, from which tiles.logamp.studies.crossings_doc writes
 # doc/crossings.rst.
 
 # the binding rows that the study reads, each from one bench's figure
@@ -377,7 +378,7 @@ def run(kit_name, out, jobs, root="."):
     if inputs(kit_name, root) != before:
         raise StudyError("an input changed while the study ran")
     return {
-        "generated_by": f"python3 -m tiles.logamp.crossings_study --kit {kit_name} "
+        "generated_by": f"python3 -m tiles.logamp.studies.crossings_study --kit {kit_name} "
                         f"(make -C doc/studies/crossings KIT={kit_name}); do not edit",
         "kit": kit_name,
         "commit": made,
@@ -422,7 +423,7 @@ def binding_corners(kit_name, root="."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.crossings_study")
+    parser = argparse.ArgumentParser(prog="python3 -m tiles.logamp.studies.crossings_study")
     parser.add_argument("--kit", required=True, choices=KITS)
     parser.add_argument("--out", default="build/studies/crossings")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))

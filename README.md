@@ -57,14 +57,15 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/benches.py | bench decks written from the sweep (pair offset, mirror and resistor ratio) |
 | tiles/characterise.py | matching over mismatch samples against the area law, for `make characterise` |
 | tiles/logamp/theory.py | the reference's parallel-summation law; `python3 -m tiles.logamp.theory` prints the design table |
-| tiles/logamp/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
 | tiles/logamp/circuit.py | the amplifier as instances of the primitives, and its kit-neutral and rendered netlists |
 | tiles/logamp/post.py | the core and AC benches' post steps: start-up check, the transfer read from the core bench's staircase, offset at zero input, worst bandwidth, carrying paths' phase spread |
-| tiles/logamp/crossings.py | the crossings of the specification's ranges, 60 a kit, and a scratch configuration with them as its only corners that includes nothing locked; `python3 -m tiles.logamp.crossings --kit sky130` writes it to build/studies/crossings for `signoff sim` |
-| tiles/logamp/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply, into doc/studies/crossings/<kit>.json; `python3 -m tiles.logamp.crossings_doc` writes doc/crossings.rst from the results |
-| tiles/logamp/operating.py | `python3 -m tiles.logamp.operating`: headroom and stage gains at the corners |
-| tiles/logamp/fingers.py | `python3 -m tiles.logamp.fingers --kit sky130`: the extracted stand-in, a copy of the amplifier with every finger a device, its operating point against the schematic's and each bench's run time on one core |
-| tiles/logamp/offset.py | `python3 -m tiles.logamp.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
+| tiles/logamp/decks.py | the decks that the studies and tests share: corner headers as signoff composes them, the amplifier on its supply and bandgap stand-in, a bench at tt and the one-deck ngspice run |
+| tiles/logamp/studies/study.py | numpy model study of ripple, temperature drift and the planted faults ("Logarithmic law" in doc/) |
+| tiles/logamp/studies/crossings.py | the crossings of the specification's ranges, 60 a kit, and a scratch configuration with them as its only corners that includes nothing locked; `python3 -m tiles.logamp.studies.crossings --kit sky130` writes it to build/studies/crossings for `signoff sim` |
+| tiles/logamp/studies/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply, into doc/studies/crossings/<kit>.json; `python3 -m tiles.logamp.studies.crossings_doc` writes doc/crossings.rst from the results |
+| tiles/logamp/studies/operating.py | `python3 -m tiles.logamp.studies.operating`: headroom and stage gains at the corners |
+| tiles/logamp/studies/fingers.py | `python3 -m tiles.logamp.studies.fingers --kit sky130`: the extracted stand-in, a copy of the amplifier with every finger a device, its operating point against the schematic's and each bench's run time on one core |
+| tiles/logamp/studies/offset.py | `python3 -m tiles.logamp.studies.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
 | tiles/measure.py | best-fit line, conformity and slope, the level ends of a staircase transient and its Newton iterations a level, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
 | sizing/ | the amplifier's sizes per kit |
