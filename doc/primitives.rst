@@ -300,7 +300,11 @@ dn, s, dn to d0 with the drain buses joined at the sides, left and right in turn
 joined beyond them.
 
 The cell leaves d0 and g apart, as two ports, so that the level above can tie them directly or
-through a cascode. The ratio bench ties them at the ports.
+through a cascode. The ratio bench ties them at the ports. Because no drain is tied to g inside
+the cell, a cell may also hold outputs alone, on a gate that another cell's reference drives,
+or a lone unit. The amplifier uses both shapes, one output cell a column for its gain-stage tails
+and a one-unit cell for its core's diode, and the sweep holds one of each on both kits
+(``mirror_n_w2_l1_x4_4_4_4_r1`` and the kit's smallest one-unit cell).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -335,7 +339,7 @@ through a cascode. The ratio bench ties them at the ports.
      - as for the pair
    * - ratios
      - units of d0, d1, ... (each unit two fingers)
-     - at least two entries, each a whole number from 1 up. In one row at most one may be odd
+     - at least one entry, each a whole number from 1 up. In one row at most one may be odd
    * - rows
      - 1 (mirrored about the middle) or 2 (the second row reversed)
      -

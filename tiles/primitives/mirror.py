@@ -12,7 +12,7 @@ class Mirror(BusedCell):
     device: str          # nmos or pmos
     width: float         # finger width, um
     length: float        # um
-    ratios: tuple        # units of d0 (the reference), d1, ...; a unit is two fingers on one drain
+    ratios: tuple        # units of d0, d1, ...; a unit is two fingers on one drain
     rows: int = 1
     dummies: int = 1     # at each end of each row
     bus_width: float = 0.5
@@ -34,8 +34,8 @@ class Mirror(BusedCell):
     def check(self, kit):
         where = f"mirror {self.device} w={self.width} l={self.length} ratios={self.ratios} rows={self.rows}"
         check_rows(kit, where, self)
-        if len(self.ratios) < 2:
-            raise ParameterError(f"{where}: needs the reference and at least one output")
+        if not self.ratios:
+            raise ParameterError(f"{where}: needs at least one drain")
         for ratio in self.ratios:
             if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio <= 0:
                 raise ParameterError(f"{where}: ratio {ratio!r} is not a positive whole number of units")

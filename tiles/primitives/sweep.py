@@ -18,13 +18,15 @@ PAIR_SIZES = (
     (None, None, 2, 1, 1, 0.5, 1),
 )
 
-# MIRRORS: width, length, ratios (reference first), rows, then dummies and bus width where not the
+# MIRRORS: width, length, ratios, rows, then dummies and bus width where not the
 # default; None for the kit's smallest width or length
 MIRROR_SIZES = (
     (None, None, (1, 1), 2),        # kit minimum
     (2.0, 0.5, (1, 2, 4), 1),       # typical, reference in the middle
     (2.0, 1.0, (1, 2, 4, 13), 2),   # large
     (1.005, 0.355, (2, 2), 1, 2, 0.6),
+    (None, None, (1,), 1),          # a lone unit, as the amplifier's core diode
+    (2.0, 1.0, (4, 4, 4, 4), 1),    # outputs alone, as a column's tails on a gate net from elsewhere
 )
 
 # RESISTOR ARRAYS: unit width, body length, connection list, then dummies and track width where
