@@ -142,11 +142,81 @@ def test_summing_pairs_are_neutralised(instances, rendered):
     assert re.search(r"^XNA d2 g1 d2 b ", body, re.M) and re.search(r"^XNB d1 g2 d1 b ", body, re.M)
 
 
-def test_gain_stage_tails_come_from_the_core(instances):
-    bias = next(instance for instance in instances if instance.name == "bias")
-    assert bias.nets[0] == "nb" and bias.nets[-3] == "nb"
-    tails = {instance.nets[4] for instance in instances if re.fullmatch(r"s\dp\d[ab]?", instance.name)}
-    assert tails == set(bias.nets[1:-3])
+def stage_tails(instances, path):
+    """Tail nets of path's two stages, first stage first."""
+    stages = sorted((instance.name, instance.nets[4]) for instance in instances
+                    if re.fullmatch(rf"s\dp{path}[ab]?", instance.name))
+    return [net for _, net in stages]
+
+
+def test_each_column_has_its_own_bias_cell_on_nb(sizing, instances):
+    columns = {instance.name: instance for instance in instances if re.fullmatch(r"bias\d", instance.name)}
+    assert sorted(columns) == [f"bias{path}" for path in range(1, PATHS + 1)]
+    for path in range(1, PATHS + 1):
+        column = columns[f"bias{path}"]
+        drains = len(column.spec.ratios)
+        assert column.kind == "mirror" and column.nets[drains:] == ("nb", "vss", "vss")
+        assert list(column.nets[:drains]) == stage_tails(instances, path)
+        # a plain stage takes bias.stage units, each side of a degenerated one half of them
+        stage = sizing.number("bias.stage")
+        assert sum(column.spec.ratios) == 2 * stage
+        assert set(column.spec.ratios) <= {stage, stage / 2}
+
+
+def test_only_nb_joins_the_bias_cells_and_the_core(instances):
+    bias = [instance for instance in instances if re.fullmatch(r"bias\d|cored|corek", instance.name)]
+    assert {instance.spec.name.split("_x")[0] for instance in bias} == {"mirror_n_w3p5_l1"}
+    shared = set.intersection(*(set(instance.nets) for instance in bias))
+    assert shared == {"nb", "vss"}
+    core = next(instance for instance in instances if instance.name == "cored")
+    assert core.spec.ratios == (1,) and core.nets == ("nb", "nb", "vss", "vss")
+
+
+def test_the_bias_cells_hold_the_units_of_one_mirror(sizing, instances):
+    # the column cells split the former fourteen-output mirror without changing a unit
+    units = [ratio for instance in instances if re.fullmatch(r"bias\d|cored", instance.name)
+             for ratio in instance.spec.ratios]
+    assert sorted(units) == sorted([1] + [8, 8] + [8, 4, 4] + [4] * 8)
+
+
+# TAIL CAPACITORS
+def test_every_degenerated_stage_has_a_tail_capacitor(sizing, instances):
+    capacitors = {instance.name: instance for instance in instances if instance.name.startswith("cts")}
+    degenerated = [(number, path) for path in range(1, PATHS + 1) for number in (1, 2)
+                   if f"s{number}p{path}a" in {instance.name for instance in instances}]
+    assert sorted(capacitors) == sorted(f"cts{number}p{path}" for number, path in degenerated)
+    for number, path in degenerated:
+        capacitor = capacitors[f"cts{number}p{path}"]
+        key = ("first", "second")[number - 1]
+        rail = "vss" if capacitor.spec.device == "nmos" else "vdd"
+        assert capacitor.nets == (rail, rail, f"ts{number}p{path}a", f"ts{number}p{path}b", rail, rail)
+        assert capacitor.spec.fingers == sizing.table["tail_capacitors"][key][path - 1]
+        assert capacitor.named["fingers"].key == f"tail_capacitors.{key}[{path - 1}]"
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("tail_capacitors.first", [2, 2, 0], r"tail_capacitors.first needs a value for each of the 4 paths"),
+    ("tail_capacitors.second", [2, -2, 2, 0], r"tail_capacitors.second\[1\] is -2, not a count of fingers"),
+    ("tail_capacitors.first", [2.5, 2, 0, 0], r"tail_capacitors.first\[0\] is 2.5, not a count of fingers"),
+    ("tail_capacitors.second", [2, 2, 2, 2], r"tail_capacitors.second\[3\] must be 0.*path 4 is plain"),
+    ("tail_capacitors.first", [2, 2, 2, 0], r"tail_capacitors.first\[2\] must be 0.*path 3 is plain"),
+])
+def test_a_bad_tail_capacitor_count_is_refused(sizing, key, value, message):
+    with pytest.raises(SizingError, match=message):
+        circuit.logamp(changed(sizing, key, value))
+
+
+def test_a_missing_tail_capacitor_key_is_refused(sizing):
+    table = copy.deepcopy(sizing.table)
+    del table["tail_capacitors"]["second"]
+    with pytest.raises(SizingError, match=r"no value tail_capacitors.second"):
+        circuit.logamp(Sizing(table, "changed sizing"))
+
+
+def test_a_tail_capacitor_count_the_pair_cell_cannot_draw_names_its_key(sizing):
+    odd = changed(sizing, "tail_capacitors.first", [3, 2, 0, 0])
+    with pytest.raises(SizingError, match=r"Xcts1p1 from .*tail_capacitors.first\[0\].*multiple of 2"):
+        circuit.rendered_netlist(KIT, odd, circuit.logamp(odd))
 
 
 def test_core_resistor_is_the_load_unit(instances):

@@ -31,9 +31,10 @@ def moved(text, instance, old, new):
 def test_both_kits_render_the_same_block(texts):
     assert renderings.differences(texts["sky130"], texts["sg13g2"], TOP) == []
     _, instances = renderings.structure(texts["sg13g2"], TOP)
-    # eight gain stages (five of them two cells), their arrays, four capacitors, four summing
-    # pairs, the output array, the tail and bias mirrors, the core and the start-up
-    assert len(instances) == 13 + 8 + 4 + 4 + 1 + 2 + 3 + 2
+    # eight gain stages (five of them two cells), their arrays, four matching and five tail
+    # capacitors, four summing pairs, the output array, the tail mirror, four column bias cells,
+    # the core with its diode, and the start-up
+    assert len(instances) == 13 + 8 + 4 + 5 + 4 + 1 + 1 + 4 + 4 + 2
     assert renderings.nets(texts["sky130"], TOP) == renderings.nets(texts["sg13g2"], TOP)
 
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from tiles.logamp.theory import Law, step_ratio
 from tiles.primitives.diffpair import DiffPair, diffpair_netlist
+from tiles.primitives.draw import ParameterError
 from tiles.primitives.mirror import Mirror, mirror_netlist
 from tiles.primitives.resarray import ResArray, resarray_netlist
 
@@ -122,18 +123,19 @@ def pair(sizing, name, role, d1, d2, g1, g2, s):
     return Instance(name, "diffpair", spec, fields, (d1, d2, g1, g2, s, "vss"))
 
 
-def capacitor(sizing, name, key, path, nodes):
+def capacitor(sizing, name, role, key, path, nodes):
     """A pair cell wired as two matched gate capacitors on a node pair, with drains, sources and
-    body on vss; none where the sizing gives no fingers."""
-    fingers = sizing(f"matching.{key}", path - 1)
+    body on vss (nmos) or vdd (pmos); none where the sizing gives no fingers."""
+    fingers = sizing(f"{role}.{key}", path - 1)
     if isinstance(fingers.value, bool) or not isinstance(fingers.value, int) or fingers.value < 0:
-        raise SizingError(f"{sizing.source}: matching.{key}[{path - 1}] is {fingers.value!r}, not a count of fingers")
+        raise SizingError(f"{sizing.source}: {fingers.key} is {fingers.value!r}, not a count of fingers")
     if not fingers.value:
         return []
-    fields = role_fields(sizing, "matching", ("device", "width", "length"))
+    fields = role_fields(sizing, role, ("device", "width", "length"))
     fields["fingers"] = fingers
     spec = DiffPair(**{field: value(item) for field, item in fields.items()})
-    return [Instance(name, "diffpair", spec, fields, ("vss", "vss", *nodes, "vss", "vss"))]
+    rail = "vss" if spec.device == "nmos" else "vdd"
+    return [Instance(name, "diffpair", spec, fields, (rail, rail, *nodes, rail, rail))]
 
 
 def side(sizing, name, role, drain, gate, source):
@@ -214,7 +216,7 @@ def stage(sizing, path, number, inputs, outputs):
 
 def logamp(sizing):
     """Every instance of the amplifier, in the order the netlist lists them."""
-    instances, tails = [], []
+    instances, columns, degenerated = [], {}, {}
 
     # GAIN PATHS
     for path in range(1, PATHS + 1):
@@ -223,14 +225,36 @@ def logamp(sizing):
         first, first_tails = stage(sizing, path, 1, ("vinp", "vinn"), inner)
         second, second_tails = stage(sizing, path, 2, inner, out)
         instances += first + second
-        tails += first_tails + second_tails
+        columns[path] = first_tails + second_tails
+        for number, tails in ((1, first_tails), (2, second_tails)):
+            degenerated[(path, number)] = [net for _, net in tails] if len(tails) == 2 else None
 
     # MATCHING CAPACITORS
     # gate capacitors on the lighter nodes between stages, so that every path's two poles
     # match path 4's
     for path in range(1, PATHS + 1):
         for node, key in (("a", "inner"), ("p", "outer")):
-            instances += capacitor(sizing, f"c{node}{path}", key, path, (f"{node}{path}p", f"{node}{path}n"))
+            instances += capacitor(sizing, f"c{node}{path}", "matching", key, path,
+                                   (f"{node}{path}p", f"{node}{path}n"))
+
+    # TAIL CAPACITORS
+    # gate capacitors on the two tails of each degenerated stage, which set its phase at f_phase
+    # against the plain stages (third review T3)
+    for path in range(1, PATHS + 1):
+        for number, key in ((1, "first"), (2, "second")):
+            tails = degenerated[(path, number)]
+            if tails:
+                instances += capacitor(sizing, f"cts{number}p{path}", "tail_capacitors", key, path, tails)
+            elif sizing(f"tail_capacitors.{key}", path - 1).value != 0:
+                raise SizingError(f"{sizing.source}: tail_capacitors.{key}[{path - 1}] must be 0, because the "
+                                  f"{key} stage of path {path} is plain and has no tail pair")
+
+    # GAIN-STAGE TAILS
+    # one bias cell a column on the core's gate net nb, each tail beside its stage, so that only
+    # nb crosses the block
+    for path in range(1, PATHS + 1):
+        instances.append(mirror(sizing, f"bias{path}", "bias", [units for units, _ in columns[path]],
+                                [net for _, net in columns[path]], "nb", "vss", "vss"))
 
     # SUMMING AND LIMITING STAGE
     for path in range(1, PATHS + 1):
@@ -242,9 +266,8 @@ def logamp(sizing):
     instances.append(mirror(sizing, "tails", "tails", [sizing("tails.reference"), *summing],
                             ["ibias", *(f"tail{path}" for path in range(1, PATHS + 1))], "ibias", "vss", "vss"))
 
-    # CONSTANT-GM CORE AND GAIN-STAGE TAILS
-    instances.append(mirror(sizing, "bias", "bias", [sizing("bias.core"), *(units for units, _ in tails)],
-                            ["nb", *(net for _, net in tails)], "nb", "vss", "vss"))
+    # CONSTANT-GM CORE
+    instances.append(mirror(sizing, "cored", "bias", [sizing("bias.core")], ["nb"], "nb", "vss", "vss"))
     wide = sizing("bias.core_ratio")
     if not isinstance(wide.value, int) or wide.value < 4 or wide.value % 2:
         raise SizingError(f"{sizing.source}: bias.core_ratio is {wide.value!r}; the wide device is two equal "
@@ -278,8 +301,13 @@ def rendered_netlist(kit, sizing, instances):
     lines = [f"* {NAME} on {kit.name}: written by tiles.logamp.circuit from {sizing.source}"]
     cells = {}
     for instance in instances:
-        if instance.spec.name not in cells:
+        if instance.spec.name in cells:
+            continue
+        try:
             cells[instance.spec.name] = NETLISTERS[instance.kind](kit, instance.spec)
+        except ParameterError as error:
+            keys = ", ".join(str(item.key) for item in instance.named.values() if isinstance(item, Sized))
+            raise SizingError(f"{sizing.source}: X{instance.name} from {keys}: {error}") from None
     lines += [text.rstrip("\n") for text in cells.values()]
     lines.append(f".subckt {NAME} {' '.join(PORTS)}")
     lines += [instance.rendered() for instance in instances]

@@ -39,9 +39,11 @@ def devices(kit, instances):
     prefix = kit.device_letter
     tails = {}
     for instance in instances:
-        if instance.kind == "mirror" and instance.name in ("bias", "tails"):
+        # the summing mirror's d0 is its reference; every drain of a column's bias cell is a tail
+        if instance.kind == "mirror" and re.fullmatch(r"tails|bias\d", instance.name):
             drains = instance.nets[:len(instance.spec.ratios)]
-            for index, net in enumerate(drains[1:], start=1):
+            first = 1 if instance.name == "tails" else 0
+            for index, net in enumerate(drains[first:], start=first):
                 tails[net] = f"x{instance.name}.xd{index}"
 
     found = []
