@@ -160,12 +160,14 @@ def test_netlist_ports_and_devices():
     spec = Mirror("pmos", 2.0, 0.5, (1, 2, 4), rows=2, dummies=2)
     text = mirror_netlist(SKY130, spec)
     assert text.splitlines()[0] == f".subckt {spec.name} d0 d1 d2 g s b"
-    assert "Xd0 d0 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
-    assert "Xd1 d1 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8" in text
-    assert "Xd2 d2 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16" in text
-    assert "XDS s s s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8" in text
+    junctions = "ad=0.28 as=0.28 pd=2.28 ps=2.28"
+    assert f"Xd0 d0 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 {junctions} m=4" in text
+    assert f"Xd1 d1 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 {junctions} m=8" in text
+    assert f"Xd2 d2 g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 {junctions} m=16" in text
+    assert "XDS s s s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.35 as=0 pd=2.85 ps=0 m=8" in text
     text = mirror_netlist(SG13G2, Mirror("nmos", 2.0, 0.5, (1, 2), dummies=0))
-    assert "Xd1 d1 g s b sg13_lv_nmos w=2u l=0.5u m=4" in text and "XDS" not in text
+    assert "Xd1 d1 g s b sg13_lv_nmos w=2u l=0.5u ad=0.38p as=0.57p pd=2.38u ps=3.57u m=4" in text
+    assert "XDS" not in text
 
 
 def test_fingers_in_the_layout_match_the_netlist():

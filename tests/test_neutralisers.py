@@ -21,7 +21,13 @@ def test_netlist_holds_one_neutraliser_a_device(kit):
     lines = diffpair_netlist(kit, pair).splitlines()
     model, unit = kit.models["nmos"], kit.size_unit
     count = "m=3 mult=3" if kit.mismatch_mult else "m=3"
-    short = f"w=3.5{unit} l={kit.mos_length_min:g}{unit} {count}"
+    # Both terminals of a neutraliser are on one drain, so it takes its left one alone, an inner
+    # terminal's share. On SKY130 the row's terminals are as wide as the 0.15 um fingers need.
+    terminal = {"sky130": 0.33, "sg13g2": 0.38}[kit.name]
+    area, perimeter = terminal * 3.5 / 2, terminal + 3.5
+    area_unit = "p" if unit else ""
+    junctions = f"ad={area:g}{area_unit} as=0 pd={perimeter:g}{unit} ps=0"
+    short = f"w=3.5{unit} l={kit.mos_length_min:g}{unit} {junctions} {count}"
     assert f"XNA d2 g1 d2 b {model} {short}" in lines
     assert f"XNB d1 g2 d1 b {model} {short}" in lines
     assert [line.split()[0] for line in lines[1:-1]] == ["XA", "XB", "XD1", "XD2", "XNA", "XNB"]

@@ -240,10 +240,11 @@ def test_netlist_ports_and_devices():
     pair = DiffPair("pmos", 2.0, 0.5, 4, rows=2, dummies=2)
     text = diffpair_netlist(KIT, pair)
     assert text.splitlines()[0] == f".subckt {pair.name} {' '.join(PORTS)}"
-    assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
-    assert "XB d2 g2 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4" in text
+    junctions = "ad=0.28 as=0.28 pd=2.28 ps=2.28"
+    assert f"XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 {junctions} m=4" in text
+    assert f"XB d2 g2 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 {junctions} m=4" in text
     assert "XD1 d1 s s b" in text and "XD2 d2 s s b" in text
-    assert re.search(r"XDS s s s b \S+ w=2 l=0.5 m=4", text)
+    assert re.search(r"XDS s s s b \S+ w=2 l=0.5 ad=0.42 as=0 pd=3.42 ps=0 m=4", text)
 
 
 def labels(kit, path, cell_name):

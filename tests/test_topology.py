@@ -6,6 +6,7 @@ import pytest
 
 from tiles.kits import load
 from tiles.primitives import sweep
+from tiles.primitives.devices import AREA_UNITS
 from tiles.primitives.diffpair import DiffPair, diffpair_netlist
 from tiles.primitives.guardring import guardring_netlist
 from tiles.primitives.mirror import mirror_netlist
@@ -107,6 +108,20 @@ def device_of(kit, model):
     return "resistor", float(match.group(1).replace("p", ".")) if match.groups() else None
 
 
+def junction_in_unit(kit, key, value):
+    """An ad, as, pd or ps in the kit's area or length unit, as a number; None where it is not.
+    A zero needs no unit."""
+    unit = AREA_UNITS[kit.size_unit] if key in ("ad", "as") else kit.size_unit
+    if value == "0":
+        return 0.0
+    if value is None or not value.endswith(unit):
+        return None
+    try:
+        return float(value[:len(value) - len(unit)])
+    except ValueError:
+        return None
+
+
 def size_in_um(kit, value):
     """A w or l written in the kit's unit, in um; None where it is not."""
     if value is None or not value.endswith(kit.size_unit):
@@ -172,8 +187,19 @@ def topology_differences(first, second, sizes=None):
             found.append(f"{name}: m={counts[0]} and m={counts[1]} must be whole counts")
         elif int(counts[0]) != int(counts[1]):
             found.append(f"{name}: m={counts[0]} against m={counts[1]}")
-        for key in sorted((first_parameters.keys() & second_parameters.keys()) - {"w", "l", "m"}):
+        for key in sorted((first_parameters.keys() & second_parameters.keys()) - {"w", "l", "m", *JUNCTIONS}):
             if first_parameters[key] != second_parameters[key]:
+                found.append(f"{name}: {key}={first_parameters[key]} against {key}={second_parameters[key]}")
+
+        # junctions follow each kit's terminal width, so only their units and zeros must agree
+        for key in sorted((first_parameters.keys() & second_parameters.keys()) & JUNCTIONS):
+            values = []
+            for kit, parameters in ((first_kit, first_parameters), (second_kit, second_parameters)):
+                value = junction_in_unit(kit, key, parameters[key])
+                if value is None:
+                    found.append(f"{name}: {key}={parameters[key]} is not in {kit.name}'s unit")
+                values.append(value)
+            if None not in values and (values[0] == 0) != (values[1] == 0):
                 found.append(f"{name}: {key}={first_parameters[key]} against {key}={second_parameters[key]}")
 
         # sizes
@@ -192,6 +218,9 @@ def topology_differences(first, second, sizes=None):
             if not all(math.isclose(a, b, abs_tol=1e-9) for a, b in zip(got, wanted)):
                 found.append(f"{name}: w, l {got} on {kit.name}, expected {tuple(wanted)}")
     return found
+
+
+JUNCTIONS = {"ad", "as", "pd", "ps"}
 
 
 def pair_sizes(first, second):
@@ -278,12 +307,13 @@ def test_neutralised_pair_differs_only_in_the_neutralisers_length():
     assert "XNA: w, l (2.0, 0.5) on sky130, expected (2.0, 0.15)" in topology_differences((SKY130, long), second, sizes)
 
 
-def test_only_model_and_unit_differ_in_the_text():
+def test_only_model_unit_and_junctions_differ_in_the_text():
     first, second = on_both(DiffPair("pmos", 2.0, 0.5, 4))
-    assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4" in first[1]
-    assert "XA d1 g1 s b sg13_lv_pmos w=2u l=0.5u m=4\n" in second[1]
+    assert "XA d1 g1 s b sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.28 as=0.28 pd=2.28 ps=2.28 m=4 mult=4" in first[1]
+    assert "XA d1 g1 s b sg13_lv_pmos w=2u l=0.5u ad=0.38p as=0.38p pd=2.38u ps=2.38u m=4\n" in second[1]
     text = first[1].replace("sky130_fd_pr__pfet_01v8 w=2 l=0.5", "sg13_lv_pmos w=2u l=0.5u")
-    assert re.sub(r" mult=\d+", "", text) == second[1]
+    junctions = r" ad=\S+ as=\S+ pd=\S+ ps=\S+"
+    assert re.sub(junctions, "", re.sub(r" mult=\d+", "", text)) == re.sub(junctions, "", second[1])
 
 
 # THE COMPARISON MUST FAIL
@@ -319,6 +349,14 @@ def wider(tokens):
     return ["w=2.5u" if token == "w=2u" else token for token in tokens]
 
 
+def no_area_unit(tokens):
+    return [token.removesuffix("p") if token.startswith(("ad=", "as=")) else token for token in tokens]
+
+
+def no_source_junction(tokens):
+    return ["as=0" if token.startswith("as=") else token for token in tokens]
+
+
 def removed(tokens):
     return ["*", *tokens]
 
@@ -332,6 +370,8 @@ def removed(tokens):
     ("XA", sky130_model, "is no sg13g2 device"),
     ("XB", no_unit, "not a size in sg13g2's unit"),
     ("XB", wider, "XB: w, l (2.5, 0.5) on sg13g2"),
+    ("XB", no_area_unit, "XB: ad=0.38 is not in sg13g2's unit"),
+    ("XD1", no_source_junction, "XD1: as=0.28 against as=0"),
 ], ids=lambda value: getattr(value, "__name__", value))
 def test_changed_netlist_is_a_difference(instance, change, words):
     first, second = on_both(DiffPair("nmos", 2.0, 0.5, 4, dummies=2))

@@ -190,3 +190,57 @@ def dummy_ties(gates):
         ties.update({finger: tie for finger in range(index, end + 1)})
         index = end + 1
     return ties
+
+
+# SOURCE AND DRAIN JUNCTIONS
+
+AREA_UNITS = {"": "", "u": "p"}   # by the kit's size unit, um^2 as the models read them
+
+
+def row_junctions(kit, width, lengths, nets):
+    """Junction of each finger of a row on its left and right terminal, as (net, area in nm^2,
+    perimeter in nm). A terminal is terminal_width wide, as mos_row draws it, and its area and
+    full perimeter are shared equally among the fingers beside it, as Magic extracts them.
+
+    Magic extracts a finger whose two terminals are on one net (a dummy on s, a neutraliser)
+    with its left terminal alone and writes 0 for the other, so its right share is 0 here too.
+
+    width: finger width in nm; lengths: gate length of each finger in nm; nets: net of each
+    terminal, one more than the fingers.
+    """
+    if len(nets) != len(lengths) + 1:
+        raise ValueError(f"{len(lengths)} fingers need {len(lengths) + 1} terminal nets, not {len(nets)}")
+    terminal = max(terminal_width(kit, length) for length in set(lengths))
+    beside = [1] + [2] * (len(lengths) - 1) + [1]
+    shares = [(net, terminal * width / count, 2 * (terminal + width) / count) for net, count in zip(nets, beside)]
+    fingers = []
+    for index in range(len(lengths)):
+        left, right = shares[index], shares[index + 1]
+        fingers.append((left, (right[0], 0.0, 0.0) if right[0] == left[0] else right))
+    return fingers
+
+
+def junction_sizes(kit, fingers, drain):
+    """ad, as, pd and ps of a netlist line that stands for `fingers` (their row_junctions), each
+    the average over the fingers, so that m times the value is the line's total. The terminal on
+    `drain` is the drain; a finger with both terminals on it takes its left one as the drain.
+
+    Note that SG13G2's models compute all four from w and ng when as is 0, as it is on a line of
+    such fingers; Magic's extraction of the same fingers writes as=0 as well."""
+    if not fingers:
+        raise ValueError(f"no finger on drain {drain}")
+    totals = [0.0, 0.0, 0.0, 0.0]   # drain area, source area, drain and source perimeter
+    for left, right in fingers:
+        if drain not in (left[0], right[0]):
+            raise ValueError(f"a finger on {left[0]} and {right[0]} has no terminal on drain {drain}")
+        on_drain, on_source = (left, right) if left[0] == drain else (right, left)
+        for index, value in enumerate((on_drain[1], on_source[1], on_drain[2], on_source[2])):
+            totals[index] += value
+    count = len(fingers)
+    areas = [size(total / count / 1e6, AREA_UNITS[kit.size_unit]) for total in totals[:2]]
+    perimeters = [size(total / count / 1e3, kit.size_unit) for total in totals[2:]]
+    return f"ad={areas[0]} as={areas[1]} pd={perimeters[0]} ps={perimeters[1]}"
+
+
+def size(value, unit):
+    return f"{value:.6g}{unit}" if value else "0"

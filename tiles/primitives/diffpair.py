@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY, multiplier
+from tiles.primitives.devices import DUMMY, junction_sizes, multiplier
 from tiles.primitives.draw import ParameterError, size_tag
 from tiles.primitives.routing import BusedCell, bused_cell, check_rows
 
@@ -110,32 +110,45 @@ def diffpair_netlist(kit, pair):
     pair.check(kit)
     model = kit.models[pair.device]
     size = f"w={pair.width:g}{kit.size_unit} l={pair.length:g}{kit.size_unit}"
+    fingers = finger_lines(kit, pair)
+
+    def junctions(line, drain):
+        return junction_sizes(kit, fingers[line], drain)
+
     lines = [f".subckt {pair.name} {' '.join(PORTS)}",
-             f"XA d1 g1 s b {model} {size} {multiplier(kit, pair.fingers)}",
-             f"XB d2 g2 s b {model} {size} {multiplier(kit, pair.fingers)}"]
+             f"XA d1 g1 s b {model} {size} {junctions('XA', 'd1')} {multiplier(kit, pair.fingers)}",
+             f"XB d2 g2 s b {model} {size} {junctions('XB', 'd2')} {multiplier(kit, pair.fingers)}"]
     # a dummy beside a drain shares it, its gate and far side on s
-    beside = {"d1": 0, "d2": 0, "s": 0}
-    for row in range(pair.rows):
-        gates, nets, _ = pair.row_pattern(row)
-        for index, gate in enumerate(gates):
-            if gate == DUMMY:
-                drains = {nets[index], nets[index + 1]} - {"s"}
-                beside[drains.pop() if drains else "s"] += 1
     for drain in ("d1", "d2"):
-        if beside[drain]:
-            lines.append(f"XD{drain[1]} {drain} s s b {model} {size} {multiplier(kit, beside[drain])}")
-    if beside["s"]:
-        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, beside['s'])}")
+        line = f"XD{drain[1]}"
+        if fingers[line]:
+            lines.append(f"{line} {drain} s s b {model} {size} {junctions(line, drain)} "
+                         f"{multiplier(kit, len(fingers[line]))}")
+    if fingers["XDS"]:
+        lines.append(f"XDS s s s b {model} {size} {junctions('XDS', 's')} {multiplier(kit, len(fingers['XDS']))}")
 
     # NEUTRALISERS
     # off devices whose overlap carries each gate's signal onto the other drain, against the
     # pair device's own gate-drain capacitance
     if pair.neutralisers:
         short = f"w={pair.width:g}{kit.size_unit} l={kit.mos_length_min:g}{kit.size_unit}"
-        lines += [f"XNA d2 g1 d2 b {model} {short} {multiplier(kit, pair.neutralisers)}",
-                  f"XNB d1 g2 d1 b {model} {short} {multiplier(kit, pair.neutralisers)}"]
+        lines += [f"XNA d2 g1 d2 b {model} {short} {junctions('XNA', 'd2')} {multiplier(kit, pair.neutralisers)}",
+                  f"XNB d1 g2 d1 b {model} {short} {junctions('XNB', 'd1')} {multiplier(kit, pair.neutralisers)}"]
     lines.append(f".ends {pair.name}")
     return "\n".join(lines) + "\n"
+
+
+def finger_lines(kit, pair):
+    """Junctions of every finger, by the netlist line that stands for it."""
+    lines = {line: [] for line in ("XA", "XB", "XD1", "XD2", "XDS", "XNA", "XNB")}
+    names = {("g1", False): "XA", ("g2", False): "XB", ("g1", True): "XNA", ("g2", True): "XNB"}
+    for gate, short, sides in pair.finger_junctions(kit):
+        if gate == DUMMY:
+            drains = {sides[0][0], sides[1][0]} - {"s"}
+            lines["XD" + drains.pop()[1] if drains else "XDS"].append(sides)
+        else:
+            lines[names[gate, short]].append(sides)
+    return lines
 
 
 # LAYOUT

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY, multiplier
+from tiles.primitives.devices import DUMMY, junction_sizes, multiplier
 from tiles.primitives.draw import ParameterError, size_tag
 from tiles.primitives.placement import centred_row, spread
 from tiles.primitives.routing import BusedCell, bused_cell, check_rows
@@ -84,11 +84,18 @@ def mirror_netlist(kit, spec):
     spec.check(kit)
     model = kit.models[spec.device]
     size = f"w={spec.width:g}{kit.size_unit} l={spec.length:g}{kit.size_unit}"
+    fingers = {line: [] for line in (*(f"X{drain}" for drain in spec.drains), "XDS")}
+    for gate, _, sides in spec.finger_junctions(kit):
+        drains = {sides[0][0], sides[1][0]} - {"s"}
+        fingers["XDS" if gate == DUMMY else f"X{drains.pop()}"].append(sides)
+
     lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
     for drain, ratio in zip(spec.drains, spec.ratios):
-        lines.append(f"X{drain} {drain} g s b {model} {size} {multiplier(kit, 2 * ratio * spec.rows)}")
+        junctions = junction_sizes(kit, fingers[f"X{drain}"], drain)
+        lines.append(f"X{drain} {drain} g s b {model} {size} {junctions} {multiplier(kit, 2 * ratio * spec.rows)}")
     if spec.dummies:
-        lines.append(f"XDS s s s b {model} {size} {multiplier(kit, 2 * spec.dummies * spec.rows)}")
+        junctions = junction_sizes(kit, fingers["XDS"], "s")
+        lines.append(f"XDS s s s b {model} {size} {junctions} {multiplier(kit, 2 * spec.dummies * spec.rows)}")
     lines.append(f".ends {spec.name}")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from tiles.primitives.devices import mos_row, strip_width
+from tiles.primitives.devices import DUMMY, mos_row, row_junctions, strip_width
 from tiles.primitives.draw import (ParameterError, centred, check_grid, has_local, met1_cut, new_canvas, new_outline, nm,
                                    size_tag, snap, snap_down)
 from tiles.primitives.guardring import RING, beyond_reach, ring_around, ring_hole
@@ -27,6 +27,21 @@ class BusedCell:
         rows, order, joins, gate_nets = self.bus_plan()
         bused_rows(canvas, self.device, self.width, self.length, rows, order, self.bus_width,
                    joins=joins, gate_nets=gate_nets)
+
+    def finger_junctions(self, kit):
+        """(gate net, short, row_junctions) of every finger of the cell's rows, row by row, the
+        gate net DUMMY for a dummy and short for a finger drawn at the kit's minimum length."""
+        rows, _, _, _ = self.bus_plan()
+        found = []
+        for gates, nets, bar_nets, *short in rows:
+            # the lengths that bused_rows draws
+            short = short[0] if short else ()
+            lengths = [nm(kit, "mos_length_min") if index in short else kit.nm(self.length)
+                       for index in range(len(gates))]
+            sides = row_junctions(kit, kit.nm(self.width), lengths, nets)
+            for index, gate in enumerate(gates):
+                found.append((DUMMY if gate == DUMMY else bar_nets[gate], index in short, sides[index]))
+        return found
 
     def ring_hole(self, kit):
         """Inner box (nm) of the cell's ring."""
