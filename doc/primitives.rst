@@ -129,8 +129,8 @@ of the amplifier (3.5 / 0.5 um, 6 fingers) takes 3. The netlist holds them as tw
 
 .. code-block:: none
 
-   XNA d2 g1 d2 b <model> w=W l=<kit minimum> m=k
-   XNB d1 g2 d1 b <model> w=W l=<kit minimum> m=k
+   XNA d2 g1 d2 b <model> w=W l=<kit minimum> ad=<A> as=0 pd=<P> ps=0 m=k
+   XNB d1 g2 d1 b <model> w=W l=<kit minimum> ad=<A> as=0 pd=<P> ps=0 m=k
 
 The neutralisers are placed in the pair's own rows and ring, and need no wiring of their own.
 Every run of pair fingers (each half in one row, each row in two rows) ends on a drain at both
@@ -647,8 +647,8 @@ and the drawing asks it:
      - 15 um (LU.2, LU.3)
      - 20 um (LU.a, LU.b)
    * - netlist sizes
-     - w and l in um
-     - w and l with the suffix u, because the models take metres
+     - w and l in um, ad and as in um², pd and ps in um
+     - w and l with the suffix u, because the models take metres; ad and as with p, pd and ps with u
    * - parallel fingers in a netlist (``MISMATCH_MULT``)
      - m=N mult=N, because the models scale mismatch by mult alone
      - m=N
@@ -659,14 +659,133 @@ and the drawing asks it:
 One parameter set gives netlists of the same topology on both kits: the same ports, instance
 names, nodes and m, with only the model names, the size unit and SKY130's mult changed
 (``tests/test_topology.py``, over every pair, mirror, array and ring of both sweeps and four
-shared pair parameter sets). A SKY130 resistor's width is read from its model's name. The test's
-comparison reports a swapped drain, a missing device, a changed m, a mult apart from m, a wrong
-model, a resistor of another width, a size without its unit and a garbled netlist.
+shared pair parameter sets). The junction areas and perimeters follow each kit's terminal width,
+so only their units and their zeros must agree. A SKY130 resistor's width is read from its
+model's name. The test's comparison reports a swapped drain, a missing device, a changed m, a
+mult apart from m, a wrong model, a resistor of another width, a size or junction without its
+unit, a junction that is zero on one kit only and a garbled netlist.
 
 Moving the SKY130 rules under kit-neutral names left the SKY130 cells as they were. The 18
 cells of the earlier sweep, the 240 random draws of seeds 1 to 3 and the 288 cells of the grid
 spread, built at commit 407ad63, are equal by XOR, every layer and label, to the build of
 commit f051d9a.
+
+Source and drain junctions
+--------------------------
+
+Every MOS line of the pair and the mirror carries ad, as, pd and ps, so that the schematic holds
+the junction capacitance that an extraction of the drawn cell holds. SKY130's nfet_01v8 and
+pfet_01v8 take 0 for all four when a line gives none, so without them a SKY130 netlist has no
+source or drain junction at all. The values come from the cell's own row patterns (the same
+``row_pattern`` and ``bus_plan`` that the drawing lays out) and from the terminal width that
+``mos_row`` draws, which is the widest that any finger length of the row needs
+(``terminal_width`` in ``tiles/primitives/devices.py``). ``row_junctions`` gives each finger's
+shares of a row, and both netlisters sum them by the line that stands for each finger.
+
+We share the diffusion as Magic does when it extracts the cell:
+
+- A terminal T wide beside fingers W wide has the area T·W and the full perimeter 2(T + W).
+- Its area and perimeter are shared equally among the fingers beside it, two inside a row and
+  one at a row's end.
+- A finger whose two terminals are on one net (a dummy between s terminals, a neutraliser)
+  takes its left terminal's share as ad and pd, and as and ps are 0. Magic extracts such a
+  finger with one terminal and writes 0 for the other, and we follow it.
+- A line with m=N stands for N fingers and carries the totals over those fingers divided by N,
+  so m times each value is the line's total. Every finger counts: A and B, the dummies (XD1,
+  XD2, XDS), the neutralisers (XNA, XNB) and every mirror drain.
+
+.. list-table:: Units of the junction parameters
+   :header-rows: 1
+
+   * - kit
+     - ad, as
+     - pd, ps
+   * - SKY130
+     - um², no suffix (``ad=0.28``)
+     - um, no suffix (``pd=2.28``)
+   * - SG13G2
+     - suffix p, read as 10⁻¹² m², which is um² (``ad=0.38p``)
+     - suffix u (``pd=2.38u``)
+
+For a finger 2 um wide at L = 0.5 um the two kits give:
+
+.. list-table:: Worked example, one finger of W = 2 um, L = 0.5 um
+   :header-rows: 1
+
+   * -
+     - SKY130
+     - SG13G2
+   * - terminal width T
+     - 0.28 um, licon.1 0.17 plus licon.11 0.055 on each side
+     - 0.38 um, Cnt.a 0.16 plus Cnt.f 0.11 on each side
+   * - terminal area T·W and perimeter 2(T + W)
+     - 0.56 um², 4.56 um
+     - 0.76 um², 4.76 um
+   * - share of an inner terminal
+     - ad=0.28 pd=2.28
+     - ad=0.38p pd=2.38u
+   * - share of a row's end terminal
+     - as=0.56 ps=4.56
+     - as=0.76p ps=4.76u
+
+The plain pair ``diffpair_n_w2_l0p5_f4_r1`` on SKY130 thus writes ``ad=0.28 as=0.28 pd=2.28
+ps=2.28`` on XA and XB, whose terminals are all inner ones, and ``ad=0.28 as=0.42 pd=2.28
+ps=3.42`` on XD1 and XD2, whose two fingers have the row's end on s for one and an inner s
+terminal for the other.
+
+Note that SG13G2's sg13_lv_nmos and sg13_lv_pmos compute all four values from w and ng when as
+is 0, and apply no finger correction to values given to them. A line of fingers with both
+terminals on one net (XDS, XNA, XNB) has as=0, so on SG13G2 the models compute its junctions
+themselves. Magic's extraction writes as=0 on the same fingers, so both views simulate them
+alike.
+
+The terminal that Magic leaves out is still drawn, so on those nets both netlists hold less
+junction than the drawn diffusion. On the amplifier's summing pair on SKY130
+(``diffpair_n_w3p5_l0p5_f6_r1_n3``) d1 and d2 carry 6.35 um² of the 8.09 um² drawn (79 %), and
+on SG13G2 (``diffpair_n_w3p5_l0p5_f8_r1_n4``) 78 %. On the mirrors of both sweeps and of the
+amplifier, s carries from 70 % to 98 % of its drawn area.
+
+Comparison with the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tiles/checks/junctions.py`` compares one cell's rendered subcircuit with signoff's extraction
+of it. For every net on a drain or source it totals the junction area and the perimeter, as m
+times each line's value on the rendered side and as the sum over the fingers on the extracted
+side. A net's name in the extraction is cut at its first ``__`` to give the port. Each total
+must lie within 5 % of the extracted one. The check fails on a total outside that, on a net that only one side
+holds, on a cell that the extraction lacks, on a MOS line that it cannot read and on a line
+without ad, as, pd or ps.
+
+.. code-block:: none
+
+   python3 -m tiles.checks.junctions build/sky130/spice/diffpair_n_w2_l0p5_f4_r1.spice build/extracted
+
+It prints each cell's largest difference and exits with 1 on any failure. The extraction may be
+one file or a folder of CELL.spice, as ``signoff extract CONFIG --to DIR`` writes it.
+
+``tests/test_junctions.py`` draws every pair and mirror of the primitive sweep and every
+distinct pair and mirror that ``tiles.logamp.circuit.logamp`` instantiates on the kit, writes
+a scratch configuration with the kind and kit of the primitives' limits, extracts all of them
+with one ``signoff extract`` a kit and compares each cell. The amplifier's cells are read from
+the circuit when the tests run. The same file checks the 5 % limit from both sides with short
+netlists of its own (``tests/cases/junctions``), the failures listed above, and one cell a kit
+against a calculation by hand. When the test was added it passed on every cell:
+
+.. list-table:: Rendered against extracted junctions
+   :header-rows: 1
+
+   * - kit
+     - cells
+     - largest difference
+   * - SKY130
+     - 42 (30 of the sweep, 12 more of the amplifier)
+     - 0.0008 %, diffpair_n_w3p635_l0p155_f2_r1_d3, d1, area
+   * - SG13G2
+     - 43 (30 of the sweep, 13 of the amplifier)
+     - 0.00008 %, mirror_n_w1p005_l0p355_x2_2_r1_d2_b0p6, s, area
+
+The remaining differences come from Magic's rounding of its values to five significant
+digits.
 
 Accepted sizes and the grid
 ---------------------------
