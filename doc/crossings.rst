@@ -30,7 +30,7 @@ while the configuration names a layout and the extracted netlist is not among it
 SKY130
 ------
 
-Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic.
+Run at d8b22f5: 60 crossings, each with the core and AC benches on the schematic.
 
 .. list-table:: SKY130: the worst crossing of each binding row
    :header-rows: 1
@@ -45,7 +45,7 @@ Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic
    * - conformity
      - at most 2 dB
      - 0.745
-     - 0.401 to 0.745
+     - 0.400 to 0.745
      - 1.255 (63%)
      - ``ss_low_hot_low``
    * - slope ratio
@@ -56,16 +56,16 @@ Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic
      - ``sf_low_hot_high``
    * - bandwidth
      - at least 100 MHz
-     - 131.1
-     - 131.1 to 190.2
-     - 31.1 (31%)
+     - 125.6
+     - 125.6 to 184.5
+     - 25.6 (26%)
      - ``fs_high_hot_low``
    * - phase spread among carrying paths
      - at most 20 deg
-     - 3.56
-     - 1.09 to 3.56
-     - 16.44 (82%)
-     - ``sf_high_hot_low``
+     - 5.70
+     - 1.88 to 5.70
+     - 14.30 (72%)
+     - ``sf_high_hot_high``
    * - supply current
      - at most 4 mA
      - 1.844
@@ -90,76 +90,76 @@ No crossing spreads the carrying paths' phases over the 10° budget.
      - -50
      - 1.150
      - 0.395
-     - 1.0121
-     - 131.1
-     - 3.33
+     - 1.0120
+     - 125.6
+     - 3.45
      - 1.234
    * - ``fs_high_hot_low``
      - 0
      - 1.200
      - 0.418
      - 1.0090
-     - 131.1
-     - 3.22
+     - 125.6
+     - 3.16
      - 1.237
    * - ``fs_high_hot_low``
      - +50
      - 1.250
-     - 0.450
+     - 0.449
      - 1.0069
-     - 131.1
-     - 3.10
+     - 125.6
+     - 3.05
      - 1.239
-   * - ``ff_high_hot_low``
-     - -50
-     - 1.150
-     - 0.398
-     - 1.0153
-     - 131.5
-     - 2.98
-     - 1.232
-   * - ``ff_high_hot_low``
-     - 0
-     - 1.200
-     - 0.428
-     - 1.0132
-     - 131.6
-     - 3.13
-     - 1.234
-   * - ``ff_high_hot_low``
-     - +50
-     - 1.250
-     - 0.446
-     - 1.0117
-     - 131.6
-     - 3.26
-     - 1.236
    * - ``fs_high_hot_high``
      - -50
      - 1.150
      - 0.327
      - 1.0272
-     - 131.6
-     - 2.64
+     - 126.5
+     - 3.12
      - 1.300
    * - ``fs_high_hot_high``
      - 0
      - 1.200
-     - 0.401
+     - 0.400
      - 1.0236
-     - 131.6
-     - 2.54
+     - 126.5
+     - 2.92
      - 1.303
    * - ``fs_high_hot_high``
      - +50
      - 1.250
      - 0.436
      - 1.0211
-     - 131.6
-     - 2.43
+     - 126.5
+     - 2.83
      - 1.305
+   * - ``tt_high_hot_low``
+     - -50
+     - 1.150
+     - 0.400
+     - 1.0155
+     - 127.5
+     - 2.55
+     - 1.239
+   * - ``tt_high_hot_low``
+     - 0
+     - 1.200
+     - 0.440
+     - 1.0131
+     - 127.5
+     - 2.56
+     - 1.242
+   * - ``tt_high_hot_low``
+     - +50
+     - 1.250
+     - 0.463
+     - 1.0114
+     - 127.5
+     - 2.57
+     - 1.244
 
-Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the crossing where conformity is worst at minimum supply: 40 of 40 fixed-seed samples meet the conformity row, the worst at 1.579 dB.
+Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the crossing where conformity is worst at minimum supply: 40 of 40 fixed-seed samples meet the conformity row, the worst at 1.663 dB.
 
 .. list-table:: SKY130: every crossing
    :header-rows: 1
@@ -174,423 +174,423 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
    * - ``tt_typical_cold_low``
      - 0.580
      - 0.9986
-     - 161.4
-     - 1.38
+     - 155.4
+     - 2.34
      - 1.174
-     - 2648e8d
+     - d8b22f5
    * - ``tt_typical_cold_high``
      - 0.473
      - 1.0153
-     - 161.7
-     - 1.32
+     - 156.1
+     - 3.14
      - 1.254
-     - 2648e8d
+     - d8b22f5
    * - ``tt_typical_hot_low``
-     - 0.467
+     - 0.466
      - 1.0195
-     - 150.3
-     - 2.50
+     - 144.0
+     - 2.72
      - 1.440
-     - 2648e8d
+     - d8b22f5
    * - ``tt_typical_hot_high``
      - 0.440
      - 1.0337
-     - 150.9
-     - 2.54
+     - 144.9
+     - 3.75
      - 1.516
-     - 2648e8d
+     - d8b22f5
    * - ``tt_low_cold_low``
      - 0.622
      - 1.0030
-     - 188.0
-     - 1.16
+     - 180.7
+     - 2.35
      - 1.403
-     - 2648e8d
+     - d8b22f5
    * - ``tt_low_cold_high``
      - 0.524
      - 1.0192
-     - 188.5
-     - 1.09
+     - 181.5
+     - 3.03
      - 1.498
-     - 2648e8d
+     - d8b22f5
    * - ``tt_low_hot_low``
      - 0.667
      - 1.0288
-     - 175.5
-     - 2.18
+     - 168.9
+     - 2.84
      - 1.734
-     - 2648e8d
+     - d8b22f5
    * - ``tt_low_hot_high``
      - 0.454
      - 1.0431
-     - 176.1
-     - 2.17
+     - 169.8
+     - 3.74
      - 1.829
-     - 2648e8d
+     - d8b22f5
    * - ``tt_high_cold_low``
      - 0.548
      - 0.9958
-     - 140.9
-     - 1.85
+     - 135.8
+     - 2.27
      - 1.018
-     - 2648e8d
+     - d8b22f5
    * - ``tt_high_cold_high``
      - 0.436
      - 1.0131
-     - 141.2
-     - 1.54
+     - 136.4
+     - 3.09
      - 1.087
-     - 2648e8d
+     - d8b22f5
    * - ``tt_high_hot_low``
      - 0.440
      - 1.0131
-     - 132.2
-     - 2.87
-     - 1.241
-     - 2648e8d
+     - 127.5
+     - 2.56
+     - 1.242
+     - d8b22f5
    * - ``tt_high_hot_high``
      - 0.422
      - 1.0272
-     - 132.6
-     - 1.51
+     - 128.2
+     - 3.62
      - 1.307
-     - 2648e8d
+     - d8b22f5
    * - ``ss_typical_cold_low``
      - 0.606
      - 0.9980
-     - 162.3
-     - 2.00
+     - 155.5
+     - 2.45
      - 1.179
-     - 2648e8d
+     - d8b22f5
    * - ``ss_typical_cold_high``
      - 0.502
      - 1.0146
-     - 162.7
-     - 1.54
+     - 156.5
+     - 2.51
      - 1.259
-     - 2648e8d
+     - d8b22f5
    * - ``ss_typical_hot_low``
      - 0.524
      - 1.0203
-     - 151.4
-     - 2.20
+     - 144.1
+     - 2.46
      - 1.450
-     - 2648e8d
+     - d8b22f5
    * - ``ss_typical_hot_high``
      - 0.438
      - 1.0345
-     - 152.1
-     - 2.52
+     - 145.2
+     - 2.58
      - 1.527
-     - 2648e8d
+     - d8b22f5
    * - ``ss_low_cold_low``
      - 0.644
      - 1.0029
-     - 189.3
-     - 1.49
+     - 180.9
+     - 1.88
      - 1.411
-     - 2648e8d
+     - d8b22f5
    * - ``ss_low_cold_high``
      - 0.549
      - 1.0189
-     - 190.0
-     - 1.09
+     - 181.9
+     - 2.28
      - 1.506
-     - 2648e8d
+     - d8b22f5
    * - ``ss_low_hot_low``
      - 0.745
      - 1.0303
-     - 176.6
-     - 1.92
+     - 169.0
+     - 2.09
      - 1.747
-     - 2648e8d
+     - d8b22f5
    * - ``ss_low_hot_high``
      - 0.522
      - 1.0448
-     - 177.3
-     - 1.88
+     - 170.1
+     - 2.75
      - 1.844
-     - 2648e8d
+     - d8b22f5
    * - ``ss_high_cold_low``
-     - 0.577
+     - 0.576
      - 0.9949
-     - 141.8
-     - 2.57
-     - 1.021
-     - 2648e8d
+     - 136.0
+     - 2.66
+     - 1.022
+     - d8b22f5
    * - ``ss_high_cold_high``
      - 0.467
      - 1.0120
-     - 142.2
-     - 2.06
+     - 136.6
+     - 2.69
      - 1.091
-     - 2648e8d
+     - d8b22f5
    * - ``ss_high_hot_low``
      - 0.445
      - 1.0134
-     - 132.9
-     - 2.81
+     - 127.6
+     - 2.79
      - 1.249
-     - 2648e8d
+     - d8b22f5
    * - ``ss_high_hot_high``
      - 0.431
      - 1.0276
-     - 133.4
-     - 2.17
+     - 128.4
+     - 2.66
      - 1.315
-     - 2648e8d
+     - d8b22f5
    * - ``ff_typical_cold_low``
      - 0.548
      - 0.9995
-     - 160.7
-     - 1.68
+     - 155.4
+     - 3.69
      - 1.169
-     - 2648e8d
+     - d8b22f5
    * - ``ff_typical_cold_high``
      - 0.438
      - 1.0164
-     - 160.9
-     - 1.65
+     - 156.0
+     - 4.45
      - 1.249
-     - 2648e8d
+     - d8b22f5
    * - ``ff_typical_hot_low``
      - 0.443
      - 1.0192
-     - 149.5
-     - 2.89
+     - 144.1
+     - 4.12
      - 1.430
-     - 2648e8d
+     - d8b22f5
    * - ``ff_typical_hot_high``
      - 0.431
      - 1.0332
-     - 149.9
-     - 1.74
+     - 144.8
+     - 5.08
      - 1.506
-     - 2648e8d
+     - d8b22f5
    * - ``ff_low_cold_low``
      - 0.593
      - 1.0035
-     - 186.9
-     - 1.42
+     - 180.8
+     - 3.55
      - 1.396
-     - 2648e8d
+     - d8b22f5
    * - ``ff_low_cold_high``
      - 0.491
      - 1.0197
-     - 187.3
-     - 1.40
+     - 181.4
+     - 4.19
      - 1.491
-     - 2648e8d
+     - d8b22f5
    * - ``ff_low_hot_low``
      - 0.601
      - 1.0278
-     - 174.6
-     - 2.45
+     - 169.0
+     - 4.06
      - 1.721
-     - 2648e8d
+     - d8b22f5
    * - ``ff_low_hot_high``
      - 0.441
      - 1.0420
-     - 175.0
-     - 2.76
+     - 169.7
+     - 4.89
      - 1.814
-     - 2648e8d
+     - d8b22f5
    * - ``ff_high_cold_low``
      - 0.515
      - 0.9970
-     - 140.2
-     - 1.92
+     - 135.9
+     - 3.66
      - 1.014
-     - 2648e8d
+     - d8b22f5
    * - ``ff_high_cold_high``
      - 0.401
      - 1.0146
-     - 140.4
-     - 1.91
+     - 136.3
+     - 4.52
      - 1.084
-     - 2648e8d
+     - d8b22f5
    * - ``ff_high_hot_low``
      - 0.428
      - 1.0132
-     - 131.6
-     - 3.13
+     - 127.6
+     - 4.01
      - 1.234
-     - 2648e8d
+     - d8b22f5
    * - ``ff_high_hot_high``
      - 0.405
      - 1.0272
-     - 131.8
-     - 1.57
+     - 128.1
+     - 5.09
      - 1.300
-     - 2648e8d
+     - d8b22f5
    * - ``sf_typical_cold_low``
      - 0.582
      - 1.0045
-     - 162.7
-     - 1.74
+     - 158.4
+     - 4.34
      - 1.179
-     - 2648e8d
+     - d8b22f5
    * - ``sf_typical_cold_high``
      - 0.472
      - 1.0203
-     - 162.9
-     - 1.76
+     - 158.9
+     - 4.99
      - 1.260
-     - 2648e8d
+     - d8b22f5
    * - ``sf_typical_hot_low``
      - 0.469
      - 1.0238
-     - 152.0
-     - 3.02
+     - 146.8
+     - 4.73
      - 1.445
-     - 2648e8d
+     - d8b22f5
    * - ``sf_typical_hot_high``
      - 0.461
      - 1.0374
-     - 152.4
-     - 3.20
+     - 147.5
+     - 5.62
      - 1.522
-     - 2648e8d
+     - d8b22f5
    * - ``sf_low_cold_low``
      - 0.628
      - 1.0087
-     - 189.9
-     - 1.47
+     - 183.9
+     - 4.10
      - 1.409
-     - 2648e8d
+     - d8b22f5
    * - ``sf_low_cold_high``
      - 0.527
      - 1.0237
-     - 190.2
-     - 1.72
+     - 184.5
+     - 4.65
      - 1.505
-     - 2648e8d
+     - d8b22f5
    * - ``sf_low_hot_low``
      - 0.641
      - 1.0326
-     - 177.2
-     - 2.62
+     - 171.8
+     - 4.60
      - 1.740
-     - 2648e8d
+     - d8b22f5
    * - ``sf_low_hot_high``
      - 0.470
      - 1.0463
-     - 177.7
-     - 3.07
+     - 172.5
+     - 5.35
      - 1.835
-     - 2648e8d
+     - d8b22f5
    * - ``sf_high_cold_low``
      - 0.548
      - 1.0019
-     - 142.2
-     - 1.99
+     - 138.1
+     - 4.39
      - 1.022
-     - 2648e8d
+     - d8b22f5
    * - ``sf_high_cold_high``
      - 0.432
      - 1.0184
-     - 142.4
-     - 1.98
+     - 138.4
+     - 5.13
      - 1.093
-     - 2648e8d
+     - d8b22f5
    * - ``sf_high_hot_low``
      - 0.456
      - 1.0177
-     - 133.4
-     - 3.56
+     - 129.6
+     - 4.70
      - 1.246
-     - 2648e8d
+     - d8b22f5
    * - ``sf_high_hot_high``
      - 0.435
      - 1.0312
-     - 133.7
-     - 1.89
-     - 1.311
-     - 2648e8d
+     - 130.1
+     - 5.70
+     - 1.312
+     - d8b22f5
    * - ``fs_typical_cold_low``
      - 0.575
      - 0.9930
-     - 160.2
-     - 2.35
+     - 152.6
+     - 2.82
      - 1.169
-     - 2648e8d
+     - d8b22f5
    * - ``fs_typical_cold_high``
      - 0.470
      - 1.0106
-     - 160.6
-     - 1.87
+     - 153.6
+     - 2.84
      - 1.248
-     - 2648e8d
+     - d8b22f5
    * - ``fs_typical_hot_low``
      - 0.493
      - 1.0158
-     - 148.8
-     - 2.29
+     - 141.6
+     - 2.70
      - 1.435
-     - 2648e8d
+     - d8b22f5
    * - ``fs_typical_hot_high``
      - 0.406
      - 1.0305
-     - 149.5
-     - 2.14
+     - 142.6
+     - 2.49
      - 1.512
-     - 2648e8d
+     - d8b22f5
    * - ``fs_low_cold_low``
      - 0.609
      - 0.9978
-     - 186.3
-     - 1.80
+     - 177.9
+     - 2.53
      - 1.397
-     - 2648e8d
+     - d8b22f5
    * - ``fs_low_cold_high``
      - 0.513
      - 1.0149
-     - 187.0
-     - 1.37
+     - 178.9
+     - 2.58
      - 1.491
-     - 2648e8d
+     - d8b22f5
    * - ``fs_low_hot_low``
      - 0.701
      - 1.0258
-     - 174.0
-     - 1.87
+     - 166.3
+     - 2.30
      - 1.728
-     - 2648e8d
+     - d8b22f5
    * - ``fs_low_hot_high``
      - 0.489
      - 1.0407
-     - 174.7
-     - 1.87
+     - 167.4
+     - 2.32
      - 1.823
-     - 2648e8d
+     - d8b22f5
    * - ``fs_high_cold_low``
      - 0.547
      - 0.9899
-     - 139.7
-     - 2.96
+     - 133.9
+     - 3.08
      - 1.013
-     - 2648e8d
+     - d8b22f5
    * - ``fs_high_cold_high``
      - 0.437
      - 1.0081
-     - 140.1
-     - 2.42
+     - 134.5
+     - 3.07
      - 1.083
-     - 2648e8d
+     - d8b22f5
    * - ``fs_high_hot_low``
      - 0.418
      - 1.0090
-     - 131.1
-     - 3.22
+     - 125.6
+     - 3.16
      - 1.237
-     - 2648e8d
+     - d8b22f5
    * - ``fs_high_hot_high``
-     - 0.401
+     - 0.400
      - 1.0236
-     - 131.6
-     - 2.54
+     - 126.5
+     - 2.92
      - 1.303
-     - 2648e8d
+     - d8b22f5
 
 .. list-table:: SKY130: the inputs that set the figures
    :header-rows: 1
@@ -599,9 +599,9 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
    * - input
      - sha256
    * - ``sizing/sky130.toml``
-     - ``74b1b8502d20ff99ad5679b9dc170e89f1c37a27eef3af141898c5ad39df1292``
+     - ``a99cbbbebd2b4953f762ddee2eafe1f2ff0677abbf0e4b60da569bc1a6caf57e``
    * - ``build/sky130/spice/logamp.spice``
-     - ``0a6221e0e70577bb71ce19e53880ad9be4946945cd8f0a4f2e81b552e4aa594c``
+     - ``e8fb9a825b9b05d5c3650fcb0da9232b73cc5982226a52ee88c79bf7677156d9``
    * - ``build/sky130/spice/logamp_bench.spice``
      - ``46de4f0689b5b9b5592f3bc83ccb8358b59d8481b14059f0f800a99749df43d2``
    * - ``benches/core.sp``
@@ -618,7 +618,7 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
 SG13G2
 ------
 
-Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic.
+Run at d8b22f5+changes: 60 crossings, each with the core and AC benches on the schematic.
 
 .. list-table:: SG13G2: the worst crossing of each binding row
    :header-rows: 1
@@ -644,15 +644,15 @@ Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic
      - ``ss_wcs_hot_high``
    * - bandwidth
      - at least 100 MHz
-     - 111.2
-     - 111.2 to 154.5
-     - 11.2 (11%)
+     - 113.9
+     - 113.9 to 161.2
+     - 13.9 (14%)
      - ``ff_wcs_cold_high``
    * - phase spread among carrying paths
      - at most 20 deg
-     - 16.97
-     - 5.30 to 16.97
-     - 3.03 (15%)
+     - 9.85
+     - 5.28 to 9.85
+     - 10.15 (51%)
      - ``ff_wcs_hot_low``
    * - supply current
      - at most 4 mA
@@ -661,26 +661,7 @@ Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic
      - 1.597 (40%)
      - ``ff_bcs_hot_high``
 
-.. list-table:: SG13G2: crossings over the 10° phase budget, at the level of largest spread
-   :header-rows: 1
-   :widths: 22 12 12 54
-
-   * - crossing
-     - spread (deg)
-     - level (mV)
-     - carrying paths: phase (share)
-   * - ``ff_typ_hot_low``
-     - 14.71
-     - 325.2
-     - path 1 -62.9° (0.74), path 2 -77.6° (0.16)
-   * - ``ff_bcs_hot_low``
-     - 12.41
-     - 325.2
-     - path 1 -57.9° (0.72), path 2 -70.4° (0.18)
-   * - ``ff_wcs_hot_low``
-     - 16.97
-     - 325.2
-     - path 1 -67.8° (0.75), path 2 -84.8° (0.15)
+No crossing spreads the carrying paths' phases over the 10° budget.
 
 .. list-table:: SG13G2: input common mode moved at the three crossings of least margin
    :header-rows: 1
@@ -698,75 +679,75 @@ Run at 2648e8d: 60 crossings, each with the core and AC benches on the schematic
      - 0.600
      - 0.512
      - 0.9839
-     - 110.5
-     - 5.68
+     - 113.2
+     - 8.74
      - 1.519
    * - ``ff_wcs_cold_high``
      - 0
      - 0.650
      - 0.504
      - 0.9806
-     - 111.2
-     - 6.05
+     - 113.9
+     - 9.10
      - 1.531
    * - ``ff_wcs_cold_high``
      - +50
      - 0.700
      - 0.498
      - 0.9776
-     - 111.8
-     - 6.57
+     - 114.6
+     - 9.46
      - 1.543
    * - ``fs_wcs_cold_high``
      - -50
      - 0.600
      - 0.546
      - 0.9831
-     - 112.0
-     - 5.56
+     - 115.0
+     - 8.46
      - 1.452
    * - ``fs_wcs_cold_high``
      - 0
      - 0.650
      - 0.542
      - 0.9795
-     - 112.6
-     - 5.54
+     - 115.6
+     - 8.22
      - 1.464
    * - ``fs_wcs_cold_high``
      - +50
      - 0.700
      - 0.536
      - 0.9762
-     - 113.3
-     - 5.85
+     - 116.3
+     - 8.54
      - 1.476
-   * - ``sf_wcs_cold_high``
+   * - ``tt_wcs_cold_high``
      - -50
      - 0.600
-     - 0.591
-     - 0.9635
-     - 112.0
-     - 6.35
-     - 1.523
-   * - ``sf_wcs_cold_high``
+     - 0.515
+     - 0.9731
+     - 115.5
+     - 8.65
+     - 1.486
+   * - ``tt_wcs_cold_high``
      - 0
      - 0.650
-     - 0.498
-     - 0.9575
-     - 112.7
-     - 6.34
-     - 1.540
-   * - ``sf_wcs_cold_high``
+     - 0.518
+     - 0.9688
+     - 116.1
+     - 8.26
+     - 1.500
+   * - ``tt_wcs_cold_high``
      - +50
      - 0.700
-     - 0.494
-     - 0.9543
-     - 113.4
-     - 6.32
-     - 1.554
+     - 0.510
+     - 0.9657
+     - 116.8
+     - 8.18
+     - 1.512
 
-Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the crossing where conformity is worst at minimum supply: 40 of 40 fixed-seed samples meet the conformity row, the worst at 1.784 dB.
+Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the crossing where conformity is worst at minimum supply: 40 of 40 fixed-seed samples meet the conformity row, the worst at 1.745 dB.
 
 .. list-table:: SG13G2: every crossing
    :header-rows: 1
@@ -781,423 +762,423 @@ Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the cr
    * - ``tt_typ_cold_low``
      - 0.767
      - 0.9856
-     - 131.8
-     - 6.29
+     - 135.6
+     - 6.54
      - 1.238
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_typ_cold_high``
      - 0.600
      - 0.9744
-     - 125.4
-     - 5.51
+     - 128.7
+     - 7.52
      - 1.559
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_typ_hot_low``
      - 0.933
      - 1.0345
-     - 137.8
-     - 8.92
+     - 143.0
+     - 7.98
      - 1.788
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_typ_hot_high``
      - 0.855
      - 1.0446
-     - 134.5
-     - 7.25
+     - 138.9
+     - 7.66
      - 1.999
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_bcs_cold_low``
      - 0.859
      - 0.9894
-     - 145.1
-     - 6.20
+     - 149.9
+     - 6.29
      - 1.363
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_bcs_cold_high``
      - 0.660
      - 0.9841
-     - 138.7
-     - 5.48
+     - 142.6
+     - 6.70
      - 1.634
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_bcs_hot_low``
      - 1.016
      - 1.0340
-     - 151.9
-     - 8.49
+     - 158.4
+     - 7.37
      - 1.978
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_bcs_hot_high``
-     - 0.895
+     - 0.896
      - 1.0443
-     - 147.9
-     - 7.02
+     - 153.4
+     - 6.89
      - 2.209
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_wcs_cold_low``
      - 0.658
      - 0.9763
-     - 119.9
-     - 6.35
-     - 1.160
-     - 2648e8d
+     - 124.1
+     - 6.94
+     - 1.161
+     - d8b22f5+changes
    * - ``tt_wcs_cold_high``
-     - 0.517
+     - 0.518
      - 0.9688
-     - 112.9
-     - 5.89
+     - 116.1
+     - 8.26
      - 1.500
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_wcs_hot_low``
      - 0.907
      - 1.0351
-     - 127.4
-     - 9.28
+     - 131.7
+     - 8.53
      - 1.633
-     - 2648e8d
+     - d8b22f5+changes
    * - ``tt_wcs_hot_high``
      - 0.799
      - 1.0450
-     - 124.0
-     - 7.38
+     - 128.2
+     - 7.92
      - 1.828
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_typ_cold_low``
      - 0.873
      - 0.9791
-     - 133.6
-     - 5.60
+     - 138.2
+     - 6.10
      - 1.168
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_typ_cold_high``
      - 0.608
      - 0.9609
-     - 126.5
-     - 5.85
+     - 130.1
+     - 7.62
      - 1.526
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_typ_hot_low``
      - 1.192
      - 1.0388
-     - 139.8
-     - 8.02
+     - 145.8
+     - 6.85
      - 1.667
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_typ_hot_high``
      - 0.874
      - 1.0505
-     - 136.5
-     - 6.72
+     - 141.7
+     - 6.57
      - 1.865
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_bcs_cold_low``
      - 1.021
      - 0.9893
-     - 148.0
-     - 5.43
+     - 153.8
+     - 5.28
      - 1.266
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_bcs_cold_high``
      - 0.679
      - 0.9720
-     - 140.0
-     - 5.30
+     - 144.6
+     - 6.43
      - 1.593
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_bcs_hot_low``
      - 1.396
      - 1.0378
-     - 154.5
-     - 7.66
+     - 161.2
+     - 6.29
      - 1.848
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_bcs_hot_high``
      - 0.905
      - 1.0499
-     - 150.4
-     - 6.48
+     - 156.8
+     - 6.04
      - 2.068
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_wcs_cold_low``
      - 0.710
      - 0.9654
-     - 121.5
-     - 5.68
+     - 126.4
+     - 6.86
      - 1.108
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_wcs_cold_high``
      - 0.526
      - 0.9547
-     - 113.7
-     - 6.29
+     - 117.5
+     - 8.52
      - 1.470
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_wcs_hot_low``
      - 1.019
      - 1.0397
-     - 128.9
-     - 8.32
+     - 133.9
+     - 7.34
      - 1.519
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ss_wcs_hot_high``
      - 0.853
      - 1.0511
-     - 126.1
-     - 6.89
+     - 130.4
+     - 7.04
      - 1.700
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_typ_cold_low``
      - 0.667
      - 0.9869
-     - 129.1
-     - 7.10
+     - 132.2
+     - 8.23
      - 1.318
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_typ_cold_high``
      - 0.586
      - 0.9848
-     - 123.1
-     - 6.03
+     - 126.4
+     - 8.51
      - 1.595
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_typ_hot_low``
      - 1.048
      - 1.0210
-     - 135.4
-     - 14.71
+     - 139.7
+     - 8.69
      - 1.964
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_typ_hot_high``
      - 0.731
      - 1.0315
-     - 131.9
-     - 7.48
+     - 135.6
+     - 8.08
      - 2.186
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_bcs_cold_low``
-     - 0.734
+     - 0.735
      - 0.9879
-     - 141.6
-     - 7.03
+     - 145.5
+     - 7.86
      - 1.458
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_bcs_cold_high``
      - 0.644
      - 0.9924
-     - 136.3
-     - 6.06
+     - 139.6
+     - 7.88
      - 1.680
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_bcs_hot_low``
      - 1.067
      - 1.0218
-     - 148.8
-     - 12.41
+     - 154.2
+     - 7.92
      - 2.161
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_bcs_hot_high``
      - 0.810
      - 1.0321
-     - 144.7
-     - 7.80
+     - 149.2
+     - 7.33
      - 2.403
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_wcs_cold_low``
      - 0.623
      - 0.9827
-     - 117.4
-     - 7.13
+     - 120.8
+     - 8.65
      - 1.220
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_wcs_cold_high``
      - 0.504
      - 0.9806
-     - 111.2
-     - 6.05
+     - 113.9
+     - 9.10
      - 1.531
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_wcs_hot_low``
      - 1.020
      - 1.0202
-     - 125.1
-     - 16.97
+     - 129.0
+     - 9.85
      - 1.803
-     - 2648e8d
+     - d8b22f5+changes
    * - ``ff_wcs_hot_high``
      - 0.643
      - 1.0313
-     - 121.2
-     - 7.81
+     - 125.2
+     - 8.80
      - 2.010
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_typ_cold_low``
      - 0.732
      - 0.9708
-     - 131.8
-     - 6.08
+     - 135.9
+     - 6.32
      - 1.251
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_typ_cold_high``
-     - 0.575
+     - 0.576
      - 0.9619
-     - 125.2
-     - 5.92
+     - 128.7
+     - 7.81
      - 1.598
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_typ_hot_low``
      - 0.930
      - 1.0339
-     - 138.6
-     - 8.62
+     - 144.2
+     - 7.65
      - 1.752
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_typ_hot_high``
      - 0.855
      - 1.0450
-     - 135.3
-     - 7.14
+     - 140.1
+     - 7.35
      - 1.955
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_bcs_cold_low``
-     - 0.880
+     - 0.879
      - 0.9824
-     - 145.9
-     - 5.93
+     - 151.1
+     - 5.76
      - 1.343
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_bcs_cold_high``
      - 0.650
      - 0.9710
-     - 138.6
-     - 5.39
+     - 142.8
+     - 6.97
      - 1.669
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_bcs_hot_low``
      - 1.122
      - 1.0332
-     - 152.9
-     - 8.20
+     - 159.6
+     - 7.04
      - 1.942
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_bcs_hot_high``
      - 0.876
      - 1.0446
-     - 148.9
-     - 6.88
+     - 154.9
+     - 6.65
      - 2.165
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_wcs_cold_low``
      - 0.637
      - 0.9583
-     - 119.6
-     - 6.13
+     - 124.0
+     - 7.03
      - 1.192
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_wcs_cold_high``
      - 0.498
      - 0.9575
-     - 112.7
-     - 6.34
+     - 116.1
+     - 8.75
      - 1.540
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_wcs_hot_low``
      - 0.885
      - 1.0346
-     - 128.0
-     - 8.97
+     - 132.6
+     - 8.20
      - 1.598
-     - 2648e8d
+     - d8b22f5+changes
    * - ``sf_wcs_hot_high``
      - 0.814
      - 1.0455
-     - 124.9
-     - 7.32
+     - 129.2
+     - 7.72
      - 1.784
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_typ_cold_low``
      - 0.751
      - 0.9920
-     - 130.8
-     - 6.61
+     - 134.4
+     - 7.07
      - 1.252
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_typ_cold_high``
      - 0.619
      - 0.9856
-     - 125.0
-     - 5.69
+     - 128.2
+     - 7.64
      - 1.526
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_typ_hot_low``
      - 0.971
      - 1.0332
-     - 136.8
-     - 9.25
+     - 141.5
+     - 8.10
      - 1.829
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_typ_hot_high``
      - 0.834
      - 1.0424
-     - 133.5
-     - 7.25
+     - 137.5
+     - 7.47
      - 2.049
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_bcs_cold_low``
      - 0.829
      - 0.9934
-     - 143.8
-     - 6.54
+     - 148.1
+     - 6.83
      - 1.386
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_bcs_cold_high``
      - 0.670
      - 0.9951
-     - 138.2
-     - 5.71
+     - 141.9
+     - 7.05
      - 1.609
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_bcs_hot_low``
      - 0.988
      - 1.0331
-     - 150.7
-     - 8.67
+     - 156.5
+     - 7.53
      - 2.020
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_bcs_hot_high``
      - 0.890
      - 1.0424
-     - 146.6
+     - 151.6
      - 6.97
      - 2.260
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_wcs_cold_low``
      - 0.683
      - 0.9893
-     - 119.5
-     - 6.63
+     - 123.3
+     - 7.32
      - 1.149
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_wcs_cold_high``
      - 0.542
      - 0.9795
-     - 112.6
-     - 5.54
+     - 115.6
+     - 8.22
      - 1.464
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_wcs_hot_low``
      - 0.942
      - 1.0333
-     - 126.5
-     - 9.90
+     - 130.5
+     - 8.61
      - 1.674
-     - 2648e8d
+     - d8b22f5+changes
    * - ``fs_wcs_hot_high``
      - 0.764
      - 1.0425
-     - 122.8
-     - 7.95
+     - 127.0
+     - 7.92
      - 1.878
-     - 2648e8d
+     - d8b22f5+changes
 
 .. list-table:: SG13G2: the inputs that set the figures
    :header-rows: 1
@@ -1206,9 +1187,9 @@ Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the cr
    * - input
      - sha256
    * - ``sizing/sg13g2.toml``
-     - ``f461af0645c7b9d018e99fc5e59354556db7c75a2ee9d745d59517baf0397cc1``
+     - ``6848239f7e86da2d93f462a56d1721656029092820833228d3ea5aece6b0313c``
    * - ``build/sg13g2/spice/logamp.spice``
-     - ``ff50079877b1a40106a4dad7df594621c36380edfceb17837bc5f1c3f30abbbc``
+     - ``b6c907d5a07b25bae68569913001f49ed7cbc02893d254a43e8d8b6b39b4b377``
    * - ``build/sg13g2/spice/logamp_bench.spice``
      - ``4d4ab73cc1a9bff457856732d54757e4fa4a5a448ea7a9cd59f017e1ef344c9b``
    * - ``benches/core.sp``
