@@ -76,7 +76,10 @@ echo "$ramp_end $ramp_low $&ramp_op" >> ramp.dat
 * the post step prints vos_mv, the input-referred offset: minus the input at which the output
 * crosses zero, with u at zero. Newton steps from zero input on the operating point and its
 * small-signal gain (tf) stop once a step is under 0.1 uV, or after 20; each row of zero.dat
-* is one step's input, output and gain
+* is one step's input, output and gain. The search's last steps are smaller than an operating
+* point's own error at the default reltol, where one SG13G2 sample swung between two inputs
+* 0.14 uV apart for all 20 steps, so its operating points are solved to reltol 1e-6
+option reltol=1e-6
 set zin = 0
 set count = 0
 set step = 1

@@ -165,7 +165,7 @@ def test_path4_phase_is_its_two_stage_poles(ac_run, operating):
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: with junction areas, the column bias cells and the tail "
-                   "capacitors at 8df2a4e the estimate reads 136.5 MHz against 175.4 MHz in the bench at tt, 28.5 % "
+                   "capacitors at d8b22f5 the estimate reads 136.5 MHz against 175.4 MHz in the bench at tt, 28.5 % "
                    "under it and past the 25 % the test allows (157.3 against 194.0 MHz, 23 %, before); the "
                    "estimate takes path 1's devices at their zero-input operating points")
 def test_bandwidth_at_vin_max_is_the_output_and_path1_poles(ac_run, operating):
