@@ -17,7 +17,9 @@ with a numpy model study. The amplifier and its constant-g_m core exist as one
 schematic rendered on SKY130 and on SG13G2, each run through its core, AC,
 noise and step benches at every locked corner of its kit ("Log amplifier").
 Its layout, the bandgap and the sizing study do not exist yet, so most rows
-are open and name the part whose benches will close them.
+are open and name the part whose benches will close them. A last reading of
+the layout steps against the landed schematics raised four cases on the
+tail capacitance and the cells' parasitics.
 
 Findings of the first review
 ----------------------------
@@ -506,9 +508,10 @@ name the part that closes them.
    * - U3
      - CI took 45 minutes on two cores with the schematic benches alone.
      - medium
-     - A 45-minute target and a 90-minute ceiling on two cores, each issue
-       that adds simulations giving its two-core time, and cheaper
-       simulations before any cut.
+     - A 45-minute target and a ceiling on two cores, each issue that adds
+       simulations giving its two-core time, and cheaper simulations before
+       any cut. The ceiling was 90 minutes and is the specification's 60
+       since W4.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone in each such issue.
      - open, as a rule for every issue that adds simulations. With the core
        bench's transfer as a staircase, ``taskset -c 0,1 bash .ci/run`` on a
@@ -574,3 +577,93 @@ name the part that closes them.
        with a planted change to each. The study stops while the SKY130
        configuration names a layout, until the extracted netlist is among
        its inputs.
+
+Cases on the tail capacitance and the layout
+--------------------------------------------
+
+The layout step was read again against the landed schematics. Each kit's AC
+bench ran through signoff on netlist copies with capacitors added on the tail
+nodes of one degenerated path, and one reader drew each distinct SKY130 cell
+of the amplifier, extracted it with signoff's own extraction and ran the
+project's benches on the amplifier built from the extracted cells. The
+schematic now carries junction areas, one bias cell a column and designed
+tail capacitors ("Log amplifier", The schematic as the layout will load it).
+The rows below name the work that closes the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 24 22 18 12
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - W1
+     - Path 1's phase hangs on its tail nodes.
+     - high
+     - On SKY130, 25 fF on each of path 1's four tail nodes took the phase
+       spread from 3.56 to 17.6°, and 50 fF to 30.5°. On SG13G2 at ff,
+       1.08 V, 125 °C with wcs passives, 25 fF on path 1 took it from 17.0
+       to 26.6°, and 50 fF on each of path 2's tails brought it to 11.1°.
+       A bias wire across the block is 26 to 70 fF.
+     - One bias cell a column with every tail device beside its stage, so
+       that only nb crosses the block. A designed tail capacitor on each
+       degenerated stage. The sizing holds the 10° budget with 10 fF added
+       on every degenerated tail node, and the extracted tail capacitance
+       of each stage is printed against its design.
+     - ``tests/test_logamp.py`` (the column cells on nb with the units of
+       the former mirror, a tail capacitor on both tails of every
+       degenerated stage, bad counts refused); the AC bench at every
+       corner in ``signoff run``. The sensitivity table and the allowance
+       come with the issue that builds the amplifier from its extracted
+       cells and with the pymoo sizing; the extracted tails with the SKY130
+       layout.
+     - open: the circuit part is in both netlists, the allowance and the
+       extracted tails are not
+   * - W2
+     - The SKY130 schematic holds no junction capacitance.
+     - high
+     - The rendered devices carried no ad, as, pd or ps, and nfet_01v8
+       takes zero for each. With Magic's junction areas alone, ss_hot_low
+       went from 132.9 MHz and 2.81° to 127.4 MHz and 8.17°.
+     - The netlister writes each finger's junction areas and perimeters
+       from the primitive's own geometry on both kits, and the layout
+       allowance covers the top-level wiring only.
+     - ``tests/test_junctions.py``: every pair and mirror cell of both
+       sweeps and every distinct pair and mirror cell of the amplifier on
+       both kits against ``signoff extract`` within 5 %, with cases just
+       inside and past the tolerance and a missing cell;
+       ``signoff run`` of both amplifier configurations.
+     - closed on both schematics (figures in "Log amplifier")
+   * - W3
+     - Bandwidth misses its row once the cells' own parasitics are in.
+     - high
+     - The SKY130 amplifier built from its extracted cells read 102.4 MHz
+       at fs_high_hot_low and 104.0 MHz at ss_hot_low, and 96.5 and
+       98.4 MHz with 20 fF more on each output and 10 fF on each inner and
+       tail node.
+     - The sizing judges bandwidth and phase with junction areas and the
+       measured in-cell and routing allowances at every corner, counts at
+       least 0.15 pF of output parasitic, and buys bandwidth with current.
+     - The issue that builds the amplifier from its extracted cells, and
+       the pymoo sizing's chosen point judged on them.
+     - open: comes with those issues
+   * - W4
+     - Extraction with wire resistance takes the core bench far past its
+       budget.
+     - high
+     - On the amplifier built from its extracted cells the core bench took
+       22.2 s on one core with capacitance only and 297.6 s with wire
+       resistance, for 0.016 dB of conformity and 1.3 % of slope.
+     - Capacitance only in CI, one run with wire resistance at the
+       bandwidth-worst and phase-worst corners outside CI, the 40 s budget
+       timed on the extracted-cell netlist, and CI within the
+       specification's 60 minutes on two cores.
+     - The extracted-cell study's timing, the resistance comparison with
+       the extracted SKY130 amplifier, and the two-core CI time of every
+       issue that adds simulations.
+     - open: comes with those issues; the two-core time of this issue is
+       under U3

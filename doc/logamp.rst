@@ -12,8 +12,9 @@ current, so the output rises by one step I_L·R_O each time the input grows by A
 This note covers the schematic on SKY130 and on SG13G2. The circuit is described once,
 kit-neutrally, in ``tiles/logamp/circuit.py``; ``sizing/sky130.toml`` and ``sizing/sg13g2.toml``
 hold each kit's sizes. The sections up to "Misses and weaknesses" describe SKY130, and "On
-SG13G2" gives the SG13G2 sizing and figures. The layout comes later, and its rows stand on
-signoff/pending.
+SG13G2" gives the SG13G2 sizing and figures, and "The schematic as the layout will load it"
+the junction areas, column bias cells and tail capacitors that both schematics now hold, with
+their figures. The layout comes later, and its rows stand on signoff/pending.
 
 Circuit
 -------
@@ -39,6 +40,9 @@ resistor a unit of one resistor array type (res_high_po, 1.41 µm wide, 10.08 µ
   sides lie on the other drain (see "Neutralised summing pairs").
 * Pair cells wired as gate capacitors load the lighter nodes between stages, so that every
   path's two poles match path 4's (see "Matching capacitors").
+* Each degenerated stage has a tail capacitor, a PMOS pair cell whose gates sit on the stage's
+  two tails and whose drains, sources and body sit on vdd. It sets the stage's phase at
+  f_phase against the plain stages (see "The schematic as the layout will load it").
 * The summing pairs have tails I_L on pairs 2 to 4 and I_L·A/(A-1) on pair 1, mirrored
   from the ``ibias`` pin in units of 4 : 17 : 13 : 13 : 13 (17/13 = 1.3077 against
   1.3096).
@@ -46,6 +50,10 @@ resistor a unit of one resistor array type (res_high_po, 1.41 µm wide, 10.08 µ
   unit of the tail mirror, a device of four units whose source sits on two resistor units,
   and a 1:1 PMOS mirror. Its resistor is the load's unit, so g_m·R_D holds over process and
   temperature. Every gain-stage input device runs at the current density of the core's diode.
+* Each path has its own bias cell (``bias1`` to ``bias4``), a mirror cell of outputs only on
+  the core's gate net ``nb``, holding exactly the tails of that path's two stages. Only nb
+  crosses the block, and every tail wire stays beside its stage. The core's diode is a
+  one-unit mirror cell of its own (``cored``).
 * The start-up is a pair cell and a weak PMOS. The PMOS holds the node ``st`` high while the
   core's NMOS gate is low, and ``st`` then pulls the PMOS gate down, which starts the core.
   Once the core runs, the other half of the pair holds ``st`` near ground.
@@ -73,7 +81,8 @@ resistor a unit of one resistor array type (res_high_po, 1.41 µm wide, 10.08 µ
      - 1.62 V to 1.98 V (SKY130), 1.08 V to 1.32 V (SG13G2)
 
 The path outputs are the nets ``p1p``/``p1n`` to ``p4p``/``p4n``, the first-stage outputs
-``a1p``/``a1n`` to ``a4p``/``a4n``, and the summing tails ``tail1`` to ``tail4``. The core's
+``a1p``/``a1n`` to ``a4p``/``a4n``, the summing tails ``tail1`` to ``tail4``, and the gain-stage
+tails ``ts1p1a`` (stage 1 of path 1, side a) to ``ts2p4``. The core's
 resistor node is ``rb``. Benches probe them as ``v(xdut.p1p)``.
 
 The netlister writes ``build/neutral/logamp.spice``, in which each instance names its cell
@@ -1104,7 +1113,8 @@ Figures on the schematic
 ------------------------
 
 From ``signoff run signoff/logamp_sky130.toml`` at bdb2093, on the schematic, with the
-bandgap stand-in. The conformity, slope and supply figures are the same as at 4fd7cbd to the
+bandgap stand-in, before the junction areas, the column bias cells and the tail capacitors;
+"The schematic as the layout will load it" gives each row's worst figure since. The conformity, slope and supply figures are the same as at 4fd7cbd to the
 printed digits, because the neutralisers and the matching capacitors carry no DC current.
 
 .. list-table::
@@ -1985,6 +1995,229 @@ circuit the gain stages compress as well, and the path gains are the sizing's, n
 No cause was run down in this issue. The model still ranks the faults as the circuit does:
 reversed_path_sign far past the row, and halved_top_load near it.
 
+The schematic as the layout will load it
+----------------------------------------
+
+The layout adds capacitance that the first schematics did not hold, and the sizing must see the
+circuit that the layout will draw. Three changes bring the schematic there on both kits, with
+no change to the DC design.
+
+* Every MOS finger carries its drain and source junction areas and perimeters (ad, as, pd, ps)
+  from the primitive's own terminals, as signoff's extraction gives them (see "Junction areas"
+  in the primitive library's note). SKY130's nfet_01v8 and pfet_01v8 take zero for each value
+  that a device line leaves out, so until now the SKY130 schematic held no junction
+  capacitance. A 3.5/1 µm finger between two shared terminals carries 0.49 µm² and 3.78 µm on
+  each side.
+* The fourteen-output bias mirror is now one bias cell a column. ``bias1`` to ``bias4`` hold
+  exactly the tails of their path's two stages, on the core's gate net ``nb``, with the same
+  3.5/1 µm unit (7/1 µm on SG13G2) and unit counts: 4, 4, 4 and 4 units on paths 1 and 2, 8, 4
+  and 4 on path 3, and 8 and 8 on path 4. The core's one-unit diode is a cell of its own
+  (``cored``). Only nb crosses the block, and every tail can sit beside its stage.
+* Each degenerated stage has a tail capacitor. It is a pair cell of 0.5/0.5 µm PMOS fingers
+  with its gates on the stage's two tails and its drains, sources and body on vdd. The tails sit
+  at 0.29 to 0.69 V over the headroom study's corners on both kits, where an NMOS gate
+  capacitor to vss would sit near its threshold and change with the corner. The PMOS sees
+  0.4 V or more of V_SG at 1.08 V and stays inverted.
+
+The tail capacitance of a degenerated stage adds a zero at 1/(2π·R_S/2·C_tail) to that path,
+so it leads against the plain stages, and the matching capacitors on a path's inner nodes make
+it lag. The counts were set by hand from trial sizings rendered with junction areas and run
+through ``signoff sim`` of the AC bench at every corner of the project's configuration (the
+locked corners with the binding crossings). The scratch script that wrote those trials is not
+part of the repository. Each row gives the worst phase spread among carrying paths.
+
+.. list-table:: Hand trials on SKY130 (10 corners), matching counts as inner/outer on path 1
+   :header-rows: 1
+   :widths: 30 22 16 16
+
+   * - tail capacitor fingers, first / second stages
+     - matching on path 1
+     - phase spread (°)
+     - at
+   * - none
+     - 6 / 6
+     - 9.83
+     - fs_high_hot_low
+   * - 2, 2 / 2, 2, 2
+     - 6 / 6
+     - 11.58
+     - fs_high_hot_low
+   * - 0, 4 / 0, 4, 4
+     - 6 / 6
+     - 8.95
+     - fs_high_hot_low
+   * - 0, 2 / 0, 2, 2
+     - 8 / 8
+     - 4.90
+     - sf_low_hot_high
+   * - 2, 2 / 2, 2, 2
+     - 8 / 8
+     - 5.75
+     - fs_high_hot_low
+   * - 2, 2 / 2, 2, 2 (chosen)
+     - 8 / 10
+     - 5.35
+     - sf_low_hot_high
+   * - 2, 2 / 2, 2, 2
+     - 10 / 10
+     - 7.82
+     - sf_low_hot_high
+
+On SKY130 the junction areas alone took path 1 ahead of paths 2 and 3 by about 10° at 50 mV,
+because each degenerated side's source junctions and its tail's drain junctions land on the
+tail node. Two more matching fingers on a1 and four on p1 bring it back, and the smallest tail
+capacitor (two fingers, about 5 fF a side) then stands on every degenerated stage.
+
+.. list-table:: Hand trials on SG13G2 (20 corners), all at ff_wcs_hot_low
+   :header-rows: 1
+   :widths: 30 22 16 32
+
+   * - tail capacitor fingers, first / second stages
+     - matching inner, paths 1 to 3
+     - phase spread (°)
+     - carrying paths apart
+   * - none
+     - 12, 2, 12
+     - 16.20
+     - path 1 behind path 3 at 50 mV
+   * - 2, 2 / 2, 2, 2
+     - 12, 2, 12
+     - 14.16
+     - path 1 behind path 3 at 50 mV
+   * - 6, 6 / 6, 6, 2
+     - 12, 2, 12
+     - 17.88
+     - path 2 behind path 1 at 325 mV
+   * - 6, 20 / 2, 20, 2
+     - 12, 2, 20
+     - 10.33
+     - path 2 behind path 1 at 325 mV
+   * - 4, 28 / 2, 28, 2
+     - 12, 2, 20
+     - 13.44
+     - path 1 behind path 2 at 50 mV
+   * - 6, 24 / 4, 24, 2 (chosen)
+     - 12, 2, 20
+     - 9.85
+     - path 2 behind path 1 at 325 mV, 8.95° at 50 mV
+
+On SG13G2 two levels pull against each other at ff, 1.08 V and 125 °C. At 50 mV path 1 lags
+path 3, and at 325 mV path 2, which is compressing there, lags path 1 by about 18° more than it
+does at 50 mV. Path 2's tail capacitors lead it at both levels, path 1's lead it too, and eight
+more matching fingers on a3 hold path 3 back, so the best balance found sits just under the 10°
+budget. The sizing owns this trade.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Before" is the schematic at 74bed52 (signoff runs and the crossings study at 2648e8d). "After"
+is ``signoff run`` of both configurations at f8fb7e4, whose corners hold the locked ones and the
+binding crossings, and the crossings study over all 60 crossings of each kit, at f8fb7e4 on
+SKY130 and at ad3a372 on SG13G2 (which changes only the SKY130 results). The phase figure is
+the larger of the two runs.
+
+.. list-table:: Worst figure of each binding row on the schematic
+   :header-rows: 1
+   :widths: 16 14 17 17 17 17
+
+   * - row
+     - limit
+     - SKY130 before
+     - SKY130 after
+     - SG13G2 before
+     - SG13G2 after
+   * - conformity
+     - at most 2 dB
+     - 0.745, ss_low_hot_low
+     - 0.745, ss_low_hot_low
+     - 1.396, ss_bcs
+     - 1.396, ss_bcs
+   * - slope ratio
+     - 0.85 to 1.15
+     - 0.990 to 1.046
+     - 0.990 to 1.046
+     - 0.954 to 1.051
+     - 0.954 to 1.051
+   * - bandwidth
+     - at least 100 MHz
+     - 131.1, fs_high_hot_low
+     - 125.6, fs_high_hot_low
+     - 111.2, ff_wcs
+     - 113.9, ff_wcs
+   * - phase spread
+     - at most 20°
+     - 3.56, sf_high_hot_low
+     - 5.70, sf_high_hot_high
+     - 16.97, ff_wcs_hot_low
+     - 9.85, ff_wcs_hot_low
+   * - supply current
+     - at most 4 mA
+     - 1.844, ss_low_hot_high
+     - 1.844, ss_low_hot_high
+     - 2.403, ff_bcs_hot_high
+     - 2.403, ff_bcs_hot_high
+   * - mc_yield
+     - at least 0.9
+     - 40 of 40, worst 1.67 dB
+     - 40 of 40, worst 1.48 dB
+     - 40 of 40, worst 1.45 dB
+     - 40 of 40, worst 1.41 dB
+
+Every row is met on both schematics. The DC rows do not move: junctions, tail capacitors and
+the split of the bias mirror carry no DC current that matters, and the bias cells hold the
+same units. Bandwidth falls 4 % on SKY130, where the junctions add capacitance on every node, and rises
+2.4 % on SG13G2, whose model had estimated its junctions from w and ng before. How the
+junctions, the tail capacitors and the new matching counts share that rise was not run down. The phase
+spread stays under the 10° budget on both kits, SG13G2 by 0.15°, so the 10 fF layout allowance
+of the coming sizing will take it over, and the sizing must hold it there (design review U2 and
+W1). The offset_sigma stretch row reads 1.264 mV on SKY130 (1.216 before, still missed) and
+0.625 mV on SG13G2 (0.593 before). The draws differ from before because the cells and their
+devices are new, so no sample can be compared with its earlier self.
+
+.. list-table:: Faults at f8fb7e4 against "Faults" above
+   :header-rows: 1
+   :widths: 14 20 36 30
+
+   * - kit
+     - fault
+     - figure over the corners
+     - margin past the limit (before)
+   * - SKY130
+     - halved_top_load
+     - conformity 1.75 to 3.34 dB, 8 of 10 corners over 2 dB
+     - 1.34 dB at ss_low_hot_low (1.09 dB)
+   * - SKY130
+     - reversed_path_sign
+     - conformity 12.05 to 14.79 dB, 10 of 10 over
+     - 10.05 dB at the least (10.05 dB)
+   * - SKY130
+     - skewed_input_width
+     - mc_yield 0 of 40 (conformity 3.34 to 4.04 dB)
+     - best sample 1.34 dB past the row (1.19 dB)
+   * - SG13G2
+     - halved_top_load
+     - conformity 1.84 to 3.85 dB, 8 of 20 over
+     - 1.85 dB at ss_bcs (1.85 dB)
+   * - SG13G2
+     - reversed_path_sign
+     - conformity 9.56 to 12.13 dB, 20 of 20 over
+     - 7.56 dB at the least (7.57 dB)
+   * - SG13G2
+     - skewed_input_width
+     - mc_yield 0 of 40 (conformity 2.41 to 3.13 dB)
+     - best sample 0.41 dB past the row (0.59 dB)
+
+All six faults are caught. The margins of the earlier run were taken over the locked corners
+alone, and these over the locked corners with the binding crossings. The crossings study's
+binding crossings moved on SKY130 only: the phase spread's worst crossing is now
+sf_high_hot_high, which replaces sf_high_hot_low among the configuration's corners.
+
+The core bench's offset search now solves its operating points at reltol 1e-6. At the default
+reltol one SG13G2 mismatch sample (seed 13) swung between two inputs 0.14 µV apart for all of
+its 20 Newton steps, because the step it needed was under the operating point's own error, and
+signoff then had no value for the yield row. With the tighter tolerance that sample ends in
+three steps at 0.8432 mV.
+
 Misses and weaknesses
 ---------------------
 
@@ -2001,22 +2234,30 @@ Misses and weaknesses
   the rule stays within 0.04 of the drain currents.
 * The range sits about 2.3 dB under its 50 mV centre (see Sizing), so 3 dB of margin is left
   above 500 mV.
-* The mismatch yield row reads 1.0, but its worst sample is at 1.67 dB of the 2 dB limit.
+* The mismatch yield row reads 1.0, but its worst sample is at 1.48 dB of the 2 dB limit.
   Forty samples cannot show the true yield of 99 % that the plan aims at, and the sizing study
   must.
-* The offset's σ is 1.216 mV at tt and 1.62 V, over the architecture's 1 mV target, so the
+* The offset's σ is 1.264 mV at tt and 1.62 V, over the architecture's 1 mV target, so the
   offset_sigma stretch row is missed. The first-stage devices are 28 µm², under the plan's 50
   to 100 µm².
-* halved_top_load reads 2.00 dB at tt and is caught only at 3 of the 5 corners.
+* halved_top_load reads 2.00 dB at tt and is caught at 8 of the 10 corners of the configuration
+  (1.75 dB at the least).
 * The numpy model reads both conformity faults higher than the bench at tt, by more than the
   second calculation allows (listed misses in ``tests/test_faults.py``).
 * skewed_input_width changes the pair's netlist only; its layout view comes with the layout.
 * The two sides of a degenerated stage are separate cells, so that pair has no common
   centroid. A pair cell with split sources and a dummy gate between the halves would give
   one.
-* The matching capacitors are fixed counts of fingers, chosen at the five corners on the
-  schematic. The tails of the degenerated stages carry no designed capacitance yet (third
-  review, case T3), so the extracted tails' wiring will move paths 1 and 2.
+* The matching and tail capacitors are fixed counts of fingers, chosen by hand on the
+  schematic with junction areas at the configuration's corners. The routing between the cells
+  adds capacitance that the schematic does not hold, and 10 fF on a degenerated tail moves
+  path 1 by several degrees, so the extracted tails will move paths 1 and 2 (design review W1).
+* Magic's extraction gives a finger whose two terminals lie on one net (a dummy between s
+  terminals, a neutraliser) only its left terminal's share, and the rendered netlists follow
+  it. Both views then carry less junction than is drawn: on the summing pairs' drains 79 % of
+  it on SKY130 and 78 % on SG13G2, and 70 to 98 % on the mirrors' sources.
+* On SG13G2 a line whose as is 0 (those same fingers) has its four values computed by the
+  model from w and ng, in the rendered netlist and in the extraction alike.
 * The start-up's weak PMOS (0.42/20 µm) lies in a model bin whose CLM parameter is negative at
   ss −40 °C. ngspice's model check stops on it, and the kit's ngspice start-up file, which
   signoff and the operating-point study both load, skips that check.
@@ -2047,8 +2288,9 @@ On SG13G2:
 * At 1.08 V no input common mode keeps path 1's first stage saturated at full scale at both
   ends of temperature (see "Common mode and headroom at 1.08 V"): at 0.65 V its tails sit 3 to
   6 mV inside triode at ss and its input device 98 mV inside at ff 125 °C.
-* The phase spread reaches 12.4° at ff/bcs 1.08 V 125 °C, over the 10° budget and inside the
-  20° row.
+* The phase spread reaches 9.85° at ff/wcs 1.08 V 125 °C, 0.15° inside the 10° budget, where
+  path 2 compresses at 325 mV and lags path 1 by 18° more than at 50 mV. The tail capacitors
+  hold 24 fingers a side on path 2.
 * The share rule reads switched summing pairs up to 0.09 high against the drain currents, so
   ``tests/test_logamp_ac_sg13g2.py`` lists its share bound of 0.05 as a miss. The carrying
   paths and the spread agree at tt.
@@ -2059,6 +2301,6 @@ On SG13G2:
 * Pair 1's tail is 16/12 = 1.333 times the others against A/(A−1) = 1.3096, 1.8 % high.
 * I_L·R_O is 44.9 mV, half the plan's starting value, so the slope is 3.59 mV/dB.
 * The fall time misses its 3.5 ns stretch row at 10 of 17 corners (up to 4.03 ns at fs/wcs).
-* halved_top_load escapes at tt with 1.88 dB and is caught at 5 of 17 corners: the three ss
-  corners at 1.08 V 125 °C, ff/bcs at 1.08 V 125 °C, and ff/bcs at 1.32 V −40 °C (2.03 dB).
+* halved_top_load escapes at tt with 1.88 dB and is caught at 8 of the configuration's 20
+  corners (1.84 dB at the least).
 * The model's second calculation of both conformity faults misses, as on SKY130.

@@ -7,7 +7,8 @@ ratioed current mirror, a unit-resistor array and a closed guard ring.
 
 The library holds the differential pair, the ratioed current mirror, the unit-resistor array and
 the guard ring on SKY130 and SG13G2, drawn by one drawing code from two kit tables (see
-"Primitive library" in doc/). The amplifier exists as one kit-neutral schematic rendered on
+"Primitive library" in doc/). Every MOS finger in their netlists carries the junction areas and
+perimeters of its own drawn terminals, as signoff's extraction gives them. The amplifier exists as one kit-neutral schematic rendered on
 SKY130 at 1.8 V and on SG13G2 at 1.2 V, each with its own sizing file, held to its conformity,
 slope and supply-current rows by its core bench and to its bandwidth and phase rows by its AC
 bench, with noise and step benches for the stretch rows, at every locked corner of its kit
@@ -50,6 +51,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/primitives/ | MOS row, bused rows, guard ring, differential pair, current mirror, resistor array, the parameter sweep |
 | tiles/checks/rings.py | the closed-ring check |
 | tiles/checks/grid.py | the check that every vertex and label lies on the kit's grid |
+| tiles/checks/junctions.py | `python3 -m tiles.checks.junctions RENDERED EXTRACTED`: a cell's rendered junction areas and perimeters, net by net, against signoff's extraction of it within 5 % |
 | tiles/checks/elements.py | the check that a rendered block holds kit devices only |
 | tiles/checks/renderings.py | `python3 -m tiles.checks.renderings A B --top logamp`: two kits' renderings of one block hold the same nets, instances, primitives and connections |
 | tiles/draws.py | random legal sizes of every primitive, for `make draws` |
