@@ -2021,9 +2021,9 @@ no change to the DC design.
 
 The tail capacitance of a degenerated stage adds a zero at 1/(2π·R_S/2·C_tail) to that path,
 so it leads against the plain stages, and the matching capacitors on a path's inner nodes make
-it lag. The counts were set by hand from trial sizings rendered with junction areas and run
-through ``signoff sim`` of the AC bench at every corner of the project's configuration (the
-locked corners with the binding crossings). The scratch script that wrote those trials is not
+it lag. The counts were chosen ahead of the optimiser, from trial sizings rendered with
+junction areas and run through ``signoff sim`` of the AC bench at every corner of the
+project's configuration (the locked corners with the binding crossings). The scratch script that wrote those trials is not
 part of the repository. Each row gives the worst phase spread among carrying paths.
 
 .. list-table:: Hand trials on SKY130 (10 corners), matching counts as inner/outer on path 1
@@ -2248,7 +2248,7 @@ Misses and weaknesses
 * The two sides of a degenerated stage are separate cells, so that pair has no common
   centroid. A pair cell with split sources and a dummy gate between the halves would give
   one.
-* The matching and tail capacitors are fixed counts of fingers, chosen by hand on the
+* The matching and tail capacitors are fixed counts of fingers, chosen from trial sizings on the
   schematic with junction areas at the configuration's corners. The routing between the cells
   adds capacitance that the schematic does not hold, and 10 fF on a degenerated tail moves
   path 1 by several degrees, so the extracted tails will move paths 1 and 2 (design review W1).

@@ -769,7 +769,7 @@ a scratch configuration with the kind and kit of the primitives' limits, extract
 with one ``signoff extract`` a kit and compares each cell. The amplifier's cells are read from
 the circuit when the tests run. The same file checks the 5 % limit from both sides with short
 netlists of its own (``tests/cases/junctions``), the failures listed above, and one cell a kit
-against a calculation by hand. When the test was added it passed on every cell:
+against a hand calculation written in the test. When the test was added it passed on every cell:
 
 .. list-table:: Rendered against extracted junctions
    :header-rows: 1

@@ -34,10 +34,8 @@ class BusedCell:
         rows, _, _, _ = self.bus_plan()
         found = []
         for gates, nets, bar_nets, *short in rows:
-            # the lengths that bused_rows draws
             short = short[0] if short else ()
-            lengths = [nm(kit, "mos_length_min") if index in short else kit.nm(self.length)
-                       for index in range(len(gates))]
+            lengths = finger_lengths(kit, kit.nm(self.length), len(gates), short)
             sides = row_junctions(kit, kit.nm(self.width), lengths, nets)
             for index, gate in enumerate(gates):
                 found.append((DUMMY if gate == DUMMY else bar_nets[gate], index in short, sides[index]))
@@ -93,6 +91,11 @@ def check_rows(kit, where, cell):
                              f"the narrowest met2 that encloses a via1 at its end")
 
 
+def finger_lengths(kit, length, fingers, short):
+    """Gate length in nm of each finger of a row, the short ones at the kit's minimum."""
+    return [nm(kit, "mos_length_min") if index in short else length for index in range(fingers)]
+
+
 def bused_rows(canvas, device, width, length, rows, order, bus_width, joins, gate_nets):
     """Rows of fingers over met2 buses, gate rails joined in side columns.
 
@@ -130,7 +133,7 @@ def bused_rows(canvas, device, width, length, rows, order, bus_width, joins, gat
     drawn = []
     for row_index, (gates, nets, bar_nets, *short) in enumerate(rows):
         short = short[0] if short else ()
-        lengths = [nm(kit, "mos_length_min") if index in short else length for index in range(len(gates))]
+        lengths = finger_lengths(kit, length, len(gates), short)
         if row_index == 0:
             canvas.trans = kdb.Trans()
             to_local = lambda y: y
