@@ -74,14 +74,10 @@ def test_offset_sigma_agrees_with_the_budget(samples):
     assert total / AGREEMENT <= sigma <= total * AGREEMENT
 
 
-def test_the_short_deck_draws_as_the_whole_bench(samples, tmp_path, request):
+def test_the_short_deck_draws_as_the_whole_bench(samples, tmp_path):
     """Seed 1 through the whole core bench gives the short deck's offset: the cut sections draw
     nothing, so the 40 short runs stand for the bench's own samples."""
     kit, netlists, vdd, parameters, offsets, _, _ = samples
-    if kit.name == "sg13g2":
-        request.applymarker(pytest.mark.xfail(strict=False, reason=(
-            "listed miss: with junction areas, the column bias cells and the tail capacitors the two SG13G2 "
-            "readings of seed 1 differ by 0.29 uV, past the 0.1 uV allowed (0.018 uV before); not run down")))
     decks.ngspice(kit, bench_deck(kit, BENCH.read_text(), netlists, vdd, parameters, SEEDS[0]), tmp_path)
     with signoff_parameters(parameters):
         figures = post.core(tmp_path, circuit.Sizing.load(kit.name))
