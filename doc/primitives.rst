@@ -306,6 +306,24 @@ or a lone unit. The amplifier uses both shapes, one output cell a column for its
 and a one-unit cell for its core's diode, and the sweep holds one of each on both kits
 (``mirror_n_w2_l1_x4_4_4_4_r1`` and the kit's smallest one-unit cell).
 
+In ``bash .ci/run`` on a clean clone of d22895b both shapes, in both flavours, were clean in DRC
+and matched in LVS on both kits. The four-output cells read at most 0.045 % (SKY130) and
+0.037 % (SG13G2) of ratio error over the three corners, and the lone units, which have no
+output, print no ratio. Their areas:
+
+.. list-table:: The lone unit and the four-output cell
+   :header-rows: 1
+
+   * - cell
+     - SKY130 area (um²)
+     - SG13G2 area (um²)
+   * - lone unit, nmos / pmos
+     - 18.9 / 19.8
+     - 24.0 / 25.2
+   * - mirror_n_w2_l1_x4_4_4_4_r1 / mirror_p_w2_l1_x4_4_4_4_r1
+     - 381.7 / 387.6
+     - 476.1 / 483.2
+
 .. list-table:: Ports
    :header-rows: 1
 
