@@ -519,6 +519,10 @@ name the part that closes them.
        ea76264, with the extracted stand-in's tests, 20 min 9 s, and of
        847b20c, with the eight corners that the crossings study adds,
        25 min 33 s (logamp_sg13g2 about 12 min, logamp_sky130 about 4 min).
+       Of 24fb43d, with junction areas, the column bias cells, the tail
+       capacitors and the junction test's extractions, it took 33 min 43 s
+       (make test 9 min 6 s, logamp_sg13g2 about 17 min, logamp_sky130
+       about 5 min 20 s), under the 45-minute target.
    * - V1
      - Separate crossings configurations can neither pass nor stand open.
      - high
@@ -665,5 +669,5 @@ The rows below name the work that closes the rest.
      - The extracted-cell study's timing, the resistance comparison with
        the extracted SKY130 amplifier, and the two-core CI time of every
        issue that adds simulations.
-     - open: comes with those issues; the two-core time of this issue is
-       under U3
+     - open: comes with those issues; the two-core CI time with junction
+       areas is under U3
