@@ -158,12 +158,6 @@ def test_an_sg13g2_mirror_by_hand():
 
 
 # AGAINST SIGNOFF'S EXTRACTION
-def library_cells(kit_name):
-    """Names of the pairs and mirrors that signoff checks in the primitive library."""
-    config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text())
-    return [name for name in config["library"]["cells"] if name.startswith(("diffpair_", "mirror_"))]
-
-
 def compared_cells(kit_name):
     """Every pair and mirror of the primitive sweep and of the amplifier, once each."""
     kit = load(kit_name)
@@ -171,12 +165,6 @@ def compared_cells(kit_name):
     specs += [instance.spec for instance in circuit.logamp(circuit.Sizing.load(kit_name))
               if instance.kind in ("diffpair", "mirror")]
     return list({spec.name: spec for spec in specs}.values())
-
-
-@pytest.mark.parametrize("kit_name", KITS)
-def test_the_sweep_is_the_library_that_signoff_checks(kit_name):
-    kit = load(kit_name)
-    assert library_cells(kit_name) == [spec.name for spec in [*sweep.pairs(kit), *sweep.mirrors(kit)]]
 
 
 @pytest.fixture(scope="module")

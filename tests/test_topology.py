@@ -111,23 +111,22 @@ def device_of(kit, model):
 def junction_in_unit(kit, key, value):
     """An ad, as, pd or ps in the kit's area or length unit, as a number; None where it is not.
     A zero needs no unit."""
-    unit = AREA_UNITS[kit.size_unit] if key in ("ad", "as") else kit.size_unit
     if value == "0":
         return 0.0
-    if value is None or not value.endswith(unit):
-        return None
-    try:
-        return float(value[:len(value) - len(unit)])
-    except ValueError:
-        return None
+    return in_unit(value, AREA_UNITS[kit.size_unit] if key in ("ad", "as") else kit.size_unit)
 
 
 def size_in_um(kit, value):
     """A w or l written in the kit's unit, in um; None where it is not."""
-    if value is None or not value.endswith(kit.size_unit):
+    return in_unit(value, kit.size_unit)
+
+
+def in_unit(value, unit):
+    """A number written with the unit's suffix; None where it is not."""
+    if value is None or not value.endswith(unit):
         return None
     try:
-        return float(value[:len(value) - len(kit.size_unit)])
+        return float(value[:len(value) - len(unit)])
     except ValueError:
         return None
 

@@ -220,6 +220,12 @@ def row_junctions(kit, width, lengths, nets):
     return fingers
 
 
+def finger_drain(sides):
+    """The net of a finger's junctions that is not s, or s where both are."""
+    drains = {sides[0][0], sides[1][0]} - {"s"}
+    return drains.pop() if drains else "s"
+
+
 def junction_sizes(kit, fingers, drain):
     """ad, as, pd and ps of a netlist line that stands for `fingers` (their row_junctions), each
     the average over the fingers, so that m times the value is the line's total. The terminal on

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY, junction_sizes, multiplier
+from tiles.primitives.devices import DUMMY, finger_drain, junction_sizes, multiplier
 from tiles.primitives.draw import ParameterError, size_tag
 from tiles.primitives.routing import BusedCell, bused_cell, check_rows
 
@@ -144,8 +144,8 @@ def finger_lines(kit, pair):
     names = {("g1", False): "XA", ("g2", False): "XB", ("g1", True): "XNA", ("g2", True): "XNB"}
     for gate, short, sides in pair.finger_junctions(kit):
         if gate == DUMMY:
-            drains = {sides[0][0], sides[1][0]} - {"s"}
-            lines["XD" + drains.pop()[1] if drains else "XDS"].append(sides)
+            drain = finger_drain(sides)
+            lines["XDS" if drain == "s" else f"XD{drain[1]}"].append(sides)
         else:
             lines[names[gate, short]].append(sides)
     return lines

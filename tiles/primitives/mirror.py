@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from tiles.primitives.devices import DUMMY, junction_sizes, multiplier
+from tiles.primitives.devices import DUMMY, finger_drain, junction_sizes, multiplier
 from tiles.primitives.draw import ParameterError, size_tag
 from tiles.primitives.placement import centred_row, spread
 from tiles.primitives.routing import BusedCell, bused_cell, check_rows
@@ -86,8 +86,7 @@ def mirror_netlist(kit, spec):
     size = f"w={spec.width:g}{kit.size_unit} l={spec.length:g}{kit.size_unit}"
     fingers = {line: [] for line in (*(f"X{drain}" for drain in spec.drains), "XDS")}
     for gate, _, sides in spec.finger_junctions(kit):
-        drains = {sides[0][0], sides[1][0]} - {"s"}
-        fingers["XDS" if gate == DUMMY else f"X{drains.pop()}"].append(sides)
+        fingers["XDS" if gate == DUMMY else f"X{finger_drain(sides)}"].append(sides)
 
     lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
     for drain, ratio in zip(spec.drains, spec.ratios):
