@@ -29,6 +29,9 @@ BUDGET_S = 40.0                  # the extracted core bench, one run on one core
 TIMED = ("core", "ac", "tran")
 CIRCUIT_END = ".control"
 PROBE = "Iadm"
+HOLD = "Chold"
+HOLD_F = 1e-6                    # 1.6 mOhm at 100 MHz, against node conductances of a few mS
+SUPPLIES = ("vdd", "vss")
 # the inputs whose hashes the results record; {kit} is the kit's name
 INPUTS = ("sizing/{kit}.toml",
           "build/{kit}/spice/logamp.spice",
@@ -357,34 +360,43 @@ def bench_nets(bench):
 
 
 def admittance_deck(bench, nodes, frequency):
-    """The AC bench's circuit at zero input with one AC run a node, a unit current into that node
-    alone, printing 'adm NODE C G': the node's admittance as capacitance in F and conductance
-    in S at the frequency. The current sources are in the copy's top subcircuit."""
+    """The AC bench's circuit at zero input with one AC run a node, printing 'adm NODE C G': the
+    node's own admittance (the diagonal of the admittance matrix) as capacitance in F and
+    conductance in S at the frequency. Every other net of the amplifier is held at AC ground by
+    its hold capacitor, which leaves the operating point as it is, and a unit current goes into
+    the node alone. The sources and capacitors are in the copy's top subcircuit (with_probes)."""
     if CIRCUIT_END not in bench:
         raise CellError("the AC bench has no control section")
     ports = bench_nets(bench)
     lines = [bench[:bench.index(CIRCUIT_END)].rstrip("\n"), CIRCUIT_END]
     for index, node in enumerate(nodes):
         probe = f"i.xdut.{PROBE.lower()}{index}"
+        hold = f"c.xdut.{HOLD.lower()}{index}"
         voltage = f"v({ports[node]})" if node in ports else f"v(xdut.{node})"
-        lines += [f"alter {probe} acmag = 1",
+        lines += [f"alter {hold} capacitance = 0",
+                  f"alter {probe} acmag = 1",
                   f"ac lin 1 {frequency:g} {frequency:g}",
                   f"let admittance = 1 / {voltage}",
                   "let capacitance = imag(admittance) / (2 * pi * frequency)",
                   "let conductance = real(admittance)",
                   f"echo adm {node} $&capacitance $&conductance",
-                  f"alter {probe} acmag = 0"]
+                  f"alter {probe} acmag = 0",
+                  f"alter {hold} capacitance = {HOLD_F:g}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def with_probes(netlist, nodes):
-    """The netlist with a current source of no current on each node, for admittance_deck."""
+    """The netlist with a current source of no current on each node, and a hold capacitor on
+    each node and on every other net of the top subcircuit but the supplies, for
+    admittance_deck."""
     nets = allowance.top_nets(netlist)
     unknown = [node for node in nodes if node not in nets]
     if unknown:
         raise CellError(f"{circuit.NAME} has no net {', '.join(unknown)}")
-    probes = [f"{PROBE}{index} 0 {node} dc 0 ac 0" for index, node in enumerate(nodes)]
-    return allowance.inside(netlist, probes)
+    held = [*nodes, *sorted(net for net in nets if net not in nodes and net not in SUPPLIES)]
+    lines = [f"{PROBE}{index} 0 {node} dc 0 ac 0" for index, node in enumerate(nodes)]
+    lines += [f"{HOLD}{index} {net} 0 {HOLD_F:g}" for index, net in enumerate(held)]
+    return allowance.inside(netlist, lines)
 
 
 def read_admittances(text, nodes):

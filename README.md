@@ -66,13 +66,15 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/studies/crossings.py | the crossings of the specification's ranges, 60 a kit, and a scratch configuration with them as its only corners that includes nothing locked; `python3 -m tiles.logamp.studies.crossings --kit sky130` writes it to build/studies/crossings for `signoff sim` |
 | tiles/logamp/studies/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply, into doc/studies/crossings/<kit>.json; `python3 -m tiles.logamp.studies.crossings_doc` writes doc/crossings.rst from the results |
 | tiles/logamp/studies/operating.py | `python3 -m tiles.logamp.studies.operating`: headroom and stage gains at the corners |
-| tiles/logamp/studies/fingers.py | `python3 -m tiles.logamp.studies.fingers --kit sky130`: the extracted stand-in, a copy of the amplifier with every finger a device, its operating point against the schematic's and each bench's run time on one core |
+| tiles/logamp/studies/cells.py, cells_doc.py | the amplifier built from its extracted cells, `make -C doc/studies/cells KIT=sky130` (or `sg13g2`): each primitive cell drawn and extracted by `signoff extract`, the assembled copy's operating point against the schematic's, each node's in-cell capacitance, sizing/allowance_<kit>.toml, the core and AC benches at every locked corner and binding crossing on the schematic, the copy and the schematic with the allowances, and the benches' cost on one core, into doc/studies/cells/<kit>.json; `python3 -m tiles.logamp.studies.cells_doc` writes its tables into doc/logamp.rst |
+| tiles/logamp/studies/fingers.py | a copy of the amplifier with every finger a device of its own, which the staircase test counts iterations on |
+| tiles/logamp/allowance.py | the node classes of the layout allowance, the allowance file's reader and writer, and the sizing's evaluation copy with a capacitor on each node of a class |
 | tiles/logamp/studies/offset.py | `python3 -m tiles.logamp.studies.offset --kit sky130`: path 4's offset budget from the kit's mismatch coefficients |
 | tiles/measure.py | best-fit line, conformity and slope, the level ends of a staircase transient and its Newton iterations a level, bandwidth, phase, shares of the summing current and phase spread, for the benches' post steps |
 | tiles/build.py | `python3 -m tiles.build --kit sky130` (or `sg13g2`) writes build/<kit>/gds, spice and benches, and the amplifier's netlists where the kit has a sizing file |
-| sizing/ | the amplifier's sizes per kit |
+| sizing/ | the amplifier's sizes per kit, and the layout allowance on each node class per kit (allowance_<kit>.toml, written by the extracted-cell study) |
 | benches/ | the amplifier's ngspice benches: core, ac, noise, tran |
 | signoff/ | configurations, the locked specification, the pending list |
 | tests/ | pytest; tests/cases holds the project's own test inputs, tests/faults the planted faults that signoff applies |
 | doc/ | primitive library notes, the logarithmic law and its model study, the amplifier, the crossings study's results, design review |
-| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, the summing pair's gate coupling, `make -C doc/studies/neutraliser`, the extracted stand-in's operating point and bench times, `make -C doc/studies/fingers`, and the crossings study, `make -C doc/studies/crossings KIT=<kit>`, run under build/studies |
+| doc/studies/ | the design review's short decks, `make -C doc/studies/review2`, the summing pair's gate coupling, `make -C doc/studies/neutraliser`, the crossings study, `make -C doc/studies/crossings KIT=<kit>`, and the amplifier built from its extracted cells, `make -C doc/studies/cells KIT=<kit>`, run under build/studies |
