@@ -100,8 +100,6 @@ def test_garbled_or_missing_allowance_file_is_refused(name, message):
         allowance.load(CASES / name)
 
 
-@pytest.mark.xfail(strict=True, reason="load() reads only in_cell_ff and routing_ff of each class and ignores any "
-                                       "other key, so a hand-added total_ff is dropped without a word")
 def test_unknown_key_in_a_class_is_refused():
     with pytest.raises(allowance.AllowanceError, match="total_ff"):
         allowance.load(CASES / "unknown_key.toml")
@@ -149,9 +147,11 @@ def test_capacitors_refused_on_an_unknown_net_or_value(farads, message):
         allowance.with_capacitors(NETLIST, farads)
 
 
-def test_inside_fails_without_the_top_subcircuit():
+def test_inside_takes_a_bare_ends_and_fails_without_the_top_subcircuit():
+    bare = allowance.inside(NETLIST.replace(".ends logamp", ".ends"), ["Cx voutp 0 1f"])
+    assert bare.splitlines()[-2:] == ["Cx voutp 0 1f", ".ends"]
     with pytest.raises(allowance.AllowanceError, match="no subcircuit logamp"):
-        allowance.inside(NETLIST.replace(".ends logamp", ".ends"), ["Cx voutp 0 1f"])
+        allowance.inside(NETLIST.replace("logamp", "other"), ["Cx voutp 0 1f"])
 
 
 def test_evaluation_copy_puts_each_class_total_on_every_node():
@@ -165,3 +165,10 @@ def test_evaluation_copy_fails_on_a_class_node_the_netlist_lacks():
     with pytest.raises(allowance.AllowanceError, match="no net a2p"):
         allowance.evaluation_copy(NETLIST, GOOD, {**CLASSES, "inner": ["a1p", "a1n", "a2p"]})
 
+
+
+def test_ground_is_no_net_of_the_top():
+    copy = allowance.with_capacitors(NETLIST, {"voutp": 1e-15})
+    assert "0" not in allowance.top_nets(copy)
+    with pytest.raises(allowance.AllowanceError, match="has no net 0"):
+        allowance.with_capacitors(copy, {"0": 1e-15})

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from tiles.logamp import allowance
 from tiles.logamp.studies import cells, crossings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -145,7 +146,7 @@ def test_copy_that_differs_from_the_schematic_fails(change, message):
 
 def test_instance_of_a_cell_no_view_defines_fails():
     schematic = SCHEMATIC.replace(".ends logamp", "Xnew vdd vss resarray_w1p41_l10p08_c2s_tc\n.ends logamp")
-    with pytest.raises(cells.CellError, match="resarray_w1p41_l10p08_c2s_tc has not the schematic's ports"):
+    with pytest.raises(cells.CellError, match="calls resarray_w1p41_l10p08_c2s_tc and holds no such subcircuit"):
         cells.same_instances(schematic, cells.assemble(schematic, extracted()))
 
 
@@ -274,7 +275,9 @@ def test_missing_supply_current_fails(schematic, copy):
 def test_probes_go_into_the_top_subcircuit():
     probed = cells.with_probes(SCHEMATIC, ["voutp", "nb"])
     top = cells.subcircuits(probed, "probed")["logamp"][1]
-    assert top[-2:] == ["Iadm0 0 voutp dc 0 ac 0", "Iadm1 0 nb dc 0 ac 0"]
+    others = sorted(allowance.top_nets(SCHEMATIC) - {"voutp", "nb", "vdd", "vss"})
+    held = [f"Chold{index} {net} 0 1e-06" for index, net in enumerate(["voutp", "nb", *others])]
+    assert top[-2 - len(held):] == ["Iadm0 0 voutp dc 0 ac 0", "Iadm1 0 nb dc 0 ac 0", *held]
     assert cells.subcircuits(probed, "probed")[PAIR] == cells.subcircuits(SCHEMATIC, "schematic")[PAIR]
 
 
@@ -289,13 +292,14 @@ def test_admittance_deck_runs_one_probe_at_a_time():
     deck = cells.admittance_deck(bench, nodes, 1e8)
     circuit, control = deck.split("\n.control\n")
     assert circuit == bench[:bench.index(".control")].rstrip("\n")
-    expected = []
+    expected = ["alter vd acmag = 0", "alter vcm acmag = 0"]
     for index, (node, voltage) in enumerate(zip(nodes, ["v(voutp)", "v(xdut.nb)", "v(voutn)"])):
-        expected += [f"alter i.xdut.iadm{index} acmag = 1", "ac lin 1 1e+08 1e+08",
+        expected += [f"alter c.xdut.chold{index} capacitance = 0",
+                     f"alter i.xdut.iadm{index} acmag = 1", "ac lin 1 1e+08 1e+08",
                      f"let admittance = 1 / {voltage}",
                      "let capacitance = imag(admittance) / (2 * pi * frequency)",
                      "let conductance = real(admittance)", f"echo adm {node} $&capacitance $&conductance",
-                     f"alter i.xdut.iadm{index} acmag = 0"]
+                     f"alter i.xdut.iadm{index} acmag = 0", f"alter c.xdut.chold{index} capacitance = 1e-06"]
     assert control.splitlines() == expected + [".endc", ".end"]
 
     # probes as with_probes names them
@@ -304,9 +308,6 @@ def test_admittance_deck_runs_one_probe_at_a_time():
     assert probes == [f"iadm{index}" for index in range(len(nodes))]
 
 
-@pytest.mark.xfail(strict=True, reason="admittance_deck keeps the AC bench's input source Vd at ac 1, so every "
-                                       "probe run also carries a 1 V differential input and the readings on "
-                                       "voutp and voutn move in opposite directions")
 def test_admittance_deck_switches_off_every_other_ac_source():
     bench = (ROOT / "benches" / "ac.sp").read_text()
     deck = cells.admittance_deck(bench, ["voutp", "nb"], 1e8)
@@ -459,9 +460,6 @@ def test_missing_figure_fails(tmp_path, figures, view, figure, message):
         cells.worst_corner("sky130", view, figure, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="worst_corner compares the figures as the JSON file holds them, so figures "
-                                       "written as strings are ordered as text and '131.7' is taken as less "
-                                       "than '95.4'")
 def test_figure_that_is_no_number_fails(tmp_path):
     results(tmp_path, {"tt": {"bw_mhz": "131.7"}, "ss": {"bw_mhz": "95.4"}})
     with pytest.raises(cells.CellError):
@@ -476,3 +474,13 @@ def test_missing_or_unreadable_results_fail(tmp_path):
     path.write_text('{"figures": ')
     with pytest.raises(cells.CellError, match="sky130.json"):
         cells.worst_corner("sky130", "extracted", "bw_mhz", tmp_path)
+
+
+def test_ac_sources_are_those_with_an_ac_magnitude():
+    circuit = "Vd vd 0 dc 0 ac 1\nVcm cm 0 dc 0.9 ac 0\nVsup vdd 0 1.8\nIb 0 b dc 1u AC 1\nEp a 0 vd 0 0.5\n"
+    assert cells.ac_sources(circuit) == ["Vd", "Vcm", "Ib"]
+
+
+def test_an_ends_that_closes_another_subcircuit_fails():
+    with pytest.raises(cells.CellError, match=r"\.ends other closes logamp"):
+        cells.subcircuits(SCHEMATIC.replace(".ends logamp", ".ends other"), "the schematic")

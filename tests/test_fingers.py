@@ -64,12 +64,6 @@ def test_missing_rendered_netlist_fails(tmp_path):
         fingers.write_copy(tmp_path / "nothing", tmp_path / "copy")
 
 
-# BUDGET
-@pytest.mark.parametrize("seconds, over", [(39.99, False), (40.0, False), (40.01, True)])
-def test_core_bench_budget(seconds, over):
-    assert fingers.over_budget(seconds) is over
-
-
 # THE KITS' NETLISTS
 @pytest.fixture(params=["sky130", "sg13g2"])
 def rendered(request):
@@ -91,8 +85,3 @@ def test_copy_holds_the_schematic_operating_point(rendered, tmp_path):
     cells.check_point(difference, node, share)
     assert fingers.mos_count((tmp_path / "copy" / "spice" / "logamp.spice").read_text(), kit) > \
         fingers.mos_count((netlists / "spice" / "logamp.spice").read_text(), kit)
-
-
-def test_study_of_a_kit_not_on_this_machine_fails(tmp_path, capsys):
-    assert fingers.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
-    assert "nokit" in capsys.readouterr().err

@@ -67,6 +67,9 @@ def load(path):
     found = {}
     for name in CLASSES:
         entry = table[name]
+        extra = sorted(set(entry) - set(Allowance._fields)) if isinstance(entry, dict) else []
+        if extra:
+            raise AllowanceError(f"{path}: {name} has unknown key {', '.join(extra)}")
         values = []
         for key in Allowance._fields:
             number = entry.get(key) if isinstance(entry, dict) else None
@@ -99,9 +102,11 @@ def top_nets(netlist, top=circuit.NAME):
         if words[:2] == [".subckt", top]:
             inside, nets = True, set(words[2:])
         elif inside and words[:1] == [".ends"]:
-            return nets
-        elif inside and words and words[0][0] in "XxRrCcMm":
+            return nets - {"0"}
+        elif inside and words and words[0][0] in "Xx":
             nets.update(word for word in words[1:-1] if "=" not in word)
+        elif inside and words and words[0][0] in "RrCc":
+            nets.update(words[1:3])
     raise AllowanceError(f"the netlist holds no whole subcircuit {top}")
 
 
@@ -120,11 +125,14 @@ def with_capacitors(netlist, farads, top=circuit.NAME):
 
 def inside(netlist, added, top=circuit.NAME):
     """The netlist with lines added at the end of the top subcircuit."""
-    lines, done = [], False
+    lines, inside_top, done = [], False, False
     for line in netlist.splitlines():
-        if not done and line.split()[:2] == [".ends", top]:
+        words = line.split()
+        if words[:2] == [".subckt", top]:
+            inside_top = True
+        elif inside_top and words[:1] == [".ends"] and words[1:2] in ([], [top]):
             lines += added
-            done = True
+            inside_top, done = False, True
         lines.append(line)
     if not done:
         raise AllowanceError(f"the netlist holds no subcircuit {top}")

@@ -42,7 +42,10 @@ INPUTS = ("sizing/{kit}.toml",
           "tiles/measure.py",
           "tiles/logamp/post.py",
           "signoff/logamp_{kit}.toml",
-          "signoff/logamp_{kit}.limits.toml")
+          "signoff/logamp_{kit}.limits.toml",
+          "tiles/kits/{kit}.py",
+          *(f"tiles/primitives/{name}.py" for name in ("devices", "diffpair", "draw", "guardring", "mirror",
+                                                        "placement", "resarray", "routing")))
 
 
 class CellError(Exception):
@@ -132,6 +135,8 @@ def subcircuits(text, what):
         elif keyword == ".ends":
             if name is None:
                 raise CellError(f"{what}: line {number}: .ends outside a subcircuit")
+            if len(words) > 1 and words[1] != name:
+                raise CellError(f"{what}: line {number}: .ends {words[1]} closes {name}")
             found[name] = (ports, body)
             name = None
         elif name is not None:
@@ -222,6 +227,8 @@ def same_instances(schematic, copy, top=circuit.NAME):
         raise CellError(f"the copy differs from the schematic at {', '.join(missing + extra)}")
     schematic_cells, copy_cells = subcircuits(schematic, "the schematic"), subcircuits(copy, "the copy")
     for _, _, cell in ours:
+        if cell not in schematic_cells:
+            raise CellError(f"the schematic calls {cell} and holds no such subcircuit")
         if cell not in copy_cells or copy_cells[cell][0] != schematic_cells[cell][0]:
             raise CellError(f"the copy's {cell} has not the schematic's ports")
     return len(ours)
@@ -368,7 +375,11 @@ def admittance_deck(bench, nodes, frequency):
     if CIRCUIT_END not in bench:
         raise CellError("the AC bench has no control section")
     ports = bench_nets(bench)
-    lines = [bench[:bench.index(CIRCUIT_END)].rstrip("\n"), CIRCUIT_END]
+    circuit_part = bench[:bench.index(CIRCUIT_END)]
+    lines = [circuit_part.rstrip("\n"), CIRCUIT_END]
+
+    # the bench's own AC sources (its differential input) stay quiet
+    lines += [f"alter {source.lower()} acmag = 0" for source in ac_sources(circuit_part)]
     for index, node in enumerate(nodes):
         probe = f"i.xdut.{PROBE.lower()}{index}"
         hold = f"c.xdut.{HOLD.lower()}{index}"
@@ -383,6 +394,16 @@ def admittance_deck(bench, nodes, frequency):
                   f"alter {probe} acmag = 0",
                   f"alter {hold} capacitance = {HOLD_F:g}"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def ac_sources(circuit_part):
+    """Names of the independent sources that carry an AC magnitude."""
+    found = []
+    for line in circuit_part.splitlines():
+        words = line.split()
+        if words and words[0][0].upper() in "VI" and any(word.lower() == "ac" for word in words[3:]):
+            found.append(words[0])
+    return found
 
 
 def with_probes(netlist, nodes):
@@ -537,6 +558,15 @@ def results_path(kit_name, root="."):
     return pathlib.Path(root) / RESULTS / f"{kit_name}.json"
 
 
+def stale(kit_name, root="."):
+    """Inputs whose hash no longer matches the one that the results record."""
+    recorded = read_results(kit_name, root).get("inputs")
+    if not isinstance(recorded, dict) or not recorded:
+        raise CellError(f"the results on {kit_name} record no inputs")
+    now = inputs(kit_name, root)
+    return sorted(path for path in set(recorded) | set(now) if recorded.get(path) != now.get(path))
+
+
 def read_results(kit_name, root="."):
     path = results_path(kit_name, root)
     if not path.is_file():
@@ -554,9 +584,13 @@ def worst_corner(kit_name, view, figure, root="."):
     if not isinstance(figures, dict) or not figures:
         raise CellError(f"the results on {kit_name} hold no figures of the {view}")
     pick = {"bw_mhz": min, "phase_mismatch_deg": max}.get(figure)
-    if pick is None or any(figure not in entry for entry in figures.values()):
-        raise CellError(f"the results on {kit_name} do not give {figure} at every corner")
+    if pick is None or not all(isinstance(entry, dict) and _number(entry.get(figure)) for entry in figures.values()):
+        raise CellError(f"the results on {kit_name} do not give {figure} as a number at every corner")
     return pick(figures, key=lambda name: figures[name][figure])
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # THE STUDY
