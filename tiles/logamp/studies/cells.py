@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -527,16 +528,27 @@ def simulate(kit_name, view, netlists, benches, out, jobs, root=".", chosen=None
 
 
 # COST
+def processor_seconds():
+    """User and system time of every child process that has ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def bench_times(kit, views, out, benches, root="."):
-    """{bench: {view: s}}: one run of each timed bench at tt on one core, the views in turn."""
+    """{bench: {view: {"cpu": s, "wall": s}}}: one run of each timed bench at tt on one core, the
+    views in turn. The processor time is the figure: the wall time of a run doubled on this
+    shared machine while other runs were busy, and its processor time moves far less."""
     before = os.sched_getaffinity(0)
     os.sched_setaffinity(0, {min(before)})
     try:
         times = {}
         for bench in TIMED:
             deck = (benches / f"{bench}.sp").read_text()
-            times[bench] = {view: run_at_tt(kit, folder, deck, out / bench / view, root)[1]
-                            for view, folder in views.items()}
+            times[bench] = {}
+            for view, folder in views.items():
+                start = processor_seconds()
+                _, wall = run_at_tt(kit, folder, deck, out / bench / view, root)
+                times[bench][view] = {"cpu": processor_seconds() - start, "wall": wall}
     finally:
         os.sched_setaffinity(0, before)
     return times
@@ -649,8 +661,9 @@ def study(kit, out, jobs, root=".", benches=pathlib.Path("benches")):
     # cost
     times = bench_times(kit, views, out / "times", benches, root)
     for bench, entry in times.items():
-        print(f"{kit.name}: {bench} bench at tt on one core, schematic {entry['schematic']:.1f} s, "
-              f"extracted cells {entry['extracted']:.1f} s", flush=True)
+        print(f"{kit.name}: {bench} bench at tt on one core, processor time {entry['schematic']['cpu']:.1f} s on the "
+              f"schematic, {entry['extracted']['cpu']:.1f} s on the extracted cells (wall "
+              f"{entry['schematic']['wall']:.1f} and {entry['extracted']['wall']:.1f} s)", flush=True)
 
     if inputs(kit.name, root) != before:
         raise CellError("an input changed while the study ran")
