@@ -484,3 +484,12 @@ def test_ac_sources_are_those_with_an_ac_magnitude():
 def test_an_ends_that_closes_another_subcircuit_fails():
     with pytest.raises(cells.CellError, match=r"\.ends other closes logamp"):
         cells.subcircuits(SCHEMATIC.replace(".ends logamp", ".ends other"), "the schematic")
+
+
+@pytest.mark.parametrize("added, share", [(12.345, 12.35), (0.0, 0.0), (-132.4, 0.0)])
+def test_a_class_the_cells_add_nothing_to_gets_no_in_cell_share(added, share):
+    figures = {name: ("node", 1.0) for name in allowance.CLASSES}
+    figures["nb"] = ("nb", added)
+    found = cells.in_cell_allowances(figures)
+    assert found["nb"] == allowance.Allowance(share, allowance.ROUTING_FF["nb"])
+    assert found["outputs"].in_cell_ff == 1.0

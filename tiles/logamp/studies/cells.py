@@ -451,6 +451,15 @@ def class_figures(added, classes):
     return found
 
 
+def in_cell_allowances(figures):
+    """{class: Allowance} from each class's largest added capacitance. A class to which the
+    extracted cells add nothing gets no in-cell share: SG13G2's schematic devices carry the
+    model's own pre-layout overlap (pre_layout=1), which the extracted devices leave out, and
+    the copy never takes capacitance away."""
+    return {name: allowance.Allowance(round(max(figures[name][1], 0.0), 2), allowance.ROUTING_FF[name])
+            for name in allowance.CLASSES}
+
+
 def in_cell(kit, views, classes, out, benches, root="."):
     """Each node's capacitance in both views at tt and f_phase, and what the copy adds."""
     bench = (benches / "ac.sp").read_text()
@@ -637,11 +646,7 @@ def study(kit, out, jobs, root=".", benches=pathlib.Path("benches")):
     classes = allowance.node_classes(instances_found)
     nodes = in_cell(kit, views, classes, out / "admittance", benches, root)
     figures = class_figures({node: entry["added_ff"] for node, entry in nodes.items()}, classes)
-    negative = [name for name, (_, value) in figures.items() if value < 0]
-    if negative:
-        raise CellError(f"the extracted cells add no capacitance to any node of {', '.join(negative)}")
-    allowances = {name: allowance.Allowance(round(figures[name][1], 2), allowance.ROUTING_FF[name])
-                  for name in allowance.CLASSES}
+    allowances = in_cell_allowances(figures)
     command = f"python3 -m tiles.logamp.studies.cells --kit {kit.name} (make -C doc/studies/cells KIT={kit.name})"
     target = pathlib.Path(root) / allowance.path_of(kit.name)
     target.write_text(allowance.text(allowances, command))
@@ -679,7 +684,8 @@ def study(kit, out, jobs, root=".", benches=pathlib.Path("benches")):
         "f_phase_hz": crossings.locked_tt(kit.name, root).parameters["f_phase"],
         "nodes": nodes,
         "classes": {name: {"nodes": classes[name], "node": figures[name][0], "in_cell_ff": figures[name][1],
-                           "routing_ff": allowance.ROUTING_FF[name]} for name in allowance.CLASSES},
+                           "allowance_in_cell_ff": allowances[name].in_cell_ff,
+                           "routing_ff": allowances[name].routing_ff} for name in allowance.CLASSES},
         "corners": [corner["name"] for corner in corners(kit.name, root)],
         "figures": runs,
         "times_s": times,
