@@ -550,7 +550,7 @@ name the part that closes them.
        transient: 20.5 iterations a level on SKY130 at tt against 254 a
        point in the dc sweep, and the core bench takes 14.3 s a run on
        one core on the per-finger copy of 710 MOS devices ("Log amplifier",
-       Transfer staircase and Extracted stand-in). The counts of 30.7 and
+       Transfer staircase and Per-finger copy). The counts of 30.7 and
        33.7 a level given at d07abca took in the supply ramp's transient
        too.
    * - V3

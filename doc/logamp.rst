@@ -541,65 +541,21 @@ polarity, 0.002 of slope ratio and 0.2 % of supply current. The per-finger copy 
 schematic's figures within 0.001 dB, 0.001 and 0.1 %. The counting code in
 ``tiles/measure.py`` fails on a count past its limit and on a garbled ``rusage`` line.
 
-Extracted stand-in
-~~~~~~~~~~~~~~~~~~
+Per-finger copy
+~~~~~~~~~~~~~~~
 
-The extracted netlist will hold every finger as its own device. Until the layout exists,
-``make -C doc/studies/fingers`` writes a copy of each kit's rendered amplifier with every
-device of m fingers split into m devices of one finger on the same nets, checks that its
-operating point at tt and zero input equals the schematic's within 1 µV at every node and
-10⁻⁶ of the supply current, and times one run of each bench on one core, the schematic and
-the copy one after the other. The study fails when the copy's core bench takes over 40 s,
-the per-run budget of the extracted core bench.
-
-.. list-table:: One run a bench at tt on one core (``make -C doc/studies/fingers`` at 65ce49d)
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - bench
-     - SKY130 schematic
-     - SKY130 per finger
-     - SG13G2 schematic
-     - SG13G2 per finger
-   * - core (s)
-     - 2.1
-     - 14.3
-     - 5.6
-     - 26.2
-   * - AC (s)
-     - 2.1
-     - 14.7
-     - 4.3
-     - 30.9
-   * - noise (s)
-     - 0.7
-     - 3.1
-     - 0.7
-     - 4.5
-   * - step (s)
-     - 2.6
-     - 21.2
-     - 5.7
-     - 40.4
-   * - MOS devices
-     - 126
-     - 710
-     - 126
-     - 946
-
-The copies' operating points at tt equal the schematics' within 0.003 µV at every node, and
-their supply currents within 10⁻⁸. This machine is a shared virtual machine, and repeated runs
-of the same deck differ by up to 60 %. With the deck of 64fa379, which still stepped gmin, the
-SKY130 copy's core bench took 9.2 s on a quiet machine and SG13G2's 34.2 s, and 57.7 s while
-seven other cores were busy. Source stepping (Transfer staircase) cut each of the SG13G2
+The extracted netlist holds every finger as its own device. ``tests/test_staircase.py`` counts
+the staircase's Newton iterations on a copy of each kit's rendered amplifier with every device
+of m fingers split into m devices of one finger on the same nets
+(``tiles/logamp/studies/fingers.py``), whose operating point at tt and zero input equals the
+schematic's within 1 µV on every net between cells. The cost of each bench is now taken on the
+amplifier built from its extracted cells, which holds the same fingers with the cells' own
+wiring (see "The amplifier built from its extracted cells"), and the per-finger study that
+timed the copy is gone. Its last figures, at 65ce49d, were 14.3 s a core-bench run on SKY130's
+copy and 26.2 s on SG13G2's. Source stepping (Transfer staircase) had cut each of the SG13G2
 copy's two operating points from 1,409 Newton iterations and 14.2 s to 158 and 1.9 s in a
-scratch run on one core.
-
-The core bench on SKY130's per-finger copy takes about a third of its budget, and SG13G2's,
-with its costlier PSP devices and a third more of them, about two thirds. SG13G2 is laid out
-in the next release. The AC bench still solves an operating point at each of its ten levels
-with ngspice's gmin stepping, and on the per-finger copies it costs as much as the core bench
-or more. The step bench is the dearest on both copies.
+scratch run on one core. The AC bench still solves an operating point at each of its ten
+levels with ngspice's gmin stepping.
 
 Over every locked corner at the three temperatures, ``signoff run`` of both configurations at
 df89bf2 moved the figures by at most these amounts from the dc sweep of the previous deck, which
@@ -2267,7 +2223,7 @@ Misses and weaknesses
   over its second half to 0.05 dB, and the largest seen over every corner and crossing is
   0.025 dB.
 * The AC bench still solves an operating point at each of its ten levels, and under SKY130's
-  compatibility mode every one of them goes through gmin stepping ("Extracted stand-in").
+  compatibility mode every one of them goes through gmin stepping ("Per-finger copy").
 * The staircase costs SG13G2 26.2 iterations a level against 7.6 a point in its old dc sweep.
   The whole bench is cheaper than before only because the ramp and the offset search are.
 * SG13G2's per-finger copy takes 26.2 s a core-bench run at 65ce49d, and took 57.7 s before
