@@ -706,8 +706,9 @@ We share the diffusion as Magic does when it extracts the cell:
 - Its area and perimeter are shared equally among the fingers beside it, two inside a row and
   one at a row's end.
 - A finger whose two terminals are on one net (a dummy between s terminals, a neutraliser)
-  takes its left terminal's share as ad and pd, and as and ps are 0. Magic extracts such a
-  finger with one terminal and writes 0 for the other, and we follow it.
+  takes its left terminal's share as ad and pd, and as and ps are 0. Magic's extraction with
+  wire resistance (``parasitics = "rc"``, which the junction test runs) gives such a finger
+  one terminal and writes 0 for the other, and we follow it.
 - A line with m=N stands for N fingers and carries the totals over those fingers divided by N,
   so m times each value is the line's total. Every finger counts: A and B, the dummies (XD1,
   XD2, XDS), the neutralisers (XNA, XNB) and every mirror drain.
@@ -754,8 +755,13 @@ terminal for the other.
 Note that SG13G2's sg13_lv_nmos and sg13_lv_pmos compute all four values from w and ng when as
 is 0, and apply no finger correction to values given to them. A line of fingers with both
 terminals on one net (XDS, XNA, XNB) has as=0, so on SG13G2 the models compute its junctions
-themselves. Magic's extraction writes as=0 on the same fingers, so both views simulate them
-alike.
+themselves. Magic's extraction with wire resistance writes as=0 on the same fingers, so both
+views simulate them alike. signoff's default extraction, capacitance only, does not: on one
+finger of each such net it writes the net's whole drawn diffusion once more (as=8.085
+ps=53.62 on each drain of SKY130's summing pair, on top of every finger's share), so that
+extraction carries 1.8 times the drawn junction on those nets. A listed miss in
+``tests/test_junctions.py`` holds it for the amplifier's summing pair and bias mirror on both
+kits.
 
 The terminal that Magic leaves out is still drawn, so on those nets both netlists hold less
 junction than the drawn diffusion. On the amplifier's summing pair on SKY130

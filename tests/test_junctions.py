@@ -8,6 +8,7 @@ import pytest
 from tiles.checks import junctions
 from tiles.kits import KITS, load
 from tiles.logamp import circuit
+from tiles.logamp.studies import cells
 from tiles.primitives import sweep
 from tiles.primitives.devices import junction_sizes, row_junctions
 from tiles.primitives.diffpair import DiffPair, diffpair, diffpair_netlist
@@ -206,5 +207,39 @@ CELLS = [pytest.param(kit_name, spec.name, id=f"{kit_name}-{spec.name}")
 @pytest.mark.parametrize("kit_name, cell", CELLS)
 def test_rendered_junctions_match_the_extraction(extractions, kit_name, cell):
     folder = extractions[kit_name]
+    rendered = (folder / "spice" / f"{cell}.spice").read_text()
+    assert junctions.compare(rendered, junctions.extraction_of(folder / "extracted", cell), cell)
+
+
+# THE CAPACITANCE-ONLY EXTRACTION
+# The amplifier is extracted with capacitance only, signoff's default, and the extracted-cell
+# study takes its cells from that extraction. Its junctions differ from the resistance
+# extraction's on fingers whose two terminals share a net.
+def capacitance_only_cells(kit_name):
+    """The amplifier's summing pair and first bias mirror, once each."""
+    instances = circuit.logamp(circuit.Sizing.load(kit_name))
+    return {instance.spec.name: instance for instance in instances if instance.name in ("sum1", "bias1")}
+
+
+@pytest.fixture(scope="module")
+def capacitance_only(tmp_path_factory):
+    found = {}
+    for kit_name in KITS:
+        folder = tmp_path_factory.mktemp(f"capacitance_only_{kit_name}")
+        chosen = capacitance_only_cells(kit_name)
+        cells.draw(load(kit_name), chosen, folder)
+        cells.extract(kit_name, list(chosen), folder, 2, ROOT)
+        found[kit_name] = folder
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="tool: signoff extract with capacitance only writes a net's whole drawn "
+                                       "diffusion once more on one finger whose two terminals lie on that net "
+                                       "(as=8.085 ps=53.62 on a SKY130 summing pair's d1 and d2, on top of every "
+                                       "finger's share), where the extraction with resistance writes 0 there")
+@pytest.mark.parametrize("kit_name, cell", [pytest.param(kit_name, name, id=f"{kit_name}-{name}")
+                                            for kit_name in KITS for name in capacitance_only_cells(kit_name)])
+def test_rendered_junctions_match_the_capacitance_only_extraction(capacitance_only, kit_name, cell):
+    folder = capacitance_only[kit_name]
     rendered = (folder / "spice" / f"{cell}.spice").read_text()
     assert junctions.compare(rendered, junctions.extraction_of(folder / "extracted", cell), cell)
