@@ -30,7 +30,7 @@ while the configuration names a layout and the extracted netlist is not among it
 SKY130
 ------
 
-Run at f8fb7e4: 60 crossings, each with the core and AC benches on the schematic.
+Run at c912612: 60 crossings, each with the core and AC benches on the schematic.
 
 .. list-table:: SKY130: the worst crossing of each binding row
    :header-rows: 1
@@ -149,7 +149,7 @@ No crossing spreads the carrying paths' phases over the 10° budget.
      - 1.0131
      - 127.5
      - 2.56
-     - 1.242
+     - 1.241
    * - ``tt_high_hot_low``
      - +50
      - 1.250
@@ -177,420 +177,420 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
      - 155.4
      - 2.34
      - 1.174
-     - f8fb7e4
+     - c912612
    * - ``tt_typical_cold_high``
      - 0.473
      - 1.0153
      - 156.1
      - 3.14
      - 1.254
-     - f8fb7e4
+     - c912612
    * - ``tt_typical_hot_low``
      - 0.466
      - 1.0195
      - 144.0
      - 2.72
      - 1.440
-     - f8fb7e4
+     - c912612
    * - ``tt_typical_hot_high``
      - 0.440
      - 1.0337
      - 144.9
      - 3.75
      - 1.516
-     - f8fb7e4
+     - c912612
    * - ``tt_low_cold_low``
      - 0.622
      - 1.0030
      - 180.7
      - 2.35
      - 1.403
-     - f8fb7e4
+     - c912612
    * - ``tt_low_cold_high``
      - 0.524
      - 1.0192
      - 181.5
      - 3.03
      - 1.498
-     - f8fb7e4
+     - c912612
    * - ``tt_low_hot_low``
      - 0.667
      - 1.0288
      - 168.9
      - 2.84
      - 1.734
-     - f8fb7e4
+     - c912612
    * - ``tt_low_hot_high``
      - 0.454
      - 1.0431
      - 169.8
      - 3.74
      - 1.829
-     - f8fb7e4
+     - c912612
    * - ``tt_high_cold_low``
      - 0.548
      - 0.9958
      - 135.8
      - 2.27
      - 1.018
-     - f8fb7e4
+     - c912612
    * - ``tt_high_cold_high``
      - 0.436
      - 1.0131
      - 136.4
      - 3.09
      - 1.087
-     - f8fb7e4
+     - c912612
    * - ``tt_high_hot_low``
      - 0.440
      - 1.0131
      - 127.5
      - 2.56
-     - 1.242
-     - f8fb7e4
+     - 1.241
+     - c912612
    * - ``tt_high_hot_high``
      - 0.422
      - 1.0272
      - 128.2
      - 3.62
      - 1.307
-     - f8fb7e4
+     - c912612
    * - ``ss_typical_cold_low``
      - 0.606
      - 0.9980
      - 155.5
      - 2.45
      - 1.179
-     - f8fb7e4
+     - c912612
    * - ``ss_typical_cold_high``
      - 0.502
      - 1.0146
      - 156.5
      - 2.51
-     - 1.259
-     - f8fb7e4
+     - 1.260
+     - c912612
    * - ``ss_typical_hot_low``
      - 0.524
      - 1.0203
      - 144.1
      - 2.46
      - 1.450
-     - f8fb7e4
+     - c912612
    * - ``ss_typical_hot_high``
      - 0.438
      - 1.0345
      - 145.2
      - 2.58
      - 1.527
-     - f8fb7e4
+     - c912612
    * - ``ss_low_cold_low``
      - 0.644
      - 1.0029
      - 180.9
      - 1.88
      - 1.411
-     - f8fb7e4
+     - c912612
    * - ``ss_low_cold_high``
      - 0.549
      - 1.0189
      - 181.9
      - 2.28
      - 1.506
-     - f8fb7e4
+     - c912612
    * - ``ss_low_hot_low``
      - 0.745
      - 1.0303
      - 169.0
      - 2.09
      - 1.747
-     - f8fb7e4
+     - c912612
    * - ``ss_low_hot_high``
      - 0.522
      - 1.0448
      - 170.1
      - 2.75
      - 1.844
-     - f8fb7e4
+     - c912612
    * - ``ss_high_cold_low``
      - 0.576
      - 0.9949
      - 136.0
      - 2.66
-     - 1.022
-     - f8fb7e4
+     - 1.021
+     - c912612
    * - ``ss_high_cold_high``
      - 0.467
      - 1.0120
      - 136.6
      - 2.69
      - 1.091
-     - f8fb7e4
+     - c912612
    * - ``ss_high_hot_low``
      - 0.445
      - 1.0134
      - 127.6
      - 2.79
      - 1.249
-     - f8fb7e4
+     - c912612
    * - ``ss_high_hot_high``
      - 0.431
      - 1.0276
      - 128.4
      - 2.66
      - 1.315
-     - f8fb7e4
+     - c912612
    * - ``ff_typical_cold_low``
      - 0.548
      - 0.9995
      - 155.4
      - 3.69
      - 1.169
-     - f8fb7e4
+     - c912612
    * - ``ff_typical_cold_high``
      - 0.438
      - 1.0164
      - 156.0
      - 4.45
      - 1.249
-     - f8fb7e4
+     - c912612
    * - ``ff_typical_hot_low``
      - 0.443
      - 1.0192
      - 144.1
      - 4.12
      - 1.430
-     - f8fb7e4
+     - c912612
    * - ``ff_typical_hot_high``
      - 0.431
      - 1.0332
      - 144.8
      - 5.08
      - 1.506
-     - f8fb7e4
+     - c912612
    * - ``ff_low_cold_low``
      - 0.593
      - 1.0035
      - 180.8
      - 3.55
      - 1.396
-     - f8fb7e4
+     - c912612
    * - ``ff_low_cold_high``
      - 0.491
      - 1.0197
      - 181.4
      - 4.19
      - 1.491
-     - f8fb7e4
+     - c912612
    * - ``ff_low_hot_low``
      - 0.601
      - 1.0278
      - 169.0
      - 4.06
      - 1.721
-     - f8fb7e4
+     - c912612
    * - ``ff_low_hot_high``
      - 0.441
      - 1.0420
      - 169.7
      - 4.89
      - 1.814
-     - f8fb7e4
+     - c912612
    * - ``ff_high_cold_low``
      - 0.515
      - 0.9970
      - 135.9
      - 3.66
      - 1.014
-     - f8fb7e4
+     - c912612
    * - ``ff_high_cold_high``
      - 0.401
      - 1.0146
      - 136.3
      - 4.52
      - 1.084
-     - f8fb7e4
+     - c912612
    * - ``ff_high_hot_low``
      - 0.428
      - 1.0132
      - 127.6
      - 4.01
      - 1.234
-     - f8fb7e4
+     - c912612
    * - ``ff_high_hot_high``
      - 0.405
      - 1.0272
      - 128.1
      - 5.09
      - 1.300
-     - f8fb7e4
+     - c912612
    * - ``sf_typical_cold_low``
      - 0.582
      - 1.0045
      - 158.4
      - 4.34
      - 1.179
-     - f8fb7e4
+     - c912612
    * - ``sf_typical_cold_high``
      - 0.472
      - 1.0203
      - 158.9
      - 4.99
      - 1.260
-     - f8fb7e4
+     - c912612
    * - ``sf_typical_hot_low``
      - 0.469
      - 1.0238
      - 146.8
      - 4.73
      - 1.445
-     - f8fb7e4
+     - c912612
    * - ``sf_typical_hot_high``
      - 0.461
      - 1.0374
      - 147.5
      - 5.62
      - 1.522
-     - f8fb7e4
+     - c912612
    * - ``sf_low_cold_low``
      - 0.628
      - 1.0087
      - 183.9
      - 4.10
      - 1.409
-     - f8fb7e4
+     - c912612
    * - ``sf_low_cold_high``
      - 0.527
      - 1.0237
      - 184.5
      - 4.65
      - 1.505
-     - f8fb7e4
+     - c912612
    * - ``sf_low_hot_low``
      - 0.641
      - 1.0326
      - 171.8
      - 4.60
      - 1.740
-     - f8fb7e4
+     - c912612
    * - ``sf_low_hot_high``
      - 0.470
      - 1.0463
      - 172.5
      - 5.35
      - 1.835
-     - f8fb7e4
+     - c912612
    * - ``sf_high_cold_low``
      - 0.548
      - 1.0019
      - 138.1
      - 4.39
      - 1.022
-     - f8fb7e4
+     - c912612
    * - ``sf_high_cold_high``
      - 0.432
      - 1.0184
      - 138.4
      - 5.13
      - 1.093
-     - f8fb7e4
+     - c912612
    * - ``sf_high_hot_low``
      - 0.456
      - 1.0177
      - 129.6
      - 4.70
      - 1.246
-     - f8fb7e4
+     - c912612
    * - ``sf_high_hot_high``
      - 0.435
      - 1.0312
      - 130.1
      - 5.70
      - 1.312
-     - f8fb7e4
+     - c912612
    * - ``fs_typical_cold_low``
      - 0.575
      - 0.9930
      - 152.6
      - 2.82
      - 1.169
-     - f8fb7e4
+     - c912612
    * - ``fs_typical_cold_high``
      - 0.470
      - 1.0106
      - 153.6
      - 2.84
      - 1.248
-     - f8fb7e4
+     - c912612
    * - ``fs_typical_hot_low``
      - 0.493
      - 1.0158
      - 141.6
      - 2.70
      - 1.435
-     - f8fb7e4
+     - c912612
    * - ``fs_typical_hot_high``
      - 0.406
      - 1.0305
      - 142.6
      - 2.49
      - 1.512
-     - f8fb7e4
+     - c912612
    * - ``fs_low_cold_low``
      - 0.609
      - 0.9978
      - 177.9
      - 2.53
      - 1.397
-     - f8fb7e4
+     - c912612
    * - ``fs_low_cold_high``
      - 0.513
      - 1.0149
      - 178.9
      - 2.58
      - 1.491
-     - f8fb7e4
+     - c912612
    * - ``fs_low_hot_low``
      - 0.701
      - 1.0258
      - 166.3
      - 2.30
      - 1.728
-     - f8fb7e4
+     - c912612
    * - ``fs_low_hot_high``
      - 0.489
      - 1.0407
      - 167.4
      - 2.32
      - 1.823
-     - f8fb7e4
+     - c912612
    * - ``fs_high_cold_low``
      - 0.547
      - 0.9899
      - 133.9
      - 3.08
      - 1.013
-     - f8fb7e4
+     - c912612
    * - ``fs_high_cold_high``
      - 0.437
      - 1.0081
      - 134.5
      - 3.07
      - 1.083
-     - f8fb7e4
+     - c912612
    * - ``fs_high_hot_low``
      - 0.418
      - 1.0090
      - 125.6
      - 3.16
      - 1.237
-     - f8fb7e4
+     - c912612
    * - ``fs_high_hot_high``
      - 0.400
      - 1.0236
      - 126.5
      - 2.92
      - 1.303
-     - f8fb7e4
+     - c912612
 
 .. list-table:: SKY130: the inputs that set the figures
    :header-rows: 1
@@ -605,7 +605,7 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
    * - ``build/sky130/spice/logamp_bench.spice``
      - ``46de4f0689b5b9b5592f3bc83ccb8358b59d8481b14059f0f800a99749df43d2``
    * - ``benches/core.sp``
-     - ``236709e3044b8dd41c523c95b9805a8209f05a67720049cd43f4caad75cfcd5f``
+     - ``0535939d3c357d69a7b5e9746ae2c837177c4bc529fcaf2aaba353cd73168cbe``
    * - ``benches/ac.sp``
      - ``8d5a53ee84d64e264821285b8860b3c5744907662aad91a8ebd57fcd1d55d7c9``
    * - ``tiles/measure.py``
@@ -618,7 +618,7 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
 SG13G2
 ------
 
-Run at ad3a372: 60 crossings, each with the core and AC benches on the schematic.
+Run at c912612+changes: 60 crossings, each with the core and AC benches on the schematic.
 
 .. list-table:: SG13G2: the worst crossing of each binding row
    :header-rows: 1
@@ -701,7 +701,7 @@ No crossing spreads the carrying paths' phases over the 10° budget.
    * - ``fs_wcs_cold_high``
      - -50
      - 0.600
-     - 0.546
+     - 0.547
      - 0.9831
      - 115.0
      - 8.46
@@ -725,7 +725,7 @@ No crossing spreads the carrying paths' phases over the 10° budget.
    * - ``tt_wcs_cold_high``
      - -50
      - 0.600
-     - 0.515
+     - 0.514
      - 0.9731
      - 115.5
      - 8.65
@@ -765,420 +765,420 @@ Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the cr
      - 135.6
      - 6.54
      - 1.238
-     - ad3a372
+     - c912612+changes
    * - ``tt_typ_cold_high``
      - 0.600
      - 0.9744
      - 128.7
      - 7.52
      - 1.559
-     - ad3a372
+     - c912612+changes
    * - ``tt_typ_hot_low``
      - 0.933
      - 1.0345
      - 143.0
      - 7.98
      - 1.788
-     - ad3a372
+     - c912612+changes
    * - ``tt_typ_hot_high``
      - 0.855
      - 1.0446
      - 138.9
      - 7.66
      - 1.999
-     - ad3a372
+     - c912612+changes
    * - ``tt_bcs_cold_low``
      - 0.859
      - 0.9894
      - 149.9
      - 6.29
      - 1.363
-     - ad3a372
+     - c912612+changes
    * - ``tt_bcs_cold_high``
      - 0.660
      - 0.9841
      - 142.6
      - 6.70
      - 1.634
-     - ad3a372
+     - c912612+changes
    * - ``tt_bcs_hot_low``
      - 1.016
      - 1.0340
      - 158.4
      - 7.37
      - 1.978
-     - ad3a372
+     - c912612+changes
    * - ``tt_bcs_hot_high``
      - 0.896
      - 1.0443
      - 153.4
      - 6.89
      - 2.209
-     - ad3a372
+     - c912612+changes
    * - ``tt_wcs_cold_low``
      - 0.658
      - 0.9763
      - 124.1
      - 6.94
      - 1.161
-     - ad3a372
+     - c912612+changes
    * - ``tt_wcs_cold_high``
      - 0.518
      - 0.9688
      - 116.1
      - 8.26
      - 1.500
-     - ad3a372
+     - c912612+changes
    * - ``tt_wcs_hot_low``
      - 0.907
      - 1.0351
      - 131.7
      - 8.53
      - 1.633
-     - ad3a372
+     - c912612+changes
    * - ``tt_wcs_hot_high``
      - 0.799
      - 1.0450
      - 128.2
      - 7.92
      - 1.828
-     - ad3a372
+     - c912612+changes
    * - ``ss_typ_cold_low``
      - 0.873
      - 0.9791
      - 138.2
      - 6.10
      - 1.168
-     - ad3a372
+     - c912612+changes
    * - ``ss_typ_cold_high``
      - 0.608
      - 0.9609
      - 130.1
      - 7.62
      - 1.526
-     - ad3a372
+     - c912612+changes
    * - ``ss_typ_hot_low``
      - 1.192
      - 1.0388
      - 145.8
      - 6.85
      - 1.667
-     - ad3a372
+     - c912612+changes
    * - ``ss_typ_hot_high``
      - 0.874
      - 1.0505
      - 141.7
      - 6.57
      - 1.865
-     - ad3a372
+     - c912612+changes
    * - ``ss_bcs_cold_low``
      - 1.021
      - 0.9893
      - 153.8
      - 5.28
      - 1.266
-     - ad3a372
+     - c912612+changes
    * - ``ss_bcs_cold_high``
      - 0.679
      - 0.9720
      - 144.6
      - 6.43
      - 1.593
-     - ad3a372
+     - c912612+changes
    * - ``ss_bcs_hot_low``
      - 1.396
      - 1.0378
      - 161.2
      - 6.29
      - 1.848
-     - ad3a372
+     - c912612+changes
    * - ``ss_bcs_hot_high``
      - 0.905
      - 1.0499
      - 156.8
      - 6.04
      - 2.068
-     - ad3a372
+     - c912612+changes
    * - ``ss_wcs_cold_low``
      - 0.710
      - 0.9654
      - 126.4
      - 6.86
      - 1.108
-     - ad3a372
+     - c912612+changes
    * - ``ss_wcs_cold_high``
      - 0.526
      - 0.9547
      - 117.5
      - 8.52
      - 1.470
-     - ad3a372
+     - c912612+changes
    * - ``ss_wcs_hot_low``
      - 1.019
      - 1.0397
      - 133.9
      - 7.34
      - 1.519
-     - ad3a372
+     - c912612+changes
    * - ``ss_wcs_hot_high``
      - 0.853
      - 1.0511
      - 130.4
      - 7.04
      - 1.700
-     - ad3a372
+     - c912612+changes
    * - ``ff_typ_cold_low``
      - 0.667
      - 0.9869
      - 132.2
      - 8.23
      - 1.318
-     - ad3a372
+     - c912612+changes
    * - ``ff_typ_cold_high``
      - 0.586
      - 0.9848
      - 126.4
      - 8.51
      - 1.595
-     - ad3a372
+     - c912612+changes
    * - ``ff_typ_hot_low``
      - 1.048
      - 1.0210
      - 139.7
      - 8.69
      - 1.964
-     - ad3a372
+     - c912612+changes
    * - ``ff_typ_hot_high``
      - 0.731
      - 1.0315
      - 135.6
      - 8.08
      - 2.186
-     - ad3a372
+     - c912612+changes
    * - ``ff_bcs_cold_low``
      - 0.735
      - 0.9879
      - 145.5
      - 7.86
      - 1.458
-     - ad3a372
+     - c912612+changes
    * - ``ff_bcs_cold_high``
      - 0.644
      - 0.9924
      - 139.6
      - 7.88
      - 1.680
-     - ad3a372
+     - c912612+changes
    * - ``ff_bcs_hot_low``
      - 1.067
      - 1.0218
      - 154.2
      - 7.92
      - 2.161
-     - ad3a372
+     - c912612+changes
    * - ``ff_bcs_hot_high``
      - 0.810
      - 1.0321
      - 149.2
      - 7.33
      - 2.403
-     - ad3a372
+     - c912612+changes
    * - ``ff_wcs_cold_low``
      - 0.623
      - 0.9827
      - 120.8
      - 8.65
      - 1.220
-     - ad3a372
+     - c912612+changes
    * - ``ff_wcs_cold_high``
      - 0.504
      - 0.9806
      - 113.9
      - 9.10
      - 1.531
-     - ad3a372
+     - c912612+changes
    * - ``ff_wcs_hot_low``
      - 1.020
      - 1.0202
      - 129.0
      - 9.85
      - 1.803
-     - ad3a372
+     - c912612+changes
    * - ``ff_wcs_hot_high``
      - 0.643
      - 1.0313
      - 125.2
      - 8.80
      - 2.010
-     - ad3a372
+     - c912612+changes
    * - ``sf_typ_cold_low``
      - 0.732
      - 0.9708
      - 135.9
      - 6.32
      - 1.251
-     - ad3a372
+     - c912612+changes
    * - ``sf_typ_cold_high``
      - 0.576
      - 0.9619
      - 128.7
      - 7.81
      - 1.598
-     - ad3a372
+     - c912612+changes
    * - ``sf_typ_hot_low``
      - 0.930
      - 1.0339
      - 144.2
      - 7.65
      - 1.752
-     - ad3a372
+     - c912612+changes
    * - ``sf_typ_hot_high``
      - 0.855
      - 1.0450
      - 140.1
      - 7.35
      - 1.955
-     - ad3a372
+     - c912612+changes
    * - ``sf_bcs_cold_low``
      - 0.879
      - 0.9824
      - 151.1
      - 5.76
      - 1.343
-     - ad3a372
+     - c912612+changes
    * - ``sf_bcs_cold_high``
      - 0.650
      - 0.9710
      - 142.8
      - 6.97
      - 1.669
-     - ad3a372
+     - c912612+changes
    * - ``sf_bcs_hot_low``
      - 1.122
      - 1.0332
      - 159.6
      - 7.04
      - 1.942
-     - ad3a372
+     - c912612+changes
    * - ``sf_bcs_hot_high``
      - 0.876
      - 1.0446
      - 154.9
      - 6.65
      - 2.165
-     - ad3a372
+     - c912612+changes
    * - ``sf_wcs_cold_low``
      - 0.637
      - 0.9583
      - 124.0
      - 7.03
      - 1.192
-     - ad3a372
+     - c912612+changes
    * - ``sf_wcs_cold_high``
      - 0.498
      - 0.9575
      - 116.1
      - 8.75
      - 1.540
-     - ad3a372
+     - c912612+changes
    * - ``sf_wcs_hot_low``
      - 0.885
      - 1.0346
      - 132.6
      - 8.20
      - 1.598
-     - ad3a372
+     - c912612+changes
    * - ``sf_wcs_hot_high``
      - 0.814
-     - 1.0455
+     - 1.0456
      - 129.2
      - 7.72
      - 1.784
-     - ad3a372
+     - c912612+changes
    * - ``fs_typ_cold_low``
      - 0.751
      - 0.9920
      - 134.4
      - 7.07
      - 1.252
-     - ad3a372
+     - c912612+changes
    * - ``fs_typ_cold_high``
      - 0.619
      - 0.9856
      - 128.2
      - 7.64
      - 1.526
-     - ad3a372
+     - c912612+changes
    * - ``fs_typ_hot_low``
      - 0.971
      - 1.0332
      - 141.5
      - 8.10
      - 1.829
-     - ad3a372
+     - c912612+changes
    * - ``fs_typ_hot_high``
      - 0.834
      - 1.0424
      - 137.5
      - 7.47
      - 2.049
-     - ad3a372
+     - c912612+changes
    * - ``fs_bcs_cold_low``
      - 0.829
      - 0.9934
      - 148.1
      - 6.83
      - 1.386
-     - ad3a372
+     - c912612+changes
    * - ``fs_bcs_cold_high``
      - 0.670
      - 0.9951
      - 141.9
      - 7.05
      - 1.609
-     - ad3a372
+     - c912612+changes
    * - ``fs_bcs_hot_low``
      - 0.988
      - 1.0331
      - 156.5
      - 7.53
      - 2.020
-     - ad3a372
+     - c912612+changes
    * - ``fs_bcs_hot_high``
      - 0.890
      - 1.0424
      - 151.6
      - 6.97
      - 2.260
-     - ad3a372
+     - c912612+changes
    * - ``fs_wcs_cold_low``
      - 0.683
      - 0.9893
      - 123.3
      - 7.32
      - 1.149
-     - ad3a372
+     - c912612+changes
    * - ``fs_wcs_cold_high``
      - 0.542
      - 0.9795
      - 115.6
      - 8.22
      - 1.464
-     - ad3a372
+     - c912612+changes
    * - ``fs_wcs_hot_low``
      - 0.942
      - 1.0333
      - 130.5
      - 8.61
      - 1.674
-     - ad3a372
+     - c912612+changes
    * - ``fs_wcs_hot_high``
      - 0.764
      - 1.0425
      - 127.0
      - 7.92
      - 1.878
-     - ad3a372
+     - c912612+changes
 
 .. list-table:: SG13G2: the inputs that set the figures
    :header-rows: 1
@@ -1193,7 +1193,7 @@ Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the cr
    * - ``build/sg13g2/spice/logamp_bench.spice``
      - ``4d4ab73cc1a9bff457856732d54757e4fa4a5a448ea7a9cd59f017e1ef344c9b``
    * - ``benches/core.sp``
-     - ``236709e3044b8dd41c523c95b9805a8209f05a67720049cd43f4caad75cfcd5f``
+     - ``0535939d3c357d69a7b5e9746ae2c837177c4bc529fcaf2aaba353cd73168cbe``
    * - ``benches/ac.sp``
      - ``8d5a53ee84d64e264821285b8860b3c5744907662aad91a8ebd57fcd1d55d7c9``
    * - ``tiles/measure.py``
