@@ -3,11 +3,14 @@
 # schematic's, each node's in-cell capacitance, the allowance file, the core and AC benches at
 # every locked corner and binding crossing through signoff sim, and the benches' cost on one
 # core. Then the sensitivities of phase and bandwidth to capacitance on the tail nodes and
-# outputs. It writes <kit>.json here and sizing/allowance_<kit>.toml. Run after make all:
+# outputs at tt and the bandwidth-worst and phase-worst corners that the first part found. It
+# writes <kit>.json and <kit>_sensitivity.json here and sizing/allowance_<kit>.toml. Run after
+# make all:
 #   make -C doc/studies/cells KIT=sky130
 # JOBS runs side by side, one thread a ngspice run.
 ROOT = $(abspath $(CURDIR)/../../..)
 OUT ?= $(ROOT)/build/studies/cells
+SENSITIVITY_OUT ?= $(ROOT)/build/studies/sensitivity
 PYTHON ?= $(ROOT)/build/venv/bin/python
 KITS = sky130 sg13g2
 KIT ?= $(KITS)
@@ -23,3 +26,4 @@ sg13g2: $(filter sky130,$(KIT))
 $(KITS):
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	cd $(ROOT) && OMP_NUM_THREADS=1 $(PYTHON) -m tiles.logamp.studies.cells --kit $@ --out $(OUT) --jobs $(JOBS)
+	cd $(ROOT) && OMP_NUM_THREADS=1 $(PYTHON) -m tiles.logamp.studies.sensitivity --kit $@ --out $(SENSITIVITY_OUT) --jobs $(JOBS)
