@@ -4,8 +4,8 @@
 # every locked corner and binding crossing through signoff sim, and the benches' cost on one
 # core. Then the sensitivities of phase and bandwidth to capacitance on the tail nodes and
 # outputs at tt and the bandwidth-worst and phase-worst corners that the first part found. It
-# writes <kit>.json and <kit>_sensitivity.json here and sizing/allowance_<kit>.toml. Run after
-# make all:
+# writes <kit>.json and <kit>_sensitivity.json here, sizing/allowance_<kit>.toml, and the tables
+# in doc/logamp.rst from every kit's results. Run after make all:
 #   make -C doc/studies/cells KIT=sky130
 # JOBS runs side by side, one thread a ngspice run.
 ROOT = $(abspath $(CURDIR)/../../..)
@@ -16,9 +16,13 @@ KITS = sky130 sg13g2
 KIT ?= $(KITS)
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
-.PHONY: all $(KITS)
+.PHONY: all note $(KITS)
 
-all: $(KIT)
+all: note
+
+# the tables in doc/logamp.rst from every kit's results, after the kits that this run studies
+note: $(KIT)
+	cd $(ROOT) && $(PYTHON) -m tiles.logamp.studies.cells_doc
 
 # one kit after the other, so that each kit's runs have the cores to themselves
 sg13g2: $(filter sky130,$(KIT))

@@ -163,7 +163,7 @@ def checked_cell(name, ports, text):
         words = line.split()
         if words[0][0].upper() not in "XCR" or len(words) < 3:
             raise CellError(f"{name}: unreadable line in the extraction: '{line.strip()}'")
-        if words[0][0].upper() in "CR" and (len(words) != 4 or _value(words[3]) is None):
+        if words[0][0].upper() in "CR" and (len(words) != 4 or spice_value(words[3]) is None):
             raise CellError(f"{name}: unreadable capacitor or resistor in the extraction: '{line.strip()}'")
     if not any(line.split()[0][0].upper() == "X" for line in body):
         raise CellError(f"{name}: the extraction holds no device")
@@ -174,7 +174,7 @@ def checked_cell(name, ports, text):
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-def _value(text):
+def spice_value(text):
     match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkgt])?", text.lower())
     try:
         value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0) if match else None

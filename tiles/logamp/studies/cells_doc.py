@@ -2,7 +2,7 @@ import pathlib
 import sys
 
 from tiles.logamp import allowance
-from tiles.logamp.studies import cells, crossings_study
+from tiles.logamp.studies import cells, crossings_study, sensitivity
 from tiles.logamp.studies.crossings_doc import table
 
 # The tables of the extracted-cell study in doc/logamp.rst, between the two marker lines, written
@@ -127,6 +127,29 @@ def misses(kit, results, limits):
     return lines + [""]
 
 
+def tail_table(kit, results):
+    rows = []
+    header = ["corner", "path", *(f"{added:g} fF" for added in results["tail_ff"]), "own phase at zero input (deg)",
+              "own deg/fF"]
+    for corner in results["corners"]:
+        name = corner["name"]
+        for path, points in results["tails"][name].items():
+            own = [point["phases_deg"][path] for point in points]
+            rows.append([f"``{name}`` ({', '.join(corner['roles'])})" if path == min(results["tails"][name]) else "",
+                         path, *(f"{point['phase_mismatch_deg']:.2f}" for point in points),
+                         f"{own[0]:.1f} to {own[-1]:.1f}", f"{results['per_ff'][name][path]['own_deg_per_ff']:.3f}"])
+    return table(f"{TITLES[kit]}: the phase spread among carrying paths (deg) with capacitance added on every "
+                 f"tail node of one degenerated path, run at {results['commit']}", header, rows)
+
+
+def output_table(kit, results):
+    rows = [[f"``{corner['name']}``", *(f"{point['bw_mhz']:.1f}" for point in results["outputs"][corner["name"]])]
+            for corner in results["corners"]]
+    header = ["corner", *(f"{added:g} fF" for added in results["output_ff"])]
+    return table(f"{TITLES[kit]}: bandwidth (MHz) with capacitance added on each output, run at "
+                 f"{results['commit']}", header, rows)
+
+
 def times(found):
     rows = []
     for bench in cells.TIMED:
@@ -140,7 +163,7 @@ def times(found):
     return table("Processor time of one run of each bench at tt on one core", header, rows)
 
 
-def render(found, root="."):
+def render(found, sensitivities, root="."):
     lines = [BEGIN, "", "Written by ``python3 -m tiles.logamp.studies.cells_doc`` from "
              "doc/studies/cells/<kit>.json; do not edit between the marker lines.", ""]
     lines += summary(found) + nodes(found) + allowances(found)
@@ -148,25 +171,28 @@ def render(found, root="."):
         limits = crossings_study.row_limits(kit, root)
         lines += core_table(kit, results, limits) + ac_table(kit, results, limits) + misses(kit, results, limits)
     lines += times(found)
+    for kit, results in sensitivities.items():
+        lines += tail_table(kit, results) + output_table(kit, results)
     return lines + [END]
 
 
 def write(root="."):
     found = {kit: cells.read_results(kit, root) for kit in cells.KITS}
+    sensitivities = {kit: sensitivity.read_results(kit, root) for kit in cells.KITS}
     path = pathlib.Path(root) / DOC
     text = path.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise cells.CellError(f"{path} needs one line '{BEGIN}' and, after it, one line '{END}'")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    path.write_text(head + "\n".join(render(found, root)) + tail)
+    path.write_text(head + "\n".join(render(found, sensitivities, root)) + tail)
     return path
 
 
 def main():
     try:
         path = write()
-    except (cells.CellError, crossings_study.StudyError) as error:
+    except (cells.CellError, crossings_study.StudyError, sensitivity.SensitivityError) as error:
         print(f"cells note: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")

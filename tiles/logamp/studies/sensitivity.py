@@ -88,7 +88,7 @@ def probe_capacitors(netlist):
         words = line.split()
         if not words or not words[0].startswith(allowance.PROBE):
             continue
-        value = cells._value(words[3]) if len(words) == 4 and words[2] == "0" else None
+        value = cells.spice_value(words[3]) if len(words) == 4 and words[2] == "0" else None
         if value is None or words[0] != f"{allowance.PROBE}_{words[1]}":
             raise SensitivityError(f"unreadable probe capacitor: '{line.strip()}'")
         if words[1] in found:

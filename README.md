@@ -66,7 +66,7 @@ mirror and resistor matching over 40 mismatch samples on both kits, outside sign
 | tiles/logamp/studies/crossings.py | the crossings of the specification's ranges, 60 a kit, and a scratch configuration with them as its only corners that includes nothing locked; `python3 -m tiles.logamp.studies.crossings --kit sky130` writes it to build/studies/crossings for `signoff sim` |
 | tiles/logamp/studies/crossings_study.py, crossings_doc.py | the crossings study, `make -C doc/studies/crossings KIT=sky130` (or `sg13g2`): core and AC benches at every crossing, the common mode moved at the three of least margin, the mismatch yield at the worst conformity at minimum supply, into doc/studies/crossings/<kit>.json; `python3 -m tiles.logamp.studies.crossings_doc` writes doc/crossings.rst from the results |
 | tiles/logamp/studies/operating.py | `python3 -m tiles.logamp.studies.operating`: headroom and stage gains at the corners |
-| tiles/logamp/studies/cells.py, cells_doc.py | the amplifier built from its extracted cells, `make -C doc/studies/cells KIT=sky130` (or `sg13g2`): each primitive cell drawn and extracted by `signoff extract`, the assembled copy's operating point against the schematic's, each node's in-cell capacitance, sizing/allowance_<kit>.toml, the core and AC benches at every locked corner and binding crossing on the schematic, the copy and the schematic with the allowances, and the benches' cost on one core, into doc/studies/cells/<kit>.json; `python3 -m tiles.logamp.studies.cells_doc` writes its tables into doc/logamp.rst |
+| tiles/logamp/studies/cells.py, cells_doc.py | the amplifier built from its extracted cells, `make -C doc/studies/cells KIT=sky130` (or `sg13g2`): each primitive cell drawn and extracted by `signoff extract`, the assembled copy's operating point against the schematic's, each node's in-cell capacitance, sizing/allowance_<kit>.toml, the core and AC benches at every locked corner and binding crossing on the schematic, the copy and the schematic with the allowances, and the benches' cost on one core, into doc/studies/cells/<kit>.json; `python3 -m tiles.logamp.studies.cells_doc` (the same make target's last step) writes its tables and the sensitivities' into doc/logamp.rst |
 | tiles/logamp/studies/sensitivity.py | the phase and bandwidth sensitivities, run by `make -C doc/studies/cells` after the cells study: 0 to 50 fF on every tail node of one degenerated path and 0 to 100 fF on each output, at tt and the cells study's bandwidth-worst and phase-worst corners, into doc/studies/cells/<kit>_sensitivity.json |
 | tiles/logamp/studies/fingers.py | a copy of the amplifier with every finger a device of its own, which the staircase test counts iterations on |
 | tiles/logamp/allowance.py | the node classes of the layout allowance, the allowance file's reader and writer, and the sizing's evaluation copy with a capacitor on each node of a class |
