@@ -78,7 +78,7 @@ def test_copy_holds_the_schematic_operating_point(rendered, tmp_path):
     deck = cells.op_deck((pathlib.Path("benches") / "ac.sp").read_text())
     points = []
     for view, folder in (("schematic", netlists), ("per_finger", tmp_path / "copy")):
-        fingers.run_at_tt(kit, folder, deck, tmp_path / view)
+        cells.run_at_tt(kit, folder, deck, tmp_path / view)
         points.append(cells.read_raw(tmp_path / view / "op.raw"))
     difference, node, share = cells.compare(*points)
     print(f"{kit.name}: largest node difference {difference * 1e6:.4f} uV at {node}, supply {share:+.1e}")

@@ -8,7 +8,7 @@ import pytest
 from tiles import measure
 from tiles.kits import load
 from tiles.logamp import circuit, post
-from tiles.logamp.studies import crossings, fingers
+from tiles.logamp.studies import cells, crossings, fingers
 
 BENCH = pathlib.Path("benches/core.sp")
 LEVELS = 83
@@ -60,7 +60,7 @@ def staircase(request, tmp_path_factory):
     kit = load(request.param)
     netlists = request.getfixturevalue(f"logamp_{kit.name}")
     root = tmp_path_factory.mktemp(f"staircase_{kit.name}")
-    output, seconds = fingers.run_at_tt(kit, netlists, counted(BENCH.read_text()), root / "stair")
+    output, seconds = cells.run_at_tt(kit, netlists, counted(BENCH.read_text()), root / "stair")
     transfer = post.transfer(root / "stair", circuit.Sizing.load(kit.name))
     print(f"{kit.name}: {iterations(output, math.inf):.2f} iterations a level, {seconds:.1f} s")
     return kit, netlists, output, transfer, figures(kit, *transfer)
@@ -74,7 +74,7 @@ def test_transfer_costs_at_most_fifty_iterations_a_level(staircase):
 def test_levels_agree_with_a_dc_sweep(staircase, tmp_path):
     """Second simulation of the transfer: a dc sweep of the same netlist at the same corner."""
     kit, netlists, _, (vin, vout, idd), found = staircase
-    fingers.run_at_tt(kit, netlists, swept(BENCH.read_text()), tmp_path)
+    cells.run_at_tt(kit, netlists, swept(BENCH.read_text()), tmp_path)
     sweep_in, sweep_out, sweep_idd = measure.read_table(tmp_path / "sweep.dat", ("vin", "vout", "idd"))
     expected = figures(kit, sweep_in, sweep_out, sweep_idd)
     print(f"{kit.name}: largest level difference {np.abs(vout - sweep_out).max() * 1e6:.1f} uV; staircase "
@@ -96,7 +96,7 @@ def test_a_copy_with_every_finger_a_device_costs_as_few_iterations(staircase, tm
     copy = tmp_path / "netlists"
     fingers.write_copy(netlists, copy)
     devices = fingers.mos_count((copy / "spice" / "logamp.spice").read_text(), kit)
-    output, seconds = fingers.run_at_tt(kit, copy, counted(BENCH.read_text()), tmp_path / "run")
+    output, seconds = cells.run_at_tt(kit, copy, counted(BENCH.read_text()), tmp_path / "run")
     average = iterations(output)
     each = figures(kit, *post.transfer(tmp_path / "run", circuit.Sizing.load(kit.name)))
     print(f"{kit.name} per finger: {devices} MOS devices against {schematic} in the schematic, "

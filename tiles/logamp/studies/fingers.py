@@ -1,9 +1,5 @@
 import pathlib
 import re
-import time
-
-from tiles.logamp import decks
-from tiles.logamp.studies import crossings
 
 CELLS = ("logamp", "logamp_bench")
 
@@ -75,14 +71,3 @@ def mos_count(netlist, kit, top="logamp"):
         return sum(1 if called in models else count(called)
                    for called in cells[cell] if called in models or called in cells)
     return count(top)
-
-
-# RUNS
-def run_at_tt(kit, netlists, bench, folder):
-    """A bench on the netlists in netlists/spice at the locked tt corner, as signoff composes it.
-    Returns ngspice's output and the run's time in s."""
-    locked = crossings.locked_tt(kit.name)
-    text = decks.bench_deck(kit, bench, netlists, locked.vdd, locked.parameters)
-    started = time.monotonic()
-    output = decks.ngspice(kit, text, folder)
-    return output, time.monotonic() - started
