@@ -542,9 +542,9 @@ name the part that closes them.
        extracted core bench, measured on a per-finger copy first.
      - ``tests/test_staircase.py``: iterations a level on both kits at tt on
        the schematic and on a per-finger copy, and the levels against a dc
-       sweep of the same netlist. ``make -C doc/studies/fingers``: the
-       per-finger copy's operating point and each bench's run time on one
-       core.
+       sweep of the same netlist. ``make -C doc/studies/cells``: the
+       operating point of the amplifier built from its extracted cells and
+       each bench's run time on one core.
      - closed on the schematic and the per-finger copy, open after
        extraction. The transfer now runs as a staircase in the supply-ramp
        transient: 20.5 iterations a level on SKY130 at tt against 254 a
@@ -621,12 +621,14 @@ The rows below name the work that closes the rest.
      - ``tests/test_logamp.py`` (the column cells on nb with the units of
        the former mirror, a tail capacitor on both tails of every
        degenerated stage, bad counts refused); the AC bench at every
-       corner in ``signoff run``. The sensitivity table and the allowance
-       come with the issue that builds the amplifier from its extracted
-       cells and with the pymoo sizing; the extracted tails with the SKY130
-       layout.
-     - open: the circuit part is in both netlists, the allowance and the
-       extracted tails are not
+       corner in ``signoff run``; ``make -C doc/studies/cells``: the
+       tail-capacitance sensitivities on both kits and the allowance file
+       ("Log amplifier", The amplifier built from its extracted cells).
+       The sizing that holds the allowance comes with the pymoo sizing,
+       the extracted tails with the SKY130 layout.
+     - open: the circuit part is in both netlists and the allowance is
+       measured (the cells alone add 28 to 37 fF on each SKY130 tail);
+       the sizing that holds it and the extracted tails are not
    * - W2
      - The SKY130 schematic holds no junction capacitance.
      - high
@@ -652,9 +654,14 @@ The rows below name the work that closes the rest.
      - The sizing judges bandwidth and phase with junction areas and the
        measured in-cell and routing allowances at every corner, counts at
        least 0.15 pF of output parasitic, and buys bandwidth with current.
-     - The issue that builds the amplifier from its extracted cells, and
-       the pymoo sizing's chosen point judged on them.
-     - open: comes with those issues
+     - ``make -C doc/studies/cells``: the amplifier built from its
+       extracted cells on both kits at every locked corner and binding
+       crossing, and the schematic with the measured allowances. The pymoo
+       sizing's chosen point judged on them.
+     - open: on SKY130 the extracted cells read 102.8 MHz at
+       fs_high_hot_low, and with the allowances on bandwidth misses at
+       three corners (94.6 MHz at the least) and the phase row at three
+       (23.9° at the most); the sizing must buy both back
    * - W4
      - Extraction with wire resistance takes the core bench far past its
        budget.
@@ -669,5 +676,8 @@ The rows below name the work that closes the rest.
      - The extracted-cell study's timing, the resistance comparison with
        the extracted SKY130 amplifier, and the two-core CI time of every
        issue that adds simulations.
-     - open: comes with those issues; the two-core CI time with junction
-       areas is under U3
+     - open: the core bench on the extracted cells takes 11 s of
+       processor time on SKY130 and, with KLU, about 31 s on SG13G2
+       ("Log amplifier", The amplifier built from its extracted cells);
+       the resistance comparison comes with the extracted SKY130
+       amplifier

@@ -2174,6 +2174,1126 @@ its 20 Newton steps, because the step it needed was under the operating point's 
 signoff then had no value for the yield row. With the tighter tolerance that sample ends in
 three steps at 0.8432 mV.
 
+The amplifier built from its extracted cells
+-------------------------------------------
+
+Before any layout exists, the sizing must know what the cells' own wiring and the routing will
+add to each node. ``make -C doc/studies/cells KIT=<kit>`` draws every distinct primitive cell of
+the kit's amplifier with the library's generators (26 cells on SKY130, 29 on SG13G2), extracts
+each with signoff's own extraction (``signoff extract``, capacitance only), and writes a copy of
+the amplifier's netlist in which each cell's subcircuit is its extraction and the nets between
+cells stay ideal. The copy holds every finger as a device of its own, as the schematic's
+multipliers count them, and 768 (SKY130) or 1,151 (SG13G2) wiring capacitors. The study fails
+when a cell does not extract, when an extraction's ports differ from the schematic's, when the
+copy loses or doubles an instance, and when a run gives no figure.
+
+At tt and zero input the copy's operating point equals the schematic's within 1 µV on every net
+between cells and 10⁻⁶ of the supply current. The largest differences were 0.0006 µV and
+1.4·10⁻⁹ on SKY130, and 0.065 µV and 1.7·10⁻⁷ on SG13G2. The core and AC benches then run through
+``signoff sim`` at every locked corner and binding crossing of the project's configuration, on
+the schematic, on the copy, and on the schematic with the allowances below.
+
+In-cell capacitance
+~~~~~~~~~~~~~~~~~~~
+
+Each node's capacitance is its own admittance at f_phase (100 MHz), the diagonal term of the
+admittance matrix, in both netlists with the devices biased at tt and zero input. A unit AC
+current goes into the node while every other net of the amplifier is held at AC ground by a
+1 µF capacitor (1.6 mΩ at 100 MHz), which leaves the operating point as it is, and the bench's
+own input is quiet. The imaginary part over 2πf is the node's capacitance, and the difference
+between the two netlists is what the cells' wiring adds. The schematic already holds every
+finger's junction areas, so the figure is wiring, and a coupling to another net counts in full.
+
+* The outputs carry the most. On SKY130 the extracted cells add 74.4 fF on voutp and 67.5 fF
+  on voutn, about 0.12 pF of junction and wiring on each output with the schematic's junctions
+  (design review W3). A hand sum of voutp from Magic's extraction figures and the drawn
+  summing pair and R_O gives 73.0 fF (``tests/test_incell_by_hand.py``): 35.2 fF of the four
+  pairs' drain wiring, 3.9 fF of R_O's head, and 34.0 fF of junction that signoff's
+  capacitance-only extraction writes a second time on one neutraliser finger of each pair
+  (see Misses and weaknesses). The allowance keeps that second count, because the amplifier
+  will be signed off on the same extraction.
+* Every degenerated tail carries 28 to 37 fF on SKY130 and 15 to 30 fF on SG13G2, from the pair's
+  source bus, the bias cell's drain, the degeneration array's terminal and the tail capacitor's
+  gate. This is several times the few fF that the design review (W1) counted for the cells'
+  source buses, and it sits on the nodes to which path 1's phase is most sensitive.
+* The two sides of a node differ by up to 7 fF on SKY130 (voutp against voutn, p1n against p1p)
+  and 16 fF on SG13G2 (voutp against voutn). A pair cell's two drains and a matching
+  capacitor's two gates are not drawn alike, and on SG13G2 the junction that the extraction
+  counts twice differs too (9.95 µm² on the summing pair's d2 against 8.21 µm² on d1). The
+  split between the two causes has not been traced.
+* On SG13G2 the schematic's devices take the model's pre-layout option (pre_layout=1), which
+  lengthens each gate's overlap as an estimate of the layout, and Magic writes pre_layout=0 on
+  every extracted device. On nb, a net of gates, the copy then holds 132 fF less than the
+  schematic, and the class gets no in-cell share.
+
+Allowances
+~~~~~~~~~~
+
+``sizing/allowance_<kit>.toml``, which the study writes, gives for each node class the
+largest node's in-cell figure and a routing share for the wiring between cells: 20 fF on each
+output and 10 fF on each path and tail node, and 70 fF on nb, the bias wire that crosses the
+block (third review T3). The sizing's evaluation copy adds the sum on every node of the class
+(``tiles/logamp/allowance.py``), and the capacitors exist only in that copy.
+
+.. begin: tables of the extracted-cell study
+
+Written by ``python3 -m tiles.logamp.studies.cells_doc`` from the results in
+doc/studies/cells/; do not edit between the marker lines.
+
+.. list-table:: The copies built from the extracted cells
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - 
+     - SKY130
+     - SG13G2
+   * - cells drawn and extracted
+     - 26
+     - 29
+   * - MOS fingers (schematic, copy)
+     - 852, 852
+     - 1201, 1201
+   * - extracted capacitors
+     - 768
+     - 1151
+   * - largest node difference at tt (µV)
+     - 0.0006
+     - 0.0650
+   * - supply current difference at tt
+     - +1.4e-09
+     - -1.7e-07
+   * - run at
+     - 2dffbf5
+     - 2dffbf5
+
+.. list-table:: Each node's own capacitance at tt and 100 MHz, and what the extracted cells add
+   :header-rows: 1
+
+   * - node
+     - class
+     - SKY130 schematic (fF)
+     - SKY130 added (fF)
+     - SG13G2 schematic (fF)
+     - SG13G2 added (fF)
+   * - ``voutp``
+     - outputs
+     - 593.3
+     - 74.4
+     - 710.3
+     - 44.7
+   * - ``voutn``
+     - outputs
+     - 593.3
+     - 67.5
+     - 710.3
+     - 28.7
+   * - ``a1p``
+     - inner
+     - 128.0
+     - 27.1
+     - 248.2
+     - 7.8
+   * - ``a1n``
+     - inner
+     - 128.0
+     - 29.9
+     - 248.2
+     - 9.3
+   * - ``a2p``
+     - inner
+     - 95.7
+     - 21.6
+     - 214.9
+     - 1.9
+   * - ``a2n``
+     - inner
+     - 95.7
+     - 23.1
+     - 214.9
+     - 2.2
+   * - ``a3p``
+     - inner
+     - 92.4
+     - 22.8
+     - 269.8
+     - 19.9
+   * - ``a3n``
+     - inner
+     - 92.4
+     - 22.5
+     - 269.8
+     - 15.4
+   * - ``a4p``
+     - inner
+     - 60.0
+     - 17.8
+     - 203.1
+     - 14.3
+   * - ``a4n``
+     - inner
+     - 60.0
+     - 17.1
+     - 203.1
+     - 9.1
+   * - ``p1p``
+     - outer
+     - 165.8
+     - 31.0
+     - 195.8
+     - 9.0
+   * - ``p1n``
+     - outer
+     - 165.8
+     - 36.3
+     - 195.8
+     - 11.3
+   * - ``p2p``
+     - outer
+     - 84.0
+     - 17.3
+     - 150.1
+     - 1.7
+   * - ``p2n``
+     - outer
+     - 84.0
+     - 19.3
+     - 150.1
+     - 2.4
+   * - ``p3p``
+     - outer
+     - 84.0
+     - 17.4
+     - 150.1
+     - 1.8
+   * - ``p3n``
+     - outer
+     - 84.0
+     - 19.4
+     - 150.1
+     - 2.6
+   * - ``p4p``
+     - outer
+     - 80.7
+     - 16.4
+     - 144.9
+     - 4.7
+   * - ``p4n``
+     - outer
+     - 80.7
+     - 17.9
+     - 144.9
+     - 3.0
+   * - ``ts1p1a``
+     - tails
+     - 159.2
+     - 33.2
+     - 335.9
+     - 18.1
+   * - ``ts1p1b``
+     - tails
+     - 159.2
+     - 37.4
+     - 335.9
+     - 25.1
+   * - ``ts1p2a``
+     - tails
+     - 156.2
+     - 30.7
+     - 385.8
+     - 21.7
+   * - ``ts1p2b``
+     - tails
+     - 156.2
+     - 34.6
+     - 385.8
+     - 29.6
+   * - ``ts2p1a``
+     - tails
+     - 69.6
+     - 31.1
+     - 158.6
+     - 17.8
+   * - ``ts2p1b``
+     - tails
+     - 69.6
+     - 33.1
+     - 158.6
+     - 20.1
+   * - ``ts2p2a``
+     - tails
+     - 67.3
+     - 27.9
+     - 213.2
+     - 23.6
+   * - ``ts2p2b``
+     - tails
+     - 67.3
+     - 28.7
+     - 213.2
+     - 26.9
+   * - ``ts2p3a``
+     - tails
+     - 67.9
+     - 27.8
+     - 150.0
+     - 14.6
+   * - ``ts2p3b``
+     - tails
+     - 67.9
+     - 28.8
+     - 150.0
+     - 15.1
+   * - ``nb``
+     - nb
+     - 2761.8
+     - 133.4
+     - 5587.2
+     - -132.4
+
+.. list-table:: The allowance on every node of a class (sizing/allowance_<kit>.toml)
+   :header-rows: 1
+
+   * - class
+     - SKY130 in-cell, largest node (fF)
+     - SG13G2 in-cell, largest node (fF)
+     - routing (fF)
+     - SKY130 allowance (fF)
+     - SG13G2 allowance (fF)
+   * - outputs
+     - 74.4 (``voutp``)
+     - 44.7 (``voutp``)
+     - 20
+     - 94.4
+     - 64.7
+   * - first-stage outputs a1p to a4n
+     - 29.9 (``a1n``)
+     - 19.9 (``a3p``)
+     - 10
+     - 39.9
+     - 29.9
+   * - path outputs p1p to p4n
+     - 36.3 (``p1n``)
+     - 11.3 (``p1n``)
+     - 10
+     - 46.3
+     - 21.3
+   * - degenerated tails
+     - 37.4 (``ts1p1b``)
+     - 29.6 (``ts1p2b``)
+     - 10
+     - 47.4
+     - 39.6
+   * - bias gate nb
+     - 133.4 (``nb``)
+     - -132.4 (``nb``)
+     - 70
+     - 203.4
+     - 70.0
+
+.. list-table:: SKY130: the core bench on the schematic and on the extracted cells, run at 2dffbf5
+   :header-rows: 1
+
+   * - corner
+     - conformity (dB)
+     - extracted
+     - slope ratio
+     - extracted
+     - current (mA)
+     - extracted
+   * - ``tt``
+     - 0.559
+     - 0.559
+     - 1.0174
+     - 1.0175
+     - 1.336
+     - 1.336
+   * - ``ss_hot_low``
+     - 0.445
+     - 0.445
+     - 1.0134
+     - 1.0134
+     - 1.249
+     - 1.249
+   * - ``ff_cold_high``
+     - 0.491
+     - 0.491
+     - 1.0197
+     - 1.0198
+     - 1.491
+     - 1.491
+   * - ``ss_cold_low``
+     - 0.576
+     - 0.576
+     - 0.9949
+     - 0.9949
+     - 1.021
+     - 1.022
+   * - ``ff_hot_low``
+     - 0.601
+     - 0.601
+     - 1.0278
+     - 1.0279
+     - 1.721
+     - 1.721
+   * - ``ss_low_hot_low``
+     - 0.745
+     - 0.745
+     - 1.0303
+     - 1.0303
+     - 1.747
+     - 1.748
+   * - ``sf_low_hot_high``
+     - 0.470
+     - 0.470
+     - 1.0463
+     - 1.0463
+     - 1.835
+     - 1.835
+   * - ``fs_high_hot_low``
+     - 0.418
+     - 0.418
+     - 1.0090
+     - 1.0090
+     - 1.237
+     - 1.237
+   * - ``sf_high_hot_high``
+     - 0.435
+     - 0.435
+     - 1.0312
+     - 1.0312
+     - 1.312
+     - 1.312
+   * - ``ss_low_hot_high``
+     - 0.522
+     - 0.522
+     - 1.0448
+     - 1.0448
+     - 1.844
+     - 1.844
+
+.. list-table:: SKY130: the AC bench on the schematic, on the extracted cells and on the schematic with the allowances, run at 2dffbf5
+   :header-rows: 1
+
+   * - corner
+     - bandwidth (MHz)
+     - extracted
+     - allowances
+     - phase spread (deg)
+     - extracted
+     - allowances
+   * - ``tt``
+     - 152.3
+     - 126.2
+     - 114.5
+     - 3.60
+     - 7.82
+     - 18.46
+   * - ``ss_hot_low``
+     - 127.6
+     - 104.5
+     - **96.2**
+     - 2.79
+     - 11.82
+     - **23.19**
+   * - ``ff_cold_high``
+     - 181.4
+     - 150.4
+     - 136.7
+     - 4.19
+     - 5.57
+     - 14.19
+   * - ``ss_cold_low``
+     - 136.0
+     - 111.7
+     - 103.3
+     - 2.66
+     - 10.32
+     - **21.27**
+   * - ``ff_hot_low``
+     - 169.0
+     - 139.6
+     - 128.1
+     - 4.06
+     - 4.75
+     - 14.22
+   * - ``ss_low_hot_low``
+     - 169.0
+     - 138.8
+     - 128.5
+     - 2.09
+     - 6.78
+     - 16.26
+   * - ``sf_low_hot_high``
+     - 172.5
+     - 142.7
+     - 130.1
+     - 5.35
+     - 4.38
+     - 13.26
+   * - ``fs_high_hot_low``
+     - 125.6
+     - 102.8
+     - **94.6**
+     - 3.16
+     - 12.64
+     - **23.91**
+   * - ``sf_high_hot_high``
+     - 130.1
+     - 107.1
+     - **97.8**
+     - 5.70
+     - 7.87
+     - 19.98
+   * - ``ss_low_hot_high``
+     - 170.1
+     - 139.7
+     - 129.0
+     - 2.75
+     - 6.31
+     - 15.88
+
+* SKY130, schematic: no row missed.
+* SKY130, extracted cells: no row missed; the phase spread passes the 10° budget at 3 of 10 corners.
+* SKY130, with allowances: misses bandwidth at ``ss_hot_low`` (96.17), bandwidth at ``fs_high_hot_low`` (94.56), bandwidth at ``sf_high_hot_high`` (97.75), phase_mismatch at ``ss_hot_low`` (23.19), phase_mismatch at ``ss_cold_low`` (21.27), phase_mismatch at ``fs_high_hot_low`` (23.91); the phase spread passes the 10° budget at 10 of 10 corners.
+
+.. list-table:: SG13G2: the core bench on the schematic and on the extracted cells, run at 2dffbf5
+   :header-rows: 1
+
+   * - corner
+     - conformity (dB)
+     - extracted
+     - slope ratio
+     - extracted
+     - current (mA)
+     - extracted
+   * - ``tt``
+     - 0.823
+     - 0.823
+     - 1.0197
+     - 1.0197
+     - 1.524
+     - 1.524
+   * - ``tt_bcs``
+     - 0.903
+     - 0.903
+     - 1.0204
+     - 1.0204
+     - 1.688
+     - 1.688
+   * - ``tt_wcs``
+     - 0.744
+     - 0.743
+     - 1.0195
+     - 1.0195
+     - 1.390
+     - 1.390
+   * - ``ss_typ``
+     - 1.192
+     - 1.192
+     - 1.0388
+     - 1.0388
+     - 1.667
+     - 1.667
+   * - ``ss_bcs``
+     - 1.396
+     - 1.396
+     - 1.0378
+     - 1.0378
+     - 1.848
+     - 1.848
+   * - ``ss_wcs``
+     - 1.019
+     - 1.019
+     - 1.0397
+     - 1.0397
+     - 1.519
+     - 1.518
+   * - ``ff_typ``
+     - 0.586
+     - 0.586
+     - 0.9848
+     - 0.9848
+     - 1.595
+     - 1.595
+   * - ``ff_bcs``
+     - 0.644
+     - 0.643
+     - 0.9924
+     - 0.9924
+     - 1.680
+     - 1.680
+   * - ``ff_wcs``
+     - 0.504
+     - 0.504
+     - 0.9806
+     - 0.9806
+     - 1.531
+     - 1.531
+   * - ``sf_typ``
+     - 0.840
+     - 0.840
+     - 1.0160
+     - 1.0160
+     - 1.500
+     - 1.500
+   * - ``sf_bcs``
+     - 0.916
+     - 0.915
+     - 1.0168
+     - 1.0168
+     - 1.663
+     - 1.662
+   * - ``sf_wcs``
+     - 0.763
+     - 0.763
+     - 1.0155
+     - 1.0155
+     - 1.367
+     - 1.367
+   * - ``fs_typ``
+     - 0.804
+     - 0.804
+     - 1.0223
+     - 1.0223
+     - 1.544
+     - 1.544
+   * - ``fs_bcs``
+     - 0.888
+     - 0.887
+     - 1.0228
+     - 1.0228
+     - 1.710
+     - 1.710
+   * - ``fs_wcs``
+     - 0.727
+     - 0.727
+     - 1.0223
+     - 1.0223
+     - 1.409
+     - 1.409
+   * - ``ss_wcs_cold_low``
+     - 0.710
+     - 0.710
+     - 0.9654
+     - 0.9654
+     - 1.108
+     - 1.108
+   * - ``ff_bcs_hot_low``
+     - 1.067
+     - 1.067
+     - 1.0218
+     - 1.0218
+     - 2.161
+     - 2.161
+   * - ``ss_wcs_hot_high``
+     - 0.853
+     - 0.852
+     - 1.0511
+     - 1.0511
+     - 1.700
+     - 1.700
+   * - ``ff_wcs_hot_low``
+     - 1.020
+     - 1.019
+     - 1.0202
+     - 1.0202
+     - 1.803
+     - 1.803
+   * - ``ff_bcs_hot_high``
+     - 0.810
+     - 0.809
+     - 1.0321
+     - 1.0321
+     - 2.403
+     - 2.403
+
+.. list-table:: SG13G2: the AC bench on the schematic, on the extracted cells and on the schematic with the allowances, run at 2dffbf5
+   :header-rows: 1
+
+   * - corner
+     - bandwidth (MHz)
+     - extracted
+     - allowances
+     - phase spread (deg)
+     - extracted
+     - allowances
+   * - ``tt``
+     - 137.8
+     - 131.8
+     - 125.2
+     - 7.54
+     - 13.52
+     - 9.71
+   * - ``tt_bcs``
+     - 152.3
+     - 144.8
+     - 137.1
+     - 7.11
+     - 12.09
+     - 8.52
+   * - ``tt_wcs``
+     - 127.1
+     - 120.8
+     - 113.9
+     - 7.91
+     - 14.89
+     - 10.92
+   * - ``ss_typ``
+     - 145.8
+     - 137.4
+     - 131.3
+     - 6.85
+     - 10.49
+     - 7.88
+   * - ``ss_bcs``
+     - 161.2
+     - 151.5
+     - 144.0
+     - 6.29
+     - 8.86
+     - 6.47
+   * - ``ss_wcs``
+     - 133.9
+     - 127.0
+     - 120.5
+     - 7.34
+     - 12.14
+     - 9.35
+   * - ``ff_typ``
+     - 126.4
+     - 122.4
+     - 114.2
+     - 8.51
+     - 15.85
+     - 10.67
+   * - ``ff_bcs``
+     - 139.6
+     - 135.3
+     - 127.7
+     - 7.88
+     - 14.40
+     - 9.69
+   * - ``ff_wcs``
+     - 113.9
+     - 110.9
+     - 104.1
+     - 9.10
+     - 17.16
+     - 11.74
+   * - ``sf_typ``
+     - 138.9
+     - 132.4
+     - 126.2
+     - 7.01
+     - 13.82
+     - 10.53
+   * - ``sf_bcs``
+     - 153.6
+     - 145.5
+     - 138.0
+     - 6.61
+     - 12.36
+     - 9.28
+   * - ``sf_wcs``
+     - 128.0
+     - 121.4
+     - 114.7
+     - 7.34
+     - 15.22
+     - 11.79
+   * - ``fs_typ``
+     - 136.5
+     - 131.0
+     - 124.0
+     - 8.04
+     - 13.21
+     - 8.90
+   * - ``fs_bcs``
+     - 150.6
+     - 143.8
+     - 135.9
+     - 7.58
+     - 11.82
+     - 7.76
+   * - ``fs_wcs``
+     - 126.0
+     - 120.0
+     - 112.9
+     - 8.44
+     - 14.56
+     - 10.06
+   * - ``ss_wcs_cold_low``
+     - 126.4
+     - 119.3
+     - 112.9
+     - 6.86
+     - 15.73
+     - 13.69
+   * - ``ff_bcs_hot_low``
+     - 154.2
+     - 147.4
+     - 138.9
+     - 7.92
+     - 12.98
+     - 14.47
+   * - ``ss_wcs_hot_high``
+     - 130.4
+     - 123.6
+     - 117.1
+     - 7.04
+     - 15.68
+     - 13.26
+   * - ``ff_wcs_hot_low``
+     - 129.0
+     - 123.9
+     - 116.2
+     - 9.85
+     - 15.21
+     - 19.44
+   * - ``ff_bcs_hot_high``
+     - 149.2
+     - 143.2
+     - 135.2
+     - 7.33
+     - 10.36
+     - 4.40
+
+* SG13G2, schematic: no row missed.
+* SG13G2, extracted cells: no row missed; the phase spread passes the 10° budget at 19 of 20 corners.
+* SG13G2, with allowances: no row missed; the phase spread passes the 10° budget at 10 of 20 corners.
+
+.. list-table:: Processor time of one run of each bench at tt on one core
+   :header-rows: 1
+
+   * - bench
+     - SKY130 schematic (s)
+     - SKY130 extracted cells (s)
+     - SG13G2 schematic (s)
+     - SG13G2 extracted cells (s)
+   * - core
+     - 1.9
+     - 12.1
+     - 5.6
+     - 31.0
+   * - AC
+     - 2.6
+     - 12.6
+     - 4.7
+     - 29.8
+   * - step
+     - 2.6
+     - 16.0
+     - 6.2
+     - 42.7
+
+.. list-table:: SKY130: the phase spread among carrying paths (deg) with capacitance added on every tail node of one degenerated path, run at 411a235
+   :header-rows: 1
+
+   * - corner
+     - path
+     - 0 fF
+     - 5 fF
+     - 10 fF
+     - 25 fF
+     - 50 fF
+     - own phase at zero input (deg)
+     - own deg/fF
+   * - ``tt`` (tt)
+     - 1
+     - 3.60
+     - 2.03
+     - 4.12
+     - 11.43
+     - 22.48
+     - -27.8 to -4.9
+     - 0.501
+   * - 
+     - 2
+     - 3.60
+     - 4.58
+     - 5.55
+     - 8.43
+     - 13.09
+     - -26.8 to -17.0
+     - 0.200
+   * - 
+     - 3
+     - 3.60
+     - 3.60
+     - 3.60
+     - 4.56
+     - 7.04
+     - -28.6 to -23.6
+     - 0.102
+   * - ``fs_high_hot_low`` (bandwidth-worst)
+     - 1
+     - 3.16
+     - 6.00
+     - 8.75
+     - 16.53
+     - 27.86
+     - -28.7 to -4.7
+     - 0.542
+   * - 
+     - 2
+     - 3.16
+     - 3.67
+     - 4.83
+     - 8.26
+     - 13.75
+     - -30.5 to -19.3
+     - 0.233
+   * - 
+     - 3
+     - 3.16
+     - 3.65
+     - 4.24
+     - 6.00
+     - 8.85
+     - -33.3 to -27.5
+     - 0.119
+   * - ``sf_high_hot_high`` (phase-worst)
+     - 1
+     - 5.70
+     - 2.64
+     - 3.20
+     - 11.71
+     - 24.25
+     - -33.5 to -7.4
+     - 0.581
+   * - 
+     - 2
+     - 5.70
+     - 6.88
+     - 8.06
+     - 11.55
+     - 17.15
+     - -30.9 to -19.3
+     - 0.240
+   * - 
+     - 3
+     - 5.70
+     - 5.70
+     - 5.70
+     - 5.89
+     - 8.83
+     - -32.8 to -26.7
+     - 0.123
+
+.. list-table:: SKY130: bandwidth (MHz) with capacitance added on each output, run at 411a235
+   :header-rows: 1
+
+   * - corner
+     - 0 fF
+     - 25 fF
+     - 50 fF
+     - 100 fF
+   * - ``tt``
+     - 152.3
+     - 148.3
+     - 144.7
+     - 138.1
+   * - ``fs_high_hot_low``
+     - 125.6
+     - 122.2
+     - 119.0
+     - 113.4
+   * - ``sf_high_hot_high``
+     - 130.1
+     - 127.3
+     - 124.1
+     - 117.7
+
+.. list-table:: SG13G2: the phase spread among carrying paths (deg) with capacitance added on every tail node of one degenerated path, run at 411a235
+   :header-rows: 1
+
+   * - corner
+     - path
+     - 0 fF
+     - 5 fF
+     - 10 fF
+     - 25 fF
+     - 50 fF
+     - own phase at zero input (deg)
+     - own deg/fF
+   * - ``tt`` (tt)
+     - 1
+     - 7.54
+     - 5.70
+     - 5.26
+     - 7.18
+     - 15.84
+     - -47.2 to -29.3
+     - 0.372
+   * - 
+     - 2
+     - 7.54
+     - 8.12
+     - 8.70
+     - 10.42
+     - 13.24
+     - -42.5 to -36.6
+     - 0.120
+   * - 
+     - 3
+     - 7.54
+     - 7.54
+     - 7.54
+     - 7.54
+     - 7.54
+     - -47.9 to -44.9
+     - 0.062
+   * - ``ff_wcs`` (bandwidth-worst)
+     - 1
+     - 9.10
+     - 8.25
+     - 8.25
+     - 8.25
+     - 12.52
+     - -48.1 to -28.8
+     - 0.403
+   * - 
+     - 2
+     - 9.10
+     - 9.76
+     - 10.41
+     - 12.36
+     - 15.54
+     - -42.1 to -35.4
+     - 0.135
+   * - 
+     - 3
+     - 9.10
+     - 9.10
+     - 9.10
+     - 9.10
+     - 9.10
+     - -50.7 to -47.2
+     - 0.070
+   * - ``ff_wcs_hot_low`` (phase-worst)
+     - 1
+     - 9.85
+     - 11.79
+     - 13.73
+     - 19.50
+     - 28.81
+     - -60.2 to -41.2
+     - 0.394
+   * - 
+     - 2
+     - 9.85
+     - 10.09
+     - 10.74
+     - 12.69
+     - 15.88
+     - -51.3 to -44.8
+     - 0.132
+   * - 
+     - 3
+     - 9.85
+     - 9.85
+     - 9.85
+     - 9.85
+     - 11.02
+     - -52.4 to -49.1
+     - 0.067
+
+.. list-table:: SG13G2: bandwidth (MHz) with capacitance added on each output, run at 411a235
+   :header-rows: 1
+
+   * - corner
+     - 0 fF
+     - 25 fF
+     - 50 fF
+     - 100 fF
+   * - ``tt``
+     - 137.8
+     - 137.3
+     - 136.8
+     - 135.6
+   * - ``ff_wcs``
+     - 113.9
+     - 113.5
+     - 113.1
+     - 112.3
+   * - ``ff_wcs_hot_low``
+     - 129.0
+     - 128.5
+     - 128.0
+     - 126.9
+
+.. end: tables of the extracted-cell study
+
+Today's sizing on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures here come from the runs that the tables above name. Conformity, slope and supply
+current move by at most 0.001 dB, 0.0001 and 0.0004 mA between the schematic and the copy,
+because the cells' wiring changes no DC path. Bandwidth and phase are another matter.
+
+* On SKY130 the copy reads 102.8 MHz at fs_high_hot_low against the schematic's 125.6 MHz, and
+  its phase spread reaches 12.6°, over the 10° budget but inside the 20° row. With the
+  allowances on, bandwidth misses its 100 MHz row at fs_high_hot_low (94.6 MHz), ss_hot_low
+  (96.2 MHz) and sf_high_hot_high (97.8 MHz), and the phase spread misses its 20° row at
+  fs_high_hot_low (23.9°), ss_hot_low (23.2°) and ss_cold_low (21.3°). The sizing must buy both
+  back (design review W3), from the 2.2 mA of the current row that the block does not use and
+  from the tail capacitors.
+* On SG13G2 every row holds on the copy and with the allowances, the least bandwidth 110.9 and
+  104.1 MHz (ff_wcs), but the copy's phase spread passes the budget at 19 of 20 corners and
+  reaches 17.2° (ff_wcs). The schematic with the allowances reads less spread than the copy at
+  18 of the 20 corners, because the copy's devices also lose their model's pre-layout overlap, which
+  no capacitor to ground stands for. In a scratch run outside the repository, the schematic
+  with pre_layout=0 on every device and the in-cell figures measured against it read 19.7 to
+  28.1° at five corners, where the copy reads 13.5 to 17.2°. The sizing must therefore judge
+  SG13G2's phase on the copy as well as on its evaluation copy.
+
+Sensitivities
+~~~~~~~~~~~~~
+
+The sensitivities are taken on the schematic with junction areas, at tt and at each kit's
+bandwidth-worst and phase-worst corner over the locked corners and binding crossings
+(fs_high_hot_low and sf_high_hot_high on SKY130, ff_wcs and ff_wcs_hot_low on SG13G2).
+``python3 -m tiles.logamp.studies.sensitivity``, which the same make target runs after the
+cells study, writes copies with probe capacitors on every tail node of one degenerated path at
+a time (0, 5, 10, 25 and 50 fF) or on both outputs (0, 25, 50 and 100 fF), and runs the AC bench
+through ``signoff sim``. Each path's own phase is read at zero input, where every path is
+small-signal. The level of largest spread jumps as capacitance is added and drops the paths that
+carry nothing there.
+
+* Path 1 is the most sensitive at every corner on both kits: 0.50 to 0.58° a fF on SKY130 and
+  0.37 to 0.40° a fF on SG13G2, against 0.20 to 0.24 and 0.12 to 0.14 on path 2 and about 0.1
+  and 0.07 on path 3. Loading one path moves the others by under 0.001° a fF.
+* 50 fF on path 1's tails takes the spread to 22.5 to 27.9° on SKY130 and to 28.8° at SG13G2's
+  phase-worst corner, past the 20° row. The tails' allowance is 47.4 fF on SKY130 and 39.6 fF on
+  SG13G2. The added capacitance makes path 1 lead, so the sizing must take that lead back,
+  with a smaller tail capacitor, more matching capacitance on path 1's inner and outer nodes
+  or another degeneration, to hold the budget.
+* The spread is not monotonic in path 1's tail capacitance: path 1 lags path 2 at 325 mV, and
+  5 fF takes SKY130's sf_high_hot_high from 5.70 to 2.64°.
+* 100 fF on each output costs 9 % of SKY130's bandwidth and 1.6 % of SG13G2's, whose bandwidth is
+  set inside the paths.
+
+The hand calculation (``test_a_degenerated_stage_by_hand`` in ``tests/test_sensitivity.py``)
+takes path 3's second stage on SKY130 at tt, the clean case with one degenerated stage. Its half
+circuit has R/2 = 3.86 kΩ from each source to the resistor's midpoint, g_m = 0.728 mS,
+g_mb = 0.119 mS and C_gs = 35.3 fF from an operating point, and C = 48.5 fF on the source. The
+degeneration zero and pole give a lead of 3.19° at 100 MHz, and 5.79° with 25 fF more, a change
+of 2.60° against the study's 2.53°.
+
+Cost
+~~~~
+
+Each bench's cost is one run at tt on one core, timed by ngspice's processor time, because on
+this shared machine a run's wall time doubled while other runs were busy and its processor time
+moved far less. The core bench on the extracted cells takes 12.1 s on SKY130 and 31.0 s on
+SG13G2, against the 40 s budget of the extracted core bench. Before the core bench solved its
+matrix with KLU, SG13G2's run took 42.1 s in a run of the study on a working tree of 7b76d10,
+over the budget, and 40.0 s against 31.2 s with KLU when the two ran side by side. KLU moved no
+figure of either kit's schematic past the last digit that signoff prints over the configuration's
+corners, and no figure of the crossings study by more than 0.0003. The step bench is the dearest
+on both copies. The AC and step benches keep ngspice's own solver, because no budget binds them.
+
+
 Misses and weaknesses
 ---------------------
 
@@ -2208,10 +3328,14 @@ Misses and weaknesses
   schematic with junction areas at the configuration's corners. The routing between the cells
   adds capacitance that the schematic does not hold, and 10 fF on a degenerated tail moves
   path 1 by several degrees, so the extracted tails will move paths 1 and 2 (design review W1).
-* Magic's extraction gives a finger whose two terminals lie on one net (a dummy between s
-  terminals, a neutraliser) only its left terminal's share, and the rendered netlists follow
-  it. Both views then carry less junction than is drawn: on the summing pairs' drains 79 % of
-  it on SKY130 and 78 % on SG13G2, and 70 to 98 % on the mirrors' sources.
+* Magic's extraction with wire resistance gives a finger whose two terminals lie on one net (a
+  dummy between s terminals, a neutraliser) only its left terminal's share, and the rendered
+  netlists follow it. Both views then carry less junction than is drawn: on the summing pairs'
+  drains 79 % of it on SKY130 and 78 % on SG13G2, and 70 to 98 % on the mirrors' sources.
+  signoff's capacitance-only extraction, which the amplifier will be signed off on, writes
+  the whole drawn diffusion once more on one such finger. About 34 fF of the 74.4 fF that the
+  extracted cells add on SKY130's voutp is that second count, so the outputs' allowance holds it
+  too (see In-cell capacitance).
 * On SG13G2 a line whose as is 0 (those same fingers) has its four values computed by the
   model from w and ng, in the rendered netlist and in the extraction alike.
 * The start-up's weak PMOS (0.42/20 µm) lies in a model bin whose CLM parameter is negative at
@@ -2226,10 +3350,16 @@ Misses and weaknesses
   compatibility mode every one of them goes through gmin stepping ("Per-finger copy").
 * The staircase costs SG13G2 26.2 iterations a level against 7.6 a point in its old dc sweep.
   The whole bench is cheaper than before only because the ramp and the offset search are.
-* SG13G2's per-finger copy takes 26.2 s a core-bench run at 65ce49d, and took 57.7 s before
-  source stepping on a loaded machine, against the 40 s that SKY130's extracted bench may take. SG13G2 is laid out in the next release.
-* The per-finger copy splits fingers only. It holds no wiring resistance or capacitance, so the
-  extracted netlist will cost more than the stand-in.
+* The amplifier built from its extracted cells holds the cells' own wiring but not the routing
+  between them, which the allowance stands for until the layout exists, and no wire
+  resistance (design review W4).
+* The allowance puts each class's largest in-cell figure on every node of the class, so it
+  spreads the worst tail's 37 fF over all ten degenerated tails on SKY130. On SG13G2 the
+  schematic with the allowances still reads less phase spread than the extracted cells at 18 of
+  20 corners, because the extraction drops the model's pre-layout overlap.
+* The two sides of a differential node do not carry the same in-cell capacitance: the outputs
+  differ by 7 fF on SKY130 and 16 fF on SG13G2, and the path nodes by up to 5 fF (see In-cell
+  capacitance).
 * The supply figure counts the stand-in as two copies of ibias. The bandgap's own current is
   unknown until it is designed.
 

@@ -164,8 +164,8 @@ def times(found):
 
 
 def render(found, sensitivities, root="."):
-    lines = [BEGIN, "", "Written by ``python3 -m tiles.logamp.studies.cells_doc`` from "
-             "doc/studies/cells/<kit>.json; do not edit between the marker lines.", ""]
+    lines = [BEGIN, "", "Written by ``python3 -m tiles.logamp.studies.cells_doc`` from the results in",
+             "doc/studies/cells/; do not edit between the marker lines.", ""]
     lines += summary(found) + nodes(found) + allowances(found)
     for kit, results in found.items():
         limits = crossings_study.row_limits(kit, root)
