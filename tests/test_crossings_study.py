@@ -10,7 +10,7 @@ import pytest
 from tiles.kits import load
 from tiles.logamp import circuit, post
 from tiles.logamp.circuit import Sizing
-from tiles.logamp.studies import crossings, crossings_doc
+from tiles.logamp.studies import cells, crossings, crossings_doc
 from tiles.logamp.studies import crossings_study as study
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -375,3 +375,35 @@ def test_a_corner_is_the_same_crossing_whatever_its_name():
     assert study.same_corner(dict(crossing, name="another"), crossing)
     assert not study.same_corner(dict(crossing, temp=27), crossing)
     assert not study.same_corner(crossing, dict(crossing, vdd=crossing["vdd"] + 0.01))
+
+
+# THE COMMIT A RUN IS MADE AT
+def test_a_run_is_marked_changed_by_any_tracked_file_but_the_studys_own_results(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=study", "-c", "user.email=study@localhost", *words], cwd=tmp_path,
+                       check=True, capture_output=True)
+    git("init", "-q")
+    files = {"doc/studies/crossings/sky130.json": "{}", "doc/crossings.rst": "note", "sizing/sky130.toml": "[a]",
+             "sizing/allowance_sky130.toml": "[outputs]"}
+    for name, text in files.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    git("add", ".")
+    git("commit", "-q", "-m", "inputs")
+    head = study.commit(tmp_path, study.OUTPUTS)
+    assert "+" not in head
+
+    # an earlier kit's results and note
+    (tmp_path / "doc/studies/crossings/sky130.json").write_text('{"kit": "sky130"}')
+    (tmp_path / "doc/crossings.rst").write_text("another note")
+    assert study.commit(tmp_path, study.OUTPUTS) == head
+    assert study.commit(tmp_path) == head + "+changes"
+
+    # the cells study's own outputs, which are not the crossings study's
+    (tmp_path / "sizing/allowance_sky130.toml").write_text("[inner]")
+    assert study.commit(tmp_path, study.OUTPUTS) == head + "+changes"
+    assert study.commit(tmp_path, (*study.OUTPUTS, *cells.OUTPUTS)) == head
+
+    # an input
+    (tmp_path / "sizing/sky130.toml").write_text("[b]")
+    assert study.commit(tmp_path, (*study.OUTPUTS, *cells.OUTPUTS)) == head + "+changes"

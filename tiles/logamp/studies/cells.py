@@ -23,6 +23,7 @@ DRAWN = {"diffpair": (diffpair, diffpair_netlist), "mirror": (mirror, mirror_net
          "resarray": (resarray, resarray_netlist)}
 BENCH_CELLS = ("logamp", "logamp_bench")
 RESULTS = pathlib.Path("doc/studies/cells")
+OUTPUTS = (str(RESULTS), "sizing/allowance_*.toml")
 KITS = ("sky130", "sg13g2")
 NODE_V = 1e-6                    # largest node difference between the two operating points
 SUPPLY = 1e-6                    # largest supply-current difference, as a share
@@ -619,7 +620,7 @@ def study(kit, out, jobs, root=".", benches=pathlib.Path("benches")):
     out = pathlib.Path(out) / kit.name
     out.mkdir(parents=True, exist_ok=True)
     before = inputs(kit.name, root)
-    made = crossings_study.commit(root)
+    made = crossings_study.commit(root, OUTPUTS)
     netlists = pathlib.Path(root) / "build" / kit.name
     schematic = (netlists / "spice" / "logamp.spice").read_text()
     sizing = circuit.Sizing.load(kit.name)

@@ -45,6 +45,7 @@ INPUTS = ("sizing/{kit}.toml",
           "tiles/logamp/post.py",
           "signoff/logamp_{kit}.limits.toml")
 RESULTS = pathlib.Path("doc/studies/crossings")
+OUTPUTS = (str(RESULTS), "doc/crossings.rst")
 KITS = ("sky130", "sg13g2")
 
 
@@ -296,13 +297,17 @@ def checked(printout, names, code, log):
     return figures
 
 
-def commit(root="."):
+def commit(root=".", outputs=()):
+    """The commit that a run is made at, marked +changes where a tracked file differs from it.
+    outputs: the study's own results, which an earlier kit of the same run may have written."""
     def git(*words):
         return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True).stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
     if not head:
         raise StudyError("no git commit to name")
-    return head + ("+changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                  *(f":(exclude){path}" for path in outputs))
+    return head + ("+changes" if changed else "")
 
 
 def run(kit_name, out, jobs, root="."):
@@ -314,7 +319,7 @@ def run(kit_name, out, jobs, root="."):
     corners = crossings.corners(kit_name, root)
     order = [corner["name"] for corner in corners]
     before = inputs(kit_name, root)
-    made = commit(root)
+    made = commit(root, OUTPUTS)
 
     # the grid
     config = out / f"crossings_{kit_name}.toml"

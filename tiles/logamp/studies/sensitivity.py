@@ -239,7 +239,7 @@ def study(kit, out, jobs, root="."):
         raise SensitivityError(f"the cells study's results on {kit.name} are older than {', '.join(stale)}: "
                                f"run make -C doc/studies/cells KIT={kit.name}")
     before = inputs(kit.name, root)
-    made = crossings_study.commit(root)
+    made = crossings_study.commit(root, cells.OUTPUTS)
     chosen = chosen_corners(kit.name, root)
     tables = [table for table, _ in chosen]
     names = [table["name"] for table in tables]
