@@ -618,7 +618,7 @@ Mismatch yield at ``ss_low_hot_low`` (ss, low passives, 1.62 V, 125 °C), the cr
 SG13G2
 ------
 
-Run at c912612+changes: 60 crossings, each with the core and AC benches on the schematic.
+Run at 5914765: 60 crossings, each with the core and AC benches on the schematic.
 
 .. list-table:: SG13G2: the worst crossing of each binding row
    :header-rows: 1
@@ -765,420 +765,420 @@ Mismatch yield at ``ss_bcs_hot_low`` (ss, bcs passives, 1.08 V, 125 °C), the cr
      - 135.6
      - 6.54
      - 1.238
-     - c912612+changes
+     - 5914765
    * - ``tt_typ_cold_high``
      - 0.600
      - 0.9744
      - 128.7
      - 7.52
      - 1.559
-     - c912612+changes
+     - 5914765
    * - ``tt_typ_hot_low``
      - 0.933
      - 1.0345
      - 143.0
      - 7.98
      - 1.788
-     - c912612+changes
+     - 5914765
    * - ``tt_typ_hot_high``
      - 0.855
      - 1.0446
      - 138.9
      - 7.66
      - 1.999
-     - c912612+changes
+     - 5914765
    * - ``tt_bcs_cold_low``
      - 0.859
      - 0.9894
      - 149.9
      - 6.29
      - 1.363
-     - c912612+changes
+     - 5914765
    * - ``tt_bcs_cold_high``
      - 0.660
      - 0.9841
      - 142.6
      - 6.70
      - 1.634
-     - c912612+changes
+     - 5914765
    * - ``tt_bcs_hot_low``
      - 1.016
      - 1.0340
      - 158.4
      - 7.37
      - 1.978
-     - c912612+changes
+     - 5914765
    * - ``tt_bcs_hot_high``
      - 0.896
      - 1.0443
      - 153.4
      - 6.89
      - 2.209
-     - c912612+changes
+     - 5914765
    * - ``tt_wcs_cold_low``
      - 0.658
      - 0.9763
      - 124.1
      - 6.94
      - 1.161
-     - c912612+changes
+     - 5914765
    * - ``tt_wcs_cold_high``
      - 0.518
      - 0.9688
      - 116.1
      - 8.26
      - 1.500
-     - c912612+changes
+     - 5914765
    * - ``tt_wcs_hot_low``
      - 0.907
      - 1.0351
      - 131.7
      - 8.53
      - 1.633
-     - c912612+changes
+     - 5914765
    * - ``tt_wcs_hot_high``
      - 0.799
      - 1.0450
      - 128.2
      - 7.92
      - 1.828
-     - c912612+changes
+     - 5914765
    * - ``ss_typ_cold_low``
      - 0.873
      - 0.9791
      - 138.2
      - 6.10
      - 1.168
-     - c912612+changes
+     - 5914765
    * - ``ss_typ_cold_high``
      - 0.608
      - 0.9609
      - 130.1
      - 7.62
      - 1.526
-     - c912612+changes
+     - 5914765
    * - ``ss_typ_hot_low``
      - 1.192
      - 1.0388
      - 145.8
      - 6.85
      - 1.667
-     - c912612+changes
+     - 5914765
    * - ``ss_typ_hot_high``
      - 0.874
      - 1.0505
      - 141.7
      - 6.57
      - 1.865
-     - c912612+changes
+     - 5914765
    * - ``ss_bcs_cold_low``
      - 1.021
      - 0.9893
      - 153.8
      - 5.28
      - 1.266
-     - c912612+changes
+     - 5914765
    * - ``ss_bcs_cold_high``
      - 0.679
      - 0.9720
      - 144.6
      - 6.43
      - 1.593
-     - c912612+changes
+     - 5914765
    * - ``ss_bcs_hot_low``
      - 1.396
      - 1.0378
      - 161.2
      - 6.29
      - 1.848
-     - c912612+changes
+     - 5914765
    * - ``ss_bcs_hot_high``
      - 0.905
      - 1.0499
      - 156.8
      - 6.04
      - 2.068
-     - c912612+changes
+     - 5914765
    * - ``ss_wcs_cold_low``
      - 0.710
      - 0.9654
      - 126.4
      - 6.86
      - 1.108
-     - c912612+changes
+     - 5914765
    * - ``ss_wcs_cold_high``
      - 0.526
      - 0.9547
      - 117.5
      - 8.52
      - 1.470
-     - c912612+changes
+     - 5914765
    * - ``ss_wcs_hot_low``
      - 1.019
      - 1.0397
      - 133.9
      - 7.34
      - 1.519
-     - c912612+changes
+     - 5914765
    * - ``ss_wcs_hot_high``
      - 0.853
      - 1.0511
      - 130.4
      - 7.04
      - 1.700
-     - c912612+changes
+     - 5914765
    * - ``ff_typ_cold_low``
      - 0.667
      - 0.9869
      - 132.2
      - 8.23
      - 1.318
-     - c912612+changes
+     - 5914765
    * - ``ff_typ_cold_high``
      - 0.586
      - 0.9848
      - 126.4
      - 8.51
      - 1.595
-     - c912612+changes
+     - 5914765
    * - ``ff_typ_hot_low``
      - 1.048
      - 1.0210
      - 139.7
      - 8.69
      - 1.964
-     - c912612+changes
+     - 5914765
    * - ``ff_typ_hot_high``
      - 0.731
      - 1.0315
      - 135.6
      - 8.08
      - 2.186
-     - c912612+changes
+     - 5914765
    * - ``ff_bcs_cold_low``
      - 0.735
      - 0.9879
      - 145.5
      - 7.86
      - 1.458
-     - c912612+changes
+     - 5914765
    * - ``ff_bcs_cold_high``
      - 0.644
      - 0.9924
      - 139.6
      - 7.88
      - 1.680
-     - c912612+changes
+     - 5914765
    * - ``ff_bcs_hot_low``
      - 1.067
      - 1.0218
      - 154.2
      - 7.92
      - 2.161
-     - c912612+changes
+     - 5914765
    * - ``ff_bcs_hot_high``
      - 0.810
      - 1.0321
      - 149.2
      - 7.33
      - 2.403
-     - c912612+changes
+     - 5914765
    * - ``ff_wcs_cold_low``
      - 0.623
      - 0.9827
      - 120.8
      - 8.65
      - 1.220
-     - c912612+changes
+     - 5914765
    * - ``ff_wcs_cold_high``
      - 0.504
      - 0.9806
      - 113.9
      - 9.10
      - 1.531
-     - c912612+changes
+     - 5914765
    * - ``ff_wcs_hot_low``
      - 1.020
      - 1.0202
      - 129.0
      - 9.85
      - 1.803
-     - c912612+changes
+     - 5914765
    * - ``ff_wcs_hot_high``
      - 0.643
      - 1.0313
      - 125.2
      - 8.80
      - 2.010
-     - c912612+changes
+     - 5914765
    * - ``sf_typ_cold_low``
      - 0.732
      - 0.9708
      - 135.9
      - 6.32
      - 1.251
-     - c912612+changes
+     - 5914765
    * - ``sf_typ_cold_high``
      - 0.576
      - 0.9619
      - 128.7
      - 7.81
      - 1.598
-     - c912612+changes
+     - 5914765
    * - ``sf_typ_hot_low``
      - 0.930
      - 1.0339
      - 144.2
      - 7.65
      - 1.752
-     - c912612+changes
+     - 5914765
    * - ``sf_typ_hot_high``
      - 0.855
      - 1.0450
      - 140.1
      - 7.35
      - 1.955
-     - c912612+changes
+     - 5914765
    * - ``sf_bcs_cold_low``
      - 0.879
      - 0.9824
      - 151.1
      - 5.76
      - 1.343
-     - c912612+changes
+     - 5914765
    * - ``sf_bcs_cold_high``
      - 0.650
      - 0.9710
      - 142.8
      - 6.97
      - 1.669
-     - c912612+changes
+     - 5914765
    * - ``sf_bcs_hot_low``
      - 1.122
      - 1.0332
      - 159.6
      - 7.04
      - 1.942
-     - c912612+changes
+     - 5914765
    * - ``sf_bcs_hot_high``
      - 0.876
      - 1.0446
      - 154.9
      - 6.65
      - 2.165
-     - c912612+changes
+     - 5914765
    * - ``sf_wcs_cold_low``
      - 0.637
      - 0.9583
      - 124.0
      - 7.03
      - 1.192
-     - c912612+changes
+     - 5914765
    * - ``sf_wcs_cold_high``
      - 0.498
      - 0.9575
      - 116.1
      - 8.75
      - 1.540
-     - c912612+changes
+     - 5914765
    * - ``sf_wcs_hot_low``
      - 0.885
      - 1.0346
      - 132.6
      - 8.20
      - 1.598
-     - c912612+changes
+     - 5914765
    * - ``sf_wcs_hot_high``
      - 0.814
      - 1.0456
      - 129.2
      - 7.72
      - 1.784
-     - c912612+changes
+     - 5914765
    * - ``fs_typ_cold_low``
      - 0.751
      - 0.9920
      - 134.4
      - 7.07
      - 1.252
-     - c912612+changes
+     - 5914765
    * - ``fs_typ_cold_high``
      - 0.619
      - 0.9856
      - 128.2
      - 7.64
      - 1.526
-     - c912612+changes
+     - 5914765
    * - ``fs_typ_hot_low``
      - 0.971
      - 1.0332
      - 141.5
      - 8.10
      - 1.829
-     - c912612+changes
+     - 5914765
    * - ``fs_typ_hot_high``
      - 0.834
      - 1.0424
      - 137.5
      - 7.47
      - 2.049
-     - c912612+changes
+     - 5914765
    * - ``fs_bcs_cold_low``
      - 0.829
      - 0.9934
      - 148.1
      - 6.83
      - 1.386
-     - c912612+changes
+     - 5914765
    * - ``fs_bcs_cold_high``
      - 0.670
      - 0.9951
      - 141.9
      - 7.05
      - 1.609
-     - c912612+changes
+     - 5914765
    * - ``fs_bcs_hot_low``
      - 0.988
      - 1.0331
      - 156.5
      - 7.53
      - 2.020
-     - c912612+changes
+     - 5914765
    * - ``fs_bcs_hot_high``
      - 0.890
      - 1.0424
      - 151.6
      - 6.97
      - 2.260
-     - c912612+changes
+     - 5914765
    * - ``fs_wcs_cold_low``
      - 0.683
      - 0.9893
      - 123.3
      - 7.32
      - 1.149
-     - c912612+changes
+     - 5914765
    * - ``fs_wcs_cold_high``
      - 0.542
      - 0.9795
      - 115.6
      - 8.22
      - 1.464
-     - c912612+changes
+     - 5914765
    * - ``fs_wcs_hot_low``
      - 0.942
      - 1.0333
      - 130.5
      - 8.61
      - 1.674
-     - c912612+changes
+     - 5914765
    * - ``fs_wcs_hot_high``
      - 0.764
      - 1.0425
      - 127.0
      - 7.92
      - 1.878
-     - c912612+changes
+     - 5914765
 
 .. list-table:: SG13G2: the inputs that set the figures
    :header-rows: 1
