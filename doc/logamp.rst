@@ -2201,8 +2201,10 @@ admittance matrix, in both netlists with the devices biased at tt and zero input
 current goes into the node while every other net of the amplifier is held at AC ground by a
 1 µF capacitor (1.6 mΩ at 100 MHz), which leaves the operating point as it is, and the bench's
 own input is quiet. The imaginary part over 2πf is the node's capacitance, and the difference
-between the two netlists is what the cells' wiring adds. The schematic already holds every
-finger's junction areas, so the figure is wiring, and a coupling to another net counts in full.
+between the two netlists is what the cells add. The schematic already holds every finger's
+junction areas, so the figure is wiring, with two exceptions below: a junction that signoff's
+capacitance-only extraction counts twice, and on SG13G2 the model's pre-layout overlap, which
+the extracted devices drop. A coupling to another net counts in full.
 
 * The outputs carry the most. On SKY130 the extracted cells add 74.4 fF on voutp and 67.5 fF
   on voutn, about 0.12 pF of junction and wiring on each output with the schematic's junctions
@@ -2224,7 +2226,9 @@ finger's junction areas, so the figure is wiring, and a coupling to another net 
 * On SG13G2 the schematic's devices take the model's pre-layout option (pre_layout=1), which
   lengthens each gate's overlap as an estimate of the layout, and Magic writes pre_layout=0 on
   every extracted device. On nb, a net of gates, the copy then holds 132 fF less than the
-  schematic, and the class gets no in-cell share.
+  schematic, and the class gets no in-cell share. In a scratch run outside the repository
+  with pre_layout=0 on every device of the schematic, the same measurement read 207 fF on nb
+  and 17 to 31 fF more than the table on every other node.
 
 Allowances
 ~~~~~~~~~~
@@ -3241,8 +3245,8 @@ because the cells' wiring changes no DC path. Bandwidth and phase are another ma
 * On SG13G2 every row holds on the copy and with the allowances, the least bandwidth 110.9 and
   104.1 MHz (ff_wcs), but the copy's phase spread passes the budget at 19 of 20 corners and
   reaches 17.2° (ff_wcs). The schematic with the allowances reads less spread than the copy at
-  18 of the 20 corners, because the copy's devices also lose their model's pre-layout overlap, which
-  no capacitor to ground stands for. In a scratch run outside the repository, the schematic
+  18 of the 20 corners. The copy's devices also drop their model's pre-layout overlap, which no
+  capacitor to ground stands for. In a scratch run outside the repository, the schematic
   with pre_layout=0 on every device and the in-cell figures measured against it read 19.7 to
   28.1° at five corners, where the copy reads 13.5 to 17.2°. The sizing must therefore judge
   SG13G2's phase on the copy as well as on its evaluation copy.
@@ -3283,9 +3287,9 @@ of 2.60° against the study's 2.53°.
 Cost
 ~~~~
 
-Each bench's cost is one run at tt on one core, timed by ngspice's processor time, because on
-this shared machine a run's wall time doubled while other runs were busy and its processor time
-moved far less. The core bench on the extracted cells takes 12.1 s on SKY130 and 31.0 s on
+Each bench's cost is one run at tt on one core, timed by its processor time. On this shared
+machine the wall time of SKY130's core bench on the extracted cells read 43.9 s in one run while
+other runs were busy, against 12 to 16 s on a quiet machine. The core bench on the extracted cells takes 12.1 s on SKY130 and 31.0 s on
 SG13G2, against the 40 s budget of the extracted core bench. Before the core bench solved its
 matrix with KLU, SG13G2's run took 42.1 s in a run of the study on a working tree of 7b76d10,
 over the budget, and 40.0 s against 31.2 s with KLU when the two ran side by side. KLU moved no

@@ -546,8 +546,8 @@ def processor_seconds():
 
 def bench_times(kit, views, out, benches, root="."):
     """{bench: {view: {"cpu": s, "wall": s}}}: one run of each timed bench at tt on one core, the
-    views in turn. The processor time is the figure: the wall time of a run doubled on this
-    shared machine while other runs were busy, and its processor time moves far less."""
+    views in turn. The processor time is the figure, because a run's wall time on a shared
+    machine counts the time that other runs held its core."""
     before = os.sched_getaffinity(0)
     os.sched_setaffinity(0, {min(before)})
     try:
