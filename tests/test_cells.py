@@ -107,7 +107,7 @@ def test_missing_extracted_cell_fails():
 @pytest.mark.parametrize("name, message", [
     ("no_ends", f"{MIRROR} has no .ends"),
     ("second_cell", f"holds {MIRROR}, guardring_n_1x0p715_w0p3"),
-    ("nested", f"a subcircuit inside {MIRROR}"),
+    ("nested", f"inside .subckt {MIRROR}"),
     ("other_name", "holds mirror_p_w4_l1_x2_2_r2"),
     ("other_ports", r"ports \(d0 d1 g s\) are not the schematic's \(d0 d1 g s b\)"),
     ("port_order", r"ports \(d1 d0 g s b\) are not the schematic's \(d0 d1 g s b\)"),
@@ -151,10 +151,11 @@ def test_instance_of_a_cell_no_view_defines_fails():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("Xs1 a b pair\n.subckt top a b\n.ends\n", "line 1: 'Xs1 a b pair' outside a subcircuit"),
-    (".subckt top a b\n.ends\n.ends\n", "line 3: .ends outside a subcircuit"),
+    ("Xs1 a b pair\n.subckt top a b\n.ends\n", "line 1: 'Xs1 a b pair' outside a .subckt"),
+    (".subckt top a b\n.ends\n.ends\n", "line 3: .ends outside a .subckt"),
     (".subckt top a b\n.ends\n.subckt top a\n.ends\n", "line 3: top defined twice"),
-    (".subckt top\n.ends\n", "line 1: a subcircuit without a name or ports"),
+    (".subckt top\n.ends\n", "top has no ports"),
+    (".subckt\n.ends\n", "line 1: a .subckt without a name"),
 ])
 def test_unreadable_netlist_fails(text, message):
     with pytest.raises(cells.CellError, match=message):
@@ -493,3 +494,15 @@ def test_a_class_the_cells_add_nothing_to_gets_no_in_cell_share(added, share):
     found = cells.in_cell_allowances(figures)
     assert found["nb"] == allowance.Allowance(share, allowance.ROUTING_FF["nb"])
     assert found["outputs"].in_cell_ff == 1.0
+
+
+def test_only_the_strict_parse_refuses_a_line_outside_and_an_ends_of_another_name():
+    from tiles.checks import elements
+    text = ".param a=1\n.subckt top a b\nR1 a b 1k\n.ends other\n"
+    assert list(elements.subcircuits(text)) == ["top"]
+    with pytest.raises(elements.NetlistError, match="line 1: '.param a=1' outside a .subckt"):
+        elements.subcircuits(text, strict=True)
+    with pytest.raises(elements.NetlistError, match=r"line 3: \.ends other closes top"):
+        elements.subcircuits(text.replace(".param a=1\n", ""), strict=True)
+    with pytest.raises(elements.NetlistError, match="line 3: top defined twice"):
+        elements.subcircuits(".subckt top a\n.ends\n.subckt top b\n.ends\n")

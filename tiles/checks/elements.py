@@ -33,25 +33,33 @@ def logical_lines(text):
     return lines
 
 
-def subcircuits(text):
-    """{name: (ports, [(line number, element line)])} of every .subckt in the text."""
+def subcircuits(text, strict=False):
+    """{name: (ports, [(line number, element line)])} of every .subckt in the text. Strict, a
+    line outside every .subckt fails too, and so does an .ends that names another .subckt."""
     found, current = {}, None
     for number, line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise NetlistError(f"line {number}: .subckt {words[1]} inside .subckt {current}")
+                raise NetlistError(f"line {number}: .subckt {words[1] if len(words) > 1 else ''} inside .subckt "
+                                   f"{current}")
             if len(words) < 2:
                 raise NetlistError(f"line {number}: a .subckt without a name")
+            if words[1] in found:
+                raise NetlistError(f"line {number}: {words[1]} defined twice")
             current = words[1]
             found[current] = (words[2:], [])
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(f"line {number}: .ends outside a .subckt")
+            if strict and len(words) > 1 and words[1] != current:
+                raise NetlistError(f"line {number}: .ends {words[1]} closes {current}")
             current = None
         elif current is not None:
             found[current][1].append((number, line))
+        elif strict:
+            raise NetlistError(f"line {number}: '{line}' outside a .subckt")
     if current is not None:
         raise NetlistError(f"subcircuit {current} has no .ends")
     return found

@@ -4,6 +4,7 @@ import re
 import tomllib
 from typing import NamedTuple
 
+from tiles.checks import elements
 from tiles.logamp import circuit
 
 # Node classes of the layout allowance, and the routing share of each in fF. The routing share is
@@ -96,18 +97,21 @@ def text(allowances, command):
 # EVALUATION COPIES
 def top_nets(netlist, top=circuit.NAME):
     """Every net of the top subcircuit: its ports and each instance's nets."""
-    inside, nets = False, None
-    for line in netlist.splitlines():
+    try:
+        cells = elements.subcircuits(netlist)
+    except elements.NetlistError as error:
+        raise AllowanceError(f"the netlist holds no whole subcircuit {top}: {error}") from None
+    if top not in cells:
+        raise AllowanceError(f"the netlist holds no whole subcircuit {top}")
+    ports, body = cells[top]
+    nets = set(ports)
+    for _, line in body:
         words = line.split()
-        if words[:2] == [".subckt", top]:
-            inside, nets = True, set(words[2:])
-        elif inside and words[:1] == [".ends"]:
-            return nets - {"0"}
-        elif inside and words and words[0][0] in "Xx":
+        if words[0][0].upper() == "X":
             nets.update(word for word in words[1:-1] if "=" not in word)
-        elif inside and words and words[0][0] in "RrCc":
+        elif words[0][0].upper() in "RC":
             nets.update(words[1:3])
-    raise AllowanceError(f"the netlist holds no whole subcircuit {top}")
+    return nets - {"0"}
 
 
 def with_capacitors(netlist, farads, top=circuit.NAME):

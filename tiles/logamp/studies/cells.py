@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -11,6 +10,7 @@ import subprocess
 import sys
 import time
 
+from tiles.checks import elements
 from tiles.kits import KitError, load
 from tiles.logamp import allowance, circuit, decks
 from tiles.logamp.studies import crossings, crossings_study
@@ -119,35 +119,16 @@ def extractions(folder, names):
 
 # THE ASSEMBLED NETLIST
 def subcircuits(text, what):
-    """{name: (ports, body lines)} of every subcircuit of a netlist, comments left out."""
-    found, name, ports, body = {}, None, (), []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None:
-                raise CellError(f"{what}: line {number}: a subcircuit inside {name}")
-            if len(words) < 3:
-                raise CellError(f"{what}: line {number}: a subcircuit without a name or ports")
-            name, ports, body = words[1], tuple(words[2:]), []
-            if name in found:
-                raise CellError(f"{what}: line {number}: {name} defined twice")
-        elif keyword == ".ends":
-            if name is None:
-                raise CellError(f"{what}: line {number}: .ends outside a subcircuit")
-            if len(words) > 1 and words[1] != name:
-                raise CellError(f"{what}: line {number}: .ends {words[1]} closes {name}")
-            found[name] = (ports, body)
-            name = None
-        elif name is not None:
-            body.append(line)
-        else:
-            raise CellError(f"{what}: line {number}: '{line.strip()}' outside a subcircuit")
-    if name is not None:
-        raise CellError(f"{what}: {name} has no .ends")
-    return found
+    """{name: (ports, body lines)} of every subcircuit of a netlist, comments left out. Every
+    line must be inside a subcircuit, and every subcircuit must have ports."""
+    try:
+        found = elements.subcircuits(text, strict=True)
+    except elements.NetlistError as error:
+        raise CellError(f"{what}: {error}") from None
+    empty = [name for name, (ports, _) in found.items() if not ports]
+    if empty:
+        raise CellError(f"{what}: {empty[0]} has no ports")
+    return {name: (tuple(ports), [line for _, line in body]) for name, (ports, body) in found.items()}
 
 
 def checked_cell(name, ports, text):
@@ -567,13 +548,7 @@ def bench_times(kit, views, out, benches, root="."):
 # INPUTS AND RESULTS
 def inputs(kit_name, root="."):
     """sha256 of every input that sets the study's figures."""
-    found = {}
-    for pattern in INPUTS:
-        path = pathlib.Path(root) / pattern.format(kit=kit_name)
-        if not path.is_file():
-            raise CellError(f"no input {path}: run make all first")
-        found[pattern.format(kit=kit_name)] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return found
+    return crossings_study.hashes(INPUTS, kit_name, root, CellError)
 
 
 def results_path(kit_name, root="."):

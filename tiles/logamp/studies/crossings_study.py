@@ -245,11 +245,17 @@ def inputs(kit_name, root="."):
     if config.get("library", {}).get("layout"):
         raise StudyError(f"signoff/logamp_{kit_name}.toml names a layout: the study must take the extracted "
                          "netlist among its inputs and run on it")
+    return hashes(INPUTS, kit_name, root)
+
+
+def hashes(patterns, kit_name, root=".", error=StudyError):
+    """{path: sha256} of each input named by a pattern, {kit} the kit's name; a missing input
+    raises error."""
     found = {}
-    for pattern in INPUTS:
+    for pattern in patterns:
         path = pathlib.Path(root) / pattern.format(kit=kit_name)
         if not path.is_file():
-            raise StudyError(f"no input {path}: run make all first")
+            raise error(f"no input {path}: run make all first")
         found[pattern.format(kit=kit_name)] = hashlib.sha256(path.read_bytes()).hexdigest()
     return found
 

@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -148,13 +147,7 @@ def chosen_corners(kit_name, root="."):
 
 def inputs(kit_name, root="."):
     """sha256 of every input that sets the study's figures."""
-    found = {}
-    for pattern in INPUTS:
-        path = pathlib.Path(root) / pattern.format(kit=kit_name)
-        if not path.is_file():
-            raise SensitivityError(f"no input {path}: run make all first")
-        found[pattern.format(kit=kit_name)] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return found
+    return crossings_study.hashes(INPUTS, kit_name, root, SensitivityError)
 
 
 def stale_cells(kit_name, root="."):
